@@ -1,0 +1,11 @@
+# primitive cells at three sizes
+
+set cells {
+    kc_pair_s   {pair -device sg13_hv_nmos -w 1.0 -l 0.45 -fingers 2 -rows 1}
+    kc_pair_m   {pair -device sg13_hv_nmos -w 2.0 -l 1.0 -fingers 4 -rows 1}
+    kc_pair_l   {pair -device sg13_hv_nmos -w 4.0 -l 2.0 -fingers 4 -rows 2 -ring 0.60}
+    kc_ppair_m  {pair -device sg13_hv_pmos -w 2.0 -l 0.8 -fingers 2 -rows 2}
+    kc_ring_p_s {ring -type p -width 4.0 -height 4.0 -ring 0.40}
+    kc_ring_p_m {ring -type p -width 12.0 -height 8.0 -ring 0.60}
+    kc_ring_p_l {ring -type p -width 30.0 -height 20.0 -ring 1.00}
+}

@@ -1,0 +1,400 @@
+package provide kutro 0.1
+
+namespace eval kutro {
+    variable kit ihp-sg13g2
+    variable grid 0.005
+
+    # device kinds that the primitives accept
+    variable devices {
+        sg13_hv_nmos {lmin 0.45 wmin 0.30 diff hvndiff contact hvndc ring p}
+        sg13_hv_pmos {lmin 0.40 wmin 0.30 diff hvpdiff contact hvpdc ring n}
+    }
+    variable rings {
+        p {diff hvpsd contact hvpsc well {}}
+        n {diff hvnsd contact hvnsc well nwell}
+    }
+
+    # routing sizes in um
+    variable stub 0.30
+    variable bus 0.40
+    variable bus_pitch 0.70
+    variable via 0.20
+    variable strap 0.40
+    variable strap_pitch 0.80
+}
+
+# parameter checks
+
+proc kutro::fail {who parameter text} {
+    return -code error -errorcode [list KUTRO PARAMETER $parameter] "$who: $parameter $text"
+}
+
+proc kutro::options {who defaults arguments} {
+    if {[llength $arguments] % 2} {
+        fail $who options "must be given as -name value pairs"
+    }
+    set values $defaults
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![string match -* $key] || ![dict exists $defaults $name]} {
+            fail $who $key "is unknown; allowed: -[join [dict keys $defaults] { -}]"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc kutro::check_kit {who kit} {
+    if {$kit ne $kutro::kit} {
+        fail $who kit "= $kit is unknown; allowed: $kutro::kit"
+    }
+}
+
+proc kutro::check_device {who device} {
+    if {![dict exists $kutro::devices $device]} {
+        fail $who device "= $device is unknown; allowed: [join [dict keys $kutro::devices] {, }]"
+    }
+    return [dict get $kutro::devices $device]
+}
+
+proc kutro::check_range {who parameter value low high unit} {
+    if {![string is double -strict $value] || $value < $low - 1e-9 || $value > $high + 1e-9} {
+        fail $who $parameter "= $value is out of range; allowed $low to $high $unit"
+    }
+    if {abs(round($value / $kutro::grid) * $kutro::grid - $value) > 1e-9} {
+        fail $who $parameter "= $value is off the $kutro::grid um grid; allowed $low to $high $unit"
+    }
+}
+
+proc kutro::check_count {who parameter value low high {even 0}} {
+    if {![string is integer -strict $value] || $value < $low || $value > $high} {
+        fail $who $parameter "= $value is out of range; allowed whole numbers $low to $high"
+    }
+    if {$even && $value % 2} {
+        fail $who $parameter "= $value is odd; the pattern needs an even count from $low to $high"
+    }
+}
+
+proc kutro::check_name {who name} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail $who name "= '$name' is not a cell name; allowed lower-case letters, digits and _"
+    }
+}
+
+# finger patterns
+
+proc kutro::pair_pattern {fingers rows} {
+    set pattern {}
+    if {$rows == 1} {
+        set row {}
+        for {set i 0} {$i < $fingers / 2} {incr i} {
+            lappend row A B B A
+        }
+        lappend pattern [list D {*}$row D]
+    } else {
+        set top {}
+        set bottom {}
+        for {set i 0} {$i < $fingers / 2} {incr i} {
+            lappend top A B
+            lappend bottom B A
+        }
+        lappend pattern [list D {*}$top D] [list D {*}$bottom D]
+    }
+    return $pattern
+}
+
+# netlist writer
+
+proc kutro::number {value} {
+    string trimright [string trimright [format %.4f $value] 0] .
+}
+
+proc kutro::subckt {name ports devices} {
+    set lines [list ".subckt $name [join $ports]"]
+    foreach device $devices {
+        lassign $device instance nodes model parameters
+        set words [list $instance {*}$nodes $model]
+        foreach {key value} $parameters {
+            lappend words $key=$value
+        }
+        lappend lines [join $words]
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+proc kutro::mos_line {instance nodes model w l} {
+    list $instance $nodes $model [list w [number $w]u l [number $l]u ng 1 m 1]
+}
+
+# geometry in um
+
+proc kutro::snap {value} {
+    format %.3f [expr {round($value / $kutro::grid) * $kutro::grid}]
+}
+
+proc kutro::rect {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+proc kutro::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc kutro::layer_box {layer} {
+    box values -5000um -5000um 5000um 5000um
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+proc kutro::cell_box {} {
+    select top cell
+    set found [box values]
+    select clear
+    set result {}
+    foreach value $found {
+        lappend result [snap $value]
+    }
+    return $result
+}
+
+proc kutro::pin {net index layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    label $net c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# guard ring whose inner edge is the given box
+
+proc kutro::ring_draw {type x0 y0 x1 y1 width} {
+    set layers [dict get $kutro::rings $type]
+    set outer [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
+    lassign $outer ox0 oy0 ox1 oy1
+
+    # diffusion, contact strip and metal, each as four sides
+    foreach {layer inset} [list [dict get $layers diff] 0 [dict get $layers contact] 0.12 metal1 0.05] {
+        set a [expr {$ox0 + $inset}]
+        set b [expr {$oy0 + $inset}]
+        set c [expr {$ox1 - $inset}]
+        set d [expr {$oy1 - $inset}]
+        set e [expr {$width - 2 * $inset}]
+        rect $layer $a $b $c [expr {$b + $e}]
+        rect $layer $a [expr {$d - $e}] $c $d
+        rect $layer $a $b [expr {$a + $e}] $d
+        rect $layer [expr {$c - $e}] $b $c $d
+    }
+    if {[dict get $layers well] ne ""} {
+        rect [dict get $layers well] {*}[lmap v {-0.7 -0.7 0.7 0.7} o $outer {expr {$o + $v}}]
+    }
+    set half [expr {$width / 2.0}]
+    return [dict create outer $outer left [expr {$x0 - $half}] right [expr {$x1 + $half}] \
+        top [expr {$y1 + $half}] bottom [expr {$y0 - $half}]]
+}
+
+# one finger of the kit's device, measured in a scratch cell
+
+proc kutro::unit_draw {cell device w l} {
+    set kind [dict get $kutro::devices $device]
+    load $cell -silent
+    box values 0 0 0 0
+    set parameters [dict merge [sg13g2::${device}_defaults] [list w $w l $l nf 1 m 1 guard 0 \
+        topc 1 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0 doports 0]]
+    sg13g2::${device}_draw $parameters
+    set diff [layer_box [dict get $kind diff]]
+    set contact [layer_box [dict get $kind contact]]
+    set gate [layer_box pc]
+    set poly [layer_box poly]
+    set whole [cell_box]
+    return [dict create diff $diff contact $contact gate $gate poly $poly whole $whole \
+        stripe [expr {[lindex $contact 2] - 0.08}]]
+}
+
+# rows of fingers with their buses, dummies tied to bulk, a guard ring around
+
+proc kutro::array_draw {name device w l pattern gates drains source bulk ringwidth} {
+    variable stub
+    variable bus
+    variable bus_pitch
+    variable via
+    variable strap
+    variable strap_pitch
+    set kind [dict get $kutro::devices $device]
+
+    set unit [unit_draw ${name}_unit $device $w $l]
+    lassign [dict get $unit diff] dx0 dy0 dx1 dy1
+    lassign [dict get $unit contact] cx0 cy0 cx1 cy1
+    lassign [dict get $unit gate] gx0 gy0 gx1 gy1
+    lassign [dict get $unit poly] px0 py0 px1 py1
+    set xc [dict get $unit stripe]
+    set pitch [expr {$dx1 - $dx0 + 0.70}]
+
+    # bus nets of a row, nearest first
+    set top_nets {}
+    foreach net [dict values $gates] {
+        if {$net ni $top_nets} {lappend top_nets $net}
+    }
+    lappend top_nets $bulk
+    set bottom_nets [list $source]
+    foreach net [dict values $drains] {
+        if {$net ni $bottom_nets} {lappend bottom_nets $net}
+    }
+    lappend bottom_nets $bulk
+
+    set top0 [expr {$gy1 + 0.50 + $bus / 2.0}]
+    set bottom0 [expr {min($cy0, $py0) - 0.50 - $bus / 2.0}]
+    set row_top [expr {$top0 + ([llength $top_nets] - 1) * $bus_pitch + $bus / 2.0}]
+    set row_bottom [expr {$bottom0 - ([llength $bottom_nets] - 1) * $bus_pitch - $bus / 2.0}]
+    set row_pitch [expr {$row_top - $row_bottom + 0.60}]
+
+    # place the fingers, then flatten
+    load ${name}_h -silent
+    set r 0
+    foreach row $pattern {
+        set k 0
+        foreach label $row {
+            set x [snap [expr {$k * $pitch}]]
+            set y [snap [expr {-$r * $row_pitch}]]
+            box values ${x}um ${y}um ${x}um ${y}um
+            getcell ${name}_unit child 0 0
+            incr k
+        }
+        incr r
+    }
+    flatten $name
+    load $name
+    cellname delete ${name}_h
+    cellname delete ${name}_unit
+
+    # where each net's buses lie, row by row, above and below the fingers
+    set above {}
+    set below {}
+    set buses {}
+    set r 0
+    foreach row $pattern {
+        set yr [expr {-$r * $row_pitch}]
+        set j 0
+        foreach net $top_nets {
+            set y [expr {$yr + $top0 + $j * $bus_pitch}]
+            dict lappend above $net $y
+            dict lappend buses $net $y
+            incr j
+        }
+        set j 0
+        foreach net $bottom_nets {
+            set y [expr {$yr + $bottom0 - $j * $bus_pitch}]
+            dict lappend below $net $y
+            dict lappend buses $net $y
+            incr j
+        }
+        incr r
+    }
+
+    # stubs and vias from every stripe and gate to its bus
+    set half [expr {$stub / 2.0}]
+    set r 0
+    foreach row $pattern {
+        set yr [expr {-$r * $row_pitch}]
+        set k 0
+        foreach label $row {
+            set x [expr {$k * $pitch}]
+            if {$label eq "D"} {
+                set gate $bulk
+                set left $bulk
+                set right $bulk
+            } else {
+                set gate [dict get $gates $label]
+                set drain [dict get $drains $label]
+                if {$k % 2} {
+                    set left $drain
+                    set right $source
+                } else {
+                    set left $source
+                    set right $drain
+                }
+            }
+            set yb [lindex [dict get $above $gate] $r]
+            rect metal1 [expr {$x - $half}] [expr {$yr + $gy0}] [expr {$x + $half}] [expr {$yb + $bus / 2.0}]
+            square via1 $x $yb $via
+            foreach net [list $left $right] xs [list [expr {$x - $xc}] [expr {$x + $xc}]] {
+                set yb [lindex [dict get $below $net] $r]
+                rect metal1 [expr {$xs - $half}] [expr {$yb - $bus / 2.0}] [expr {$xs + $half}] [expr {$yr + $cy1}]
+                square via1 $xs $yb $via
+            }
+            incr k
+        }
+        incr r
+    }
+
+    # buses, and straps joining the rows
+    set last [expr {([llength [lindex $pattern 0]] - 1) * $pitch}]
+    set x0 [expr {-$xc - $half}]
+    set x1 [expr {$last + $xc + $half}]
+    set ends {}
+    set j 0
+    foreach net [dict keys $buses] {
+        if {[llength $pattern] > 1 && $net ne $bulk} {
+            set left [expr {$dx0 - 0.60 - $strap / 2.0 - $j * $strap_pitch}]
+            set right [expr {$last + $dx1 + 0.60 + $strap / 2.0 + $j * $strap_pitch}]
+            set ys [dict get $buses $net]
+            foreach xs [list $left $right] {
+                rect metal3 [expr {$xs - $strap / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - $bus / 2.0}] \
+                    [expr {$xs + $strap / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $bus / 2.0}]
+                foreach y $ys {
+                    square via2 $xs $y $via
+                }
+            }
+            dict set ends $net [list [expr {$left - $strap / 2.0}] [expr {$right + $strap / 2.0}]]
+            incr j
+        } else {
+            dict set ends $net [list $x0 $x1]
+        }
+    }
+    dict for {net ys} $buses {
+        lassign [dict get $ends $net] a b
+        foreach y $ys {
+            rect metal2 $a [expr {$y - $bus / 2.0}] $b [expr {$y + $bus / 2.0}]
+        }
+    }
+
+    # guard ring, with the bulk buses landed on its sides
+    lassign [cell_box] bx0 by0 bx1 by1
+    set ring [ring_draw [dict get $kind ring] [expr {$bx0 - 0.60}] [expr {$by0 - 0.60}] \
+        [expr {$bx1 + 0.60}] [expr {$by1 + 0.60}] $ringwidth]
+    foreach y [dict get $buses $bulk] {
+        rect metal2 [expr {[dict get $ring left] - $half}] [expr {$y - $bus / 2.0}] \
+            [expr {[dict get $ring right] + $half}] [expr {$y + $bus / 2.0}]
+        square via1 [dict get $ring left] $y $via
+        square via1 [dict get $ring right] $y $via
+    }
+    return [dict create buses $buses ends $ends ring $ring]
+}
+
+# files
+
+proc kutro::prepare {out name} {
+    foreach folder {mag gds spice} extension {mag gds spice} {
+        file mkdir [file join $out $folder]
+        file delete -force [file join $out $folder $name.$extension]
+    }
+}
+
+proc kutro::write {out name netlist} {
+    set here [pwd]
+    cd [file join $out mag]
+    save $name
+    cd $here
+    gds write [file join $out gds $name.gds]
+    set channel [open [file join $out spice $name.spice] w]
+    puts -nonewline $channel $netlist
+    close $channel
+}
+
+source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] pair.tcl]

@@ -1,0 +1,48 @@
+# matched pair: A and B in common-centroid rows, dummies at the row ends
+
+proc kutro::pair {name args} {
+    set who kutro::pair
+    set p [options $who {device sg13_hv_nmos w 1.0 l 0.45 fingers 2 rows 1 ring 0.40 kit ihp-sg13g2 out build} $args]
+    check_name $who $name
+    check_kit $who [dict get $p kit]
+    set kind [check_device $who [dict get $p device]]
+    dict with p {}
+    check_range $who w $w [dict get $kind wmin] 50 um
+    check_range $who l $l [dict get $kind lmin] 20 um
+    check_count $who rows $rows 1 2
+    check_count $who fingers $fingers 2 32 1
+    check_range $who ring $ring 0.40 5.0 um
+
+    set pattern [pair_pattern $fingers $rows]
+    prepare $out $name
+    set drawn [array_draw $name $device $w $l $pattern {A ga B gb} {A da B db} s b $ring]
+
+    set index 1
+    foreach net {da db ga gb s} {
+        set y [lindex [dict get $drawn buses $net] 0]
+        set x [lindex [dict get $drawn ends $net] 0]
+        pin $net $index metal2 [expr {$x + 0.05}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.1}]
+        incr index
+    }
+    set guard [dict get $drawn ring]
+    set y [dict get $guard top]
+    set x [expr {([lindex [dict get $guard outer] 0] + [lindex [dict get $guard outer] 2]) / 2.0}]
+    pin b $index metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+
+    set devices {}
+    set count [dict create A 0 B 0 D 0]
+    foreach row $pattern {
+        foreach label $row {
+            set n [dict get $count $label]
+            dict incr count $label
+            switch $label {
+                A {set nodes {da ga s b}}
+                B {set nodes {db gb s b}}
+                D {set nodes {b b b b}}
+            }
+            lappend devices [mos_line X$label$n $nodes $device $w $l]
+        }
+    }
+    write $out $name [subckt $name {da db ga gb s b} $devices]
+    return $name
+}
