@@ -1,7 +1,8 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(shell echo 'source cells/prims.tcl; puts [dict keys $$cells]' | tclsh)
-PAIRS := $(filter kc_pair_%,$(CELLS))
+PAIRS := $(filter kc_pair_% kc_ppair_%,$(CELLS))
 RINGS := $(filter kc_ring_%,$(CELLS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
 
 .PHONY: all check check-rings check-centroid signoff test clean
@@ -22,7 +23,11 @@ check-centroid: all
 	tclsh checks/cells.tcl centroid $(PAIRS)
 
 signoff: all
-	signoff run signoff/kc_prims.toml
+	@for config in $(CONFIGS); do \
+	    start=$$(date +%s); signoff run $$config; rc=$$?; \
+	    echo "signoff time $$config: $$(( $$(date +%s) - start )) s"; \
+	    [ $$rc -eq 0 ] || exit $$rc; \
+	done
 
 test: check check-rings check-centroid signoff
 

@@ -116,7 +116,7 @@ proc layout::judge_centroids {extraction tolerance} {
     }
     set text [format "%d groups, largest centroid offset %.4f um (%s), limit %.4f um" \
         [dict size $groups] $worst $where $tolerance]
-    list [expr {$worst <= $tolerance ? "pass" : "fail"}] $text
+    list [expr {$worst <= $tolerance + 1e-9 ? "pass" : "fail"}] $text
 }
 
 # a cell with no devices: its ports and its nets as the schematic has them

@@ -1,0 +1,2 @@
+.subckt t_ring b
+.ends t_ring

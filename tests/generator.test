@@ -1,0 +1,53 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# good calls
+
+test generator-nmos-pair {an nmos pair writes its layout, GDS and schematic} -body {
+    set out [scratch nmos_pair]
+    lassign [generate {pair t_pair -device sg13_hv_nmos -w 1.0 -l 0.45 -fingers 2} $out] rc text files
+    set netlist [slurp [file join $out spice t_pair.spice]]
+    list $rc [lmap f $files {file tail $f}] [regexp -all -line {^X[AB]\d+ } $netlist] [regexp -all -line {^XD\d+ b b b b } $netlist]
+} -result {0 {t_pair.gds t_pair.mag t_pair.spice} 4 2}
+
+test generator-pmos-pair {a pmos pair in two rows writes its files} -body {
+    set out [scratch pmos_pair]
+    lassign [generate {pair t_ppair -device sg13_hv_pmos -w 0.5 -l 0.40 -fingers 2 -rows 2} $out] rc text files
+    list $rc [llength $files] [regexp -all {sg13_hv_pmos} [slurp [file join $out spice t_ppair.spice]]]
+} -result {0 3 8}
+
+test generator-ring {a p ring writes a schematic with port b and no device} -body {
+    set out [scratch ring]
+    lassign [generate {ring t_ring -type p -width 3 -height 2} $out] rc text files
+    list $rc [slurp [file join $out spice t_ring.spice]]
+} -result [list 0 ".subckt t_ring b\n.ends t_ring\n"]
+
+# bad calls stop with the parameter's name and write nothing
+
+foreach {name call pattern} {
+    l-nmos      {pair t -device sg13_hv_nmos -l 0.44}           {l = 0.44 is out of range; allowed 0.45 to 20 um}
+    l-pmos      {pair t -device sg13_hv_pmos -l 0.39}           {l = 0.39 is out of range; allowed 0.40 to 20 um}
+    w           {pair t -w 0.29}                                {w = 0.29 is out of range; allowed 0.30 to 50 um}
+    w-grid      {pair t -w 1.003}                               {w = 1.003 is off the 0.005 um grid}
+    fingers-odd {pair t -fingers 3}                             {fingers = 3 is odd}
+    fingers-one {pair t -fingers 1 -rows 2}                     {fingers = 1 is out of range}
+    fingers-text {pair t -fingers two}                          {fingers = two is out of range}
+    rows        {pair t -rows 3}                                {rows = 3 is out of range; allowed whole numbers 1 to 2}
+    device      {pair t -device sg13_lv_nmos}                   {device = sg13_lv_nmos is unknown}
+    kit-pair    {pair t -kit nokit}                             {kit = nokit is unknown; allowed: ihp-sg13g2}
+    option      {pair t -width 3}                               {-width is unknown}
+    name        {pair T}                                        {name = 'T' is not a cell name}
+    ring-type   {ring t -type x}                                {type = x is unknown; allowed: p, n}
+    ring-kit    {ring t -kit nokit}                             {kit = nokit is unknown}
+    ring-size   {ring t -width 0.5}                             {width = 0.5 is out of range; allowed 1.0 to 500 um}
+    ring-width  {ring t -ring 0.35}                             {ring = 0.35 is out of range; allowed 0.40 to 5.0 um}
+} {
+    test generator-bad-$name "$call stops and writes nothing" -body {
+        set out [scratch bad_$name]
+        lassign [generate $call $out] rc text files
+        list $rc [string match *[string map {[ \\[ ] \\] * \\*} $pattern]* $text] [file exists $out]
+    } -result {1 1 0}
+}
+
+cleanupTests

@@ -1,0 +1,67 @@
+# shared by the test files
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+lappend auto_path [file join $root lib]
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc scratch {name} {
+    global root
+    set folder [file join $root build scratch $name]
+    file delete -force $folder
+    return $folder
+}
+
+# a generator call in Magic: {rc text files} with the files written under out
+
+proc generate {call out} {
+    global magicrc cases
+    set rc [catch {exec env KUTRO_CALL=$call KUTRO_OUT=$out magic -dnull -noconsole -rcfile $magicrc \
+        [file join $cases generate.tcl] 2>@1} text]
+    set files [lsort [glob -nocomplain -types f -directory $out */*]]
+    list $rc $text $files
+}
+
+# a bench deck on stand-in cells: its printed figures, or an error
+
+proc run_deck {deck cells folder {vdd 1.5}} {
+    file mkdir $folder
+    set lines [split [slurp $deck] \n]
+    set text [join [list [lindex $lines 0] ".include [file normalize $cells]" {*}[lrange $lines 1 end] ".param vdd=$vdd"] \n]
+    spit [file join $folder run.sp] $text
+    set rc [catch {exec ngspice -b [file join $folder run.sp] 2>@1} output]
+    spit [file join $folder run.txt] $output
+    set errors [regexp -all -inline -line {^.*(?:[Ee]rror|unknown subckt|not found).*$} $output]
+    if {$rc || [llength $errors]} {
+        error "ngspice failed: [lindex [concat $errors [list [lindex [split $output \n] end]]] 0]"
+    }
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        if {![string is double -strict $value]} {
+            error "$name = $value is not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name, only: [dict keys $figures]"
+    }
+    dict get $figures $name
+}

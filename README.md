@@ -1,0 +1,71 @@
+# kutro-cells
+
+kutro-cells is a Magic Tcl library of matched layout primitives for the thick-oxide devices of the IHP SG13G2 open PDK (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and of the blocks built from them. Each primitive is one Tcl procedure. A call draws the layout in Magic and writes the SPICE subcircuit of the same structure from the same parameters, so LVS compares the drawing with an independent netlist. The first block, a fully differential class-AB amplifier with current-mode level shifting for a 1.5 V supply, follows the level-shifting paper (Section 2).
+
+## Set-up and use
+
+On a machine with the tools below, two commands do all the work from a fresh clone:
+
+    make          # every layout, GDS and schematic into build/
+    make test     # own tests and checks, then signoff run of every configuration
+
+`make test` ends with the sign-off verdict of each configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners, faults and the locked limits |
+| Magic 8.3 | layout generators, GDS output and the own layout checks |
+| ngspice | benches and their calibration tests |
+| tclsh 8.6 with tcltest | generators' parameter checks, own checks and tests |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device generators, models and rules |
+
+`.ci/run` installs what a fresh machine lacks, builds and runs `make test` with an empty HOME, prints `signoff/pending` and the time of each sign-off run.
+
+## Primitives
+
+| procedure | cells | structure |
+|---|---|---|
+| `kutro::pair NAME ?options?` | kc_pair_s, kc_pair_m, kc_pair_l (hv NMOS), kc_ppair_m (hv PMOS) | devices A and B in ABBA rows, or two cross-coupled rows, one dummy at each row end tied to bulk, guard ring of the device's type |
+| `kutro::ring NAME ?options?` | kc_ring_p_s, kc_ring_p_m, kc_ring_p_l | p+ ring in the substrate, or n+ ring in an n-well, around an empty box |
+
+Options of `kutro::pair`:
+
+| option | default | range |
+|---|---|---|
+| -device | sg13_hv_nmos | sg13_hv_nmos, sg13_hv_pmos |
+| -w | 1.0 | 0.30 to 50 um per finger |
+| -l | 0.45 | 0.45 um (NMOS) or 0.40 um (PMOS) to 20 um |
+| -fingers | 2 | even, 2 to 32 per device |
+| -rows | 1 | 1 (ABBA) or 2 (cross-coupled) |
+| -ring | 0.40 | 0.40 to 5.0 um guard-ring width |
+| -kit | ihp-sg13g2 | ihp-sg13g2 |
+| -out | build | output folder |
+
+Options of `kutro::ring` are -type (p or n), -width and -height of the inner box (1 to 500 um), -ring, -kit and -out. A parameter out of range stops the generator with a message that names it and the allowed range, and nothing is written.
+
+The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`.
+
+## Checks and benches
+
+| command | what it holds |
+|---|---|
+| `make check` | tcltest suite in tests/: parameter errors, finger patterns, bench calibration on ideal stand-ins, own checks on small cases |
+| `make check-centroid` | every pair, as Magic extracts it from its GDS, has A and B on one centroid within 0.01 um |
+| `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
+| `make signoff` | `signoff run` of signoff/kc_prims.toml |
+
+The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source, and prints the larger drain current over the smaller, less one, in percent.
+
+Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| lib/ | package kutro: primitives, routing, netlist writer |
+| cells/ | cell table and the Magic build script |
+| benches/ | ngspice decks |
+| checks/ | own layout checks |
+| signoff/ | configurations, locked limits, pending list |
+| tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
+| docs/ | review table |
