@@ -1,11 +1,11 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(shell echo 'source cells/prims.tcl; puts [dict keys $$cells]' | tclsh)
-PAIRS := $(filter kc_pair_% kc_ppair_%,$(CELLS))
+MATCHED := $(filter kc_pair_% kc_ppair_% kc_mirror_%,$(CELLS))
 RINGS := $(filter kc_ring_%,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
 
-.PHONY: all check check-rings check-centroid signoff test clean
+.PHONY: all check check-rings check-centroid check-protection signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds)
 
@@ -20,7 +20,10 @@ check-rings: all
 	tclsh checks/cells.tcl wiring $(RINGS)
 
 check-centroid: all
-	tclsh checks/cells.tcl centroid $(PAIRS)
+	tclsh checks/cells.tcl centroid $(MATCHED)
+
+check-protection: all
+	tclsh checks/cells.tcl protection $(MATCHED)
 
 signoff: all
 	@for config in $(CONFIGS); do \
@@ -29,7 +32,7 @@ signoff: all
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	done
 
-test: check check-rings check-centroid signoff
+test: check check-rings check-centroid check-protection signoff
 
 clean:
 	rm -rf build

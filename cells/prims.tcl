@@ -5,7 +5,13 @@ set cells {
     kc_pair_m   {pair -device sg13_hv_nmos -w 2.0 -l 1.0 -fingers 4 -rows 1}
     kc_pair_l   {pair -device sg13_hv_nmos -w 4.0 -l 2.0 -fingers 4 -rows 2 -ring 0.60}
     kc_ppair_m  {pair -device sg13_hv_pmos -w 2.0 -l 0.8 -fingers 2 -rows 2}
+    kc_mirror_s {mirror -device sg13_hv_nmos -w 1.0 -l 1.0 -ratios {1 1 10 10} -fingers 1 -rows 2}
+    kc_mirror_m {mirror -device sg13_hv_pmos -w 2.0 -l 2.0 -ratios {1 1 10 10} -fingers 1 -rows 1}
+    kc_mirror_l {mirror -device sg13_hv_pmos -w 3.0 -l 3.0 -ratios {1 1 10 10} -fingers 2 -rows 2 -ring 0.60}
     kc_ring_p_s {ring -type p -width 4.0 -height 4.0 -ring 0.40}
     kc_ring_p_m {ring -type p -width 12.0 -height 8.0 -ring 0.60}
     kc_ring_p_l {ring -type p -width 30.0 -height 20.0 -ring 1.00}
+    kc_ring_n_s {ring -type n -width 4.0 -height 4.0 -ring 0.40}
+    kc_ring_n_m {ring -type n -width 12.0 -height 8.0 -ring 0.60}
+    kc_ring_n_l {ring -type n -width 30.0 -height 20.0 -ring 1.00}
 }

@@ -1,32 +1,43 @@
-# tclsh checks/cells.tcl centroid|wiring CELL ...
-# layouts from build/gds, schematics from build/spice, extractions into build/check
+# tclsh checks/cells.tcl centroid|wiring|protection CELL ...
+# layouts from build/gds (build/mag for protection), schematics from build/spice, extractions into build/check
 
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv mode
 set names [lrange $argv 1 end]
-if {$mode ni {centroid wiring} || ![llength $names]} {
-    puts stderr "usage: tclsh checks/cells.tcl centroid|wiring CELL ..."
+if {$mode ni {centroid wiring protection} || ![llength $names]} {
+    puts stderr "usage: tclsh checks/cells.tcl centroid|wiring|protection CELL ..."
     exit 2
 }
 
 set failed 0
 foreach name $names {
-    set verdict fail
+    set results {}
     if {[catch {
-        set ext [layout::extract [file join $root build gds $name.gds] $name [file join $root build check $mode $name]]
-        set extraction [layout::read_ext $ext]
-        if {$mode eq "centroid"} {
-            lassign [layout::judge_centroids $extraction 0.01] verdict text
+        set folder [file join $root build check $mode $name]
+        if {$mode eq "protection"} {
+            set results [layout::protection [file join $root build mag $name.mag] $name $folder]
         } else {
-            lassign [layout::judge_wiring $extraction [file join $root build spice $name.spice]] verdict text
+            set extraction [layout::read_ext [layout::extract [file join $root build gds $name.gds] $name $folder]]
+            if {$mode eq "centroid"} {
+                lappend results [layout::judge_centroids $extraction 0.01]
+            } else {
+                lappend results [layout::judge_wiring $extraction [file join $root build spice $name.spice]]
+            }
         }
     } message]} {
-        set text $message
+        set results [list [list fail $message]]
     }
-    puts "$mode $name: [string toupper $verdict] $text"
-    if {$verdict ne "pass"} {
+    set good 1
+    foreach result $results {
+        lassign $result verdict text
+        puts "$mode $name: [string toupper $verdict] $text"
+        if {$verdict ne "pass"} {
+            set good 0
+        }
+    }
+    if {!$good} {
         incr failed
     }
 }

@@ -103,6 +103,45 @@ proc kutro::pair_pattern {fingers rows} {
     return $pattern
 }
 
+# units of integer ratios about a common centre: one row mirrored about its
+# middle, or two rows each the other turned by 180 degrees. Odd counts leave
+# single units, which go to the middle in symmetric pairs.
+
+proc kutro::spread {counts} {
+    set places {}
+    dict for {label count} $counts {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend places [list [expr {($i + 0.5) / $count}] $label]
+        }
+    }
+    lmap place [lsort -real -index 0 $places] {lindex $place 1}
+}
+
+proc kutro::mirror_pattern {counts rows} {
+    set halves {}
+    set odd {}
+    dict for {label count} $counts {
+        dict set halves $label [expr {$count / 2}]
+        if {$count % 2} {
+            lappend odd $label
+        }
+    }
+    set half [spread $halves]
+    if {$rows == 1} {
+        return [list [list D {*}$half {*}$odd {*}[lreverse $half] D]]
+    }
+    set middle [expr {[llength $half] / 2}]
+    set top [linsert $half $middle {*}[lmap {a b} $odd {set a}]]
+    set bottom [lreverse $top]
+    set last [expr {[llength $top] - 1 - $middle}]
+    set i 0
+    foreach {a b} $odd {
+        lset bottom [expr {$last - $i}] $b
+        incr i
+    }
+    list [list D {*}$top D] [list D {*}$bottom D]
+}
+
 # netlist writer
 
 proc kutro::number {value} {
@@ -398,3 +437,4 @@ proc kutro::write {out name netlist} {
 
 source [file join [file dirname [info script]] ring.tcl]
 source [file join [file dirname [info script]] pair.tcl]
+source [file join [file dirname [info script]] mirror.tcl]

@@ -23,6 +23,10 @@ foreach {name verdict} {
     a_past_limit fail
     y_past_limit fail
     one_group fail
+    mirror pass
+    mirror_singles_apart fail
+    mirror_singles_at_limit pass
+    mirror_singles_past_limit fail
 } {
     test centroid-$name "$name reads $verdict" -body {
         centroids $name
@@ -51,7 +55,12 @@ test wiring-ring {a ring with its one port passes} -body {
     lindex [wiring ring] 0
 } -result pass
 
+test wiring-ring-n {an n-well ring with the bare substrate under it passes} -body {
+    lindex [wiring ring_n] 0
+} -result pass
+
 foreach {name text} {
+    ring_n_tapped {2 nets in the layout, 1 in the schematic}
     ring_two_nets {2 nets in the layout, 1 in the schematic}
     ring_renamed {ports {vss} in the layout, {b} in the schematic}
     ring_device {1 devices in the layout, none in the schematic}

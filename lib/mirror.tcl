@@ -1,0 +1,79 @@
+# mirror array: devices of integer unit ratios on one gate line, common source
+
+proc kutro::mirror {name args} {
+    set who kutro::mirror
+    set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 ring 0.40 kit ihp-sg13g2 out build} $args]
+    check_name $who $name
+    check_kit $who [dict get $p kit]
+    set kind [check_device $who [dict get $p device]]
+    dict with p {}
+    check_range $who w $w [dict get $kind wmin] 50 um
+    check_range $who l $l [dict get $kind lmin] 20 um
+    check_count $who rows $rows 1 2
+    check_count $who fingers $fingers 1 8
+    check_range $who ring $ring 0.40 5.0 um
+    if {[llength $ratios] < 2 || [llength $ratios] > 8} {
+        fail $who ratios "= {$ratios} must list 2 to 8 devices"
+    }
+    set counts {}
+    set odd 0
+    set index 1
+    foreach ratio $ratios {
+        if {![string is integer -strict $ratio] || $ratio < 1} {
+            fail $who ratios "= {$ratios} holds $ratio; allowed positive whole numbers"
+        }
+        set count [expr {$ratio * $fingers}]
+        dict set counts $index $count
+        incr odd [expr {$count % 2}]
+        incr index
+    }
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    if {$total > 128} {
+        fail $who ratios "= {$ratios} at $fingers fingers a unit makes $total fingers; allowed at most 128"
+    }
+    if {$rows == 1 && $odd > 2} {
+        fail $who ratios "= {$ratios} at $fingers fingers a unit leaves $odd odd counts; one row takes at most 2"
+    }
+    if {$rows == 2 && $odd % 2} {
+        fail $who ratios "= {$ratios} at $fingers fingers a unit leaves $odd odd counts; two rows need an even number"
+    }
+
+    set pattern [mirror_pattern $counts $rows]
+    set drains {}
+    set gates {}
+    dict for {label count} $counts {
+        dict set drains $label d$label
+        dict set gates $label g
+    }
+    prepare $out $name
+    set drawn [array_draw $name $device $w $l $pattern $gates $drains s b $ring]
+
+    set ports [concat [dict values $drains] g s]
+    set index 1
+    foreach net $ports {
+        set y [lindex [dict get $drawn buses $net] 0]
+        set x [lindex [dict get $drawn ends $net] 0]
+        pin $net $index metal2 [expr {$x + 0.05}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.1}]
+        incr index
+    }
+    set guard [dict get $drawn ring]
+    set y [dict get $guard top]
+    set x [expr {([lindex [dict get $guard outer] 0] + [lindex [dict get $guard outer] 2]) / 2.0}]
+    pin b $index metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+
+    set devices {}
+    set seen {}
+    foreach row $pattern {
+        foreach label $row {
+            set n [expr {[dict exists $seen $label] ? [dict get $seen $label] : 0}]
+            dict set seen $label [expr {$n + 1}]
+            if {$label eq "D"} {
+                lappend devices [mos_line XD$n {b b b b} $device $w $l]
+            } else {
+                lappend devices [mos_line XM${label}_$n [list d$label g s b] $device $w $l]
+            }
+        }
+    }
+    write $out $name [subckt $name [concat $ports b] $devices]
+    return $name
+}

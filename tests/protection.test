@@ -1,0 +1,49 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root checks layout.tcl]
+
+set variants [scratch protection]
+exec env KUTRO_OUT=$variants magic -dnull -noconsole -rcfile $magicrc [file join $cases protection_variants.tcl] > [file join $root build scratch protection.txt] 2>@1
+
+proc protect {name} {
+    global variants
+    layout::protection [file join $variants mag $name.mag] $name [file join $variants check $name]
+}
+
+foreach {name verdict text} {
+    v_clean          pass {*closed p+ ring, dummies at both ends of every row}
+    v_pclean         pass {*closed n+ ring in n-well, dummies at both ends of every row}
+    v_no_ring        fail {6 nmos devices with no closed p+ ring around them*}
+    v_gap            fail {6 nmos devices with no closed p+ ring around them*}
+    v_wrong_type     fail {6 nmos devices with no closed p+ ring around them*}
+    v_no_first_dummy fail {*has no dummy at its first end}
+    v_no_last_dummy  fail {*has no dummy at its last end}
+    v_well_hole      fail {*the n-well does not fill the ring}
+} {
+    test protection-$name "$name reads $verdict" -body {
+        set results [protect $name]
+        list [llength $results] [lindex $results 0 0] [string match $text [lindex $results 0 1]]
+    } -result [list 1 $verdict 1]
+}
+
+test protection-missing {a missing layout fails} -body {
+    layout::protection [file join $cases nosuch.mag] nosuch [scratch protection_missing]
+} -returnCodes error -match glob -result {nosuch: no layout at *}
+
+test protection-garbled {a garbled layout fails} -body {
+    set folder [scratch protection_garbled]
+    file mkdir $folder
+    file copy [file join $cases garbled.mag] [file join $folder t_garbled.mag]
+    layout::protection [file join $folder t_garbled.mag] t_garbled [file join $folder check]
+} -returnCodes error -match glob -result {t_garbled: *}
+
+test protection-garbled-rect {a rect line that can't be read fails} -body {
+    layout::read_mag [file join $cases garbled.mag]
+} -returnCodes error -match glob -result {*a rect line that can't be read}
+
+test protection-no-devices {a layout with no MOS device fails} -body {
+    layout::judge_protection {} [dict create unit 0.005 devices {} ports {} nodes {}]
+} -result {{fail {no MOS device found}}}
+
+cleanupTests
