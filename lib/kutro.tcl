@@ -120,11 +120,23 @@ proc kutro::spread {counts} {
 proc kutro::mirror_pattern {counts rows} {
     set halves {}
     set odd {}
+    set big {}
     dict for {label count} $counts {
         dict set halves $label [expr {$count / 2}]
         if {$count % 2} {
             lappend odd $label
+            if {$count > 1} {
+                lappend big $label
+            }
         }
+    }
+
+    # an odd count above one has its centre on a finger only at the middle of an odd row
+    if {$rows == 1 && ([llength $odd] > 2 || ([llength $odd] == 2 && [llength $big]))} {
+        error "no common centroid in one row: only one odd count, or two odd counts of one unit, can share the middle"
+    }
+    if {$rows == 2 && ([llength $odd] % 2 || [llength $big])} {
+        error "no common centroid in two rows: odd counts must be single units, an even number of them"
     }
     set half [spread $halves]
     if {$rows == 1} {

@@ -16,7 +16,6 @@ proc kutro::mirror {name args} {
         fail $who ratios "= {$ratios} must list 2 to 8 devices"
     }
     set counts {}
-    set odd 0
     set index 1
     foreach ratio $ratios {
         if {![string is integer -strict $ratio] || $ratio < 1} {
@@ -24,21 +23,15 @@ proc kutro::mirror {name args} {
         }
         set count [expr {$ratio * $fingers}]
         dict set counts $index $count
-        incr odd [expr {$count % 2}]
         incr index
     }
     set total [tcl::mathop::+ {*}[dict values $counts]]
     if {$total > 128} {
         fail $who ratios "= {$ratios} at $fingers fingers a unit makes $total fingers; allowed at most 128"
     }
-    if {$rows == 1 && $odd > 2} {
-        fail $who ratios "= {$ratios} at $fingers fingers a unit leaves $odd odd counts; one row takes at most 2"
+    if {[catch {mirror_pattern $counts $rows} pattern]} {
+        fail $who ratios "= {$ratios} at $fingers fingers a unit in $rows rows has $pattern"
     }
-    if {$rows == 2 && $odd % 2} {
-        fail $who ratios "= {$ratios} at $fingers fingers a unit leaves $odd odd counts; two rows need an even number"
-    }
-
-    set pattern [mirror_pattern $counts $rows]
     set drains {}
     set gates {}
     dict for {label count} $counts {

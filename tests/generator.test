@@ -23,6 +23,20 @@ test generator-ring {a p ring writes a schematic with port b and no device} -bod
     list $rc [slurp [file join $out spice t_ring.spice]]
 } -result [list 0 ".subckt t_ring b\n.ends t_ring\n"]
 
+test generator-nmos-mirror {a one-row nmos mirror writes one device line a finger} -body {
+    set out [scratch nmos_mirror]
+    lassign [generate {mirror t_mirror -device sg13_hv_nmos -ratios {1 1 10 10} -rows 1} $out] rc text files
+    set netlist [slurp [file join $out spice t_mirror.spice]]
+    list $rc [regexp -line {^\.subckt t_mirror d1 d2 d3 d4 g s b$} $netlist] \
+        [lmap k {1 2 3 4} {regexp -all -line "^XM${k}_\\d+ d$k g s b " $netlist}] [regexp -all -line {^XD\d+ b b b b } $netlist]
+} -result {0 1 {1 1 10 10} 2}
+
+test generator-pmos-mirror {a two-row pmos mirror at two fingers a unit} -body {
+    set out [scratch pmos_mirror]
+    lassign [generate {mirror t_pmirror -device sg13_hv_pmos -ratios {1 1 10 10} -fingers 2 -rows 2} $out] rc text files
+    list $rc [regexp -all -line {^XM} [slurp [file join $out spice t_pmirror.spice]]]
+} -result {0 44}
+
 # bad calls stop with the parameter's name and write nothing
 
 foreach {name call pattern} {
@@ -38,6 +52,17 @@ foreach {name call pattern} {
     kit-pair    {pair t -kit nokit}                             {kit = nokit is unknown; allowed: ihp-sg13g2}
     option      {pair t -width 3}                               {-width is unknown}
     name        {pair T}                                        {name = 'T' is not a cell name}
+    ratios-zero {mirror t -ratios {1 0 10}}                     {ratios = {1 0 10} holds 0; allowed positive whole numbers}
+    ratios-text {mirror t -ratios {1 a}}                        {ratios = {1 a} holds a}
+    ratios-one  {mirror t -ratios {4}}                          {ratios = {4} must list 2 to 8 devices}
+    ratios-big  {mirror t -ratios {60 70}}                      {allowed at most 128}
+    ratios-odd1 {mirror t -ratios {1 1 1} -rows 1}              {in 1 rows has no common centroid in one row}
+    ratios-odd2 {mirror t -ratios {1 2} -rows 2}                {in 2 rows has no common centroid in two rows}
+    ratios-odd3 {mirror t -ratios {1 3} -rows 1}                {in 1 rows has no common centroid in one row}
+    ratios-odd4 {mirror t -ratios {3 5 4} -rows 2}              {in 2 rows has no common centroid in two rows}
+    mirror-l    {mirror t -device sg13_hv_pmos -l 0.35}         {l = 0.35 is out of range}
+    mirror-kit  {mirror t -kit nokit}                           {kit = nokit is unknown}
+    mirror-fingers {mirror t -fingers 0}                        {fingers = 0 is out of range; allowed whole numbers 1 to 8}
     ring-type   {ring t -type x}                                {type = x is unknown; allowed: p, n}
     ring-kit    {ring t -kit nokit}                             {kit = nokit is unknown}
     ring-size   {ring t -width 0.5}                             {width = 0.5 is out of range; allowed 1.0 to 500 um}

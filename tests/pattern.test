@@ -41,6 +41,66 @@ foreach {fingers rows} {2 1 4 1 8 1 2 2 4 2 6 2} {
     } -result [list 1 [expr {2 * $fingers / $rows}]]
 }
 
+proc counts {ratios} {
+    set counts {}
+    set k 1
+    foreach ratio $ratios {
+        dict set counts $k $ratio
+        incr k
+    }
+    return $counts
+}
+
+test pattern-mirror-one-row {1:1:10:10 in one row: the tens interleaved, the ones in the middle} -body {
+    kutro::mirror_pattern [counts {1 1 10 10}] 1
+} -result {{D 3 4 3 4 3 4 3 4 3 4 1 2 4 3 4 3 4 3 4 3 4 3 D}}
+
+test pattern-mirror-two-rows {1:1:10:10 in two rows, each the other turned} -body {
+    kutro::mirror_pattern [counts {1 1 10 10}] 2
+} -result {{D 3 4 3 4 3 1 4 3 4 3 4 D} {D 4 3 4 3 4 2 3 4 3 4 3 D}}
+
+foreach {ratios rows} {{1 1 10 10} 1 {1 1 10 10} 2 {2 2 20 20} 2 {1 3} 1 {3 5 4} 2 {1 1 1 1 6} 2 {2 4 6} 1} {
+    test pattern-mirror-centroid-[join $ratios :]-$rows "$ratios in $rows rows: groups of two or more on the centre, single units about it" -body {
+        set pattern [kutro::mirror_pattern [counts $ratios] $rows]
+        set places {}
+        set r 0
+        foreach row $pattern {
+            set k 0
+            foreach label $row {
+                if {$label ne "D"} {
+                    dict lappend places $label [list $k $r]
+                }
+                incr k
+            }
+            incr r
+        }
+        set all [concat {*}[dict values $places]]
+        set cx [expr {[tcl::mathop::+ {*}[lmap p $all {lindex $p 0}]] / double([llength $all])}]
+        set cy [expr {[tcl::mathop::+ {*}[lmap p $all {lindex $p 1}]] / double([llength $all])}]
+        set singles {}
+        set off 0
+        dict for {label units} $places {
+            if {[llength $units] == 1} {
+                lappend singles {*}$units
+                continue
+            }
+            set x [expr {[tcl::mathop::+ {*}[lmap p $units {lindex $p 0}]] / double([llength $units])}]
+            set y [expr {[tcl::mathop::+ {*}[lmap p $units {lindex $p 1}]] / double([llength $units])}]
+            if {abs($x - $cx) > 1e-9 || abs($y - $cy) > 1e-9} {
+                incr off
+            }
+        }
+        if {[llength $singles]} {
+            set x [expr {[tcl::mathop::+ {*}[lmap p $singles {lindex $p 0}]] / double([llength $singles])}]
+            set y [expr {[tcl::mathop::+ {*}[lmap p $singles {lindex $p 1}]] / double([llength $singles])}]
+            if {abs($x - $cx) > 1e-9 || abs($y - $cy) > 1e-9} {
+                incr off
+            }
+        }
+        list $off [llength $all] [lsort -unique [lmap row $pattern {llength $row}]]
+    } -result [list 0 [tcl::mathop::+ {*}$ratios] [expr {[tcl::mathop::+ {*}$ratios] / $rows + 2}]]
+}
+
 test netlist-subckt {the netlist writer gives one line a device} -body {
     kutro::subckt t {a b} [list [kutro::mos_line X1 {a b b b} sg13_hv_nmos 1.5 0.45]]
 } -result ".subckt t a b\nX1 a b b b sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1\n.ends t\n"
