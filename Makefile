@@ -1,6 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(shell echo 'source cells/prims.tcl; puts [dict keys $$cells]' | tclsh)
 MATCHED := $(filter kc_pair_% kc_ppair_% kc_mirror_%,$(CELLS))
+ARRAYS := $(filter kc_rarray_% kc_carray_%,$(CELLS))
 RINGS := $(filter kc_ring_%,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
@@ -20,7 +21,7 @@ check-rings: all
 	tclsh checks/cells.tcl wiring $(RINGS)
 
 check-centroid: all
-	tclsh checks/cells.tcl centroid $(MATCHED)
+	tclsh checks/cells.tcl centroid $(MATCHED) $(ARRAYS)
 
 check-protection: all
 	tclsh checks/cells.tcl protection $(MATCHED)

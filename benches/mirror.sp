@@ -49,6 +49,8 @@ foreach size s m l
   let e4 = abs(i(v4_$size) / (10 * unit) - 1)
   let e34 = (e3 + e4 + abs(e3 - e4)) / 2
   let err_{$size}_pct = 100 * (e2 + e34 + abs(e2 - e34)) / 2
+  * a failed line must not leave the last size's values behind
+  unlet unit e2 e3 e4 e34
 end
 print err_s_pct err_m_pct err_l_pct
 .endc

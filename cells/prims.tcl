@@ -8,6 +8,9 @@ set cells {
     kc_mirror_s {mirror -device sg13_hv_nmos -w 1.0 -l 1.0 -ratios {1 1 10 10} -fingers 1 -rows 2}
     kc_mirror_m {mirror -device sg13_hv_pmos -w 2.0 -l 2.0 -ratios {1 1 10 10} -fingers 1 -rows 1}
     kc_mirror_l {mirror -device sg13_hv_pmos -w 3.0 -l 3.0 -ratios {1 1 10 10} -fingers 2 -rows 2 -ring 0.60}
+    kc_rarray_s {rarray -w 0.5 -l 8.0 -resistors {r1 1 2 r2 10 2 r20 10 1 r100 50 1}}
+    kc_rarray_m {rarray -w 1.0 -l 20.0 -resistors {r1 1 2 r2 10 2 r20 10 1 r100 50 1}}
+    kc_rarray_l {rarray -w 3.0 -l 60.0 -resistors {r1 1 2 r2 10 2 r20 10 1 r100 50 1} -ring 0.60}
     kc_ring_p_s {ring -type p -width 4.0 -height 4.0 -ring 0.40}
     kc_ring_p_m {ring -type p -width 12.0 -height 8.0 -ring 0.60}
     kc_ring_p_l {ring -type p -width 30.0 -height 20.0 -ring 1.00}

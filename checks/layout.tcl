@@ -84,18 +84,59 @@ proc layout::read_ext {path} {
     return $result
 }
 
-# matched groups: devices alike in model and nets; shorted dummies left out
+# matched groups: transistors alike in model and nets, resistors and capacitors
+# joined through nets that are no port into one named element; shorted dummies left out
 
 proc layout::groups {extraction} {
     set groups {}
+    set ports [dict get $extraction ports]
+    set parent {}
+    set passive {}
+    set index 0
     foreach device [dict get $extraction devices] {
-        set nets [lsort -unique [dict get $device terminals]]
+        set passive_model [regexp {^(rppd|rhigh|rsil|cap_cmim)$} [dict get $device model]]
+        # a resistor's first terminal in Magic's extraction is its own body
+        set nets [lsort -unique [lrange [dict get $device terminals] $passive_model end]]
         if {[llength $nets] == 1} {
             continue
         }
-        dict lappend groups [list [dict get $device model] {*}$nets] $device
+        if {!$passive_model} {
+            dict lappend groups [list [dict get $device model] {*}$nets] $device
+            continue
+        }
+        dict set passive $index $device
+        dict set parent $index $index
+        foreach net $nets {
+            if {$net in $ports} {
+                continue
+            }
+            if {[dict exists $parent net:$net]} {
+                dict set parent [find $parent $index] [find $parent net:$net]
+            } else {
+                dict set parent net:$net [find $parent $index]
+            }
+        }
+        incr index
+    }
+    dict for {index device} $passive {
+        set root [find $parent $index]
+        set ends [lsort [lmap net [lrange [dict get $device terminals] 1 end] {expr {$net in $ports ? $net : [continue]}}]]
+        dict lappend members $root $device
+        dict lappend named $root {*}$ends
+    }
+    if {[info exists members]} {
+        dict for {root devices} $members {
+            dict lappend groups [list [dict get [lindex $devices 0] model] {*}[lsort -unique [dict get $named $root]]] {*}$devices
+        }
     }
     return $groups
+}
+
+proc layout::find {parent key} {
+    while {[dict get $parent $key] ne $key} {
+        set key [dict get $parent $key]
+    }
+    return $key
 }
 
 proc layout::centroid {devices unit} {

@@ -450,3 +450,5 @@ proc kutro::write {out name netlist} {
 source [file join [file dirname [info script]] ring.tcl]
 source [file join [file dirname [info script]] pair.tcl]
 source [file join [file dirname [info script]] mirror.tcl]
+source [file join [file dirname [info script]] rarray.tcl]
+source [file join [file dirname [info script]] gds.tcl]

@@ -27,6 +27,9 @@ foreach {name verdict} {
     mirror_singles_apart fail
     mirror_singles_at_limit pass
     mirror_singles_past_limit fail
+    rarray pass
+    rarray_at_limit pass
+    rarray_shifted fail
 } {
     test centroid-$name "$name reads $verdict" -body {
         centroids $name
@@ -36,6 +39,11 @@ foreach {name verdict} {
 test centroid-offset {the offset is half the distance between two equal groups} -body {
     lindex [layout::judge_centroids [layout::read_ext [file join $cases ext b_past_limit.ext]] 0.01] 1
 } -match glob -result {2 groups, largest centroid offset 0.0105 um*}
+
+test centroid-resistor-groups {resistors join through their inner nets into named elements} -body {
+    set groups [layout::groups [layout::read_ext [file join $cases ext rarray.ext]]]
+    lmap {key devices} $groups {list $key [llength $devices]}
+} -result {{{rppd sa sb} 2} {{rppd ra rb} 2}}
 
 test centroid-garbled {a device line that can't be read fails} -body {
     centroids garbled

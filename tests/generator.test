@@ -1,6 +1,7 @@
 package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+package require kutro
 
 # good calls
 
@@ -37,6 +38,30 @@ test generator-pmos-mirror {a two-row pmos mirror at two fingers a unit} -body {
     list $rc [regexp -all -line {^XM} [slurp [file join $out spice t_pmirror.spice]]]
 } -result {0 44}
 
+test generator-rarray {an rppd array writes one rppd a unit and EXTBlock over every body} -body {
+    set out [scratch rarray]
+    lassign [generate {rarray t_rarray -w 0.5 -l 1.0 -resistors {ra 1 2 rb 3 2 rc 4 1}} $out] rc text files
+    set netlist [slurp [file join $out spice t_rarray.spice]]
+    set marks [gds_shapes [file join $out gds t_rarray.gds] 111]
+    list $rc [regexp -line {^\.subckt t_rarray rap ran rbp rbn rcp rcn b$} $netlist] [regexp -all -line {^XR\d+ .* rppd w=0.5u l=1u m=1 b=0$} $netlist] \
+        [regexp -all -line {^XRD\d+ b b b rppd } $netlist] [llength $marks] [lrange [lindex $marks 0] 0 3]
+} -result {0 1 12 2 14 {-450 -500 450 -500}}
+
+test generator-rarray-series {a series string of three units runs port, link, link, port} -body {
+    set out [scratch rarray_series]
+    generate {rarray t_series -resistors {ra 1 2 rb 3 2}} $out
+    set lines [regexp -all -inline -line {^XR\d+ \S+ \S+} [slurp [file join $out spice t_series.spice]]]
+    lsort [lmap line $lines {lrange $line 1 2}]
+} -result {{rap ran} {rap ran} {rb_0_1 rb_0_0} {rb_0_1 rbn} {rb_1_1 rb_1_0} {rb_1_1 rbn} {rbp rb_0_0} {rbp rb_1_0}}
+
+test gds-boxes-missing {marking a structure that the GDS lacks fails} -body {
+    kutro::gds_boxes [file join $root build scratch rarray gds t_rarray.gds] nosuch 111 0 {{0 0 1 1}}
+} -returnCodes error -match glob -result {*no structure nosuch}
+
+test gds-boxes-garbled {marking a file that is no GDS fails} -body {
+    kutro::gds_boxes [file join $cases garbled.mag] t 111 0 {{0 0 1 1}}
+} -returnCodes error -match glob -result {*}
+
 # bad calls stop with the parameter's name and write nothing
 
 foreach {name call pattern} {
@@ -63,6 +88,16 @@ foreach {name call pattern} {
     mirror-l    {mirror t -device sg13_hv_pmos -l 0.35}         {l = 0.35 is out of range}
     mirror-kit  {mirror t -kit nokit}                           {kit = nokit is unknown}
     mirror-fingers {mirror t -fingers 0}                        {fingers = 0 is out of range; allowed whole numbers 1 to 8}
+    rarray-zero {rarray t -resistors {ra 0 2 rb 10 2}}          {holds 0 units; allowed positive whole numbers}
+    rarray-half {rarray t -resistors {ra 1.5 2 rb 10 2}}        {holds 1.5 units}
+    rarray-list {rarray t -resistors {ra 1 2 rb 10}}            {must list 2 to 8 resistors as name series parallel}
+    rarray-name {rarray t -resistors {ra 1 2 ra 10 2}}          {names ra; allowed distinct names}
+    rarray-w    {rarray t -w 0.45}                              {w = 0.45 is out of range; allowed 0.50 to 20 um}
+    rarray-l    {rarray t -l 0.45}                              {l = 0.45 is out of range; allowed 0.50 to 100 um}
+    rarray-odd  {rarray t -resistors {ra 3 1 rb 1 1}}           {has no common centroid in one row}
+    rarray-many {rarray t -resistors {ra 100 2 rb 10 10}}       {makes 300 units; allowed at most 256}
+    rarray-device {rarray t -device rhigh}                      {device = rhigh is unknown; allowed: rppd}
+    rarray-kit  {rarray t -kit nokit}                           {kit = nokit is unknown}
     ring-type   {ring t -type x}                                {type = x is unknown; allowed: p, n}
     ring-kit    {ring t -kit nokit}                             {kit = nokit is unknown}
     ring-size   {ring t -width 0.5}                             {width = 0.5 is out of range; allowed 1.0 to 500 um}

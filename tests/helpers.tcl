@@ -51,8 +51,8 @@ proc run_deck {deck cells folder {vdd 1.5}} {
     }
     set figures {}
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        if {![string is double -strict $value]} {
-            error "$name = $value is not a number"
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$name = $value is not a finite number"
         }
         dict set figures $name $value
     }
@@ -64,4 +64,32 @@ proc figure {figures name} {
         error "no figure $name, only: [dict keys $figures]"
     }
     dict get $figures $name
+}
+
+# boundaries on one layer of a GDS file, as lists of corner coordinates in database units
+
+proc gds_shapes {path layer} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set at 0
+    set shapes {}
+    set current ""
+    while {$at + 4 <= [string length $data]} {
+        binary scan $data @${at}Sucu length type
+        if {$length < 4} {
+            error "$path: broken record at byte $at"
+        }
+        switch $type {
+            13 {binary scan $data @[expr {$at + 4}]S current}
+            16 {
+                if {$current == $layer} {
+                    binary scan $data @[expr {$at + 4}]I[expr {($length - 4) / 4}] xy
+                    lappend shapes $xy
+                }
+            }
+        }
+        incr at $length
+    }
+    return $shapes
 }
