@@ -15,7 +15,7 @@ Each finding of the design review, and each case of the second review of the pla
 | DR7 | the gain-1 slew bench pins the outputs | slew bench prints vocm_v within 100 mV of vcm | open, amplifier benches |
 | DR8 | single-ended PSRR measures the common-mode slope | psrr bench on the differential output, slope printed apart | open, amplifier benches |
 | DR9 | the amplifier steps and CI do not fit their budgets | `.ci/run` prints the time of each sign-off run and its own total | closed, times printed by every CI run |
-| DR10 | Magic omits EXTBlock over rppd | LVS of every rarray cell | open, rppd array |
+| DR10 | Magic omits EXTBlock over rppd | LVS of every rarray cell | closed, the build adds 111/0 over every rppd body and signoff's lvs passes kc_rarray_s, kc_rarray_m and kc_rarray_l; a build without the boxes failed lvs with "the resistor has no EXTBlock (111/0), so it is no device" |
 
 ## Second review of the plan
 
@@ -26,7 +26,7 @@ The four cases were found by reading the plan. None of the parts that cases 1 to
 | SR1 | the auxiliary loop has no compensation and no stability bench, so an oscillating block can pass every row | yes, no bench probes the loop through Vo1 and Q, and the sizing list compensates only the main amplifier | not built yet, pending row kutro:bench:aux_loop |
 | SR2 | both common-mode rejection rows run without mismatch, which is what limits them | yes, the input error is d or e per volt of input common mode, so CMRR is about 1/d, and 4.5 mV um over 1000 um2 at gm/ID of 10 gives d of 0.14 % (57 dB at one sigma) | not built yet, pending row kutro:bench:cm_rejection_mismatch |
 | SR3 | with the auxiliary-unit balance the vcm pin has no effect on the output common mode | yes, a sink of ICM/11 gives (R1 + R2) ICM/11 = R1 ICM with R2 = 10 R1, and the network equation then reduces to Vo = VCMinp | not built yet, pending row kutro:bench:op_vcm_apart |
-| SR4 | nothing checks that matched devices are drawn common-centroid | yes, LVS, DRC, the protection check and the ratio benches all pass an AABB pair | fixed for the pairs and mirrors by `make check-centroid` and the fault pair_aabb, pending row kutro:check:centroid for the rppd and cap_cmim arrays not built yet |
+| SR4 | nothing checks that matched devices are drawn common-centroid | yes, LVS, DRC, the protection check and the ratio benches all pass an AABB pair | fixed for the pairs, mirrors and rppd arrays by `make check-centroid` and the faults pair_aabb and rarray_shifted, pending row kutro:check:centroid for the cap_cmim arrays not built yet |
 
 ### Rules for the parts not built yet
 
