@@ -11,6 +11,9 @@ set cells {
     kc_rarray_s {rarray -w 0.5 -l 8.0 -resistors {r1 1 2 r2 10 2 r20 10 1 r100 50 1}}
     kc_rarray_m {rarray -w 1.0 -l 20.0 -resistors {r1 1 2 r2 10 2 r20 10 1 r100 50 1}}
     kc_rarray_l {rarray -w 3.0 -l 60.0 -resistors {r1 1 2 r2 10 2 r20 10 1 r100 50 1} -ring 0.60}
+    kc_carray_s {carray -w 3.0 -l 6.4 -capacitors {c10 10 c1 1}}
+    kc_carray_m {carray -w 5.0 -l 6.4 -capacitors {c20 20 c2 2}}
+    kc_carray_l {carray -w 10.0 -l 12.0 -capacitors {c10 10 c4 4 c2 2}}
     kc_ring_p_s {ring -type p -width 4.0 -height 4.0 -ring 0.40}
     kc_ring_p_m {ring -type p -width 12.0 -height 8.0 -ring 0.60}
     kc_ring_p_l {ring -type p -width 30.0 -height 20.0 -ring 1.00}

@@ -96,7 +96,8 @@ proc layout::groups {extraction} {
     foreach device [dict get $extraction devices] {
         set passive_model [regexp {^(rppd|rhigh|rsil|cap_cmim)$} [dict get $device model]]
         # a resistor's first terminal in Magic's extraction is its own body
-        set nets [lsort -unique [lrange [dict get $device terminals] $passive_model end]]
+        set body [regexp {^(rppd|rhigh|rsil)$} [dict get $device model]]
+        set nets [lsort -unique [lrange [dict get $device terminals] $body end]]
         if {[llength $nets] == 1} {
             continue
         }
@@ -120,7 +121,8 @@ proc layout::groups {extraction} {
     }
     dict for {index device} $passive {
         set root [find $parent $index]
-        set ends [lsort [lmap net [lrange [dict get $device terminals] 1 end] {expr {$net in $ports ? $net : [continue]}}]]
+        set body [regexp {^(rppd|rhigh|rsil)$} [dict get $device model]]
+        set ends [lsort [lmap net [lrange [dict get $device terminals] $body end] {expr {$net in $ports ? $net : [continue]}}]]
         dict lappend members $root $device
         dict lappend named $root {*}$ends
     }

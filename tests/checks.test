@@ -30,6 +30,9 @@ foreach {name verdict} {
     rarray pass
     rarray_at_limit pass
     rarray_shifted fail
+    carray pass
+    carray_at_limit pass
+    carray_shifted fail
 } {
     test centroid-$name "$name reads $verdict" -body {
         centroids $name

@@ -54,6 +54,14 @@ test generator-rarray-series {a series string of three units runs port, link, li
     lsort [lmap line $lines {lrange $line 1 2}]
 } -result {{rap ran} {rap ran} {rb_0_1 rb_0_0} {rb_0_1 rbn} {rb_1_1 rb_1_0} {rb_1_1 rbn} {rbp rb_0_0} {rbp rb_1_0}}
 
+test generator-carray {a cap_cmim array writes its units top plate first, inside a ring of shorted dummies} -body {
+    set out [scratch carray]
+    lassign [generate {carray t_carray -w 3.0 -l 6.4 -capacitors {ca 4 cb 1}} $out] rc text files
+    set netlist [slurp [file join $out spice t_carray.spice]]
+    list $rc [regexp -line {^\.subckt t_carray cap can cbp cbn b$} $netlist] [regexp -all -line {^XC\d+ cap can cap_cmim w=3u l=6.4u m=1$} $netlist] \
+        [regexp -all -line {^XC\d+ cbp cbn cap_cmim } $netlist] [regexp -all -line {^XCD\d+ b b cap_cmim } $netlist]
+} -result {0 1 4 1 16}
+
 test gds-boxes-missing {marking a structure that the GDS lacks fails} -body {
     kutro::gds_boxes [file join $root build scratch rarray gds t_rarray.gds] nosuch 111 0 {{0 0 1 1}}
 } -returnCodes error -match glob -result {*no structure nosuch}
@@ -98,6 +106,17 @@ foreach {name call pattern} {
     rarray-many {rarray t -resistors {ra 100 2 rb 10 10}}       {makes 300 units; allowed at most 256}
     rarray-device {rarray t -device rhigh}                      {device = rhigh is unknown; allowed: rppd}
     rarray-kit  {rarray t -kit nokit}                           {kit = nokit is unknown}
+    carray-zero {carray t -capacitors {ca 0 cb 1}}              {holds 0 units; allowed positive whole numbers}
+    carray-half {carray t -capacitors {ca 2.5 cb 1}}            {holds 2.5 units}
+    carray-list {carray t -capacitors {ca 4}}                   {must list 2 to 4 capacitors as name and unit count}
+    carray-name {carray t -capacitors {ca 4 ca 1}}              {names ca; allowed distinct names}
+    carray-w    {carray t -w 2.25}                              {w = 2.25 is out of range; allowed 2.30 to 30 um}
+    carray-l    {carray t -l 6.35}                              {l = 6.35 is out of range; allowed 6.40 to 30 um}
+    carray-l3   {carray t -l 8.0 -capacitors {ca 4 cb 2 cc 2}}  {l = 8.0 is out of range; allowed 10.40 to 30 um}
+    carray-odd  {carray t -capacitors {ca 3 cb 1}}              {has no common centroid in one row}
+    carray-many {carray t -capacitors {ca 60 cb 6}}             {makes 66 units; allowed at most 64}
+    carray-device {carray t -device cap_rfcmim}                 {device = cap_rfcmim is unknown; allowed: cap_cmim}
+    carray-kit  {carray t -kit nokit}                           {kit = nokit is unknown}
     ring-type   {ring t -type x}                                {type = x is unknown; allowed: p, n}
     ring-kit    {ring t -kit nokit}                             {kit = nokit is unknown}
     ring-size   {ring t -width 0.5}                             {width = 0.5 is out of range; allowed 1.0 to 500 um}
