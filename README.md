@@ -28,6 +28,7 @@ On a machine with the tools below, two commands do all the work from a fresh clo
 | `kutro::pair NAME ?options?` | kc_pair_s, kc_pair_m, kc_pair_l (hv NMOS), kc_ppair_m (hv PMOS) | devices A and B in ABBA rows, or two cross-coupled rows, one dummy at each row end tied to bulk, guard ring of the device's type |
 | `kutro::mirror NAME ?options?` | kc_mirror_s (hv NMOS), kc_mirror_m, kc_mirror_l (hv PMOS) | devices of integer unit ratios (1:1:10:10 by default) on one gate line and a common source, interleaved about a common centroid in one row or two, dummies and guard ring as for the pair |
 | `kutro::rarray NAME ?options?` | kc_rarray_s, kc_rarray_m, kc_rarray_l | rppd units of one size in one row, joined in series and parallel into named resistors, each centred on the row's middle, a dummy unit at each end tied to bulk, p+ ring around |
+| `kutro::carray NAME ?options?` | kc_carray_s, kc_carray_m, kc_carray_l | cap_cmim units of one size in one row, joined in parallel into named capacitors about a common centroid, inside a ring of dummy units whose plates are tied to port b |
 | `kutro::ring NAME ?options?` | kc_ring_p_s, kc_ring_p_m, kc_ring_p_l, kc_ring_n_s, kc_ring_n_m, kc_ring_n_l | p+ ring in the substrate, or n+ ring in an n-well, around an empty box |
 
 Options of `kutro::pair`:
@@ -47,23 +48,25 @@ Options of `kutro::mirror` are those of the pair, except that -fingers (1 to 8) 
 
 Options of `kutro::rarray` are -w (0.50 to 20 um) and -l (0.50 to 100 um) of the unit, -resistors as a list of name, series count and parallel count for 2 to 8 resistors (at most 256 units), -device (rppd), -ring, -kit and -out. The primitive cells hold the amplifier's set: R1 of two parallel units, R2 of two strings of ten, 20 R1 of ten and 10 R2 of fifty units in series. A resistor of two units keeps them beside the middle of the row, so that its port wiring stays short. Each unit is drawn by the kit's rppd generator with bar 0, and the build adds an EXTBlock (111/0) box over every rppd body to the GDS, which Magic leaves out and the kit's LVS needs.
 
+Options of `kutro::carray` are -w (2.30 to 30 um) and -l of the unit, -capacitors as a list of name and unit count for 2 to 4 capacitors (at most 64 units), -device (cap_cmim), -kit and -out. Top plates are joined by TopMetal2 tracks of 2 um at a 4 um pitch across the active row, so l must be at least 4 um per capacitor less 1.6 um. Bottom plates are joined by Metal4 tracks under the row. kc_carray_s holds a capacitor of ten units and one of a single unit, a tenth of it. The units are drawn by the kit's cap_cmim generator, without the guard setting that would make them cap_rfcmim, and the top plate comes first in each device.
+
 Options of `kutro::ring` are -type (p or n), -width and -height of the inner box (1 to 500 um), -ring, -kit and -out. A parameter out of range stops the generator with a message that names it and the allowed range, and nothing is written.
 
-The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's are d1 to dn, g, s and b. The rppd array's are NAMEp and NAMEn for each resistor, and b. The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`.
+The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's are d1 to dn, g, s and b. The rppd array's are NAMEp and NAMEn for each resistor, and b. The cap_cmim array's are NAMEp (top plate) and NAMEn (bottom plate) for each capacitor, and b. The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`.
 
 ## Checks and benches
 
 | command | what it holds |
 |---|---|
 | `make check` | tcltest suite in tests/: parameter errors, finger patterns, bench calibration on ideal stand-ins, own checks on small cases |
-| `make check-centroid` | every pair, mirror and rppd array, as Magic extracts it from its GDS (resistor units joined through their inner nets into named resistors), has each group of two or more matched devices on the common centroid within 0.01 um, and its single units centred there together |
+| `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on the common centroid within 0.01 um, and its single units centred there together |
 | `make check-protection` | every pair and mirror, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml |
 
-The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source, and prints the larger drain current over the smaller, less one, in percent. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5.
+The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source, and prints the larger drain current over the smaller, less one, in percent. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor.
 
-Planted faults are patches in tests/faults that signoff applies to a copy of the project: pair_aabb (a pair drawn AABB, caught by `make check-centroid`) ring_removed (kc_pair_m drawn with no ring, caught by `make check-protection`) and rarray_shifted (the rppd row repeated in place of mirrored, caught by `make check-centroid`).
+Planted faults are patches in tests/faults that signoff applies to a copy of the project: pair_aabb (a pair drawn AABB, caught by `make check-centroid`) ring_removed (kc_pair_m drawn with no ring, caught by `make check-protection`) rarray_shifted (the rppd row repeated in place of mirrored) and carray_sorted (the cap_cmim units sorted by capacitor), both caught by `make check-centroid`.
 
 Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run.
 
