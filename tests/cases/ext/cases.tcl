@@ -1,0 +1,86 @@
+# tclsh tests/cases/ext/cases.tcl: writes the extraction cases of the layout-check tests beside it
+
+set here [file dirname [file normalize [info script]]]
+
+proc mos {gate x {y 0} {drain ""}} {
+    if {$drain eq ""} {
+        set drain d$gate
+    }
+    if {$gate eq "b"} {
+        return "device msubckt sg13_hv_nmos $x $y [expr {$x + 1}] [expr {$y + 1}] l=90 w=200 \"b\" \"b\" 180 0 \"b\" 0 0 \"b\" 400 13600,536"
+    }
+    return "device msubckt sg13_hv_nmos $x $y [expr {$x + 1}] [expr {$y + 1}] l=90 w=200 \"b\" \"$gate\" 180 0 \"s\" 200 13600,536 \"$drain\" 200 13600,536"
+}
+
+proc unit {drain x} {
+    return "device msubckt sg13_hv_nmos $x 0 [expr {$x + 1}] 1 l=90 w=200 \"b\" \"g\" 180 0 \"s\" 200 13600,536 \"$drain\" 200 13600,536"
+}
+
+proc res {x a b {body ""}} {
+    if {$body eq ""} {
+        set body $x
+    }
+    return "device rsubckt rppd $x 0 [expr {$x + 1}] 1 w=100 l=1600 \"b\" \"a_$body#\" 0 0 \"$a\" 100 8600,372 \"$b\" 100 8600,372"
+}
+
+proc cap {x top bottom} {
+    return "device csubckt cap_cmim $x 0 [expr {$x + 1}] 1 w=600 l=1280 \"None\" \"$top\" 2928 0 \"$bottom\" 0 43718400,64176"
+}
+
+proc ports {names layer} {
+    lmap name $names {string cat "port \"$name\" 1 0 0 1 1 $layer"}
+}
+
+proc case {name lines} {
+    global here
+    set channel [open [file join $here $name.ext] w]
+    puts $channel "# written by tests/cases/ext/cases.tcl"
+    foreach line $lines {
+        puts $channel $line
+    }
+    close $channel
+}
+
+set scale {{scale 1000 1 0.05}}
+set dummy0 [list [mos b 0]]
+
+# pairs: offsets of 40 and 42 units at 0.0005 um are 0.0100 and 0.0105 um from the common centroid
+case abba [concat $scale $dummy0 [list [mos ga 1000] [mos gb 2000] [mos gb 3000] [mos ga 4000] [mos b 5000]]]
+case aabb [concat $scale $dummy0 [list [mos ga 1000] [mos ga 2000] [mos gb 3000] [mos gb 4000] [mos b 5000]]]
+case b_at_limit [concat $scale [list [mos ga 1000] [mos gb 2040] [mos gb 3040] [mos ga 4000]]]
+case b_past_limit [concat $scale [list [mos ga 1000] [mos gb 2042] [mos gb 3042] [mos ga 4000]]]
+case a_past_limit [concat $scale [list [mos ga 1042] [mos gb 2000] [mos gb 3000] [mos ga 4042]]]
+case y_past_limit [concat $scale [list [mos ga 1000] [mos gb 2000 42] [mos gb 3000 42] [mos ga 4000]]]
+case one_group [concat $scale $dummy0 [list [mos ga 1000] [mos ga 2000] [mos b 3000]]]
+case garbled [concat $scale [list [mos ga 1000] {device msubckt sg13_hv_nmos 2000 zero 2001 1 l=90 w=200} [mos gb 3000]]]
+case no_scale [list [mos ga 1000] [mos gb 2000]]
+
+# mirrors: single units straddle the middle; shifts of 60 and 66 units move them 0.0100 and 0.0110 um off
+case mirror [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4000] [unit d4 5000] [unit d3 6000]]]
+case mirror_singles_apart [concat $scale [list [unit d1 1000] [unit d2 2000] [unit d3 3000] [unit d4 4000] [unit d4 5000] [unit d3 6000]]]
+case mirror_singles_at_limit [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4060] [unit d4 5000] [unit d3 6000]]]
+case mirror_singles_past_limit [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4066] [unit d4 5000] [unit d3 6000]]]
+
+# resistors: s is two units in series through l1, r two in parallel
+set rports [ports {ra rb sa sb b} m2]
+foreach {name x} {rarray 4000 rarray_at_limit 4080 rarray_shifted 4100} {
+    case $name [concat $scale $rports [list [res 0 b b] [res 1000 sa l1] [res 2000 ra rb] [res 3000 ra rb] [res $x l1 sb 4000] [res 5000 b b]]]
+}
+
+# capacitors: c of four parallel units, d of one
+set cports [ports {ca cb da db b} m5]
+foreach {name x} {carray 5000 carray_at_limit 5100 carray_shifted 5110} {
+    case $name [concat $scale $cports [list [cap 0 b b] [cap 1000 ca cb] [cap 2000 ca cb] [cap 3000 da db] [cap 4000 ca cb] [cap $x ca cb] [cap 6000 b b]]]
+}
+
+# rings
+set ring {{scale 1000 1 0.5} {port "b" 1 380 820 420 860 m1}}
+case ring [concat $ring {{substrate "b" 0 0 380 820 m1 0 0}}]
+case ring_two_nets [concat $ring {{substrate "b" 0 0 380 820 m1 0 0} {node "a" 0 0 10 10 m1 0 0}}]
+case ring_renamed {{scale 1000 1 0.5} {port "vss" 1 380 820 420 860 m1} {substrate "vss" 0 0 380 820 m1 0 0}}
+case ring_device [concat $ring {{substrate "b" 0 0 380 820 m1 0 0}} [list [mos b 0]]]
+case ring_n [concat {{version 8.3} {tech ihp-sg13g2} {style ngspice()} {scale 1000 1 0.5}} \
+    {{resistclasses 3000000 67000 110 88 88 88 88 18 11 7000 260000 1360000}} [lrange $ring 1 end] \
+    {{node "b" 6 470.385 380 820 m1 0 0 0 0 211200 7040 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}} \
+    {{substrate "sub!" 0 0 -1073741817 -1073741817 space 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}}]
+case ring_n_tapped [concat $ring {{node "b" 6 470.385 380 820 m1 0 0} {substrate "sub!" 0 0 10 10 m1 0 0}}]
