@@ -16,22 +16,30 @@ proc layout::magic {script environment folder} {
     }
 }
 
-proc layout::extract {gds cell folder} {
-    variable magicrc
-    variable here
+# a Magic script on one input into a fresh folder, which must then hold the outputs
+
+proc layout::step {script cell input variable folder outputs} {
     file delete -force $folder
     file mkdir $folder
-    if {![file readable $gds]} {
-        error "$cell: no layout at $gds"
+    if {![file readable $input]} {
+        error "$cell: no layout at $input"
     }
-    if {[catch {magic extract.tcl [list KUTRO_GDS=[file normalize $gds] KUTRO_CELL=$cell KUTRO_DIR=[file normalize $folder]] $folder} message]} {
+    set environment [list $variable=[file normalize $input] KUTRO_CELL=$cell KUTRO_DIR=[file normalize $folder]]
+    if {[catch {magic $script $environment $folder} message]} {
         error "$cell: $message (see [file join $folder magic.log])"
     }
-    set ext [file join $folder $cell.ext]
-    if {![file exists $ext]} {
-        error "$cell: Magic wrote no $cell.ext (see [file join $folder magic.log])"
+    set paths {}
+    foreach output $outputs {
+        if {![file exists [file join $folder $output]]} {
+            error "$cell: Magic wrote no $output (see [file join $folder magic.log])"
+        }
+        lappend paths [file join $folder $output]
     }
-    return $ext
+    return $paths
+}
+
+proc layout::extract {gds cell folder} {
+    lindex [step extract.tcl $cell $gds KUTRO_GDS $folder [list $cell.ext]] 0
 }
 
 # devices, ports and nodes of one .ext file; um per unit from its scale line
@@ -225,20 +233,7 @@ proc layout::judge_wiring {extraction schematic} {
 # flattened copy of a .mag and its extraction: {mag ext}
 
 proc layout::flatten {mag cell folder} {
-    file delete -force $folder
-    file mkdir $folder
-    if {![file readable $mag]} {
-        error "$cell: no layout at $mag"
-    }
-    if {[catch {magic flat.tcl [list KUTRO_MAG=[file normalize $mag] KUTRO_CELL=$cell KUTRO_DIR=[file normalize $folder]] $folder} message]} {
-        error "$cell: $message (see [file join $folder magic.log])"
-    }
-    foreach extension {mag ext} {
-        if {![file exists [file join $folder ${cell}_flat.$extension]]} {
-            error "$cell: Magic wrote no ${cell}_flat.$extension (see [file join $folder magic.log])"
-        }
-    }
-    list [file join $folder ${cell}_flat.mag] [file join $folder ${cell}_flat.ext]
+    step flat.tcl $cell $mag KUTRO_MAG $folder [list ${cell}_flat.mag ${cell}_flat.ext]
 }
 
 # rectangles of a flat .mag, by layer

@@ -222,6 +222,25 @@ proc kutro::pin {net index layer x0 y0 x1 y1} {
     select clear
 }
 
+# labels on the first bus of each net at its left end, then b on the ring's top side
+
+proc kutro::pin_buses {drawn nets} {
+    set index 1
+    foreach net $nets {
+        set y [lindex [dict get $drawn buses $net] 0]
+        set x [lindex [dict get $drawn ends $net] 0]
+        pin $net $index metal2 [expr {$x + 0.05}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.1}]
+        incr index
+    }
+    pin_ring [dict get $drawn ring] $index
+}
+
+proc kutro::pin_ring {ring index} {
+    set y [dict get $ring top]
+    set x [expr {([lindex [dict get $ring outer] 0] + [lindex [dict get $ring outer] 2]) / 2.0}]
+    pin b $index metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # guard ring whose inner edge is the given box
 
 proc kutro::ring_draw {type x0 y0 x1 y1 width} {

@@ -42,17 +42,7 @@ proc kutro::mirror {name args} {
     set drawn [array_draw $name $device $w $l $pattern $gates $drains s b $ring]
 
     set ports [concat [dict values $drains] g s]
-    set index 1
-    foreach net $ports {
-        set y [lindex [dict get $drawn buses $net] 0]
-        set x [lindex [dict get $drawn ends $net] 0]
-        pin $net $index metal2 [expr {$x + 0.05}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.1}]
-        incr index
-    }
-    set guard [dict get $drawn ring]
-    set y [dict get $guard top]
-    set x [expr {([lindex [dict get $guard outer] 0] + [lindex [dict get $guard outer] 2]) / 2.0}]
-    pin b $index metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pin_buses $drawn $ports
 
     set devices {}
     set seen {}

@@ -17,17 +17,7 @@ proc kutro::pair {name args} {
     prepare $out $name
     set drawn [array_draw $name $device $w $l $pattern {A ga B gb} {A da B db} s b $ring]
 
-    set index 1
-    foreach net {da db ga gb s} {
-        set y [lindex [dict get $drawn buses $net] 0]
-        set x [lindex [dict get $drawn ends $net] 0]
-        pin $net $index metal2 [expr {$x + 0.05}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.1}]
-        incr index
-    }
-    set guard [dict get $drawn ring]
-    set y [dict get $guard top]
-    set x [expr {([lindex [dict get $guard outer] 0] + [lindex [dict get $guard outer] 2]) / 2.0}]
-    pin b $index metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pin_buses $drawn {da db ga gb s}
 
     set devices {}
     set count [dict create A 0 B 0 D 0]

@@ -53,10 +53,7 @@ proc kutro::rarray {name args} {
         pin $net $index metal2 [expr {$x + 0.05}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.1}]
         incr index
     }
-    set guard [dict get $drawn ring]
-    set y [dict get $guard top]
-    set x [expr {([lindex [dict get $guard outer] 0] + [lindex [dict get $guard outer] 2]) / 2.0}]
-    pin b $index metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pin_ring [dict get $drawn ring] $index
 
     set devices {}
     foreach unit [dict get $drawn units] {
