@@ -81,6 +81,18 @@ proc kutro::check_name {who name} {
     }
 }
 
+# checks shared by the transistor arrays
+
+proc kutro::check_mos {who name p} {
+    check_name $who $name
+    check_kit $who [dict get $p kit]
+    set kind [check_device $who [dict get $p device]]
+    check_range $who w [dict get $p w] [dict get $kind wmin] 50 um
+    check_range $who l [dict get $p l] [dict get $kind lmin] 20 um
+    check_count $who rows [dict get $p rows] 1 2
+    check_range $who ring [dict get $p ring] 0.40 5.0 um
+}
+
 # finger patterns
 
 proc kutro::pair_pattern {fingers rows} {

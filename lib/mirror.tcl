@@ -3,15 +3,9 @@
 proc kutro::mirror {name args} {
     set who kutro::mirror
     set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 ring 0.40 kit ihp-sg13g2 out build} $args]
-    check_name $who $name
-    check_kit $who [dict get $p kit]
-    set kind [check_device $who [dict get $p device]]
+    check_mos $who $name $p
     dict with p {}
-    check_range $who w $w [dict get $kind wmin] 50 um
-    check_range $who l $l [dict get $kind lmin] 20 um
-    check_count $who rows $rows 1 2
     check_count $who fingers $fingers 1 8
-    check_range $who ring $ring 0.40 5.0 um
     if {[llength $ratios] < 2 || [llength $ratios] > 8} {
         fail $who ratios "= {$ratios} must list 2 to 8 devices"
     }

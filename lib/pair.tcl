@@ -3,15 +3,9 @@
 proc kutro::pair {name args} {
     set who kutro::pair
     set p [options $who {device sg13_hv_nmos w 1.0 l 0.45 fingers 2 rows 1 ring 0.40 kit ihp-sg13g2 out build} $args]
-    check_name $who $name
-    check_kit $who [dict get $p kit]
-    set kind [check_device $who [dict get $p device]]
+    check_mos $who $name $p
     dict with p {}
-    check_range $who w $w [dict get $kind wmin] 50 um
-    check_range $who l $l [dict get $kind lmin] 20 um
-    check_count $who rows $rows 1 2
     check_count $who fingers $fingers 2 32 1
-    check_range $who ring $ring 0.40 5.0 um
 
     set pattern [pair_pattern $fingers $rows]
     prepare $out $name
