@@ -77,7 +77,7 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | lib/ | package kutro: primitives, routing, netlist writer |
 | cells/ | cell table and the Magic build script |
 | benches/ | ngspice decks |
-| checks/ | own layout checks |
+| checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), and their driver (cells.tcl) |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | review table |
