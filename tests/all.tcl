@@ -41,4 +41,8 @@ foreach name $misses {
     }
 }
 puts "tests: $passed passed, [llength $unlisted] failed, [llength $listed] listed misses, $skipped skipped"
-exit [expr {[llength $unlisted] > 0 || $count != [llength $failed] || $total == 0}]
+# no test uses constraints, so a skipped test means one could not run
+if {$skipped > 0} {
+    puts "tests: $skipped tests were skipped, which counts as a failure"
+}
+exit [expr {[llength $unlisted] > 0 || $count != [llength $failed] || $total == 0 || $skipped > 0}]
