@@ -26,4 +26,10 @@ test bench-mirror-missing {a missing cell fails the run} -body {
     run_deck $deck [file join $cases mirror_missing.sp] [scratch mirror_missing]
 } -returnCodes error -match glob -result {ngspice failed*}
 
+test bench-mirror-garbled {a garbled deck fails the run} -body {
+    set garbled [file join [scratch mirror_garbled] mirror.sp]
+    spit $garbled [string map {{vref_s r_s d1_s 0} {vref_s r_s}} [slurp $deck]]
+    run_deck $garbled [file join $cases mirror_third.sp] [scratch mirror_garbled_run]
+} -returnCodes error -match glob -result {ngspice failed*}
+
 cleanupTests

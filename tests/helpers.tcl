@@ -26,12 +26,22 @@ proc scratch {name} {
     return $folder
 }
 
+# a Magic batch script: {rc text}; Magic exits 0 when its script stops on an error
+
+proc magic_run {script environment} {
+    global magicrc
+    set rc [catch {exec env {*}$environment magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1} text]
+    if {!$rc && [regexp -line {^Error parsing .*$} $text]} {
+        set rc 1
+    }
+    list $rc $text
+}
+
 # a generator call in Magic: {rc text files} with the files written under out
 
 proc generate {call out} {
-    global magicrc cases
-    set rc [catch {exec env KUTRO_CALL=$call KUTRO_OUT=$out magic -dnull -noconsole -rcfile $magicrc \
-        [file join $cases generate.tcl] 2>@1} text]
+    global cases
+    lassign [magic_run [file join $cases generate.tcl] [list KUTRO_CALL=$call KUTRO_OUT=$out]] rc text
     set files [lsort [glob -nocomplain -types f -directory $out */*]]
     list $rc $text $files
 }
@@ -40,10 +50,16 @@ proc generate {call out} {
 
 proc run_deck {deck cells folder {vdd 1.5}} {
     file mkdir $folder
-    set lines [split [slurp $deck] \n]
-    set text [join [list [lindex $lines 0] ".include [file normalize $cells]" {*}[lrange $lines 1 end] ".param vdd=$vdd"] \n]
+    set lines [lsearch -all -inline -not -regexp [split [slurp $deck] \n] {(?i)^\.param\s+vdd\s*=\s*\S+\s*$}]
+    if {[llength [lsearch -all -regexp $lines {(?i)^\.param\s.*\mvdd\s*=}]]} {
+        error "$deck sets vdd on a .param line with other parameters"
+    }
+    set text [join [list [lindex $lines 0] ".param vdd=$vdd" ".include [file normalize $cells]" {*}[lrange $lines 1 end]] \n]
     spit [file join $folder run.sp] $text
-    set rc [catch {exec ngspice -b [file join $folder run.sp] 2>@1} output]
+
+    # ngspice reads .spiceinit from its working folder; the default is two threads
+    spit [file join $folder .spiceinit] "set num_threads=1\n"
+    set rc [catch {exec env -C $folder OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} output]
     spit [file join $folder run.txt] $output
     set errors [regexp -all -inline -line {^.*(?:[Ee]rror|unknown subckt|not found).*$} $output]
     if {$rc || [llength $errors]} {

@@ -3,8 +3,32 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root checks layout.tcl]
 
-set variants [scratch protection]
-exec env KUTRO_OUT=$variants magic -dnull -noconsole -rcfile $magicrc [file join $cases protection_variants.tcl] > [file join $root build scratch protection.txt] 2>@1
+# the variants are built in Magic once, by the first test that needs them, so that a
+# failed build fails each of those tests rather than the whole file
+set built {}
+
+proc build_variants {} {
+    global built variants cases root
+    if {$built eq ""} {
+        set log [file join $root build scratch protection.txt]
+        set rc [catch {
+            set variants [scratch protection]
+            lassign [magic_run [file join $cases protection_variants.tcl] [list KUTRO_OUT=$variants]] failed text
+            spit $log $text
+            if {$failed} {
+                error [lindex [split [string trim $text] \n] end]
+            }
+        } message options]
+        if {$rc} {
+            set message "the protection variants could not be built: $message (log in $log)"
+        }
+        set built [list $rc $message $options]
+    }
+    lassign $built rc message options
+    if {$rc} {
+        error $message [dict get $options -errorinfo] [dict get $options -errorcode]
+    }
+}
 
 proc protect {name} {
     global variants
@@ -21,7 +45,7 @@ foreach {name verdict text} {
     v_no_last_dummy  fail {*has no dummy at its last end}
     v_well_hole      fail {*the n-well does not fill the ring}
 } {
-    test protection-$name "$name reads $verdict" -body {
+    test protection-$name "$name reads $verdict" -setup build_variants -body {
         set results [protect $name]
         list [llength $results] [lindex $results 0 0] [string match $text [lindex $results 0 1]]
     } -result [list 1 $verdict 1]
