@@ -1,4 +1,4 @@
-# primitive cells at three sizes
+# primitive cells at three sizes, and grid cells at odd 5 nm ring widths and odd 10 nm sizes
 
 set cells {
     kc_pair_s   {pair -device sg13_hv_nmos -w 1.0 -l 0.45 -fingers 2 -rows 1}
@@ -20,4 +20,8 @@ set cells {
     kc_ring_n_s {ring -type n -width 4.0 -height 4.0 -ring 0.40}
     kc_ring_n_m {ring -type n -width 12.0 -height 8.0 -ring 0.60}
     kc_ring_n_l {ring -type n -width 30.0 -height 20.0 -ring 1.00}
+    kc_pair_grid   {pair -device sg13_hv_nmos -w 0.47 -l 0.47 -fingers 2 -rows 1 -ring 0.415}
+    kc_mirror_grid {mirror -device sg13_hv_nmos -w 0.5 -l 3.5 -ratios {5 3 1 1 10} -fingers 2 -rows 2 -ring 0.415}
+    kc_rarray_grid {rarray -w 0.93 -l 8.01 -resistors {r1 1 2 r2 10 2} -ring 0.415}
+    kc_carray_grid {carray -w 5.11 -l 6.41 -capacitors {c10 10 c1 1}}
 }

@@ -35,8 +35,8 @@ proc kutro::carray {name args} {
     # every top plate net needs a TopMetal2 track of 2 um at a 4 um pitch across the unit
     set tracks [dict size $labels]
     set lmin [expr {4.0 * $tracks - 1.6}]
-    check_range $who w $w 2.30 30 um
-    check_range $who l $l [format %.2f $lmin] 30 um
+    check_size $who w $w 2.30 30
+    check_size $who l $l [format %.2f $lmin] 30
     if {[catch {mirror_pattern $counts 1} pattern]} {
         fail $who capacitors "= {$capacitors} has $pattern"
     }

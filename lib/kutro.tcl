@@ -4,6 +4,9 @@ namespace eval kutro {
     variable kit ihp-sg13g2
     variable grid 0.005
 
+    # the kit's generators centre each device, so its sizes keep to twice the grid
+    variable size_grid 0.01
+
     # device kinds that the primitives accept
     variable devices {
         sg13_hv_nmos {lmin 0.45 wmin 0.30 diff hvndiff contact hvndc ring p}
@@ -57,13 +60,25 @@ proc kutro::check_device {who device} {
     return [dict get $kutro::devices $device]
 }
 
-proc kutro::check_range {who parameter value low high unit} {
-    if {![string is double -strict $value] || $value < $low - 1e-9 || $value > $high + 1e-9} {
+proc kutro::check_range {who parameter value low high unit {grid ""}} {
+    if {$grid eq ""} {
+        set grid $kutro::grid
+    }
+    if {![string is double -strict $value]} {
+        fail $who $parameter "= $value is not a number; allowed $low to $high $unit"
+    }
+    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
         fail $who $parameter "= $value is out of range; allowed $low to $high $unit"
     }
-    if {abs(round($value / $kutro::grid) * $kutro::grid - $value) > 1e-9} {
-        fail $who $parameter "= $value is off the $kutro::grid um grid; allowed $low to $high $unit"
+    if {abs(round($value / $grid) * $grid - $value) > 1e-9} {
+        fail $who $parameter "= $value is off the $grid um grid; allowed $low to $high $unit in steps of $grid"
     }
+}
+
+# a device size, on the grid that the kit's generators draw on
+
+proc kutro::check_size {who parameter value low high} {
+    check_range $who $parameter $value $low $high um $kutro::size_grid
 }
 
 proc kutro::check_count {who parameter value low high {even 0}} {
@@ -87,8 +102,8 @@ proc kutro::check_mos {who name p} {
     check_name $who $name
     check_kit $who [dict get $p kit]
     set kind [check_device $who [dict get $p device]]
-    check_range $who w [dict get $p w] [dict get $kind wmin] 50 um
-    check_range $who l [dict get $p l] [dict get $kind lmin] 20 um
+    check_size $who w [dict get $p w] [dict get $kind wmin] 50
+    check_size $who l [dict get $p l] [dict get $kind lmin] 20
     check_count $who rows [dict get $p rows] 1 2
     check_range $who ring [dict get $p ring] 0.40 5.0 um
 }
@@ -143,6 +158,10 @@ proc kutro::mirror_pattern {counts rows} {
         }
     }
 
+    if {![llength [lmap count [dict values $counts] {expr {$count > 1 ? 1 : [continue]}}]]} {
+        error "only single units, so no common centroid to hold them to"
+    }
+
     # an odd count above one has its centre on a finger only at the middle of an odd row
     if {$rows == 1 && ([llength $odd] > 2 || ([llength $odd] == 2 && [llength $big]))} {
         error "no common centroid in one row: only one odd count, or two odd counts of one unit, can share the middle"
@@ -192,8 +211,9 @@ proc kutro::mos_line {instance nodes model w l} {
 
 # geometry in um
 
+# halves round upwards on both sides of zero, so a shape of whole grid steps keeps its size
 proc kutro::snap {value} {
-    format %.3f [expr {round($value / $kutro::grid) * $kutro::grid}]
+    format %.3f [expr {floor($value / $kutro::grid + 0.5 + 1e-6) * $kutro::grid}]
 }
 
 proc kutro::rect {layer x0 y0 x1 y1} {
@@ -201,8 +221,13 @@ proc kutro::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# a via or cut at its full size about its snapped centre; snapping each edge on
+# its own can leave it a grid step short, and Magic then writes no cut for it
+
 proc kutro::square {layer x y size} {
     set half [expr {$size / 2.0}]
+    set x [snap $x]
+    set y [snap $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -392,14 +417,8 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
                 set right $bulk
             } else {
                 set gate [dict get $gates $label]
-                set drain [dict get $drains $label]
-                if {$k % 2} {
-                    set left $drain
-                    set right $source
-                } else {
-                    set left $source
-                    set right $drain
-                }
+                set left $source
+                set right [dict get $drains $label]
             }
             set yb [lindex [dict get $above $gate] $r]
             rect metal1 [expr {$x - $half}] [expr {$yr + $gy0}] [expr {$x + $half}] [expr {$yb + $bus / 2.0}]
@@ -472,7 +491,18 @@ proc kutro::write {out name netlist} {
     cd [file join $out mag]
     save $name
     cd $here
+
+    # Magic writes no cut where a via has no room for one, and says so only in its feedback
+    feedback clear
     gds write [file join $out gds $name.gds]
+    set problems [feedback count]
+    if {$problems} {
+        for {set i 1} {$i <= $problems} {incr i} {
+            feedback find $i
+        }
+        file delete [file join $out gds $name.gds]
+        error "$name: Magic reported $problems problems while writing the GDS, such as a via with no room for its cut"
+    }
     set channel [open [file join $out spice $name.spice] w]
     puts -nonewline $channel $netlist
     close $channel

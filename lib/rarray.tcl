@@ -10,8 +10,8 @@ proc kutro::rarray {name args} {
     if {$device ne "rppd"} {
         fail $who device "= $device is unknown; allowed: rppd"
     }
-    check_range $who w $w 0.50 20 um
-    check_range $who l $l 0.50 100 um
+    check_size $who w $w 0.50 20
+    check_size $who l $l 0.50 100
     check_range $who ring $ring 0.40 5.0 um
     if {[llength $resistors] % 3 || [llength $resistors] < 6 || [llength $resistors] > 24} {
         fail $who resistors "= {$resistors} must list 2 to 8 resistors as name series parallel"

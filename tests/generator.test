@@ -1,6 +1,7 @@
 package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root checks layout.tcl]
 package require kutro
 
 # good calls
@@ -70,13 +71,36 @@ test gds-boxes-garbled {marking a file that is no GDS fails} -body {
     kutro::gds_boxes [file join $cases garbled.mag] t 111 0 {{0 0 1 1}}
 } -returnCodes error -match glob -result {*}
 
+# sizes on the kit's 0.01 um grid with an odd last digit are drawn as asked: w and l of
+# every device as Magic extracts them, in its units of 0.005 um
+
+foreach {name call sizes} {
+    pair   {pair t_size -w 0.47 -l 0.47}                     {l=94 w=94}
+    rarray {rarray t_size -w 0.93 -l 8.01}                   {l=1602 w=186}
+    carray {carray t_size -w 5.11 -l 6.41}                   {l=1282 w=1022}
+} {
+    test generator-size-$name "$call is drawn at the sizes asked for" -body {
+        set out [scratch size_$name]
+        generate $call $out
+        layout::extract [file join $out gds t_size.gds] t_size [file join $out check]
+        set lines [regexp -all -inline -line {^device .*$} [slurp [file join $out check t_size.ext]]]
+        lsort -unique [lmap line $lines {lsort [regexp -inline -all {\m[lw]=\d+} $line]}]
+    } -result [list $sizes]
+}
+
 # bad calls stop with the parameter's name and write nothing
 
 foreach {name call pattern} {
     l-nmos      {pair t -device sg13_hv_nmos -l 0.44}           {l = 0.44 is out of range; allowed 0.45 to 20 um}
     l-pmos      {pair t -device sg13_hv_pmos -l 0.39}           {l = 0.39 is out of range; allowed 0.40 to 20 um}
     w           {pair t -w 0.29}                                {w = 0.29 is out of range; allowed 0.30 to 50 um}
-    w-grid      {pair t -w 1.003}                               {w = 1.003 is off the 0.005 um grid}
+    w-grid      {pair t -w 1.003}                               {w = 1.003 is off the 0.01 um grid}
+    w-half      {pair t -w 0.475}                               {w = 0.475 is off the 0.01 um grid; allowed 0.30 to 50 um in steps of 0.01}
+    l-half      {pair t -l 0.455}                               {l = 0.455 is off the 0.01 um grid}
+    w-text      {pair t -w abc}                                 {w = abc is not a number; allowed 0.30 to 50 um}
+    ring-grid   {pair t -ring 0.4125}                           {ring = 0.4125 is off the 0.005 um grid}
+    mirror-half {mirror t -w 2.005}                             {w = 2.005 is off the 0.01 um grid}
+    mirror-singles {mirror t -ratios {1 1}}                     {ratios = {1 1} at 1 fingers a unit in 1 rows has only single units}
     fingers-odd {pair t -fingers 3}                             {fingers = 3 is odd}
     fingers-one {pair t -fingers 1 -rows 2}                     {fingers = 1 is out of range}
     fingers-text {pair t -fingers two}                          {fingers = two is out of range}
@@ -89,7 +113,7 @@ foreach {name call pattern} {
     ratios-text {mirror t -ratios {1 a}}                        {ratios = {1 a} holds a}
     ratios-one  {mirror t -ratios {4}}                          {ratios = {4} must list 2 to 8 devices}
     ratios-big  {mirror t -ratios {60 70}}                      {allowed at most 128}
-    ratios-odd1 {mirror t -ratios {1 1 1} -rows 1}              {in 1 rows has no common centroid in one row}
+    ratios-odd1 {mirror t -ratios {1 1 1 2} -rows 1}            {in 1 rows has no common centroid in one row}
     ratios-odd2 {mirror t -ratios {1 2} -rows 2}                {in 2 rows has no common centroid in two rows}
     ratios-odd3 {mirror t -ratios {1 3} -rows 1}                {in 1 rows has no common centroid in one row}
     ratios-odd4 {mirror t -ratios {3 5 4} -rows 2}              {in 2 rows has no common centroid in two rows}
@@ -105,6 +129,9 @@ foreach {name call pattern} {
     rarray-odd  {rarray t -resistors {ra 3 1 rb 1 1}}           {has no common centroid in one row}
     rarray-many {rarray t -resistors {ra 100 2 rb 10 10}}       {makes 300 units; allowed at most 256}
     rarray-device {rarray t -device rhigh}                      {device = rhigh is unknown; allowed: rppd}
+    rarray-half {rarray t -w 0.945}                             {w = 0.945 is off the 0.01 um grid}
+    rarray-text {rarray t -l long}                              {l = long is not a number}
+    rarray-singles {rarray t -resistors {ra 1 1 rb 1 1}}        {has only single units}
     rarray-kit  {rarray t -kit nokit}                           {kit = nokit is unknown}
     carray-zero {carray t -capacitors {ca 0 cb 1}}              {holds 0 units; allowed positive whole numbers}
     carray-half {carray t -capacitors {ca 2.5 cb 1}}            {holds 2.5 units}
@@ -116,11 +143,14 @@ foreach {name call pattern} {
     carray-odd  {carray t -capacitors {ca 3 cb 1}}              {has no common centroid in one row}
     carray-many {carray t -capacitors {ca 60 cb 6}}             {makes 66 units; allowed at most 64}
     carray-device {carray t -device cap_rfcmim}                 {device = cap_rfcmim is unknown; allowed: cap_cmim}
+    carray-half {carray t -w 5.105}                             {w = 5.105 is off the 0.01 um grid}
+    carray-singles {carray t -capacitors {ca 1 cb 1}}           {has only single units}
     carray-kit  {carray t -kit nokit}                           {kit = nokit is unknown}
     ring-type   {ring t -type x}                                {type = x is unknown; allowed: p, n}
     ring-kit    {ring t -kit nokit}                             {kit = nokit is unknown}
     ring-size   {ring t -width 0.5}                             {width = 0.5 is out of range; allowed 1.0 to 500 um}
     ring-width  {ring t -ring 0.35}                             {ring = 0.35 is out of range; allowed 0.40 to 5.0 um}
+    ring-text   {ring t -width wide}                            {width = wide is not a number}
 } {
     test generator-bad-$name "$call stops and writes nothing" -body {
         set out [scratch bad_$name]

@@ -60,7 +60,7 @@ test pattern-mirror-two-rows {1:1:10:10 in two rows, each the other turned} -bod
 } -result {{D 3 4 3 4 3 1 4 3 4 3 4 D} {D 4 3 4 3 4 2 3 4 3 4 3 D}}
 
 foreach {ratios rows} {{1 1 10 10} 1 {1 1 10 10} 2 {2 2 20 20} 2 {1 3} 1 {3 5 4} 2 {1 1 1 1 6} 2 {2 4 6} 1} {
-    test pattern-mirror-centroid-[join $ratios :]-$rows "$ratios in $rows rows: groups of two or more on the centre, single units about it" -body {
+    test pattern-mirror-centroid-[join $ratios :]-$rows "$ratios in $rows rows: groups of two or more on the centre, single units in pairs about it" -body {
         set pattern [kutro::mirror_pattern [counts $ratios] $rows]
         set places {}
         set r 0
@@ -90,10 +90,10 @@ foreach {ratios rows} {{1 1 10 10} 1 {1 1 10 10} 2 {2 2 20 20} 2 {1 3} 1 {3 5 4}
                 incr off
             }
         }
-        if {[llength $singles]} {
-            set x [expr {[tcl::mathop::+ {*}[lmap p $singles {lindex $p 0}]] / double([llength $singles])}]
-            set y [expr {[tcl::mathop::+ {*}[lmap p $singles {lindex $p 1}]] / double([llength $singles])}]
-            if {abs($x - $cx) > 1e-9 || abs($y - $cy) > 1e-9} {
+        # each single unit's image through the centre is a single unit too
+        foreach p $singles {
+            set image [list [expr {round(2 * $cx - [lindex $p 0])}] [expr {round(2 * $cy - [lindex $p 1])}]]
+            if {$image ni $singles || abs(2 * $cx - round(2 * $cx)) > 1e-9 || abs(2 * $cy - round(2 * $cy)) > 1e-9} {
                 incr off
             }
         }
