@@ -6,7 +6,7 @@ RINGS := $(filter kc_ring_%,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
 
-.PHONY: all check check-rings check-centroid check-protection signoff test clean
+.PHONY: all check check-rings check-centroid check-protection check-cuts signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds)
 
@@ -26,6 +26,9 @@ check-centroid: all
 check-protection: all
 	tclsh checks/cells.tcl protection $(MATCHED)
 
+check-cuts: all
+	tclsh checks/cells.tcl cuts $(CELLS)
+
 signoff: all
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); signoff run $$config; rc=$$?; \
@@ -33,7 +36,7 @@ signoff: all
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	done
 
-test: check check-rings check-centroid check-protection signoff
+test: check check-rings check-centroid check-protection check-cuts signoff
 
 clean:
 	rm -rf build

@@ -1,13 +1,13 @@
-# tclsh checks/cells.tcl centroid|wiring|protection CELL ...
-# layouts from build/gds (build/mag for protection), schematics from build/spice, extractions into build/check
+# tclsh checks/cells.tcl centroid|wiring|protection|cuts CELL ...
+# layouts from build/gds and build/mag, schematics from build/spice, extractions into build/check
 
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv mode
 set names [lrange $argv 1 end]
-if {$mode ni {centroid wiring protection} || ![llength $names]} {
-    puts stderr "usage: tclsh checks/cells.tcl centroid|wiring|protection CELL ..."
+if {$mode ni {centroid wiring protection cuts} || ![llength $names]} {
+    puts stderr "usage: tclsh checks/cells.tcl centroid|wiring|protection|cuts CELL ..."
     exit 2
 }
 
@@ -16,18 +16,22 @@ foreach name $names {
     set results {}
     if {[catch {
         set folder [file join $root build check $mode $name]
-        if {$mode eq "protection"} {
-            set results [layout::protection [file join $root build mag $name.mag] $name $folder]
-        } else {
-            set extraction [layout::read_ext [layout::extract [file join $root build gds $name.gds] $name $folder]]
-            if {$mode eq "centroid"} {
-                lappend results [layout::judge_centroids $extraction 0.01]
-            } else {
-                lappend results [layout::judge_wiring $extraction [file join $root build spice $name.spice]]
+        set mag [file join $root build mag $name.mag]
+        set gds [file join $root build gds $name.gds]
+        switch $mode {
+            protection {set results [layout::protection $mag $name $folder]}
+            cuts {set results [layout::cuts $mag $gds $name]}
+            default {
+                set extraction [layout::read_ext [layout::extract $gds $name $folder]]
+                if {$mode eq "centroid"} {
+                    lappend results [layout::judge_centroids $extraction 0.01]
+                } else {
+                    lappend results [layout::judge_wiring $extraction [file join $root build spice $name.spice]]
+                }
             }
         }
     } message]} {
-        set results [list [list fail $message]]
+        set results [list [list error $message]]
     }
     set good 1
     foreach result $results {

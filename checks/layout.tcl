@@ -160,42 +160,145 @@ proc layout::centroid {devices unit} {
     list [expr {$x / $count * $unit}] [expr {$y / $count * $unit}]
 }
 
-# every matched group of two or more devices centred on the centroid of all of
-# them within tolerance um, and the groups of one device centred there together
+# every matched group of two or more devices centred on the centroid of all such
+# groups within tolerance um, single units in pairs about that centre (or alone on
+# it), and every transistor group with the same current direction
 
 proc layout::judge_centroids {extraction tolerance} {
     set groups [groups $extraction]
-    if {[dict size $groups] < 2} {
-        return [list fail "[dict size $groups] matched group found, so nothing to compare"]
-    }
     set unit [dict get $extraction unit]
-    set all [concat {*}[dict values $groups]]
-    lassign [centroid $all $unit] cx cy
     set parts {}
     set singles {}
     dict for {key devices} $groups {
         if {[llength $devices] == 1} {
-            lappend singles {*}$devices
+            lappend singles [list [lrange $key 1 end] [lindex $devices 0]]
         } else {
             lappend parts [lrange $key 1 end] $devices
         }
     }
-    if {[llength $singles]} {
-        lappend parts "single devices together" $singles
+    if {![llength $parts]} {
+        return [list fail "[dict size $groups] matched groups, none of two or more devices, so there is no centre to judge against"]
     }
-    set worst 0.0
+    if {[dict size $groups] < 2} {
+        return [list fail "1 matched group found, so nothing to compare"]
+    }
+    lassign [centroid [concat {*}[dict values $parts]] $unit] cx cy
+
+    set worst -1.0
     set where ""
     foreach {name devices} $parts {
         lassign [centroid $devices $unit] x y
         set distance [expr {hypot($x - $cx, $y - $cy)}]
         if {$distance > $worst} {
             set worst $distance
-            set where $name
+            set where "{$name}"
         }
     }
+
+    # single units: the closest pairs about the centre first, each unit used once
+    set options {}
+    for {set i 0} {$i < [llength $singles]} {incr i} {
+        lassign [centroid [list [lindex $singles $i 1]] $unit] xi yi
+        lappend options [list [expr {hypot($xi - $cx, $yi - $cy)}] $i $i]
+        for {set j [expr {$i + 1}]} {$j < [llength $singles]} {incr j} {
+            lassign [centroid [list [lindex $singles $i 1] [lindex $singles $j 1]] $unit] x y
+            lappend options [list [expr {hypot($x - $cx, $y - $cy)}] $i $j]
+        }
+    }
+    set used {}
+    set pairs 0
+    foreach option [lsort -real -index 0 $options] {
+        lassign $option distance i j
+        if {[dict exists $used $i] || [dict exists $used $j]} {
+            continue
+        }
+        dict set used $i 1
+        dict set used $j 1
+        if {$i != $j} {
+            incr pairs
+        }
+        if {$distance > $worst} {
+            set worst $distance
+            set where [expr {$i == $j ? "single unit {[lindex $singles $i 0]}" :
+                "single units {[lindex $singles $i 0]} and {[lindex $singles $j 0]}"}]
+        }
+    }
+
     set text [format "%d groups, largest centroid offset %.4f um (%s), limit %.4f um" \
         [dict size $groups] $worst $where $tolerance]
-    list [expr {$worst <= $tolerance + 1e-9 ? "pass" : "fail"}] $text
+    if {[llength $singles]} {
+        set text [format "%d groups (%d single %s, %d paired about the centre), largest centroid offset %.4f um (%s), limit %.4f um" \
+            [dict size $groups] [llength $singles] [expr {[llength $singles] == 1 ? "unit" : "units"}] \
+            [expr {2 * $pairs}] $worst $where $tolerance]
+    }
+    set verdict [expr {$worst <= $tolerance + 1e-9 ? "pass" : "fail"}]
+    lassign [judge_directions $groups] good words
+    if {$words ne ""} {
+        append text ", $words"
+    }
+    if {!$good} {
+        set verdict fail
+    }
+    list $verdict $text
+}
+
+# current direction of the transistor groups: the first diffusion terminal of a
+# Magic device lies on its left (or lower) side, and the source is the diffusion net
+# that every matched transistor shares. Each group must run one way, the same way
+# as every other, or all must be split evenly between both. {good words}
+
+proc layout::judge_directions {groups} {
+    set transistors {}
+    dict for {key devices} $groups {
+        if {![regexp {^(rppd|rhigh|rsil|cap_cmim)$} [lindex $key 0]]} {
+            dict set transistors [lrange $key 1 end] $devices
+        }
+    }
+    if {![dict size $transistors]} {
+        return {1 ""}
+    }
+    set common {}
+    set first 1
+    dict for {name devices} $transistors {
+        foreach device $devices {
+            set sides [lrange [dict get $device terminals] 1 end]
+            if {[llength $sides] != 2} {
+                error "a transistor of group {$name} has [llength $sides] diffusion terminals"
+            }
+            set common [expr {$first ? $sides : [lmap net $common {expr {$net in $sides ? $net : [continue]}}]}]
+            set first 0
+        }
+    }
+    if {[llength [lsort -unique $common]] != 1} {
+        return [list 0 "no one source net shared by every matched transistor, so the current direction can't be judged"]
+    }
+    set source [lindex $common 0]
+    set states {}
+    dict for {name devices} $transistors {
+        set forward 0
+        set backward 0
+        foreach device $devices {
+            if {[lindex [dict get $device terminals] 1] eq $source} {
+                incr forward
+            } else {
+                incr backward
+            }
+        }
+        if {$forward && $backward && $forward != $backward} {
+            set state "$forward one way and $backward the other"
+        } elseif {$forward == $backward} {
+            set state "split evenly"
+        } elseif {$forward} {
+            set state "source on the left"
+        } else {
+            set state "source on the right"
+        }
+        dict lappend states $state $name
+    }
+    if {[dict size $states] == 1} {
+        return [list 1 "current direction of every transistor group: [lindex [dict keys $states] 0]"]
+    }
+    list 0 "current direction differs: [join [lmap {state names} $states {format "%s %s" [join [lmap n $names {string cat "{" $n "}"}] " "] $state}] {, }]"
 }
 
 # a cell with no devices: its ports and its nets as the schematic has them
@@ -231,3 +334,4 @@ proc layout::judge_wiring {extraction schematic} {
 }
 
 source [file join [file dirname [info script]] protection.tcl]
+source [file join [file dirname [info script]] cuts.tcl]

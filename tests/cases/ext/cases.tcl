@@ -2,18 +2,21 @@
 
 set here [file dirname [file normalize [info script]]]
 
-proc mos {gate x {y 0} {drain ""}} {
+# a transistor lists its left diffusion first: source s on the left unless flipped
+
+proc mos {gate x {y 0} {drain ""} {flipped 0}} {
     if {$drain eq ""} {
         set drain d$gate
     }
     if {$gate eq "b"} {
         return "device msubckt sg13_hv_nmos $x $y [expr {$x + 1}] [expr {$y + 1}] l=90 w=200 \"b\" \"b\" 180 0 \"b\" 0 0 \"b\" 400 13600,536"
     }
-    return "device msubckt sg13_hv_nmos $x $y [expr {$x + 1}] [expr {$y + 1}] l=90 w=200 \"b\" \"$gate\" 180 0 \"s\" 200 13600,536 \"$drain\" 200 13600,536"
+    set sides [expr {$flipped ? [list $drain s] : [list s $drain]}]
+    return "device msubckt sg13_hv_nmos $x $y [expr {$x + 1}] [expr {$y + 1}] l=90 w=200 \"b\" \"$gate\" 180 0 \"[lindex $sides 0]\" 200 13600,536 \"[lindex $sides 1]\" 200 13600,536"
 }
 
-proc unit {drain x} {
-    return "device msubckt sg13_hv_nmos $x 0 [expr {$x + 1}] 1 l=90 w=200 \"b\" \"g\" 180 0 \"s\" 200 13600,536 \"$drain\" 200 13600,536"
+proc unit {drain x {flipped 0}} {
+    mos g $x 0 $drain $flipped
 }
 
 proc res {x a b {body ""}} {
@@ -55,11 +58,44 @@ case one_group [concat $scale $dummy0 [list [mos ga 1000] [mos ga 2000] [mos b 3
 case garbled [concat $scale [list [mos ga 1000] {device msubckt sg13_hv_nmos 2000 zero 2001 1 l=90 w=200} [mos gb 3000]]]
 case no_scale [list [mos ga 1000] [mos gb 2000]]
 
-# mirrors: single units straddle the middle; shifts of 60 and 66 units move them 0.0100 and 0.0110 um off
+# three groups about 2500 whose centroids lie 10, 20 and 30 units (0.005, 0.010 and
+# 0.015 um) off it, listed in both orders
+set near [list [mos ga 1010] [mos ga 4010]]
+set middle [list [mos gb 1520] [mos gb 3520]]
+set far [list [mos gc 1970] [mos gc 2970]]
+case three_groups [concat $scale $near $middle $far]
+case three_groups_swapped [concat $scale $far $middle $near]
+
+# mirrors: single units straddle the middle 3500 of the groups of two; shifts of 40
+# and 42 units move the pair's midpoint 0.0100 and 0.0105 um off
 case mirror [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4000] [unit d4 5000] [unit d3 6000]]]
 case mirror_singles_apart [concat $scale [list [unit d1 1000] [unit d2 2000] [unit d3 3000] [unit d4 4000] [unit d4 5000] [unit d3 6000]]]
-case mirror_singles_at_limit [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4060] [unit d4 5000] [unit d3 6000]]]
-case mirror_singles_past_limit [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4066] [unit d4 5000] [unit d3 6000]]]
+case mirror_singles_at_limit [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4040] [unit d4 5000] [unit d3 6000]]]
+case mirror_singles_past_limit [concat $scale [list [unit d3 1000] [unit d4 2000] [unit d1 3000] [unit d2 4042] [unit d4 5000] [unit d3 6000]]]
+
+# single units only, 45 um apart: their midpoint is their own centroid, so nothing is judged
+case singles_only [concat $scale [list [unit d1 0] [unit d2 90000]]]
+
+# four single units about the centre 5000 of d5: in two mirrored pairs, and with the
+# four together on the centre but each pair 30 units (0.015 um) off
+set d5 [list [unit d5 1000] [unit d5 9000]]
+case singles_pairs [concat $scale $d5 [list [unit d1 4600] [unit d2 4900] [unit d3 5100] [unit d4 5400]]]
+case singles_pairs_apart [concat $scale $d5 [list [unit d1 4600] [unit d2 4900] [unit d3 5160] [unit d4 5340]]]
+case singles_pairs_apart_swapped [concat $scale $d5 [list [unit d4 5340] [unit d3 5160] [unit d2 4900] [unit d1 4600]]]
+
+# current direction: ABBA with each group split evenly, with A and B opposite,
+# with A three one way and one the other, and the mirror that drew its 1:1 pair
+# beside each other with opposite sources
+case direction_split [concat $scale [list [mos ga 1000] [mos gb 2000 0 dgb 1] [mos gb 3000] [mos ga 4000 0 dga 1]]]
+case direction_opposite [concat $scale [list [mos ga 1000] [mos gb 2000 0 dgb 1] [mos gb 3000 0 dgb 1] [mos ga 4000]]]
+case direction_unbalanced [concat $scale [list [mos ga 1000] [mos gb 2000] [mos gb 3000] [mos ga 4000] \
+    [mos ga 5000 0 dga 1] [mos gb 6000] [mos gb 7000] [mos ga 8000]]]
+case direction_mirror [concat $scale [list [unit d3 1000] [unit d4 2000 1] [unit d1 3000 1] [unit d2 4000] [unit d4 5000] [unit d3 6000 1]]]
+case direction_no_source [concat $scale [list \
+    {device msubckt sg13_hv_nmos 1000 0 1001 1 l=90 w=200 "b" "ga" 180 0 "sa" 200 13600,536 "da" 200 13600,536} \
+    {device msubckt sg13_hv_nmos 2000 0 2001 1 l=90 w=200 "b" "gb" 180 0 "sb" 200 13600,536 "db" 200 13600,536} \
+    {device msubckt sg13_hv_nmos 3000 0 3001 1 l=90 w=200 "b" "gb" 180 0 "sb" 200 13600,536 "db" 200 13600,536} \
+    {device msubckt sg13_hv_nmos 4000 0 4001 1 l=90 w=200 "b" "ga" 180 0 "sa" 200 13600,536 "da" 200 13600,536}]]
 
 # resistors: s is two units in series through l1, r two in parallel
 set rports [ports {ra rb sa sb b} m2]
@@ -67,10 +103,11 @@ foreach {name x} {rarray 4000 rarray_at_limit 4080 rarray_shifted 4100} {
     case $name [concat $scale $rports [list [res 0 b b] [res 1000 sa l1] [res 2000 ra rb] [res 3000 ra rb] [res $x l1 sb 4000] [res 5000 b b]]]
 }
 
-# capacitors: c of four parallel units, d of one
+# capacitors: c of four parallel units about 3000, and d of one unit on it, 20 units
+# (0.0100 um) off it, or 22 units (0.0110 um) off it
 set cports [ports {ca cb da db b} m5]
-foreach {name x} {carray 5000 carray_at_limit 5100 carray_shifted 5110} {
-    case $name [concat $scale $cports [list [cap 0 b b] [cap 1000 ca cb] [cap 2000 ca cb] [cap 3000 da db] [cap 4000 ca cb] [cap $x ca cb] [cap 6000 b b]]]
+foreach {name x} {carray 3000 carray_at_limit 3020 carray_shifted 3022} {
+    case $name [concat $scale $cports [list [cap 0 b b] [cap 1000 ca cb] [cap 2000 ca cb] [cap $x da db] [cap 4000 ca cb] [cap 5000 ca cb] [cap 6000 b b]]]
 }
 
 # rings
