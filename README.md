@@ -19,7 +19,7 @@ On a machine with the tools below, two commands do all the work from a fresh clo
 | tclsh 8.6 with tcltest | generators' parameter checks, own checks and tests |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device generators, models and rules |
 
-`.ci/run` installs what a fresh machine lacks, builds and runs `make test` with an empty HOME, prints `signoff/pending` and the time of each sign-off run.
+`.ci/run` installs what a fresh machine lacks, builds and runs `make test` with an empty HOME, prints `signoff/pending` and the time of each sign-off run. It takes the kit from `$PDK_ROOT`, which must be set.
 
 ## Primitives
 
@@ -36,39 +36,58 @@ Options of `kutro::pair`:
 | option | default | range |
 |---|---|---|
 | -device | sg13_hv_nmos | sg13_hv_nmos, sg13_hv_pmos |
-| -w | 1.0 | 0.30 to 50 um per finger |
-| -l | 0.45 | 0.45 um (NMOS) or 0.40 um (PMOS) to 20 um |
+| -w | 1.0 | 0.30 to 50 um per finger, in steps of 0.01 um |
+| -l | 0.45 | 0.45 um (NMOS) or 0.40 um (PMOS) to 20 um, in steps of 0.01 um |
 | -fingers | 2 | even, 2 to 32 per device |
 | -rows | 1 | 1 (ABBA) or 2 (cross-coupled) |
-| -ring | 0.40 | 0.40 to 5.0 um guard-ring width |
+| -ring | 0.40 | 0.40 to 5.0 um guard-ring width, in steps of 0.005 um |
 | -kit | ihp-sg13g2 | ihp-sg13g2 |
 | -out | build | output folder |
 
-Options of `kutro::mirror` are those of the pair, except that -fingers (1 to 8) counts the fingers of one ratio unit, and -ratios lists the devices' unit counts (2 to 8 positive whole numbers, at most 128 fingers in all). One row is mirrored about its middle, and two rows are each the other turned by 180 degrees. A device of an odd finger count above one has no common centroid in two rows, nor in one row beside another odd count, so such ratios are refused. Single units go to the middle in symmetric pairs.
+Options of `kutro::mirror` are those of the pair, except that -fingers (1 to 8) counts the fingers of one ratio unit, and -ratios lists the devices' unit counts (2 to 8 positive whole numbers, at most 128 fingers in all). One row is mirrored about its middle, and two rows are each the other turned by 180 degrees. Single units go to the middle in symmetric pairs.
 
-Options of `kutro::rarray` are -w (0.50 to 20 um) and -l (0.50 to 100 um) of the unit, -resistors as a list of name, series count and parallel count for 2 to 8 resistors (at most 256 units), -device (rppd), -ring, -kit and -out. The primitive cells hold the amplifier's set: R1 of two parallel units, R2 of two strings of ten, 20 R1 of ten and 10 R2 of fifty units in series. A resistor of two units keeps them beside the middle of the row, so that its port wiring stays short. Each unit is drawn by the kit's rppd generator with bar 0, and the build adds an EXTBlock (111/0) box over every rppd body to the GDS, which Magic leaves out and the kit's LVS needs.
+Every finger of a pair or mirror has its source on the left and its drain on the right, so all matched devices carry current in the same direction. The kit's generators centre each device, so w and l of every device keep to a 0.01 um grid. Guard rings and the ring cell's box are drawn on the 0.005 um grid, and each via is placed from its centre at its full size, so that Magic writes its cut at any ring width.
 
-Options of `kutro::carray` are -w (2.30 to 30 um) and -l of the unit, -capacitors as a list of name and unit count for 2 to 4 capacitors (at most 64 units), -device (cap_cmim), -kit and -out. Top plates are joined by TopMetal2 tracks of 2 um at a 4 um pitch across the active row, so l must be at least 4 um per capacitor less 1.6 um. Bottom plates are joined by Metal4 tracks under the row. kc_carray_s holds a capacitor of ten units and one of a single unit, a tenth of it. The units are drawn by the kit's cap_cmim generator, without the guard setting that would make them cap_rfcmim, and the top plate comes first in each device.
+The mirror, rppd and cap_cmim arrays hold their units about a common centroid, and refuse a set of unit counts that has none:
+- a set of single units alone, with no device of two or more units to centre them on;
+- in one row, more than one odd count, unless both are single units;
+- in two rows (mirror only), an odd count above one, or an odd number of single units.
 
-Options of `kutro::ring` are -type (p or n), -width and -height of the inner box (1 to 500 um), -ring, -kit and -out. A parameter out of range stops the generator with a message that names it and the allowed range, and nothing is written.
+Options of `kutro::rarray` are -w (0.50 to 20 um) and -l (0.50 to 100 um) of the unit, each in steps of 0.01 um, -resistors as a list of name, series count and parallel count for 2 to 8 resistors (at most 256 units), -device (rppd), -ring, -kit and -out. The primitive cells hold the amplifier's set: R1 of two parallel units, R2 of two strings of ten, 20 R1 of ten and 10 R2 of fifty units in series. A resistor of two units keeps them beside the middle of the row, so that its port wiring stays short. Each unit is drawn by the kit's rppd generator with bar 0, and the build adds an EXTBlock (111/0) box over every rppd body to the GDS, which Magic leaves out and the kit's LVS needs.
 
-The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's are d1 to dn, g, s and b. The rppd array's are NAMEp and NAMEn for each resistor, and b. The cap_cmim array's are NAMEp (top plate) and NAMEn (bottom plate) for each capacitor, and b. The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`.
+Options of `kutro::carray` are -w (2.30 to 30 um) and -l of the unit, each in steps of 0.01 um, -capacitors as a list of name and unit count for 2 to 4 capacitors (at most 64 units), -device (cap_cmim), -kit and -out. Top plates are joined by TopMetal2 tracks of 2 um at a 4 um pitch across the active row, so l must be at least 4 um per capacitor less 1.6 um. Bottom plates are joined by Metal4 tracks under the row. kc_carray_s holds a capacitor of ten units and one of a single unit, a tenth of it. The units are drawn by the kit's cap_cmim generator, without the guard setting that would make them cap_rfcmim, and the top plate comes first in each device.
+
+Options of `kutro::ring` are -type (p or n), -width and -height of the inner box (1 to 500 um), -ring, -kit and -out. A parameter that is not a number, out of range or off its grid stops the generator with a message that names it and the allowed range, and nothing is written. A build also stops, and leaves no GDS, when Magic reports any problem while writing the GDS, such as a via with no room for its cut.
+
+The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's are d1 to dn, g, s and b. The rppd array's are NAMEp and NAMEn for each resistor, and b. The cap_cmim array's are NAMEp (top plate) and NAMEn (bottom plate) for each capacitor, and b. The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`. Besides the three sizes of each primitive, the grid cells kc_pair_grid, kc_mirror_grid, kc_rarray_grid and kc_carray_grid hold guard rings of 0.415 um and device sizes with an odd last 0.01 um digit, so that signoff's DRC and LVS see every via cut and every size as drawn.
 
 ## Checks and benches
 
 | command | what it holds |
 |---|---|
 | `make check` | tcltest suite in tests/: parameter errors, finger patterns, bench calibration on ideal stand-ins, own checks on small cases |
-| `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on the common centroid within 0.01 um, and its single units centred there together |
+| `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides |
 | `make check-protection` | every pair and mirror, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
+| `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml |
 
-The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source, and prints the larger drain current over the smaller, less one, in percent. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor.
+The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor.
 
-Planted faults are patches in tests/faults that signoff applies to a copy of the project: pair_aabb (a pair drawn AABB, caught by `make check-centroid`) ring_removed (kc_pair_m drawn with no ring, caught by `make check-protection`) rarray_shifted (the rppd row repeated in place of mirrored) and carray_sorted (the cap_cmim units sorted by capacitor), both caught by `make check-centroid`.
+Planted faults are patches or scripts in tests/faults that signoff applies to a copy of the project. Each must be caught with the reason that it names, so that a crash of the check is no catch.
 
-Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run.
+| fault | what it breaks | caught by |
+|---|---|---|
+| pair_aabb | pairs drawn AABB | `make check-centroid`, centroid offset of kc_pair_s |
+| ring_removed | kc_pair_m drawn with no ring | `make check-protection`, devices with no closed ring |
+| rarray_shifted | the rppd row repeated in place of mirrored | `make check-centroid`, centroid offset of kc_rarray_s |
+| carray_sorted | the cap_cmim units sorted by capacitor | `make check-centroid`, the single unit of kc_carray_s off the centre |
+| mirror_singles_end | the single units of a one-row mirror at the row's end | `make check-centroid`, the single units of kc_mirror_m off the centre |
+| alternate_direction | source and drain swapped from finger to finger | `make check-centroid`, opposite current directions of d1 and d2 in kc_mirror_m |
+| via_edge_snap | vias snapped edge by edge, a grid step short at odd ring widths | `make all`, Magic's problems writing kc_mirror_grid |
+| drop_ring_cuts | the Via1 cuts of one ring side taken out of kc_pair_grid's GDS | `make check-cuts`, via areas with no cut |
+
+Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run. A listed case that passes or does not run fails the run, as does a test file that errors while loading.
 
 ## Repository
 
@@ -77,7 +96,7 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | lib/ | package kutro: primitives, routing, netlist writer |
 | cells/ | cell table and the Magic build script |
 | benches/ | ngspice decks |
-| checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), and their driver (cells.tcl) |
+| checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), the cuts check (cuts.tcl), and their driver (cells.tcl) |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | review table |

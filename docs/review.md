@@ -26,7 +26,7 @@ The four cases were found by reading the plan. None of the parts that cases 1 to
 | SR1 | the auxiliary loop has no compensation and no stability bench, so an oscillating block can pass every row | yes, no bench probes the loop through Vo1 and Q, and the sizing list compensates only the main amplifier | not built yet, pending row kutro:bench:aux_loop |
 | SR2 | both common-mode rejection rows run without mismatch, which is what limits them | yes, the input error is d or e per volt of input common mode, so CMRR is about 1/d, and 4.5 mV um over 1000 um2 at gm/ID of 10 gives d of 0.14 % (57 dB at one sigma) | not built yet, pending row kutro:bench:cm_rejection_mismatch |
 | SR3 | with the auxiliary-unit balance the vcm pin has no effect on the output common mode | yes, a sink of ICM/11 gives (R1 + R2) ICM/11 = R1 ICM with R2 = 10 R1, and the network equation then reduces to Vo = VCMinp | not built yet, pending row kutro:bench:op_vcm_apart |
-| SR4 | nothing checks that matched devices are drawn common-centroid | yes, LVS, DRC, the protection check and the ratio benches all pass an AABB pair | fixed, `make check-centroid` holds every pair, mirror, rppd array and cap_cmim array, and the faults pair_aabb, rarray_shifted and carray_sorted break one pattern each and are caught |
+| SR4 | nothing checks that matched devices are drawn common-centroid | yes, LVS, DRC, the protection check and the ratio benches all pass an AABB pair | fixed, `make check-centroid` holds every pair, mirror, rppd array and cap_cmim array, with single units in pairs about the centre and one current direction for every transistor group, and the faults pair_aabb, rarray_shifted, carray_sorted, mirror_singles_end and alternate_direction break one pattern each and are caught in `signoff run signoff/kc_prims.toml` |
 
 ### Rules for the parts not built yet
 
