@@ -99,6 +99,18 @@ test centroid-missing {a missing extraction fails} -body {
     centroids nosuch
 } -returnCodes error -match glob -result {no extraction at *}
 
+# the driver prints a check that can't run as ERROR, never as FAIL
+
+test driver-error {a cell with no layout prints ERROR and fails} -body {
+    set rc [catch {exec tclsh [file join $root checks cells.tcl] centroid t_nosuch 2>@1} output]
+    list $rc [lsearch -all -inline [split $output \n] {centroid*}]
+} -match glob -result {1 {{centroid t_nosuch: ERROR t_nosuch: no layout at *} {centroid: 0 of 1 cells pass}}}
+
+test driver-cuts-error {the cuts check of a cell with no layout prints ERROR} -body {
+    set rc [catch {exec tclsh [file join $root checks cells.tcl] cuts t_nosuch 2>@1} output]
+    list $rc [lindex [split $output \n] 0]
+} -match glob -result {1 {cuts t_nosuch: ERROR no layout at *}}
+
 # wiring of cells with no devices
 
 test wiring-ring {a ring with its one port passes} -body {
