@@ -43,10 +43,10 @@ test generator-rarray {an rppd array writes one rppd a unit and EXTBlock over ev
     set out [scratch rarray]
     lassign [generate {rarray t_rarray -w 0.5 -l 1.0 -resistors {ra 1 2 rb 3 2 rc 4 1}} $out] rc text files
     set netlist [slurp [file join $out spice t_rarray.spice]]
-    set marks [gds_shapes [file join $out gds t_rarray.gds] 111]
+    set marks [dict get [kutro::gds_read [file join $out gds t_rarray.gds] t_rarray] 111/0]
     list $rc [regexp -line {^\.subckt t_rarray rap ran rbp rbn rcp rcn b$} $netlist] [regexp -all -line {^XR\d+ .* rppd w=0.5u l=1u m=1 b=0$} $netlist] \
-        [regexp -all -line {^XRD\d+ b b b rppd } $netlist] [llength $marks] [lrange [lindex $marks 0] 0 3]
-} -result {0 1 12 2 14 {-450 -500 450 -500}}
+        [regexp -all -line {^XRD\d+ b b b rppd } $netlist] [llength $marks] [lmap v [lindex $marks 0] {format %.3f $v}]
+} -result {0 1 12 2 14 {-0.450 -0.500 0.450 0.500}}
 
 test generator-rarray-series {a series string of three units runs port, link, link, port} -body {
     set out [scratch rarray_series]

@@ -81,31 +81,3 @@ proc figure {figures name} {
     }
     dict get $figures $name
 }
-
-# boundaries on one layer of a GDS file, as lists of corner coordinates in database units
-
-proc gds_shapes {path layer} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    set at 0
-    set shapes {}
-    set current ""
-    while {$at + 4 <= [string length $data]} {
-        binary scan $data @${at}Sucu length type
-        if {$length < 4} {
-            error "$path: broken record at byte $at"
-        }
-        switch $type {
-            13 {binary scan $data @[expr {$at + 4}]S current}
-            16 {
-                if {$current == $layer} {
-                    binary scan $data @[expr {$at + 4}]I[expr {($length - 4) / 4}] xy
-                    lappend shapes $xy
-                }
-            }
-        }
-        incr at $length
-    }
-    return $shapes
-}
