@@ -5,10 +5,29 @@ ARRAYS := $(filter kc_rarray_% kc_carray_%,$(CELLS))
 RINGS := $(filter kc_ring_%,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
+SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-simulated.txt
 
-.PHONY: all check check-rings check-centroid check-protection check-cuts signoff test clean
+# the amplifier's groups are named in the sizing dictionary, which make builds first
+-include build/sizing/kc_amp.mk
 
-all: $(CELLS:%=build/gds/%.gds)
+.PHONY: all sizing sweep check check-rings check-centroid check-protection check-cuts check-report signoff test clean
+
+all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice
+
+sizing: build/sizing/kc_amp.dict
+
+build/sizing/kc_amp.dict build/sizing/kc_amp.mk &: $(SIZING)
+	tclsh sizing/kc_amp.tcl
+
+sweep:
+	tclsh sizing/sweep.tcl
+
+build/gds/kc_amp_%.gds: $(SOURCES) build/sizing/kc_amp.dict
+	@mkdir -p build/log
+	KUTRO_CELL=kc_amp_$* $(MAGIC) cells/build.tcl > build/log/kc_amp_$*.txt 2>&1 || (cat build/log/kc_amp_$*.txt; exit 1)
+
+build/spice/kc_amp.spice: cells/amp.tcl lib/amp.tcl $(AMP_CELLS:%=build/gds/%.gds)
+	tclsh cells/amp.tcl
 
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
@@ -36,7 +55,14 @@ signoff: all
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	done
 
-test: check check-rings check-centroid check-protection check-cuts signoff
+# the committed sizing report against one made from the sign-off run just done
+check-report: build/sizing/kc_amp.dict
+	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt
+	tclsh sizing/kc_amp.tcl -simulated build/sizing/kc_amp-simulated.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
+	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run" \
+	    || { diff docs/kc_amp-sizing.md build/sizing/kc_amp-sizing.md; echo "report: docs/kc_amp-sizing.md differs from the last sign-off run; run make sizing after make signoff"; exit 1; }
+
+test: check check-rings check-centroid check-protection check-cuts signoff check-report
 
 clean:
 	rm -rf build

@@ -5,9 +5,16 @@ lappend auto_path [file join $root lib]
 package require kutro
 source [file join $root cells prims.tcl]
 
+# the amplifier's matched groups come from the sizing dictionary
 set name $env(KUTRO_CELL)
+if {[string match kc_amp_* $name]} {
+    if {[catch {kutro::amp_calls [kutro::read_design [file join $root build sizing kc_amp.dict]]} cells]} {
+        puts stderr $cells
+        exit 1
+    }
+}
 if {![dict exists $cells $name]} {
-    puts stderr "build: no cell $name in cells/prims.tcl"
+    puts stderr "build: no cell $name in cells/prims.tcl or the sizing dictionary"
     exit 1
 }
 set call [dict get $cells $name]

@@ -1,0 +1,71 @@
+local loops: loop gain of the auxiliary and the balance loop, and a common-mode input step
+* each loop is broken between the core's drive output and its sense input
+.param vdd=1.5
+.param vicm={vdd/2} vcm={vdd/2}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibias vdd ibias 5u
+vref vcm 0 {vcm}
+vsource source 0 dc {vicm} pulse({vicm} {vicm + 0.1} 1u 10n 10n 1 2)
+vinp inp source 0
+vinn inn source 0
+xcore zp zn q qdrive outp outn vcm pb pbdrive ibias vdd vss kc_amp_core
+xrnet inp inn zp zn q outp outn vcm pb vss kc_amp_rnet
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+* probes: voltage from drive to sense, current into the drive side
+vprobeq q qdrive dc 0 ac 0
+iprobeq 0 qdrive dc 0 ac 0
+vprobeb pb pbdrive dc 0 ac 0
+iprobeb 0 pbdrive dc 0 ac 0
+
+.control
+op
+alter vprobeq acmag = 1
+ac dec 20 10 1g
+alter vprobeq acmag = 0
+alter iprobeq acmag = 1
+ac dec 20 10 1g
+alter iprobeq acmag = 0
+alter vprobeb acmag = 1
+ac dec 20 10 1g
+alter vprobeb acmag = 0
+alter iprobeb acmag = 1
+ac dec 20 10 1g
+
+* the sense side takes the current that leaves each probe's + node
+let voltage_ratio = -ac1.v(qdrive) / ac1.v(q)
+let sense = -ac2.i(vprobeq)
+let current_ratio = (1 - sense) / sense
+let aux = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let aux_db = db(aux)
+let aux_margin = cph(aux) * 180 / pi + 180
+let voltage_ratio = -ac3.v(pbdrive) / ac3.v(pb)
+let sense = -ac4.i(vprobeb)
+let current_ratio = (1 - sense) / sense
+let balance = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let balance_db = db(balance)
+let balance_margin = cph(balance) * 180 / pi + 180
+meas ac aux_dc_db find aux_db at=10
+meas ac pm_deg find aux_margin when aux_db=0
+meas ac balance_dc_db find balance_db at=10
+meas ac pm_deg find balance_margin when balance_db=0
+
+* 100 mV common-mode step at 1 us: q and both outputs settle within 5 us
+tran 10n 6u
+meas tran q_before find v(q) at=0.9u
+meas tran q_end find v(q) at=6u
+meas tran q_late find v(q) at=5u
+meas tran outp_end find v(outp) at=6u
+meas tran outp_late find v(outp) at=5u
+meas tran outn_end find v(outn) at=6u
+meas tran outn_late find v(outn) at=5u
+let q_step_mv = (q_end - q_before) * 1e3
+let q_settle_mv = abs(q_end - q_late) * 1e3
+let outp_settle_mv = abs(outp_end - outp_late) * 1e3
+let outn_settle_mv = abs(outn_end - outn_late) * 1e3
+print q_step_mv q_settle_mv outp_settle_mv outn_settle_mv
+.endc
+.end

@@ -1,0 +1,52 @@
+differential loop gain at unity feedback, by injection at both outputs
+* a large capacitor across each R2 and a large inductor in each input lead close
+* the loop at AC only, so the operating point stays the block's own
+.param vdd=1.5
+.param vicm={vdd/2} vcm={vdd/2}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+ibias vdd ibias 5u
+vref vcm 0 {vcm}
+vsource source 0 {vicm}
+lleadp source inp 1g
+lleadn source inn 1g
+xcore zp zn q q outp outn vcm pb pb ibias vdd vss kc_amp_core
+xrnet inp inn zp zn q sensep sensen vcm pb vss kc_amp_rnet
+cshortp zp sensen 1
+cshortn zn sensep 1
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+* probes: voltage in series from each output to the network, current into each output
+vprobep sensep outp dc 0 ac 0
+vproben sensen outn dc 0 ac 0
+iprobep 0 outp dc 0 ac 0
+iproben 0 outn dc 0 ac 0
+
+.control
+op
+alter vprobep acmag = 0.5
+alter vproben acmag = -0.5
+ac dec 20 1 1g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 0.5
+alter iproben acmag = -0.5
+ac dec 20 1 1g
+
+* differential quantities; the network side takes the current that leaves each probe's + node
+let drive = ac1.v(outp) - ac1.v(outn)
+let sense = ac1.v(sensep) - ac1.v(sensen)
+let voltage_ratio = -drive / sense
+let network = -ac2.i(vprobep) + ac2.i(vproben)
+let current_ratio = (1 - network) / network
+let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+let loop_db = db(loop)
+let margin = cph(loop) * 180 / pi + 180
+let mhz = frequency / 1e6
+meas ac gain_db find loop_db at=1
+meas ac pm_deg find margin when loop_db=0
+meas ac gbw_mhz find mhz when loop_db=0
+.endc
+.end

@@ -1,0 +1,84 @@
+# amplifier netlist writer: kc_amp_core, kc_amp_rnet and kc_amp from the sizing dictionary
+
+proc kutro::read_design {path} {
+    if {![file readable $path]} {
+        error "kutro::read_design: no sizing dictionary at $path; run make sizing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set design {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            error "kutro::read_design: $path holds a line that is not a key and a value: $line"
+        }
+        dict set design {*}$line
+    }
+    foreach key {cells obias} {
+        if {![dict exists $design $key]} {
+            error "kutro::read_design: $path has no $key"
+        }
+    }
+    return $design
+}
+
+# generator calls of the amplifier's matched groups, as cells/prims.tcl lists them
+
+proc kutro::amp_calls {design} {
+    set calls {}
+    dict for {name cell} [dict get $design cells] {
+        set primitive [dict get $cell primitive]
+        set call [list $primitive]
+        dict for {key value} [dict remove $cell primitive] {
+            lappend call -$key $value
+        }
+        dict set calls $name $call
+    }
+    return $calls
+}
+
+# instance lines of the core: primitive subcircuits by their port order
+
+proc kutro::amp_core {design} {
+    set b {}
+    set lines {}
+    lappend lines "xbias ibias tail atail atail btail vddp ibias vss vss kc_amp_bias"
+    lappend lines "xinpair x xn zp zn tail vss kc_amp_inpair"
+    lappend lines "xload x xn vbo cm vdd vdd kc_amp_load"
+    set obias [dict get $design obias]
+    for {set i 0} {$i < [dict get $obias fingers]} {incr i} {
+        lappend lines [join [list xobias$i vbo vbo vss vss [dict get $obias device] \
+            w=[number [dict get $obias w]]u l=[number [dict get $obias l]]u ng=1 m=1]]
+    }
+    lappend lines "xpout outp outn x xn vdd vdd kc_amp_pout"
+    lappend lines "xnout outp outn ngp ngn vss vss kc_amp_nout"
+    lappend lines "xauxarray qd gla zp zn gla vdd vdd kc_amp_auxarray"
+    lappend lines "xauxpair gla vdd vddp q atail vss kc_amp_auxpair"
+    lappend lines "xbalpair bld glb pb q btail vss kc_amp_balpair"
+    lappend lines "xbalload bld glb bld vdd vdd kc_amp_balload"
+    lappend lines "xbalunit pbd sk glb vdd vdd kc_amp_balunit"
+    lappend lines "xsink sk outp outn sk vss vss kc_amp_sink"
+    lappend lines "xrcore x cm xn cm vbo ngp vbo ngn vdd vddp glb mz vss kc_amp_rcore"
+    lappend lines "xrcomp outp cxp outn cxn vss kc_amp_rcomp"
+    lappend lines "xccomp x cxp xn cxn ngp x ngn xn vss kc_amp_ccomp"
+    lappend lines "xcloop qd vss mz pbd vss kc_amp_cloop"
+    return $lines
+}
+
+proc kutro::amp_netlist {design} {
+    set core [list ".subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss" {*}[amp_core $design] ".ends kc_amp_core"]
+    set rnet [list ".subckt kc_amp_rnet inp inn zp zn q outp outn vcm pb vss" \
+        "xfeedback inp zp inn zn zp outn zn outp vss kc_amp_rfeedback" \
+        "xsense inp q inn q vcm q vcm pb vss kc_amp_rsense" \
+        ".ends kc_amp_rnet"]
+
+    # each local loop is joined here, so a bench can break it at the core's pins
+    set top [list ".subckt kc_amp inp inn outp outn vcm ibias vdd vss" \
+        "xcore zp zn q q outp outn vcm pb pb ibias vdd vss kc_amp_core" \
+        "xrnet inp inn zp zn q outp outn vcm pb vss kc_amp_rnet" \
+        ".ends kc_amp"]
+    return "[join $core \n]\n\n[join $rnet \n]\n\n[join $top \n]\n"
+}

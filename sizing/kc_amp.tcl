@@ -1,0 +1,556 @@
+# tclsh sizing/kc_amp.tcl ?-table PATH? ?-dict PATH? ?-report PATH? ?-simulated PATH? ?-drop V?
+# writes build/sizing/kc_amp.dict and docs/kc_amp-sizing.md
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizing table.tcl]
+
+proc fail {message} {
+    puts stderr "sizing: $message"
+    exit 1
+}
+
+set options [dict create \
+    -table [file join $root sizing devices.tbl] \
+    -dict [file join $root build sizing kc_amp.dict] \
+    -report [file join $root docs kc_amp-sizing.md] \
+    -simulated [file join $root sizing kc_amp-simulated.txt] \
+    -drop 0.35]
+if {[llength $argv] % 2} {
+    fail "options come as -name value pairs: [dict keys $options]"
+}
+foreach {name value} $argv {
+    if {![dict exists $options $name]} {
+        fail "unknown option $name; known: [dict keys $options]"
+    }
+    dict set options $name $value
+}
+if {![string is double -strict [dict get $options -drop]] || [dict get $options -drop] <= 0} {
+    fail "-drop [dict get $options -drop] is not a positive voltage"
+}
+if {[catch {sizing::read_table [dict get $options -table]} table]} {
+    fail [string map {"sizing: " ""} $table]
+}
+
+# specification and choices
+
+set vdd 1.5
+set vicm 0.75
+set vcm 0.75
+set ibias 5e-6
+set cload 10e-12
+set drop [dict get $options -drop]
+set gain 10
+set r1 20e3
+set rsh 260.0
+set rsh_corner {tt 260.0 ss 286.0 ff 234.0 sf 286.0 fs 234.0}
+set temps {27 0 100}
+set corners {tt ss ff sf fs}
+
+# bias array, in units of a tenth of ibias
+set unit [expr {$ibias / 10}]
+set bias_ratios {10 20 8 1 1 4}
+set bias_roles {ibias tail aux_tail aux_trim balance_tail vddp}
+set tail [expr {20 * $unit}]
+set aux_tail [expr {9 * $unit}]
+set balance_tail [expr {1 * $unit}]
+set vddp_sink [expr {4 * $unit}]
+
+# first stage: each load has ten fingers, four more fingers copy the load current
+# into the diode that biases the nmos outputs, so both output devices follow it
+set load_fingers 10
+set copy_fingers 4
+set output_ratio 3
+set output_fingers [expr {$output_ratio * $load_fingers}]
+
+# passives
+set cap_unit 0.45e-12
+set cap_area 1.5e-15
+set cap_edge 40e-18
+set cc_units 10
+set cbat_units 4
+set cq_units 8
+set cm_units 4
+set rcm 500e3
+set rlarge 500e3
+set rc 7.5e3
+set rz 400e3
+
+# operating point
+
+set vddp [expr {$vdd - $drop}]
+set r2 [expr {$gain * $r1}]
+set rvddp [expr {$drop / $vddp_sink}]
+set i1 [expr {($vddp - $vicm) / $r1}]
+set i2 [expr {($vddp - $vcm) / $r2}]
+set icm [expr {$i1 + $i2}]
+set i_q [expr {$icm / 10}]
+set i_pb [expr {$i2 / 10}]
+set delta_aux [expr {$i_q / ($aux_tail / 2) - 1}]
+set delta_balance [expr {$i_pb / ($balance_tail / 2) - 1}]
+
+# devices: current per finger, length, gm/id aimed at, fingers
+
+set groups {
+    inpair      {primitive pair device sg13_hv_nmos l 2 gmid 15 fingers 4 current {$tail / 2 / 4}}
+    bias        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 1 current {$unit}}
+    load        {primitive mirror device sg13_hv_pmos l 1 gmid 12 fingers 1 current {$tail / 2 / $load_fingers}}
+    pout        {primitive pair device sg13_hv_pmos l 1 gmid 12 fingers 30 current {$tail / 2 / $load_fingers}}
+    nout        {primitive pair device sg13_hv_nmos l 4 gmid 10 fingers 30 current {$unit}}
+    auxarray    {primitive mirror device sg13_hv_pmos l 2 gmid 10 fingers 1 current {$i_q}}
+    auxpair     {primitive pair device sg13_hv_nmos l 4 gmid 17 fingers 4 current {$aux_tail / 2 / 4}}
+    balpair     {primitive pair device sg13_hv_nmos l 4 gmid 20 fingers 2 current {$balance_tail / 2 / 2}}
+    balload     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 current {$balance_tail / 2 / 2}}
+    balunit     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 current {$i_pb / 2}}
+    sink        {primitive mirror device sg13_hv_nmos l 8 gmid 10 fingers 1 current {$i_pb}}
+}
+
+# the nmos outputs and the bias diode of the outputs share the bias unit, and
+# the pmos outputs share the load finger, so the mirror ratios hold over corners
+set shared {nout bias pout load}
+
+proc grid {value} {
+    expr {max(0.30, round($value * 100) / 100.0)}
+}
+
+set sized {}
+dict for {name group} $groups {
+    dict with group {}
+    set current [expr $current]
+    if {[dict exists $shared $name]} {
+        set width [dict get $sized [dict get $shared $name] w]
+    } else {
+        set point [sizing::at_gmid [sizing::curve $table $device tt 27 $l] $gmid]
+        set width [grid [expr {$current * 1e6 / [dict get $point id]}]]
+    }
+    set point [sizing::at_density [sizing::curve $table $device tt 27 $l] [expr {$current * 1e6 / $width}]]
+    dict set sized $name [dict create primitive $primitive device $device w $width l $l fingers $fingers \
+        current $current point $point]
+}
+
+proc size {name key} {
+    global sized
+    dict get $sized $name $key
+}
+
+proc point {name key} {
+    global sized
+    dict get $sized $name point $key
+}
+
+# every device at a corner: gate voltage and saturation voltage at its density
+
+proc operating {name corner temp} {
+    global sized table
+    set device [size $name device]
+    set curve [sizing::curve $table $device [sizing::mos_corner $corner $device] $temp [size $name l]]
+    sizing::at_density $curve [expr {[size $name current] * 1e6 / [size $name w]}]
+}
+
+# vddp window: tail, pair and replica headroom
+
+proc window {corner temp supply} {
+    set pair [operating inpair $corner $temp]
+    set tail [operating bias $corner $temp]
+    set load [operating load $corner $temp]
+    set replica [operating auxarray $corner $temp]
+    set low [expr {[dict get $pair vgs] + [dict get $tail vdsat]}]
+    set pair_high [expr {$supply - [dict get $load vgs] + [dict get $pair vgs] - [dict get $pair vdsat]}]
+    set replica_high [expr {$supply - [dict get $replica vdsat]}]
+    list $low [expr {min($pair_high, $replica_high)}] [expr {$pair_high < $replica_high ? "pair" : "replica"}]
+}
+
+
+set windows {}
+foreach corner $corners {
+    foreach temp $temps {
+        set corner_vddp [expr {$vdd - $drop * [dict get $rsh_corner $corner] / $rsh}]
+        lassign [window $corner $temp $vdd] low high bound
+        dict set windows ${corner}_$temp [list $vdd $corner_vddp $low $high $bound]
+    }
+}
+foreach where {tt_27 ss_0 ff_100} {
+    lassign [split $where _] corner temp
+    set corner_vddp [expr {1.2 - $drop * [dict get $rsh_corner $corner] / $rsh}]
+    lassign [window $corner $temp 1.2] low high bound
+    dict set windows ${where}_1v2 [list 1.2 $corner_vddp $low $high $bound]
+}
+# the 1.2 V rows are stretch rows, so only the 1.5 V corners stop the sizing
+dict for {where values} $windows {
+    lassign $values supply corner_vddp low high
+    if {$supply != $vdd} {
+        continue
+    }
+    if {[catch {sizing::check_window $low $high $corner_vddp $where} message]} {
+        fail $message
+    }
+}
+
+# passives in arrays of one unit each
+
+proc rppd_length {ohms w} {
+    expr {round(($ohms - 2 * 35e-6 / ($w * 1e-6)) * ($w + 0.006) / 260.0 * 100) / 100.0}
+}
+
+# cap_cmim: area and edge capacitance per um2 and per um, solved for a square unit
+set cap_side [expr {round((-4 * $cap_edge + sqrt(16 * $cap_edge ** 2 + 4 * $cap_area * $cap_unit)) / (2 * $cap_area) * 100) / 100.0}]
+
+set rarrays [dict create \
+    rfeedback [dict create unit 10e3 w 2.0 resistors [list rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1]] \
+    rsense [dict create unit 50e3 w 0.5 resistors [list rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1]] \
+    rcore [dict create unit 25e3 w 0.5 resistors [list rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 7 1 rz 16 1]] \
+    rcomp [dict create unit 3.75e3 w 2.0 resistors [list rca 2 1 rcb 2 1]]]
+dict for {name array} $rarrays {
+    dict set rarrays $name l [rppd_length [dict get $array unit] [dict get $array w]]
+}
+set carrays [dict create \
+    ccomp [dict create w $cap_side l $cap_side capacitors [list cca $cc_units ccb $cc_units cba $cbat_units cbb $cbat_units]] \
+    cloop [dict create w $cap_side l $cap_side capacitors [list cq $cq_units cm $cm_units]]]
+
+proc drawn {array resistor} {
+    global rarrays
+    set resistors [dict get $rarrays $array resistors]
+    set series [lindex $resistors [expr {[lsearch -exact $resistors $resistor] + 1}]]
+    expr {$series * [dict get $rarrays $array unit]}
+}
+
+foreach {name ohms array resistor} [list r1 $r1 rfeedback rinp r2 $r2 rfeedback rfbp r20 [expr {20 * $r1}] rsense rsp \
+        r10 [expr {10 * $r2}] rsense rsq rcm $rcm rcore rcma rlarge $rlarge rcore rlga rvddp $rvddp rcore rvddp \
+        rz $rz rcore rz rc $rc rcomp rca] {
+    if {abs([drawn $array $resistor] - $ohms) > 1e-6 * $ohms} {
+        fail "$name of [format %g $ohms] ohm is drawn as [format %g [drawn $array $resistor]] ohm in $array"
+    }
+}
+if {$cc_units % 10} {
+    fail "Cc of $cc_units units is not a multiple of ten units"
+}
+
+# small-signal figures at tt_27
+
+proc gm {name} {
+    expr {[point $name gmid] * [size $name current] * [size $name fingers]}
+}
+
+proc ro {name} {
+    expr {[point $name gain] / [gm $name]}
+}
+
+proc gate_area {name} {
+    expr {[size $name w] * [size $name l] * [size $name fingers]}
+}
+
+proc gate_cap {name} {
+    expr {[point $name cgg] * 1e-15 * [gate_area $name]}
+}
+
+proc parallel {args} {
+    expr {1.0 / [tcl::mathop::+ {*}[lmap value $args {expr {1.0 / $value}}]]}
+}
+
+proc degrees {ratio} {
+    expr {atan($ratio) * 180 / acos(-1)}
+}
+
+set pi [expr {acos(-1)}]
+set cc [expr {$cc_units * $cap_unit}]
+set cbat [expr {$cbat_units * $cap_unit}]
+set cq [expr {$cq_units * $cap_unit}]
+set cm [expr {$cm_units * $cap_unit}]
+
+# main amplifier at unity feedback: the outputs see 21 R1 towards q at low frequency
+set gm1 [gm inpair]
+set first [expr {$gm1 * [parallel $rcm [ro inpair] [ro load]]}]
+set second [expr {[gm pout] * [parallel [ro pout] [ro nout] [expr {21 * $r1}]]}]
+set gain_db [expr {20 * log10($first * $second)}]
+set coupling [expr {$cbat / ($cbat + [gate_cap nout])}]
+set gm2 [expr {[gm pout] + $coupling * [gm nout]}]
+set gbw [expr {$gm1 / (2 * $pi * $cc)}]
+set pole2 [expr {$gm2 / (2 * $pi * $cload)}]
+set zero [expr {1.0 / (2 * $pi * $cc * ($rc - 1.0 / $gm2))}]
+set pm [expr {90 - [degrees [expr {$gbw / $pole2}]] + [degrees [expr {$gbw / $zero}]]}]
+
+# auxiliary loop: q is the only high-impedance node, the gate line is held by the diode unit
+set rq [parallel [expr {10 * $r1}] [expr {10 * $r2}]]
+set gm_aux [gm auxpair]
+set gm_unit [expr {[point auxarray gmid] * $i_q}]
+set aux_dc [expr {$gm_aux / 2 * $rq}]
+set cq_total [expr {$cq + [gate_cap auxpair] / 2}]
+set aux_ugf [expr {$gm_aux / 2 / (2 * $pi * $cq_total)}]
+set gate_line [expr {22 * [gate_cap auxarray]}]
+set aux_pole [expr {$gm_unit / (2 * $pi * $gate_line)}]
+set aux_pm [expr {90 - [degrees [expr {$aux_ugf / $aux_pole}]]}]
+
+# balance loop: ota into the gate line, miller across the pb unit with rz against its zero
+set rpb [expr {10 * $r2}]
+set gm_ota [gm balpair]
+set gm_pb [expr {[point balunit gmid] * $i_pb}]
+set ota_out [expr {[parallel [ro balpair] [expr {[point balload gain] / ([point balload gmid] * $balance_tail / 2)}]]}]
+set balance_dc [expr {$gm_ota * $ota_out * $gm_pb * $rpb}]
+set balance_ugf [expr {$gm_ota / (2 * $pi * $cm)}]
+set cpb [expr {[gate_cap balpair] / 2 + 0.4e-12}]
+set balance_pole [expr {$gm_pb / (2 * $pi * $cpb)}]
+set balance_zero [expr {1.0 / (2 * $pi * $cm * ($rz - 1.0 / $gm_pb))}]
+set balance_pm [expr {90 - [degrees [expr {$balance_ugf / $balance_pole}]] + [degrees [expr {$balance_ugf / $balance_zero}]]}]
+
+# supply current by branch
+
+proc branches {rsh_scale} {
+    global vdd drop vicm vcm r1 r2 ibias vddp_sink tail unit copy_fingers output_ratio aux_tail balance_tail
+    set corner_vddp [expr {$vdd - $drop * $rsh_scale}]
+    set corner_icm [expr {($corner_vddp - $vicm) / ($r1 * $rsh_scale) + ($corner_vddp - $vcm) / ($r2 * $rsh_scale)}]
+    set corner_pb [expr {($corner_vddp - $vcm) / (10 * $r2 * $rsh_scale)}]
+    list \
+        "bias input" $ibias \
+        "vddp divider" $vddp_sink \
+        "first stage" $tail \
+        "output bias copy" [expr {$copy_fingers * $unit}] \
+        "output stages" [expr {2 * $output_ratio * $tail / 2}] \
+        "auxiliary array, 2.2 ICM" [expr {2.2 * $corner_icm}] \
+        "auxiliary amplifier, less its diode unit" [expr {$aux_tail - $corner_icm / 10}] \
+        "balance ota" $balance_tail \
+        "balance units" [expr {2 * $corner_pb}]
+}
+
+# offset and rejection budget at tt_27, one sigma, input-referred
+
+set avt_n 7.0
+set avt_p 4.5
+set arsh 1.5
+set sigma_pair [expr {$avt_n / sqrt([gate_area inpair])}]
+set sigma_load [expr {$avt_p / sqrt($load_fingers * [size load w] * [size load l]) * [point load gmid] / [point inpair gmid]}]
+set replica_area [expr {10 * [size auxarray w] * [size auxarray l]}]
+set sigma_d [expr {[point auxarray gmid] * $avt_p * 1e-3 / sqrt($replica_area)}]
+set sigma_replica [expr {$sigma_d * $icm * $r1 * 1e3}]
+set r1_area [expr {2 * [dict get $rarrays rfeedback w] * [dict get $rarrays rfeedback l]}]
+set sigma_e [expr {$arsh * 1e-2 / sqrt($r1_area)}]
+set sigma_r1 [expr {$sigma_e * ($vddp - $vicm) * 1e3}]
+set sigma_total [expr {sqrt($sigma_pair ** 2 + $sigma_load ** 2 + $sigma_replica ** 2 + $sigma_r1 ** 2)}]
+set area_d [expr {(3 * [point auxarray gmid] * $avt_p * 1e-3 / 1e-3) ** 2}]
+set area_e [expr {(3 * $arsh * 1e-2 / 1e-3) ** 2}]
+
+# predicted supply current at tt_27
+set iq [tcl::mathop::+ {*}[dict values [branches 1.0]]]
+
+# dictionary for the netlist writer and the layout
+
+set cells {}
+dict for {name group} $sized {
+    dict set cells kc_amp_$name [dict remove $group point current]
+}
+dict set cells kc_amp_bias ratios $bias_ratios
+dict set cells kc_amp_load ratios [list $load_fingers $load_fingers $copy_fingers]
+dict set cells kc_amp_auxarray ratios {1 1 10 10}
+dict set cells kc_amp_balload ratios {2 2}
+dict set cells kc_amp_balunit ratios {2 2}
+dict set cells kc_amp_sink ratios {1 10 10}
+foreach name {bias load auxarray balload balunit sink} {
+    dict set cells kc_amp_$name fingers 1
+}
+dict for {name array} $rarrays {
+    dict set cells kc_amp_$name [dict create primitive rarray w [dict get $array w] l [dict get $array l] \
+        resistors [dict get $array resistors]]
+}
+dict for {name array} $carrays {
+    dict set cells kc_amp_$name [dict create primitive carray w [dict get $array w] l [dict get $array l] \
+        capacitors [dict get $array capacitors]]
+}
+
+set design [dict create \
+    generator sizing/kc_amp.tcl \
+    vdd $vdd vddp $vddp drop $drop vicm $vicm vcm $vcm ibias $ibias \
+    r1 $r1 r2 $r2 icm $icm rvddp $rvddp rcm $rcm rlarge $rlarge rc $rc rz $rz \
+    cc $cc cbat $cbat cq $cq cm $cm \
+    obias [dict create device sg13_hv_nmos w [size bias w] l [size bias l] fingers $copy_fingers] \
+    cells $cells]
+
+set path [dict get $options -dict]
+file mkdir [file dirname $path]
+set channel [open $path w]
+puts $channel "# generated by sizing/kc_amp.tcl from sizing/devices.tbl; do not edit"
+dict for {key value} $design {
+    if {[string is double -strict $value]} {
+        set value [format %.6g $value]
+    }
+    puts $channel [list $key $value]
+}
+close $channel
+
+set channel [open [file rootname $path].mk w]
+puts $channel "# generated by sizing/kc_amp.tcl; do not edit"
+puts $channel "AMP_CELLS := [dict keys $cells]"
+close $channel
+
+# figures that a bench also measures, from the last sign-off run at tt_27
+
+proc simulated {path} {
+    set figures {}
+    if {![file readable $path]} {
+        error "no simulated figures at $path"
+    }
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $channel
+            error "$path holds a line that is not a name and a number: $line"
+        }
+        dict lappend figures {*}$line
+    }
+    close $channel
+    return $figures
+}
+
+if {[catch {simulated [dict get $options -simulated]} measured]} {
+    fail $measured
+}
+
+proc measured {name {format %.3g}} {
+    global measured
+    if {![dict exists $measured $name]} {
+        return "not run"
+    }
+    join [lmap value [dict get $measured $name] {format $format $value}] ", "
+}
+
+proc f {format value} {
+    format $format $value
+}
+
+proc microamps {value} {
+    format %.2f [expr {$value * 1e6}]
+}
+
+set lines {}
+proc line {args} {
+    global lines
+    lappend lines [join $args]
+}
+
+line "# Amplifier sizing"
+line
+line "This report is generated by sizing/kc_amp.tcl from the device table sizing/devices.tbl (ngspice sweeps of the kit's hv devices, written by sizing/sweep.tcl) and the design choices at the top of the script. The same run writes build/sizing/kc_amp.dict, which the netlist writer reads. Do not edit it; run `make sizing`."
+line
+line "The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main amplifier is a two-stage Miller amplifier with an NMOS input pair on NMOS tail, PMOS loads held by RCM, free class-AB outputs and Rc, Cc from each output to X. The auxiliary loop holds Q at VDDP and feeds ICM into Z and Z' from the ten-unit outputs of a 1:1:10:10 PMOS array, whose second unit is the diode that holds the gate line. The balance loop holds PB at Q across a replica of 10 R2 to vcm and sinks ten times the replica current at each output, so each output stage sinks (VDDP - VrefCM) / R2 at every corner."
+line
+line "## Operating point"
+line
+line "| quantity | value | set by |"
+line "|---|---|---|"
+line "| VDD | [f %.2f $vdd] V | supply |"
+line "| VDD - VDDP | [f %.3f $drop] V | [microamps $vddp_sink] uA of the bias array across Rvddp |"
+line "| VDDP | [f %.3f $vddp] V | |"
+line "| R1, R2 | [f %.0f [expr {$r1 / 1e3}]] kOhm, [f %.0f [expr {$r2 / 1e3}]] kOhm | gain of [f %.0f $gain] |"
+line "| I1 = (VDDP - VCMinp) / R1 | [microamps $i1] uA | |"
+line "| I2 = (VDDP - VrefCM) / R2 | [microamps $i2] uA | |"
+line "| ICM = I1 + I2 | [microamps $icm] uA | auxiliary loop |"
+line "| Q unit and replica of 10 R2 | [microamps $i_q] uA, [microamps $i_pb] uA | ICM / 10, I2 / 10 |"
+line "| tail, auxiliary and balance tails | [microamps $tail] uA, [microamps $aux_tail] uA, [microamps $balance_tail] uA | bias array [join $bias_ratios :] of [microamps $unit] uA units |"
+line "| auxiliary pair imbalance | [f %.1f [expr {100 * $delta_aux}]] % | Q unit current against half the tail |"
+line "| output stages | [microamps [expr {$output_ratio * $tail / 2}]] uA each | [f %d $output_ratio] times the load current, both devices |"
+line "| Rvddp, RCM, Rlarge, Rc, Rz | [f %.0f [expr {$rvddp / 1e3}]] kOhm, [f %.0f [expr {$rcm / 1e3}]] kOhm, [f %.0f [expr {$rlarge / 1e3}]] kOhm, [f %.1f [expr {$rc / 1e3}]] kOhm, [f %.0f [expr {$rz / 1e3}]] kOhm | |"
+line "| Cc, Cbat, CQ, Cm | [f %.2f [expr {$cc * 1e12}]] pF, [f %.2f [expr {$cbat * 1e12}]] pF, [f %.2f [expr {$cq * 1e12}]] pF, [f %.2f [expr {$cm * 1e12}]] pF | [f %d $cc_units], [f %d $cbat_units], [f %d $cq_units] and [f %d $cm_units] units of [f %.2f [expr {$cap_unit * 1e12}]] pF |"
+line
+line "## Devices"
+line
+line "Each group is sized at tt_27 for its gm/id from the table, at its length, and drawn by the primitive named. The NMOS outputs share the bias unit and the PMOS outputs the load finger, so their current ratios hold over the corners."
+line
+line "| group | cell | device | fingers x w / l (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |"
+line "|---|---|---|---|---|---|---|---|"
+dict for {name group} $sized {
+    set call [dict get $cells kc_amp_$name]
+    set count [expr {[dict exists $call ratios] ? [tcl::mathop::+ {*}[dict get $call ratios]] : 2 * [size $name fingers]}]
+    line "| $name | kc_amp_$name ([dict get $group primitive][expr {[dict exists $call ratios] ? " [join [dict get $call ratios] :]" : ""}]) | [size $name device] | $count x [f %.2f [size $name w]] / [size $name l] | [f %.3f [expr {[size $name current] * 1e6}]] | [f %.1f [point $name gmid]] | [f %.3f [point $name vgs]] | [f %.3f [point $name vdsat]] |"
+}
+line "| obias | plain devices | sg13_hv_nmos | $copy_fingers x [f %.2f [size bias w]] / [size bias l] | [f %.3f [expr {$unit * 1e6}]] | | | |"
+line
+line "| array | unit | resistors or capacitors (series, parallel units) |"
+line "|---|---|---|"
+dict for {name array} $rarrays {
+    line "| kc_amp_$name | rppd [dict get $array w] x [dict get $array l] um, [f %.1f [expr {[dict get $array unit] / 1e3}]] kOhm | [dict get $array resistors] |"
+}
+dict for {name array} $carrays {
+    line "| kc_amp_$name | cap_cmim [dict get $array w] x [dict get $array l] um, [f %.3f [expr {$cap_unit * 1e12}]] pF | [dict get $array capacitors] |"
+}
+line
+line "## VDDP window"
+line
+line "The input pair needs VDDP - VGS(pair) above the tail's saturation voltage (the lower bound). X = VDD - VSG(load) must stay above VDDP - VGS(pair) + VDSAT(pair), and VDD - VDDP above the replicas' saturation voltage (the upper bound, the lesser of the two). Each device is taken at its current density, at the corner's process and temperature; VDDP moves with the rppd corner of Rvddp. The 1.2 V rows are stretch rows and do not stop the sizing."
+line
+line "| corner | VDD (V) | VDDP (V) | lower bound (V) | upper bound (V) | set by | margin (mV) |"
+line "|---|---|---|---|---|---|---|"
+dict for {where values} $windows {
+    lassign $values supply corner_vddp low high bound
+    set margin [expr {1e3 * min($corner_vddp - $low, $high - $corner_vddp)}]
+    line "| $where | [f %.2f $supply] | [f %.3f $corner_vddp] | [f %.3f $low] | [f %.3f $high] | $bound | [f %.0f $margin][expr {$margin < 0 ? ", outside" : ""}] |"
+}
+line
+line "## Supply current"
+line
+line "Branches at ff_0, where rppd is 10 % low and ICM is greatest, and the sum at tt_27 beside the op bench."
+line
+line "| branch | ff_0 (uA) | tt_27 (uA) |"
+line "|---|---|---|"
+foreach {branch low} [branches [expr {234.0 / $rsh}]] {branch typical} [branches 1.0] {
+    line "| $branch | [microamps $low] | [microamps $typical] |"
+}
+set iq_ff [tcl::mathop::+ {*}[dict values [branches [expr {234.0 / $rsh}]]]]
+line "| total, against the row's 150 uA | [microamps $iq_ff] | [microamps $iq] |"
+line
+line "## Output common mode"
+line
+line "Per side, Vo = VDDP + (R1 / R2)(VDDP - VrefCM) + (R1 + R2) I_o, with I_o the net current that the output stage sources, so Vo equals VrefCM when each output sinks I2. The replica scheme sinks ten times (PB - VrefCM) / (10 R2) with PB held at Q, which tracks VDDP, the rppd corner and vcm. The rejected auxiliary-unit scheme sinks ICM / 11, which leaves Vo at VCMinp whatever vcm is (design review, SR3). The table gives the equation's output common mode less vcm with the inputs at vdd/2; the benches measure what the devices add (R1 + R2 = [f %.0f [expr {($r1 + $r2) / 1e3}]] kOhm per uA of output-stage imbalance)."
+line
+line "| corner | rppd (Ohm/sq) | VDDP (V) | I2 at vcm 0.65, 0.75, 0.85 V (uA) | replica scheme (mV) | auxiliary-unit scheme (mV) |"
+line "|---|---|---|---|---|---|"
+foreach corner $corners {
+    set scale [expr {[dict get $rsh_corner $corner] / $rsh}]
+    set corner_vddp [expr {$vdd - $drop * $scale}]
+    set currents [lmap reference {0.65 0.75 0.85} {microamps [expr {($corner_vddp - $reference) / ($r2 * $scale)}]}]
+    line "| $corner | [dict get $rsh_corner $corner] | [f %.3f $corner_vddp] | [join $currents {, }] | 0, 0, 0 | +100, 0, -100 |"
+}
+line
+line "## Offset and rejection"
+line
+line "One sigma, referred to the input, at tt_27, from the mismatch coefficients of the kit's hv models (7 mV um NMOS and 4.5 mV um PMOS threshold, 1.5 % um rppd sheet)."
+line
+line "| group | area per side (um2) | sigma (mV) |"
+line "|---|---|---|"
+line "| input pair | [f %.0f [gate_area inpair]] | [f %.2f $sigma_pair] |"
+line "| loads, times gm(load) / gm(pair) | [f %.0f [expr {$load_fingers * [size load w] * [size load l]}]] | [f %.2f $sigma_load] |"
+line "| ten-unit replicas, d (VDDP - VCMinp) | [f %.0f $replica_area] | [f %.2f $sigma_replica] |"
+line "| R1, e (VDDP - VCMinp) | [f %.0f [expr {$r1_area / 2}]] | [f %.2f $sigma_r1] |"
+line "| sum, and 3 sigma against the row's 10 mV | | [f %.2f $sigma_total], [f %.2f [expr {3 * $sigma_total}]] |"
+line
+line "The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is [f %.2f [expr {100 * $sigma_d}]] % and e is [f %.3f [expr {100 * $sigma_e}]] %, so three sigma of d gives [f %.1f [expr {-20 * log10(3 * $sigma_d)}]] dB and of e [f %.1f [expr {-20 * log10(3 * $sigma_e)}]] dB against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take [f %.0f $area_d] um2 of gate per replica ([f %.0f [expr {$area_d / $replica_area}]] times the drawn area), and e to 0.1 % would take [f %.0f $area_e] um2 of rppd per R1. The replicas dominate."
+line
+line "## Loops"
+line
+line "| loop | DC loop gain (dB) | unity-gain frequency (MHz) | second pole (MHz) | predicted margin (deg) |"
+line "|---|---|---|---|---|"
+line "| main, unity feedback, 10 pF | [f %.1f $gain_db] | [f %.2f [expr {$gbw / 1e6}]] | [f %.2f [expr {$pole2 / 1e6}]] | [f %.0f $pm] |"
+line "| auxiliary, Q dominant with CQ | [f %.1f [expr {20 * log10($aux_dc)}]] | [f %.2f [expr {$aux_ugf / 1e6}]] | [f %.2f [expr {$aux_pole / 1e6}]] | [f %.0f $aux_pm] |"
+line "| balance, Miller Cm and Rz | [f %.1f [expr {20 * log10($balance_dc)}]] | [f %.2f [expr {$balance_ugf / 1e6}]] | [f %.2f [expr {$balance_pole / 1e6}]] | [f %.0f $balance_pm] |"
+line
+line "Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance as an offset of a few mV. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves."
+line
+line "## Prediction and simulation at tt_27"
+line
+line "The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the op bench's log at tt_27 for VDDP and ICM, which are kept for the record)."
+line
+line "| figure | predicted | simulated |"
+line "|---|---|---|"
+line "| supply current (uA) | [microamps $iq] | [measured iq_ua] |"
+line "| output common mode less vcm (mV) | 0 | [measured vocm_err_mv] |"
+line "| VDDP (V) | [f %.3f $vddp] | [measured vddp_v %.4g] |"
+line "| ICM (uA) | [microamps $icm] | [measured icm_ua] |"
+line "| DC loop gain (dB) | [f %.1f $gain_db] | [measured gain_db] |"
+line "| phase margin (deg) | [f %.0f $pm] | [measured pm_deg] |"
+line "| unity-gain frequency (MHz) | [f %.2f [expr {$gbw / 1e6}]] | [measured gbw_mhz] |"
+line "| local loop margins, auxiliary and balance (deg) | [f %.0f $aux_pm], [f %.0f $balance_pm] | [measured aux_pm_deg] |"
+
+set path [dict get $options -report]
+file mkdir [file dirname $path]
+set channel [open $path w]
+puts $channel [join $lines \n]
+close $channel

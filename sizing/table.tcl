@@ -1,0 +1,109 @@
+# device table reader and look-ups for the sizing scripts
+
+namespace eval sizing {
+    variable columns {device corner temp l_um vgs_v id_ua_um gm_id vth_v vdsat_v gm_gds cgg_ff_um2}
+    variable fields {vgs id gmid vth vdsat gain cgg}
+}
+
+proc sizing::read_table {path} {
+    variable columns
+    if {![file readable $path]} {
+        error "sizing: no device table at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[string first "# [join $columns]" $text] < 0} {
+        error "sizing: $path has no column header \"# [join $columns]\""
+    }
+
+    set table {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $columns]} {
+            error "sizing: $path line $number has [llength $words] fields, not [llength $columns]"
+        }
+        set values [lassign $words device corner temp l]
+        foreach value [concat $temp $l $values] {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+                error "sizing: $path line $number holds $value, which is not a finite number"
+            }
+        }
+        lassign $values vgs id gmid
+        if {$id <= 0 || $gmid <= 0} {
+            error "sizing: $path line $number has a current or gm/id that is not positive"
+        }
+        dict lappend table [key $device $corner $temp $l] $values
+    }
+    if {![dict size $table]} {
+        error "sizing: $path holds no operating point"
+    }
+    dict map {key rows} $table {lsort -real -index 0 $rows}
+}
+
+proc sizing::key {device corner temp l} {
+    list $device $corner [format %g $temp] [format %g $l]
+}
+
+proc sizing::curve {table device corner temp l} {
+    set key [key $device $corner $temp $l]
+    if {![dict exists $table $key]} {
+        error "sizing: the device table has no curve for $key"
+    }
+    dict get $table $key
+}
+
+# a row between two points, as a dict of the named fields
+
+proc sizing::blend {low high fraction} {
+    variable fields
+    set row {}
+    foreach name $fields a $low b $high {
+        dict set row $name [expr {$a + $fraction * ($b - $a)}]
+    }
+    return $row
+}
+
+# the point at a gm/id, which falls as vgs rises
+
+proc sizing::at_gmid {curve gmid} {
+    foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] {
+        set a [lindex $low 2]
+        set b [lindex $high 2]
+        if {$gmid <= $a && $gmid >= $b} {
+            return [blend $low $high [expr {($a - $gmid) / ($a - $b)}]]
+        }
+    }
+    error "sizing: gm/id $gmid lies outside the swept range [lindex $curve end 2] to [lindex $curve 0 2]"
+}
+
+# the point at a current density in uA/um, on a log scale
+
+proc sizing::at_density {curve density} {
+    foreach low [lrange $curve 0 end-1] high [lrange $curve 1 end] {
+        set a [lindex $low 1]
+        set b [lindex $high 1]
+        if {$density >= $a && $density <= $b} {
+            return [blend $low $high [expr {log($density / $a) / log($b / $a)}]]
+        }
+    }
+    error "sizing: current density $density uA/um lies outside the swept range [lindex $curve 0 1] to [lindex $curve end 1]"
+}
+
+proc sizing::mos_corner {corner device} {
+    if {$corner ni {tt ss ff sf fs}} {
+        error "sizing: unknown corner $corner"
+    }
+    return $corner
+}
+
+proc sizing::check_window {low high vddp where} {
+    if {$vddp < $low || $vddp > $high} {
+        error [format "vddp of %.3f V lies outside its window of %.3f to %.3f V at %s" $vddp $low $high $where]
+    }
+}
