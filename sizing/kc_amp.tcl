@@ -63,7 +63,7 @@ set output_ratio 3
 set output_fingers [expr {$output_ratio * $load_fingers}]
 
 # passives
-set cap_unit 0.45e-12
+set cap_unit 0.38e-12
 set cap_area 1.5e-15
 set cap_edge 40e-18
 set cc_units 10
@@ -72,7 +72,7 @@ set cq_units 8
 set cm_units 4
 set rcm 500e3
 set rlarge 500e3
-set rc 7.5e3
+set rc 10e3
 set rz 400e3
 
 # operating point
@@ -198,7 +198,7 @@ set rarrays [dict create \
     rfeedback [dict create unit 10e3 w 2.0 resistors [list rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1]] \
     rsense [dict create unit 50e3 w 0.5 resistors [list rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1]] \
     rcore [dict create unit 25e3 w 0.5 resistors [list rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 7 1 rz 16 1]] \
-    rcomp [dict create unit 3.75e3 w 2.0 resistors [list rca 2 1 rcb 2 1]]]
+    rcomp [dict create unit 5e3 w 2.0 resistors [list rca 2 1 rcb 2 1]]]
 dict for {name array} $rarrays {
     dict set rarrays $name l [rppd_length [dict get $array unit] [dict get $array w]]
 }
@@ -536,7 +536,7 @@ line "Each local loop has one high-impedance node. In the auxiliary loop the gat
 line
 line "## Prediction and simulation at tt_27"
 line
-line "The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the op bench's log at tt_27 for VDDP and ICM, which are kept for the record)."
+line "The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op and aux benches at tt_27 for VDDP, ICM and the local loops' DC gains, which are kept for the record)."
 line
 line "| figure | predicted | simulated |"
 line "|---|---|---|"
@@ -547,6 +547,7 @@ line "| ICM (uA) | [microamps $icm] | [measured icm_ua] |"
 line "| DC loop gain (dB) | [f %.1f $gain_db] | [measured gain_db] |"
 line "| phase margin (deg) | [f %.0f $pm] | [measured pm_deg] |"
 line "| unity-gain frequency (MHz) | [f %.2f [expr {$gbw / 1e6}]] | [measured gbw_mhz] |"
+line "| local loop DC gains, auxiliary and balance (dB) | [f %.1f [expr {20 * log10($aux_dc)}]], [f %.1f [expr {20 * log10($balance_dc)}]] | [measured aux_dc_db], [measured balance_dc_db] |"
 line "| local loop margins, auxiliary and balance (deg) | [f %.0f $aux_pm], [f %.0f $balance_pm] | [measured aux_pm_deg] |"
 
 set path [dict get $options -report]

@@ -40,14 +40,16 @@ foreach line [lrange $lines 1 end] {
     lappend figures [list $row $value]
 }
 
-# figures kept for the record, from the op bench's log at tt_27
+# figures kept for the record, from the benches' logs at tt_27
 
-set log [slurp [file join $folder spec op tt_27 run.log]]
-foreach name {vddp_v icm_ua} {
-    if {![regexp -line "^$name = (\\S+)\$" $log - value] || ![string is double -strict $value]} {
-        fail "the op log at tt_27 prints no number for $name"
+foreach {bench names} {op {vddp_v icm_ua} aux {aux_dc_db balance_dc_db}} {
+    set log [slurp [file join $folder spec $bench tt_27 run.log]]
+    foreach name $names {
+        if {![regexp -line "^$name\\s+= +(\\S+)\$" $log - value] || ![string is double -strict $value]} {
+            fail "the $bench log at tt_27 prints no number for $name"
+        }
+        lappend figures [list $name $value]
     }
-    lappend figures [list $name $value]
 }
 foreach row $rows {
     if {[lsearch -index 0 $figures $row] < 0} {

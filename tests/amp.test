@@ -1,0 +1,130 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+package require kutro
+
+set schematic [file join $root build spice kc_amp.spice]
+set kit {sg13_hv_nmos 4 sg13_hv_pmos 4 rppd 3 cap_cmim 2}
+
+# subcircuits of a netlist: name -> {ports lines}
+proc subcircuits {text} {
+    set found {}
+    set name ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                set name [lindex $words 1]
+                dict set found $name [list [lrange $words 2 end] {}]
+            }
+            .ends {
+                set name ""
+            }
+            "" - "\\*" {}
+            default {
+                if {$name ne ""} {
+                    dict set found $name [list [lindex [dict get $found $name] 0] [concat [lindex [dict get $found $name] 1] [list $words]]]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc design_copy {name text} {
+    set path [file join [scratch design_$name] kc_amp.dict]
+    spit $path $text
+    return $path
+}
+
+test amp-ports {the three cells have the pins of the architecture and the loops' drive outputs} -body {
+    set cells [subcircuits [slurp $schematic]]
+    lmap name {kc_amp kc_amp_core kc_amp_rnet} {lindex [dict get $cells $name] 0}
+} -result {{inp inn outp outn vcm ibias vdd vss} {zp zn q qd outp outn vcm pb pbd ibias vdd vss} {inp inn zp zn q outp outn vcm pb vss}}
+
+test amp-instances {every instance names a subcircuit of the file or a kit device, with its port count} -body {
+    set cells [subcircuits [slurp $schematic]]
+    set bad {}
+    dict for {name cell} $cells {
+        foreach words [lindex $cell 1] {
+            if {![string match -nocase x* [lindex $words 0]]} {
+                continue
+            }
+            set nodes [lrange $words 1 end]
+            set parameters [lsearch -all -inline $nodes *=*]
+            set nodes [lsearch -all -inline -not $nodes *=*]
+            set model [lindex $nodes end]
+            set count [expr {[llength $nodes] - 1}]
+            if {[dict exists $cells $model]} {
+                set wanted [llength [lindex [dict get $cells $model] 0]]
+            } elseif {[dict exists $kit $model]} {
+                set wanted [dict get $kit $model]
+            } else {
+                lappend bad "$name [lindex $words 0] $model unknown"
+                continue
+            }
+            if {$count != $wanted} {
+                lappend bad "$name [lindex $words 0] $model has $count nodes, not $wanted"
+            }
+        }
+    }
+    return $bad
+} -result {}
+
+test amp-no-ideal {the amplifier's cells hold instances only, no ideal element} -body {
+    set cells [subcircuits [slurp $schematic]]
+    set bad {}
+    dict for {name cell} $cells {
+        foreach words [lindex $cell 1] {
+            if {![string match -nocase x* [lindex $words 0]]} {
+                lappend bad "$name [lindex $words 0]"
+            }
+        }
+    }
+    return $bad
+} -result {}
+
+test amp-loops-joined {the top cell joins each loop's drive output to its sense input} -body {
+    set cells [subcircuits [slurp $schematic]]
+    set core [lsearch -inline -index 0 [lindex [dict get $cells kc_amp] 1] xcore]
+    set ports [lindex [dict get $cells kc_amp_core] 0]
+    set nets [lrange $core 1 end-1]
+    list [lindex $nets [lsearch $ports q]] [lindex $nets [lsearch $ports qd]] [lindex $nets [lsearch $ports pb]] [lindex $nets [lsearch $ports pbd]]
+} -result {q q pb pb}
+
+test amp-groups {each matched group is an instance of the subcircuit its primitive wrote} -body {
+    set cells [subcircuits [slurp $schematic]]
+    set design [kutro::read_design [file join $root build sizing kc_amp.dict]]
+    set used {}
+    foreach name {kc_amp_core kc_amp_rnet} {
+        foreach words [lindex [dict get $cells $name] 1] {
+            lappend used [lindex $words end]
+        }
+    }
+    lmap name [dict keys [dict get $design cells]] {
+        expr {[lsearch -exact $used $name] >= 0 && [dict exists $cells $name]}
+    }
+} -result [lrepeat 17 1]
+
+test amp-feedback {R1 and R2 join the inputs, the z nodes and the crossed outputs} -body {
+    set cells [subcircuits [slurp $schematic]]
+    lrange [lsearch -inline -index 0 [lindex [dict get $cells kc_amp_rnet] 1] xfeedback] 1 end
+} -result {inp zp inn zn zp outn zn outp vss kc_amp_rfeedback}
+
+test amp-design-missing {a missing dictionary is refused with the command that makes it} -body {
+    kutro::read_design [file join [scratch design_missing] kc_amp.dict]
+} -returnCodes error -match glob -result {*no sizing dictionary*run make sizing}
+
+test amp-design-garbled {a line of the dictionary that is not a key and a value is refused} -body {
+    kutro::read_design [design_copy garbled "vdd 1.5\ncells \{kc_amp_inpair\n"]
+} -returnCodes error -match glob -result {*not a key and a value*}
+
+test amp-design-short {a dictionary without the groups is refused} -body {
+    kutro::read_design [design_copy short "vdd 1.5\nobias {w 1}\n"]
+} -returnCodes error -match glob -result {*has no cells}
+
+test amp-calls {a group becomes the call that cells/prims.tcl would list} -body {
+    kutro::amp_calls {cells {kc_amp_inpair {primitive pair device sg13_hv_nmos w 5.97 l 2 fingers 4}}}
+} -result {kc_amp_inpair {pair -device sg13_hv_nmos -w 5.97 -l 2 -fingers 4}}
+
+cleanupTests

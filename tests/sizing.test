@@ -1,0 +1,166 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root sizing table.tcl]
+
+set script [file join $root sizing kc_amp.tcl]
+set table [file join $root sizing devices.tbl]
+
+# one sizing run into a scratch folder: {rc output folder}
+proc sizing {name args} {
+    global script
+    set folder [scratch sizing_$name]
+    file mkdir $folder
+    set rc [catch {exec tclsh $script -dict [file join $folder kc_amp.dict] -report [file join $folder report.md] {*}$args 2>@1} output]
+    list $rc $output $folder
+}
+
+proc table_copy {name text} {
+    set path [file join [scratch table_$name] devices.tbl]
+    spit $path $text
+    return $path
+}
+
+proc report_value {text label column} {
+    foreach line [split $text \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[lindex $cells 0] eq $label} {
+            return [lindex $cells $column]
+        }
+    }
+    error "no row $label in the report"
+}
+
+test sizing-report-fresh {the committed report equals one written now from the committed inputs} -body {
+    lassign [sizing fresh] rc output folder
+    list $rc [expr {[slurp [file join $folder report.md]] eq [slurp [file join $root docs kc_amp-sizing.md]]}]
+} -result {0 1}
+
+test sizing-dictionary {the dictionary names every group of the schematic with its primitive} -body {
+    lassign [sizing dictionary] rc output folder
+    lappend auto_path [file join $root lib]
+    package require kutro
+    set design [kutro::read_design [file join $folder kc_amp.dict]]
+    lsort [lmap {name cell} [dict get $design cells] {list $name [dict get $cell primitive]}]
+} -result {{kc_amp_auxarray mirror} {kc_amp_auxpair pair} {kc_amp_balload mirror} {kc_amp_balpair pair} {kc_amp_balunit mirror} {kc_amp_bias mirror} {kc_amp_ccomp carray} {kc_amp_cloop carray} {kc_amp_inpair pair} {kc_amp_load mirror} {kc_amp_nout pair} {kc_amp_pout pair} {kc_amp_rcomp rarray} {kc_amp_rcore rarray} {kc_amp_rfeedback rarray} {kc_amp_rsense rarray} {kc_amp_sink mirror}}
+
+# the table
+
+test sizing-table-missing {a missing device table stops the sizing} -body {
+    lassign [sizing missing -table [file join [scratch table_missing] devices.tbl]] rc output
+    list $rc [string match "*no device table*" $output]
+} -result {1 1}
+
+test sizing-table-no-header {a table without its column header is refused} -body {
+    sizing::read_table [table_copy header [regsub -line {^# device corner.*$} [slurp $table] {}]]
+} -returnCodes error -match glob -result {*has no column header*}
+
+test sizing-table-word {a word in a number's place is refused with its line} -body {
+    set lines [split [slurp $table] \n]
+    lset lines 10 [regsub {\S+$} [lindex $lines 10] abc]
+    sizing::read_table [table_copy word [join $lines \n]]
+} -returnCodes error -match glob -result {*line 11 holds abc, which is not a finite number}
+
+test sizing-table-short {a row with a field missing is refused} -body {
+    set lines [split [slurp $table] \n]
+    lset lines 20 [regsub {\s+\S+$} [lindex $lines 20] {}]
+    sizing::read_table [table_copy short [join $lines \n]]
+} -returnCodes error -match glob -result {*line 21 has 10 fields, not 11}
+
+test sizing-table-garbled-run {the sizing run stops on a garbled table} -body {
+    set lines [split [slurp $table] \n]
+    lset lines 30 [string map {e-0 x-0} [lindex $lines 30]]
+    lset lines 30 [regsub {^(\S+ \S+ \S+ \S+ \S+) \S+} [lindex $lines 30] {\1 1.0.0}]
+    lassign [sizing garbled -table [table_copy garbled [join $lines \n]]] rc output
+    list $rc [string match "*not a finite number*" $output]
+} -result {1 1}
+
+test sizing-table-curve-missing {a length that was not swept is refused} -body {
+    sizing::curve [sizing::read_table $table] sg13_hv_nmos tt 27 3
+} -returnCodes error -match glob -result {*no curve for sg13_hv_nmos tt 27 3}
+
+# look-ups against the table's own rows
+
+test sizing-lookup-row {a density on a row reads that row's gate voltage} -body {
+    set curve [sizing::curve [sizing::read_table $table] sg13_hv_nmos tt 27 2]
+    set point [sizing::at_density $curve 0.3822]
+    format %.3f [dict get $point vgs]
+} -result 0.700
+
+test sizing-lookup-between {gm/id between two rows interpolates between them} -body {
+    set curve [sizing::curve [sizing::read_table $table] sg13_hv_nmos tt 27 2]
+    set point [sizing::at_gmid $curve [expr {(12.19 + 10.00) / 2}]]
+    list [expr {[dict get $point vgs] > 0.70 && [dict get $point vgs] < 0.75}] [expr {abs([dict get $point gmid] - 11.095) < 0.01}]
+} -result {1 1}
+
+test sizing-lookup-outside {a gm/id above weak inversion is refused} -body {
+    sizing::at_gmid [sizing::curve [sizing::read_table $table] sg13_hv_nmos tt 27 2] 45
+} -returnCodes error -match glob -result {*outside the swept range*}
+
+# vddp window
+
+test sizing-window-inside {vddp 1 mV inside either bound passes} -body {
+    list [sizing::check_window 0.800 1.200 0.801 here] [sizing::check_window 0.800 1.200 1.199 here]
+} -result {{} {}}
+
+test sizing-window-above {vddp 1 mV above the upper bound fails} -body {
+    sizing::check_window 0.800 1.200 1.201 tt_27
+} -returnCodes error -result {vddp of 1.201 V lies outside its window of 0.800 to 1.200 V at tt_27}
+
+test sizing-window-below {vddp 1 mV below the lower bound fails} -body {
+    sizing::check_window 0.800 1.200 0.799 ss_0
+} -returnCodes error -result {vddp of 0.799 V lies outside its window of 0.800 to 1.200 V at ss_0}
+
+test sizing-window-closes-high {a drop of 50 mV puts vddp above the pair's headroom and stops the sizing} -body {
+    lassign [sizing high -drop 0.05] rc output folder
+    list $rc [string match "*vddp of 1.450 V lies outside*" $output] [file exists [file join $folder report.md]]
+} -result {1 1 0}
+
+test sizing-window-closes-low {a drop of 0.6 V leaves the tail no headroom and stops the sizing} -body {
+    lassign [sizing low -drop 0.6] rc output
+    list $rc [string match "*vddp of 0.8* V lies outside*" $output]
+} -result {1 1}
+
+# simulated figures
+
+test sizing-simulated-garbled {a garbled line of simulated figures stops the sizing} -body {
+    set path [file join [scratch simulated_garbled] simulated.txt]
+    spit $path "iq_ua 99.9\ngain_db sixty\n"
+    lassign [sizing simulated -simulated $path] rc output
+    list $rc [string match "*not a name and a number*" $output]
+} -result {1 1}
+
+test sizing-simulated-missing {a missing file of simulated figures stops the sizing} -body {
+    lassign [sizing nosimulated -simulated [file join [scratch simulated_missing] none.txt]] rc output
+    list $rc [string match "*no simulated figures*" $output]
+} -result {1 1}
+
+# predictions against the last sign-off run, close enough to show a factor of 2 or a sign
+
+test sizing-prediction-currents {supply current, icm and vddp agree with the op bench} -body {
+    set text [slurp [file join $root docs kc_amp-sizing.md]]
+    set result {}
+    foreach {label fraction} {{supply current (uA)} 0.05 {ICM (uA)} 0.05 {VDDP (V)} 0.01} {
+        set predicted [report_value $text $label 1]
+        set simulated [report_value $text $label 2]
+        lappend result [expr {abs($predicted - $simulated) <= $fraction * abs($simulated)}]
+    }
+    return $result
+} -result {1 1 1}
+
+test sizing-prediction-loop {gain, unity-gain frequency and margin agree with the stb bench} -body {
+    set text [slurp [file join $root docs kc_amp-sizing.md]]
+    set gain [expr {abs([report_value $text {DC loop gain (dB)} 1] - [report_value $text {DC loop gain (dB)} 2])}]
+    set ratio [expr {[report_value $text {unity-gain frequency (MHz)} 1] / [report_value $text {unity-gain frequency (MHz)} 2]}]
+    set margin [expr {abs([report_value $text {phase margin (deg)} 1] - [report_value $text {phase margin (deg)} 2])}]
+    list [expr {$gain < 3}] [expr {$ratio > 0.75 && $ratio < 1.33}] [expr {$margin < 10}]
+} -result {1 1 1}
+
+test sizing-prediction-local {the local loops' DC gains agree with the aux bench} -body {
+    set text [slurp [file join $root docs kc_amp-sizing.md]]
+    lassign [split [report_value $text {local loop DC gains, auxiliary and balance (dB)} 1] ,] auxiliary balance
+    lassign [split [report_value $text {local loop DC gains, auxiliary and balance (dB)} 2] ,] aux_simulated balance_simulated
+    list [expr {abs($auxiliary - $aux_simulated) < 2}] [expr {abs($balance - $balance_simulated) < 6}]
+} -result {1 1}
+
+cleanupTests

@@ -6,7 +6,7 @@ kutro-cells is a Magic Tcl library of matched layout primitives for the thick-ox
 
 On a machine with the tools below, two commands do all the work from a fresh clone:
 
-    make          # every layout, GDS and schematic into build/
+    make          # sizing dictionary, every layout, GDS and schematic into build/
     make test     # own tests and checks, then signoff run of every configuration
 
 `make test` ends with the sign-off verdict of each configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
@@ -61,6 +61,35 @@ Options of `kutro::ring` are -type (p or n), -width and -height of the inner box
 
 The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's are d1 to dn, g, s and b. The rppd array's are NAMEp and NAMEn for each resistor, and b. The cap_cmim array's are NAMEp (top plate) and NAMEn (bottom plate) for each capacitor, and b. The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`. Besides the three sizes of each primitive, the grid cells kc_pair_grid, kc_mirror_grid, kc_rarray_grid and kc_carray_grid hold guard rings of 0.415 um and device sizes with an odd last 0.01 um digit, so that signoff's DRC and LVS see every via cut and every size as drawn.
 
+## Amplifier
+
+kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet, and is signed off on its schematic until the layout is drawn (`layout = ""` in signoff/kc_amp.toml).
+
+`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl`). `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make signoff`, `tclsh sizing/simulated.tcl` and `make sizing`.
+
+`make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccomp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device.
+
+| pin | kc_amp | kc_amp_core | kc_amp_rnet | function |
+|---|---|---|---|---|
+| inp, inn | in | | in | signal inputs |
+| zp, zn | | in | out | main amplifier inputs, fed by R1 and R2 and lifted to VDDP by ICM |
+| q, qd | | in, out | out | auxiliary loop: sense input and drive output, joined in kc_amp |
+| pb, pbd | | in, out | out | balance loop: sense input and drive output, joined in kc_amp |
+| outp, outn | out | out | in | outputs, outp in phase with inp |
+| vcm | in | in | in | output common-mode reference |
+| ibias | in | in | | 5 uA sunk by the block |
+| vdd, vss | supply | supply | vss | 1.5 V and ground |
+
+The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second unit is the diode of its gate line, so Q is the loop's only slow node and CQ compensates it. The balance loop holds PB at Q across a replica of 10 R2 to vcm with an OTA and a Miller capacitor across the replica unit, and mirrors ten times the replica current into a sink at each output. The NMOS outputs are biased from a copy of the load current, so both output devices carry the same current at every corner.
+
+| bench | cells | prints |
+|---|---|---|
+| benches/op.sp | kc_amp | iq_ua (supply current with the 5 uA bias source), vocm_err_mv, and vddp_v and icm_ua for the record |
+| benches/aux.sp | kc_amp_core, kc_amp_rnet | pm_deg of the auxiliary loop, then of the balance loop, by injection between drive output and sense input, their DC gains, and the settling of q and both outputs after a 100 mV common-mode step |
+| benches/stb.sp | kc_amp_core, kc_amp_rnet | gain_db at 1 Hz, pm_deg and gbw_mhz of the differential loop gain at unity feedback, by injection at both outputs; the crossing measures may fail |
+
+The loop gain of both benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(). The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary and is caught by pm_deg on the schematic.
+
 ## Checks and benches
 
 | command | what it holds |
@@ -70,7 +99,8 @@ The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's a
 | `make check-protection` | every pair and mirror, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area |
-| `make signoff` | `signoff run` of signoff/kc_prims.toml |
+| `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its time |
+| `make check-report` | the committed sizing report against one made from the sign-off run just done |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor.
 
@@ -86,6 +116,7 @@ Planted faults are patches or scripts in tests/faults that signoff applies to a 
 | alternate_direction | source and drain swapped from finger to finger | `make check-centroid`, opposite current directions of d1 and d2 in kc_mirror_m |
 | via_edge_snap | vias snapped edge by edge, a grid step short at odd ring widths | `make all`, Magic's problems writing kc_mirror_grid |
 | drop_ring_cuts | the Via1 cuts of one ring side taken out of kc_pair_grid's GDS | `make check-cuts`, via areas with no cut |
+| cc_tenth | Cc cut to a tenth of its units in the built sizing dictionary, and the schematic rebuilt | signoff/kc_amp.toml, pm_deg on the schematic (17.5 deg at tt_27 by `signoff sim` of stb on a copy with the fault built) |
 
 Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run. A listed case that passes or does not run fails the run, as does a test file that errors while loading.
 
@@ -93,10 +124,11 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 
 | folder | contents |
 |---|---|
-| lib/ | package kutro: primitives, routing, netlist writer |
-| cells/ | cell table and the Magic build script |
+| lib/ | package kutro: primitives, routing, the amplifier's netlist writer |
+| cells/ | cell table, the Magic build script and the amplifier's schematic driver |
 | benches/ | ngspice decks |
 | checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), the cuts check (cuts.tcl), and their driver (cells.tcl) |
+| sizing/ | gm/id sweeps and their table, the amplifier's sizing and the copy of its simulated figures |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
-| docs/ | review table |
+| docs/ | sizing report, review table |

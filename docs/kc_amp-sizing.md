@@ -19,8 +19,8 @@ The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main ampli
 | tail, auxiliary and balance tails | 10.00 uA, 4.50 uA, 0.50 uA | bias array 10:20:8:1:1:4 of 0.50 uA units |
 | auxiliary pair imbalance | -2.2 % | Q unit current against half the tail |
 | output stages | 15.00 uA each | 3 times the load current, both devices |
-| Rvddp, RCM, Rlarge, Rc, Rz | 175 kOhm, 500 kOhm, 500 kOhm, 7.5 kOhm, 400 kOhm | |
-| Cc, Cbat, CQ, Cm | 4.50 pF, 1.80 pF, 3.60 pF, 1.80 pF | 10, 4, 8 and 4 units of 0.45 pF |
+| Rvddp, RCM, Rlarge, Rc, Rz | 175 kOhm, 500 kOhm, 500 kOhm, 10.0 kOhm, 400 kOhm | |
+| Cc, Cbat, CQ, Cm | 3.80 pF, 1.52 pF, 3.04 pF, 1.52 pF | 10, 4, 8 and 4 units of 0.38 pF |
 
 ## Devices
 
@@ -46,9 +46,9 @@ Each group is sized at tt_27 for its gm/id from the table, at its length, and dr
 | kc_amp_rfeedback | rppd 2.0 x 76.88 um, 10.0 kOhm | rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1 |
 | kc_amp_rsense | rppd 0.5 x 97.04 um, 50.0 kOhm | rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1 |
 | kc_amp_rcore | rppd 0.5 x 48.38 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 7 1 rz 16 1 |
-| kc_amp_rcomp | rppd 2.0 x 28.66 um, 3.8 kOhm | rca 2 1 rcb 2 1 |
-| kc_amp_ccomp | cap_cmim 17.27 x 17.27 um, 0.450 pF | cca 10 ccb 10 cba 4 cbb 4 |
-| kc_amp_cloop | cap_cmim 17.27 x 17.27 um, 0.450 pF | cq 8 cm 4 |
+| kc_amp_rcomp | rppd 2.0 x 38.31 um, 5.0 kOhm | rca 2 1 rcb 2 1 |
+| kc_amp_ccomp | cap_cmim 15.86 x 15.86 um, 0.380 pF | cca 10 ccb 10 cba 4 cbb 4 |
+| kc_amp_cloop | cap_cmim 15.86 x 15.86 um, 0.380 pF | cq 8 cm 4 |
 
 ## VDDP window
 
@@ -122,15 +122,15 @@ The same d and e set the rejection of an input common mode: CMRR is near 1 / d a
 
 | loop | DC loop gain (dB) | unity-gain frequency (MHz) | second pole (MHz) | predicted margin (deg) |
 |---|---|---|---|---|
-| main, unity feedback, 10 pF | 64.1 | 2.63 | 4.70 | 78 |
-| auxiliary, Q dominant with CQ | 10.7 | 0.80 | 2.58 | 73 |
-| balance, Miller Cm and Rz | 69.2 | 0.43 | 1.47 | 109 |
+| main, unity feedback, 10 pF | 64.1 | 3.12 | 4.63 | 82 |
+| auxiliary, Q dominant with CQ | 10.7 | 0.94 | 2.58 | 70 |
+| balance, Miller Cm and Rz | 69.2 | 0.51 | 1.47 | 106 |
 
 Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance as an offset of a few mV. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves.
 
 ## Prediction and simulation at tt_27
 
-The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the op bench's log at tt_27 for VDDP and ICM, which are kept for the record).
+The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op and aux benches at tt_27 for VDDP, ICM and the local loops' DC gains, which are kept for the record).
 
 | figure | predicted | simulated |
 |---|---|---|
@@ -139,6 +139,7 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 | VDDP (V) | 1.150 | 1.149 |
 | ICM (uA) | 22.00 | 22.1 |
 | DC loop gain (dB) | 64.1 | 62.6 |
-| phase margin (deg) | 78 | 72.1 |
-| unity-gain frequency (MHz) | 2.63 | 2.22 |
-| local loop margins, auxiliary and balance (deg) | 73, 109 | 87, 92.7 |
+| phase margin (deg) | 82 | 73.8 |
+| unity-gain frequency (MHz) | 3.12 | 2.61 |
+| local loop DC gains, auxiliary and balance (dB) | 10.7, 69.2 | 10.6, 67.4 |
+| local loop margins, auxiliary and balance (deg) | 70, 106 | 84.6, 87.2 |
