@@ -41,13 +41,18 @@ let sense = -ac2.i(vprobeq)
 let current_ratio = (1 - sense) / sense
 let aux = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let aux_db = db(aux)
-let aux_margin = cph(aux) * 180 / pi + 180
+
+* a loop of positive feedback starts near 180 deg; it is taken from -180 deg, so
+* its margin reads negative rather than 360 deg less the lag
+let phase = cph(aux) * 180 / pi
+let aux_margin = phase + 180 - 360 * (phase[0] gt 90)
 let voltage_ratio = -ac3.v(pbdrive) / ac3.v(pb)
 let sense = -ac4.i(vprobeb)
 let current_ratio = (1 - sense) / sense
 let balance = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let balance_db = db(balance)
-let balance_margin = cph(balance) * 180 / pi + 180
+let phase = cph(balance) * 180 / pi
+let balance_margin = phase + 180 - 360 * (phase[0] gt 90)
 meas ac aux_dc_db find aux_db at=10
 meas ac pm_deg find aux_margin when aux_db=0
 meas ac balance_dc_db find balance_db at=10

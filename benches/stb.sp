@@ -43,7 +43,12 @@ let network = -ac2.i(vprobep) + ac2.i(vproben)
 let current_ratio = (1 - network) / network
 let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let loop_db = db(loop)
-let margin = cph(loop) * 180 / pi + 180
+
+* a loop of positive feedback starts near 180 deg; it is taken from -180 deg, so
+* its margin reads negative rather than 360 deg less the lag
+let phase = cph(loop) * 180 / pi
+let wrap = 360 * (phase[0] gt 90)
+let margin = phase + 180 - wrap
 let mhz = frequency / 1e6
 meas ac gain_db find loop_db at=1
 meas ac pm_deg find margin when loop_db=0

@@ -66,7 +66,7 @@ proc run_deck {deck cells folder {vdd 1.5}} {
         error "ngspice failed: [lindex [concat $errors [list [lindex [split $output \n] end]]] 0]"
     }
     set figures {}
-    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s+=\s+(\S+)$} $output] {
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
             error "$name = $value is not a finite number"
         }

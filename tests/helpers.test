@@ -23,4 +23,12 @@ test helpers-deck-shared-vdd {a vdd among other parameters on one line fails} -b
     run_deck $shared $cells [scratch supply_shared_run]
 } -returnCodes error -match glob -result {*sets vdd on a .param line with other parameters}
 
+test helpers-deck-meas {a figure printed with padded spacing, as meas prints it, is read} -body {
+    set padded [file join [scratch supply_meas] deck.sp]
+    spit $padded [string map {.endc "dc vs 1 2 0.5\nmeas dc padded find v(m) at=1.5\n.endc"} [slurp $deck]]
+    set folder [scratch supply_meas_run]
+    set value [figure [run_deck $padded $cells $folder] padded]
+    list [regexp -line {^padded {2,}= +\S+$} [slurp [file join $folder run.txt]]] [expr {$value == 1.5}]
+} -result {1 1}
+
 cleanupTests

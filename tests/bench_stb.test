@@ -1,0 +1,208 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set deck [file join $root benches stb.sp]
+
+# meas prints "name   =  value" with padding, which run_deck does not read
+proc readings {folder name} {
+    set values {}
+    foreach {- value} [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)\\s*$" [slurp [file join $folder run.txt]]] {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$name = $value is not a finite number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc printed {folder name} {
+    set values [readings $folder $name]
+    if {![llength $values]} {
+        error "no figure $name"
+    }
+    return $values
+}
+
+# run_deck's set-up at the deck's own vdd, without its verdict, for runs whose
+# measures may fail: {rc output}
+proc run_loose {deck cells folder} {
+    file mkdir $folder
+    set lines [split [slurp $deck] \n]
+    spit [file join $folder run.sp] [join [linsert $lines 1 ".include [file normalize $cells]"] \n]
+    spit [file join $folder .spiceinit] "set num_threads=1\n"
+    set rc [catch {exec env -C $folder OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} output]
+    spit [file join $folder run.txt] $output
+    list $rc $output
+}
+
+# error lines other than failed measures of the names given
+proc other_errors {output names} {
+    set lines [regexp -all -inline -line {^.*(?:[Ee]rror|unknown subckt|not found).*$} $output]
+    lmap line $lines {
+        if {[regexp {^Error: measure\s+(\w+)\s} $line - name] && $name in $names} continue
+        set line
+    }
+}
+
+# printed values that differ from the hand values: name printed wanted tolerance ...
+proc mismatches {args} {
+    set found {}
+    foreach {name printed wanted tolerance} $args {
+        if {[llength $printed] != [llength $wanted]} {
+            lappend found "$name printed [llength $printed] values, by hand [llength $wanted]"
+            continue
+        }
+        foreach value $printed hand $wanted {
+            if {abs($value - $hand) > $tolerance} {
+                lappend found "$name = $value, by hand $hand"
+            }
+        }
+    }
+    return $found
+}
+
+# a loop of DC gain gain and real poles (Hz)
+proc loop_magnitude {gain poles frequency} {
+    foreach pole $poles {
+        set gain [expr {$gain / hypot(1.0, $frequency / $pole)}]
+    }
+    return $gain
+}
+
+proc loop_db {gain poles frequency} {
+    expr {20 * log10([loop_magnitude $gain $poles $frequency])}
+}
+
+# the unity-gain frequency, by halving the range a fixed number of times
+proc unity_frequency {gain poles} {
+    set low 1.0
+    set high 1e10
+    if {[loop_magnitude $gain $poles $low] <= 1 || [loop_magnitude $gain $poles $high] >= 1} {
+        error "loop gain $gain does not cross 1 between $low and $high Hz"
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[loop_magnitude $gain $poles $middle] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc phase_margin {gain poles} {
+    set frequency [unity_frequency $gain $poles]
+    set margin 180.0
+    foreach pole $poles {
+        set margin [expr {$margin - atan($frequency / $pole) * 180 / acos(-1)}]
+    }
+    return $margin
+}
+
+# the stand-ins' stages: 1k against C, and the output resistance against the bench's 10 pF
+proc pole {capacitor {resistor 1e3}} {
+    expr {1 / (6.283185307 * $resistor * $capacitor)}
+}
+
+proc output_pole {{resistor 1e3}} {
+    pole 10e-12 $resistor
+}
+
+# outp - outn = 2 k v(stage), and the unity feedback senses zp - zn = outn - outp
+proc loop_gain {k} {
+    expr {2 * $k}
+}
+
+test bench-stb-two-pole {poles at 1 kHz and 1 MHz read 60 dB, 49.1 deg and 0.785 MHz} -body {
+    set folder [scratch stb_two_pole]
+    run_deck $deck [file join $cases stb_two_pole.sp] $folder
+    set gain [loop_gain 500]
+    set poles [list [pole [expr {1 / (6.283185307 * 1e3 * 1e3)}]] [pole [expr {1 / (6.283185307 * 1e6 * 1e3)}]] [output_pole]]
+    set unity [expr {[unity_frequency $gain $poles] / 1e6}]
+    mismatches \
+        gain_db [printed $folder gain_db] [loop_db $gain $poles 1] 0.2 \
+        pm_deg [printed $folder pm_deg] [phase_margin $gain $poles] 1 \
+        gbw_mhz [printed $folder gbw_mhz] $unity [expr {0.01 * $unity}]
+} -result {}
+
+test bench-stb-loaded {2k on zp and zn against the 1k outputs reads 56.48 dB, 58.7 deg and 0.577 MHz} -body {
+    set folder [scratch stb_loaded]
+    run_deck $deck [file join $cases stb_loaded.sp] $folder
+
+    # the voltage injection alone would read the unloaded 60 dB
+    set load [expr {1 / (1 / 1e3 + 1 / 2e3)}]
+    set gain [expr {[loop_gain 500] * 2e3 / (1e3 + 2e3)}]
+    set poles [list [pole [expr {1 / (6.283185307 * 1e3 * 1e3)}]] [pole [expr {1 / (6.283185307 * 1e6 * 1e3)}]] [output_pole $load]]
+    set unity [expr {[unity_frequency $gain $poles] / 1e6}]
+    mismatches \
+        gain_db [printed $folder gain_db] [loop_db $gain $poles 1] 0.2 \
+        pm_deg [printed $folder pm_deg] [phase_margin $gain $poles] 1 \
+        gbw_mhz [printed $folder gbw_mhz] $unity [expr {0.01 * $unity}]
+} -result {}
+
+test bench-stb-three-pole {poles at 1 kHz, 300 kHz and 300 kHz read a margin of -14.9 deg, not its wrap} -body {
+    set folder [scratch stb_three_pole]
+    run_deck $deck [file join $cases stb_three_pole.sp] $folder
+    set gain [loop_gain 500]
+    set second [expr {1 / (6.283185307 * 300e3 * 1e3)}]
+    set poles [list [pole [expr {1 / (6.283185307 * 1e3 * 1e3)}]] [pole $second] [pole $second] [output_pole]]
+    set unity [expr {[unity_frequency $gain $poles] / 1e6}]
+    mismatches \
+        gain_db [printed $folder gain_db] [loop_db $gain $poles 1] 0.2 \
+        pm_deg [printed $folder pm_deg] [phase_margin $gain $poles] 1 \
+        gbw_mhz [printed $folder gbw_mhz] $unity [expr {0.01 * $unity}]
+} -result {}
+
+test bench-stb-low {a loop gain of 0.5 reads -6.02 dB and no margin or gbw} -body {
+    set folder [scratch stb_low]
+    lassign [run_loose $deck [file join $cases stb_low.sp] $folder] rc output
+    set errors [other_errors $output {pm_deg gbw_mhz}]
+    if {$rc || [llength $errors]} {
+        error "ngspice failed: [lindex $errors 0]"
+    }
+    set poles [list [pole [expr {1 / (6.283185307 * 1e3 * 1e3)}]] [pole [expr {1 / (6.283185307 * 1e6 * 1e3)}]] [output_pole]]
+    set found [mismatches gain_db [printed $folder gain_db] [loop_db [loop_gain 0.25] $poles 1] 0.2]
+    foreach name {pm_deg gbw_mhz} {
+        foreach value [readings $folder $name] {
+            lappend found "$name = $value"
+        }
+    }
+    return $found
+} -result {}
+
+test bench-stb-swapped {swapped outputs read no margin above 45 deg} -body {
+    set folder [scratch stb_swapped]
+    lassign [run_loose $deck [file join $cases stb_swapped.sp] $folder] rc output
+    set errors [other_errors $output {pm_deg gbw_mhz}]
+    if {$rc || [llength $errors]} {
+        error "ngspice failed: [lindex $errors 0]"
+    }
+
+    # the swap leaves the loop gain as it was
+    set poles [list [pole [expr {1 / (6.283185307 * 1e3 * 1e3)}]] [pole [expr {1 / (6.283185307 * 1e6 * 1e3)}]] [output_pole]]
+    set found [mismatches gain_db [printed $folder gain_db] [loop_db [loop_gain 500] $poles 1] 0.2]
+    foreach margin [readings $folder pm_deg] {
+        if {$margin > 45} {
+            lappend found "pm_deg = $margin"
+        }
+    }
+    return $found
+} -result {}
+
+test bench-stb-garbled {a garbled deck fails the run} -body {
+    set garbled [file join [scratch stb_garbled] stb.sp]
+    spit $garbled [string map {{pb vss kc_amp_rnet} {pb kc_amp_rnet}} [slurp $deck]]
+    run_deck $garbled [file join $cases stb_two_pole.sp] [scratch stb_garbled_run]
+} -returnCodes error -match glob -result {ngspice failed*}
+
+test bench-stb-cut {a deck whose meas lines are cut gives no figure} -body {
+    set cut [file join [scratch stb_cut] stb.sp]
+    spit $cut [regsub -all -line {^meas .*$} [slurp $deck] {}]
+    set folder [scratch stb_cut_run]
+    run_deck $cut [file join $cases stb_two_pole.sp] $folder
+    printed $folder gain_db
+} -returnCodes error -result {no figure gain_db}
+
+cleanupTests
