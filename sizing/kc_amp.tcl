@@ -1,4 +1,4 @@
-# tclsh sizing/kc_amp.tcl ?-table PATH? ?-dict PATH? ?-report PATH? ?-simulated PATH? ?-drop V?
+# tclsh sizing/kc_amp.tcl ?-table PATH? ?-dict PATH? ?-report PATH? ?-simulated PATH? ?-drop V? ?-set {CHOICE VALUE ...}?
 # writes build/sizing/kc_amp.dict and docs/kc_amp-sizing.md
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,7 +14,8 @@ set options [dict create \
     -dict [file join $root build sizing kc_amp.dict] \
     -report [file join $root docs kc_amp-sizing.md] \
     -simulated [file join $root sizing kc_amp-simulated.txt] \
-    -drop 0.35]
+    -drop 0.35 \
+    -set {}]
 if {[llength $argv] % 2} {
     fail "options come as -name value pairs: [dict keys $options]"
 }
@@ -74,6 +75,17 @@ set rcm 500e3
 set rlarge 500e3
 set rc 10e3
 set rz 400e3
+
+# choices named in -set take other values, for the tests of the checks below
+if {[llength [dict get $options -set]] % 2} {
+    fail "-set takes pairs of a choice and a value"
+}
+dict for {name value} [dict get $options -set] {
+    if {![info exists $name] || ![string is double -strict $value]} {
+        fail "-set $name $value names no choice or gives no number"
+    }
+    set $name $value
+}
 
 # operating point
 

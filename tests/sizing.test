@@ -121,6 +121,32 @@ test sizing-window-closes-low {a drop of 0.6 V leaves the tail no headroom and s
     list $rc [string match "*vddp of 0.8* V lies outside*" $output]
 } -result {1 1}
 
+# consistency of the choices
+
+test sizing-cc-ten {Cc of twenty units is drawn} -body {
+    lassign [sizing cc20 -set {cc_units 20}] rc output folder
+    list $rc [string match "*cca 20 ccb 20*" [slurp [file join $folder kc_amp.dict]]]
+} -result {0 1}
+
+test sizing-cc-eleven {Cc of eleven units, no multiple of ten, stops the sizing} -body {
+    lassign [sizing cc11 -set {cc_units 11}] rc output
+    list $rc [string match "*Cc of 11 units is not a multiple of ten units*" $output]
+} -result {1 1}
+
+test sizing-r1-inside {R1 half a part per million off its units is drawn} -body {
+    lindex [sizing r1inside -set {r1 20000.01}] 0
+} -result 0
+
+test sizing-r1-outside {R1 five parts per million off its units stops the sizing} -body {
+    lassign [sizing r1outside -set {r1 20000.1}] rc output
+    list $rc [string match "*r1 of 20000.1 ohm is drawn as 20000 ohm in rfeedback*" $output]
+} -result {1 1}
+
+test sizing-set-unknown {a choice that does not exist is refused} -body {
+    lassign [sizing unknown -set {r3 1}] rc output
+    list $rc [string match "*-set r3 1 names no choice*" $output]
+} -result {1 1}
+
 # simulated figures
 
 test sizing-simulated-garbled {a garbled line of simulated figures stops the sizing} -body {
