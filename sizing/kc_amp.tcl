@@ -14,7 +14,7 @@ set options [dict create \
     -dict [file join $root build sizing kc_amp.dict] \
     -report [file join $root docs kc_amp-sizing.md] \
     -simulated [file join $root sizing kc_amp-simulated.txt] \
-    -drop 0.35 \
+    -drop 0.40 \
     -set {}]
 if {[llength $argv] % 2} {
     fail "options come as -name value pairs: [dict keys $options]"
@@ -64,16 +64,16 @@ set output_ratio 3
 set output_fingers [expr {$output_ratio * $load_fingers}]
 
 # passives
-set cap_unit 0.38e-12
+set cap_unit 0.35e-12
 set cap_area 1.5e-15
 set cap_edge 40e-18
 set cc_units 10
 set cbat_units 4
-set cq_units 8
+set cq_units 12
 set cm_units 4
 set rcm 500e3
 set rlarge 500e3
-set rc 10e3
+set rc [expr {2 * 7.5e3}]
 set rz 400e3
 
 # choices named in -set take other values, for the tests of the checks below
@@ -103,13 +103,13 @@ set delta_balance [expr {$i_pb / ($balance_tail / 2) - 1}]
 # devices: current per finger, length, gm/id aimed at, fingers
 
 set groups {
-    inpair      {primitive pair device sg13_hv_nmos l 2 gmid 15 fingers 4 current {$tail / 2 / 4}}
+    inpair      {primitive pair device sg13_hv_nmos l 4 gmid 15 fingers 4 current {$tail / 2 / 4}}
     bias        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 1 current {$unit}}
-    load        {primitive mirror device sg13_hv_pmos l 1 gmid 12 fingers 1 current {$tail / 2 / $load_fingers}}
-    pout        {primitive pair device sg13_hv_pmos l 1 gmid 12 fingers 30 current {$tail / 2 / $load_fingers}}
+    load        {primitive mirror device sg13_hv_pmos l 2 gmid 12 fingers 1 current {$tail / 2 / $load_fingers}}
+    pout        {primitive pair device sg13_hv_pmos l 2 gmid 12 fingers 30 current {$tail / 2 / $load_fingers}}
     nout        {primitive pair device sg13_hv_nmos l 4 gmid 10 fingers 30 current {$unit}}
-    auxarray    {primitive mirror device sg13_hv_pmos l 2 gmid 10 fingers 1 current {$i_q}}
-    auxpair     {primitive pair device sg13_hv_nmos l 4 gmid 17 fingers 4 current {$aux_tail / 2 / 4}}
+    auxarray    {primitive mirror device sg13_hv_pmos l 4 gmid 10 fingers 1 current {$i_q}}
+    auxpair     {primitive pair device sg13_hv_nmos l 4 gmid 12 fingers 4 current {$aux_tail / 2 / 4}}
     balpair     {primitive pair device sg13_hv_nmos l 4 gmid 20 fingers 2 current {$balance_tail / 2 / 2}}
     balload     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 current {$balance_tail / 2 / 2}}
     balunit     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 current {$i_pb / 2}}
@@ -209,8 +209,8 @@ set cap_side [expr {round((-4 * $cap_edge + sqrt(16 * $cap_edge ** 2 + 4 * $cap_
 set rarrays [dict create \
     rfeedback [dict create unit 10e3 w 2.0 resistors [list rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1]] \
     rsense [dict create unit 50e3 w 0.5 resistors [list rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1]] \
-    rcore [dict create unit 25e3 w 0.5 resistors [list rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 7 1 rz 16 1]] \
-    rcomp [dict create unit 5e3 w 2.0 resistors [list rca 2 1 rcb 2 1]]]
+    rcore [dict create unit 25e3 w 0.5 resistors [list rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1]] \
+    rcomp [dict create unit 7.5e3 w 2.0 resistors [list rca 2 1 rcb 2 1]]]
 dict for {name array} $rarrays {
     dict set rarrays $name l [rppd_length [dict get $array unit] [dict get $array w]]
 }
@@ -276,9 +276,13 @@ set gain_db [expr {20 * log10($first * $second)}]
 set coupling [expr {$cbat / ($cbat + [gate_cap nout])}]
 set gm2 [expr {[gm pout] + $coupling * [gm nout]}]
 set gbw [expr {$gm1 / (2 * $pi * $cc)}]
-set pole2 [expr {$gm2 / (2 * $pi * $cload)}]
+
+# x carries the pmos output's gate and, through Cbat, the nmos output's
+set cx [expr {[gate_cap pout] + $cbat * [gate_cap nout] / ($cbat + [gate_cap nout])}]
+set pole2 [expr {$gm2 * $cc / (2 * $pi * ($cx * $cload + $cc * ($cx + $cload)))}]
+set pole3 [expr {1.0 / (2 * $pi * $rc * $cx)}]
 set zero [expr {1.0 / (2 * $pi * $cc * ($rc - 1.0 / $gm2))}]
-set pm [expr {90 - [degrees [expr {$gbw / $pole2}]] + [degrees [expr {$gbw / $zero}]]}]
+set pm [expr {90 - [degrees [expr {$gbw / $pole2}]] - [degrees [expr {$gbw / $pole3}]] + [degrees [expr {$gbw / $zero}]]}]
 
 # auxiliary loop: q is the only high-impedance node, the gate line is held by the diode unit
 set rq [parallel [expr {10 * $r1}] [expr {10 * $r2}]]
@@ -286,10 +290,13 @@ set gm_aux [gm auxpair]
 set gm_unit [expr {[point auxarray gmid] * $i_q}]
 set aux_dc [expr {$gm_aux / 2 * $rq}]
 set cq_total [expr {$cq + [gate_cap auxpair] / 2}]
-set aux_ugf [expr {$gm_aux / 2 / (2 * $pi * $cq_total)}]
+set q_pole [expr {1.0 / (2 * $pi * $rq * $cq_total)}]
 set gate_line [expr {22 * [gate_cap auxarray]}]
 set aux_pole [expr {$gm_unit / (2 * $pi * $gate_line)}]
-set aux_pm [expr {90 - [degrees [expr {$aux_ugf / $aux_pole}]]}]
+
+# the DC gain is small, so the crossing lies near the q pole, not a decade past it
+set aux_ugf [expr {$aux_dc > 1 ? $q_pole * sqrt($aux_dc ** 2 - 1) : 0}]
+set aux_pm [expr {180 - [degrees [expr {$aux_ugf / $q_pole}]] - [degrees [expr {$aux_ugf / $aux_pole}]]}]
 
 # balance loop: ota into the gate line, miller across the pb unit with rz against its zero
 set rpb [expr {10 * $r2}]
@@ -327,17 +334,19 @@ proc branches {rsh_scale} {
 set avt_n 7.0
 set avt_p 4.5
 set arsh 1.5
-set sigma_pair [expr {$avt_n / sqrt([gate_area inpair])}]
-set sigma_load [expr {$avt_p / sqrt($load_fingers * [size load w] * [size load l]) * [point load gmid] / [point inpair gmid]}]
-set replica_area [expr {10 * [size auxarray w] * [size auxarray l]}]
-set sigma_d [expr {[point auxarray gmid] * $avt_p * 1e-3 / sqrt($replica_area)}]
+# the kit's coefficients hold for one device, so a difference of two is sqrt(2) wider
+set pair_of [expr {sqrt(2)}]
+set sigma_pair [expr {$pair_of * $avt_n / sqrt([gate_area inpair])}]
+set sigma_load [expr {$pair_of * $avt_p / sqrt([gate_area load] * $load_fingers) * [point load gmid] / [point inpair gmid]}]
+set replica_area [expr {10 * [gate_area auxarray]}]
+set sigma_d [expr {[point auxarray gmid] * $pair_of * $avt_p * 1e-3 / sqrt($replica_area)}]
 set sigma_replica [expr {$sigma_d * $icm * $r1 * 1e3}]
 set r1_area [expr {2 * [dict get $rarrays rfeedback w] * [dict get $rarrays rfeedback l]}]
-set sigma_e [expr {$arsh * 1e-2 / sqrt($r1_area)}]
+set sigma_e [expr {$pair_of * $arsh * 1e-2 / sqrt($r1_area)}]
 set sigma_r1 [expr {$sigma_e * ($vddp - $vicm) * 1e3}]
 set sigma_total [expr {sqrt($sigma_pair ** 2 + $sigma_load ** 2 + $sigma_replica ** 2 + $sigma_r1 ** 2)}]
-set area_d [expr {(3 * [point auxarray gmid] * $avt_p * 1e-3 / 1e-3) ** 2}]
-set area_e [expr {(3 * $arsh * 1e-2 / 1e-3) ** 2}]
+set area_d [expr {(3 * [point auxarray gmid] * $pair_of * $avt_p * 1e-3 / 1e-3) ** 2}]
+set area_e [expr {(3 * $pair_of * $arsh * 1e-2 / 1e-3) ** 2}]
 
 # predicted supply current at tt_27
 set iq [tcl::mathop::+ {*}[dict values [branches 1.0]]]
@@ -354,7 +363,7 @@ dict set cells kc_amp_auxarray ratios {1 1 10 10}
 dict set cells kc_amp_balload ratios {2 2}
 dict set cells kc_amp_balunit ratios {2 2}
 dict set cells kc_amp_sink ratios {1 10 10}
-foreach name {bias load auxarray balload balunit sink} {
+foreach name {bias load balload balunit sink} {
     dict set cells kc_amp_$name fingers 1
 }
 dict for {name array} $rarrays {
@@ -524,17 +533,21 @@ foreach corner $corners {
 line
 line "## Offset and rejection"
 line
-line "One sigma, referred to the input, at tt_27, from the mismatch coefficients of the kit's hv models (7 mV um NMOS and 4.5 mV um PMOS threshold, 1.5 % um rppd sheet)."
+line "One sigma, referred to the input, at tt_27, from the mismatch coefficients of the kit's hv models: 7 mV um (NMOS) and 4.5 mV um (PMOS) of threshold and 1.5 % um of rppd sheet for one device, so sqrt(2) times as much for the difference of two."
 line
 line "| group | area per side (um2) | sigma (mV) |"
 line "|---|---|---|"
 line "| input pair | [f %.0f [gate_area inpair]] | [f %.2f $sigma_pair] |"
-line "| loads, times gm(load) / gm(pair) | [f %.0f [expr {$load_fingers * [size load w] * [size load l]}]] | [f %.2f $sigma_load] |"
+line "| loads, times gm(load) / gm(pair) | [f %.0f [expr {$load_fingers * [gate_area load]}]] | [f %.2f $sigma_load] |"
 line "| ten-unit replicas, d (VDDP - VCMinp) | [f %.0f $replica_area] | [f %.2f $sigma_replica] |"
 line "| R1, e (VDDP - VCMinp) | [f %.0f [expr {$r1_area / 2}]] | [f %.2f $sigma_r1] |"
 line "| sum, and 3 sigma against the row's 10 mV | | [f %.2f $sigma_total], [f %.2f [expr {3 * $sigma_total}]] |"
 line
-line "The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is [f %.2f [expr {100 * $sigma_d}]] % and e is [f %.3f [expr {100 * $sigma_e}]] %, so three sigma of d gives [f %.1f [expr {-20 * log10(3 * $sigma_d)}]] dB and of e [f %.1f [expr {-20 * log10(3 * $sigma_e)}]] dB against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take [f %.0f $area_d] um2 of gate per replica ([f %.0f [expr {$area_d / $replica_area}]] times the drawn area), and e to 0.1 % would take [f %.0f $area_e] um2 of rppd per R1. The replicas dominate."
+set groups_sigma [list "input pair" $sigma_pair loads $sigma_load "ten-unit replicas" $sigma_replica R1 $sigma_r1]
+set largest [lindex [lsort -stride 2 -index 1 -real -decreasing $groups_sigma] 0]
+line "The offset bench reads [measured offset_mv %.2f] mV as mean less and plus 3 sigma of 40 samples at tt_27, against [f %.2f [expr {3 * $sigma_total}]] mV for 3 sigma here; the $largest give the largest share."
+line
+line "The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is [f %.2f [expr {100 * $sigma_d}]] % and e is [f %.3f [expr {100 * $sigma_e}]] %, so three sigma of d gives [f %.1f [expr {-20 * log10(3 * $sigma_d)}]] dB and of e [f %.1f [expr {-20 * log10(3 * $sigma_e)}]] dB. The cmrr bench reads [measured cmrr_mc_db %.1f] dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take [f %.0f $area_d] um2 of gate per replica ([f %.0f [expr {$area_d / $replica_area}]] times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take [f %.0f $area_e] um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release."
 line
 line "## Loops"
 line
@@ -561,6 +574,30 @@ line "| phase margin (deg) | [f %.0f $pm] | [measured pm_deg] |"
 line "| unity-gain frequency (MHz) | [f %.2f [expr {$gbw / 1e6}]] | [measured gbw_mhz] |"
 line "| local loop DC gains, auxiliary and balance (dB) | [f %.1f [expr {20 * log10($aux_dc)}]], [f %.1f [expr {20 * log10($balance_dc)}]] | [measured aux_dc_db], [measured balance_dc_db] |"
 line "| local loop margins, auxiliary and balance (deg) | [f %.0f $aux_pm], [f %.0f $balance_pm] | [measured aux_pm_deg] |"
+line
+line "## Figures of merit"
+line
+line "Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW CL / P and FOMLS = SR CL / P with P = VDD times the supply current, beside the values that the level-shifting paper gives in its Table 2 (180 nm, 0.6 V in all). The comparison study recomputes the paper's figures from its Tables 2 and 3."
+line
+proc merit {figure} {
+    global measured vdd cload
+    foreach name {iq_ua gbw_mhz slew_v_us} {
+        if {![dict exists $measured $name]} {
+            return "not run"
+        }
+    }
+    set power [expr {$vdd * [lindex [dict get $measured iq_ua] 0]}]
+    set value [lindex [dict get $measured [expr {$figure eq "small" ? "gbw_mhz" : "slew_v_us"}]] 0]
+    format %.2f [expr {$value * $cload * 1e12 / $power}]
+}
+line "| figure | kc_amp | level-shifting paper, Table 2 |"
+line "|---|---|---|"
+line "| power (uW) | [expr {[dict exists $measured iq_ua] ? [format %.1f [expr {$vdd * [lindex [dict get $measured iq_ua] 0]}]] : "not run"}] | 24.8 |"
+line "| GBW (MHz) | [measured gbw_mhz] | 16.1 |"
+line "| slew rate (V/us) | [measured slew_v_us] | 8.4 |"
+line "| load (pF) | [f %.0f [expr {$cload * 1e12}]] | 10 |"
+line "| FOMSS (MHz pF / uW) | [merit small] | 6.49 |"
+line "| FOMLS (V/us pF / uW) | [merit large] | 3.39 |"
 
 set path [dict get $options -report]
 file mkdir [file dirname $path]

@@ -20,18 +20,18 @@ proc slurp {path} {
     return $text
 }
 
-# rows judged at tt_27, from the table of values
+# rows judged at tt_27, and the Monte Carlo rows' bounds there, from the table of values
 
-set rows {iq_ua vocm_err_mv gain_db pm_deg gbw_mhz aux_pm_deg}
+package require csv
+set rows {iq_ua vocm_err_mv gain_db pm_deg gbw_mhz aux_pm_deg thd_db slew_v_us noise_nv offset_mv cmrr_mc_db}
 set figures {}
 set lines [split [string trim [slurp [file join $folder spec values.csv]]] \n]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     fail "spec/values.csv has an unknown header: [lindex $lines 0]"
 }
 foreach line [lrange $lines 1 end] {
-    set fields [split $line ,]
-    lassign $fields row where value
-    if {$where ne "tt_27" || $row ni $rows} {
+    lassign [csv::split $line] row where value
+    if {($where ne "tt_27" && ![string match "tt_27, 3sigma of *" $where]) || $row ni $rows} {
         continue
     }
     if {![string is double -strict $value]} {

@@ -87,8 +87,15 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 | benches/op.sp | kc_amp | iq_ua (supply current with the 5 uA bias source), vocm_err_mv, and vddp_v and icm_ua for the record |
 | benches/aux.sp | kc_amp_core, kc_amp_rnet | pm_deg of the auxiliary loop, then of the balance loop, by injection between drive output and sense input, their DC gains, and the settling of q and both outputs after a 100 mV common-mode step |
 | benches/stb.sp | kc_amp_core, kc_amp_rnet | gain_db at 1 Hz, pm_deg and gbw_mhz of the differential loop gain at unity feedback, by injection at both outputs; the crossing measures may fail |
+| benches/thd.sp | kc_amp | thd_db of harmonics 2 to 9 against the fundamental, by integrals over the second period of a 10 kHz differential sine of 75 mV peak (1.5 Vpp differential output), and swing_vpp |
+| benches/cmrr.sp | kc_amp | cmrr_db at 1 kHz from a differential and a common-mode AC run of 1 V each; the second run reads the first by its plot, so a mismatch sample holds for both |
+| benches/offset.sp | kc_amp | vos_mv, the differential output at zero input over the closed-loop gain gain_vv of a 1 mV step in the same run, positive when the output is |
+| benches/threein.sp | kc_amp | the level-shifting paper's three cases at 20 mV peak and 100 kHz (common mode only, inp alone, complementary), fundamental of the differential output over the third period: agree_pct of the last two and cm_rejection_db of the third over the first |
+| benches/slew.sp | kc_amp_core with a gain-1 network of R2 = 200 kOhm in the bench | sr_v_us, the lesser of the 20 % to 80 % rising and falling rates of a 1 Vpp differential pulse at 500 kHz, vocm_v at the operating point and vocm_pulse_v during the pulses |
+| benches/psrr.sp | kc_amp | psrr_vdd_db and psrr_vss_db at 1 kHz on the differential output against the differential gain, and the output common-mode slopes vocm_slope and vocm_slope_vss apart |
+| benches/noise.sp | kc_amp | vn_1mhz_nv, the noise density at 1 MHz referred to a differential drive of both inputs |
 
-The loop gain of both benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(). The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary and is caught by pm_deg on the schematic.
+The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB on the schematic, a numerical floor; the stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary and is caught by pm_deg on the schematic.
 
 ## Checks and benches
 
@@ -116,7 +123,7 @@ Planted faults are patches or scripts in tests/faults that signoff applies to a 
 | alternate_direction | source and drain swapped from finger to finger | `make check-centroid`, opposite current directions of d1 and d2 in kc_mirror_m |
 | via_edge_snap | vias snapped edge by edge, a grid step short at odd ring widths | `make all`, Magic's problems writing kc_mirror_grid |
 | drop_ring_cuts | the Via1 cuts of one ring side taken out of kc_pair_grid's GDS | `make check-cuts`, via areas with no cut |
-| cc_tenth | Cc cut to a tenth of its units in the built sizing dictionary, and the schematic rebuilt | signoff/kc_amp.toml, pm_deg on the schematic (17.5 deg at tt_27 by `signoff sim` of stb on a copy with the fault built) |
+| cc_tenth | Cc cut to a tenth of its units in the built sizing dictionary, and the schematic rebuilt | signoff/kc_amp.toml, pm_deg on the schematic (8.0 deg to 11.3 deg over the 15 corners in the last `signoff run`) |
 
 Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run. A listed case that passes or does not run fails the run, as does a test file that errors while loading.
 

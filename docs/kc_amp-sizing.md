@@ -9,18 +9,18 @@ The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main ampli
 | quantity | value | set by |
 |---|---|---|
 | VDD | 1.50 V | supply |
-| VDD - VDDP | 0.350 V | 2.00 uA of the bias array across Rvddp |
-| VDDP | 1.150 V | |
+| VDD - VDDP | 0.400 V | 2.00 uA of the bias array across Rvddp |
+| VDDP | 1.100 V | |
 | R1, R2 | 20 kOhm, 200 kOhm | gain of 10 |
-| I1 = (VDDP - VCMinp) / R1 | 20.00 uA | |
-| I2 = (VDDP - VrefCM) / R2 | 2.00 uA | |
-| ICM = I1 + I2 | 22.00 uA | auxiliary loop |
-| Q unit and replica of 10 R2 | 2.20 uA, 0.20 uA | ICM / 10, I2 / 10 |
+| I1 = (VDDP - VCMinp) / R1 | 17.50 uA | |
+| I2 = (VDDP - VrefCM) / R2 | 1.75 uA | |
+| ICM = I1 + I2 | 19.25 uA | auxiliary loop |
+| Q unit and replica of 10 R2 | 1.93 uA, 0.18 uA | ICM / 10, I2 / 10 |
 | tail, auxiliary and balance tails | 10.00 uA, 4.50 uA, 0.50 uA | bias array 10:20:8:1:1:4 of 0.50 uA units |
-| auxiliary pair imbalance | -2.2 % | Q unit current against half the tail |
+| auxiliary pair imbalance | -14.4 % | Q unit current against half the tail |
 | output stages | 15.00 uA each | 3 times the load current, both devices |
-| Rvddp, RCM, Rlarge, Rc, Rz | 175 kOhm, 500 kOhm, 500 kOhm, 10.0 kOhm, 400 kOhm | |
-| Cc, Cbat, CQ, Cm | 3.80 pF, 1.52 pF, 3.04 pF, 1.52 pF | 10, 4, 8 and 4 units of 0.38 pF |
+| Rvddp, RCM, Rlarge, Rc, Rz | 200 kOhm, 500 kOhm, 500 kOhm, 15.0 kOhm, 400 kOhm | |
+| Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 1.40 pF | 10, 4, 12 and 4 units of 0.35 pF |
 
 ## Devices
 
@@ -28,27 +28,27 @@ Each group is sized at tt_27 for its gm/id from the table, at its length, and dr
 
 | group | cell | device | fingers x w / l (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |
 |---|---|---|---|---|---|---|---|
-| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 5.97 / 2 | 1.250 | 14.9 | 0.656 | 0.136 |
+| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 12.38 / 4 | 1.250 | 14.7 | 0.639 | 0.137 |
 | bias | kc_amp_bias (mirror 10:20:8:1:1:4) | sg13_hv_nmos | 44 x 1.54 / 4 | 0.500 | 9.9 | 0.736 | 0.181 |
-| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 1.86 / 1 | 0.500 | 11.9 | 0.747 | 0.142 |
-| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 1.86 / 1 | 0.500 | 11.9 | 0.747 | 0.142 |
+| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 0.500 | 11.9 | 0.759 | 0.142 |
+| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 0.500 | 11.9 | 0.759 | 0.142 |
 | nout | kc_amp_nout (pair) | sg13_hv_nmos | 60 x 1.54 / 4 | 0.500 | 9.9 | 0.736 | 0.181 |
-| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 10.56 / 2 | 2.200 | 10.0 | 0.802 | 0.159 |
-| auxpair | kc_amp_auxpair (pair) | sg13_hv_nmos | 8 x 8.58 / 4 | 0.563 | 16.8 | 0.612 | 0.127 |
+| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 1.925 | 10.0 | 0.808 | 0.159 |
+| auxpair | kc_amp_auxpair (pair) | sg13_hv_nmos | 8 x 2.87 / 4 | 0.563 | 11.9 | 0.689 | 0.158 |
 | balpair | kc_amp_balpair (pair) | sg13_hv_nmos | 4 x 3.43 / 4 | 0.125 | 19.5 | 0.580 | 0.118 |
 | balload | kc_amp_balload (mirror 2:2) | sg13_hv_pmos | 4 x 13.08 / 4 | 0.125 | 19.8 | 0.643 | 0.110 |
-| balunit | kc_amp_balunit (mirror 2:2) | sg13_hv_pmos | 4 x 10.47 / 4 | 0.100 | 19.8 | 0.643 | 0.110 |
-| sink | kc_amp_sink (mirror 1:10:10) | sg13_hv_nmos | 21 x 1.26 / 8 | 0.200 | 9.9 | 0.728 | 0.181 |
+| balunit | kc_amp_balunit (mirror 2:2) | sg13_hv_pmos | 4 x 9.16 / 4 | 0.088 | 19.8 | 0.643 | 0.110 |
+| sink | kc_amp_sink (mirror 1:10:10) | sg13_hv_nmos | 21 x 1.10 / 8 | 0.175 | 9.9 | 0.728 | 0.181 |
 | obias | plain devices | sg13_hv_nmos | 4 x 1.54 / 4 | 0.500 | | | |
 
 | array | unit | resistors or capacitors (series, parallel units) |
 |---|---|---|
 | kc_amp_rfeedback | rppd 2.0 x 76.88 um, 10.0 kOhm | rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1 |
 | kc_amp_rsense | rppd 0.5 x 97.04 um, 50.0 kOhm | rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1 |
-| kc_amp_rcore | rppd 0.5 x 48.38 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 7 1 rz 16 1 |
-| kc_amp_rcomp | rppd 2.0 x 38.31 um, 5.0 kOhm | rca 2 1 rcb 2 1 |
-| kc_amp_ccomp | cap_cmim 15.86 x 15.86 um, 0.380 pF | cca 10 ccb 10 cba 4 cbb 4 |
-| kc_amp_cloop | cap_cmim 15.86 x 15.86 um, 0.380 pF | cq 8 cm 4 |
+| kc_amp_rcore | rppd 0.5 x 48.38 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1 |
+| kc_amp_rcomp | rppd 2.0 x 57.6 um, 7.5 kOhm | rca 2 1 rcb 2 1 |
+| kc_amp_ccomp | cap_cmim 15.22 x 15.22 um, 0.350 pF | cca 10 ccb 10 cba 4 cbb 4 |
+| kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 4 |
 
 ## VDDP window
 
@@ -56,24 +56,24 @@ The input pair needs VDDP - VGS(pair) above the tail's saturation voltage (the l
 
 | corner | VDD (V) | VDDP (V) | lower bound (V) | upper bound (V) | set by | margin (mV) |
 |---|---|---|---|---|---|---|
-| tt_27 | 1.50 | 1.150 | 0.837 | 1.272 | pair | 122 |
-| tt_0 | 1.50 | 1.150 | 0.850 | 1.276 | pair | 126 |
-| tt_100 | 1.50 | 1.150 | 0.798 | 1.262 | pair | 112 |
-| ss_27 | 1.50 | 1.115 | 0.884 | 1.262 | pair | 147 |
-| ss_0 | 1.50 | 1.115 | 0.898 | 1.266 | pair | 151 |
-| ss_100 | 1.50 | 1.115 | 0.845 | 1.252 | pair | 137 |
-| ff_27 | 1.50 | 1.185 | 0.787 | 1.279 | pair | 94 |
-| ff_0 | 1.50 | 1.185 | 0.799 | 1.283 | pair | 98 |
-| ff_100 | 1.50 | 1.185 | 0.748 | 1.269 | pair | 84 |
-| sf_27 | 1.50 | 1.115 | 0.861 | 1.321 | pair | 206 |
-| sf_0 | 1.50 | 1.115 | 0.873 | 1.326 | pair | 211 |
-| sf_100 | 1.50 | 1.115 | 0.821 | 1.311 | pair | 196 |
-| fs_27 | 1.50 | 1.185 | 0.812 | 1.221 | pair | 36 |
-| fs_0 | 1.50 | 1.185 | 0.824 | 1.226 | pair | 41 |
-| fs_100 | 1.50 | 1.185 | 0.773 | 1.212 | pair | 27 |
-| tt_27_1v2 | 1.20 | 0.850 | 0.837 | 0.972 | pair | 13 |
-| ss_0_1v2 | 1.20 | 0.815 | 0.898 | 0.966 | pair | -83, outside |
-| ff_100_1v2 | 1.20 | 0.885 | 0.748 | 0.969 | pair | 84 |
+| tt_27 | 1.50 | 1.100 | 0.820 | 1.243 | pair | 143 |
+| tt_0 | 1.50 | 1.100 | 0.833 | 1.247 | pair | 147 |
+| tt_100 | 1.50 | 1.100 | 0.777 | 1.231 | pair | 131 |
+| ss_27 | 1.50 | 1.060 | 0.868 | 1.235 | pair | 175 |
+| ss_0 | 1.50 | 1.060 | 0.881 | 1.239 | pair | 179 |
+| ss_100 | 1.50 | 1.060 | 0.825 | 1.224 | pair | 164 |
+| ff_27 | 1.50 | 1.140 | 0.769 | 1.248 | pair | 108 |
+| ff_0 | 1.50 | 1.140 | 0.783 | 1.252 | pair | 112 |
+| ff_100 | 1.50 | 1.140 | 0.727 | 1.236 | pair | 96 |
+| sf_27 | 1.50 | 1.060 | 0.844 | 1.291 | pair | 216 |
+| sf_0 | 1.50 | 1.060 | 0.859 | 1.297 | pair | 201 |
+| sf_100 | 1.50 | 1.060 | 0.800 | 1.280 | pair | 220 |
+| fs_27 | 1.50 | 1.140 | 0.795 | 1.192 | pair | 52 |
+| fs_0 | 1.50 | 1.140 | 0.809 | 1.197 | pair | 57 |
+| fs_100 | 1.50 | 1.140 | 0.751 | 1.182 | pair | 42 |
+| tt_27_1v2 | 1.20 | 0.800 | 0.820 | 0.943 | pair | -20, outside |
+| ss_0_1v2 | 1.20 | 0.760 | 0.881 | 0.939 | pair | -121, outside |
+| ff_100_1v2 | 1.20 | 0.840 | 0.727 | 0.936 | pair | 96 |
 
 ## Supply current
 
@@ -86,11 +86,11 @@ Branches at ff_0, where rppd is 10 % low and ICM is greatest, and the sum at tt_
 | first stage | 10.00 | 10.00 |
 | output bias copy | 2.00 | 2.00 |
 | output stages | 30.00 | 30.00 |
-| auxiliary array, 2.2 ICM | 58.48 | 48.40 |
-| auxiliary amplifier, less its diode unit | 1.84 | 2.30 |
+| auxiliary array, 2.2 ICM | 52.43 | 42.35 |
+| auxiliary amplifier, less its diode unit | 2.12 | 2.58 |
 | balance ota | 0.50 | 0.50 |
-| balance units | 0.48 | 0.40 |
-| total, against the row's 150 uA | 110.31 | 100.60 |
+| balance units | 0.43 | 0.35 |
+| total, against the row's 150 uA | 104.48 | 94.78 |
 
 ## Output common mode
 
@@ -98,33 +98,35 @@ Per side, Vo = VDDP + (R1 / R2)(VDDP - VrefCM) + (R1 + R2) I_o, with I_o the net
 
 | corner | rppd (Ohm/sq) | VDDP (V) | I2 at vcm 0.65, 0.75, 0.85 V (uA) | replica scheme (mV) | auxiliary-unit scheme (mV) |
 |---|---|---|---|---|---|
-| tt | 260.0 | 1.150 | 2.50, 2.00, 1.50 | 0, 0, 0 | +100, 0, -100 |
-| ss | 286.0 | 1.115 | 2.11, 1.66, 1.20 | 0, 0, 0 | +100, 0, -100 |
-| ff | 234.0 | 1.185 | 2.97, 2.42, 1.86 | 0, 0, 0 | +100, 0, -100 |
-| sf | 286.0 | 1.115 | 2.11, 1.66, 1.20 | 0, 0, 0 | +100, 0, -100 |
-| fs | 234.0 | 1.185 | 2.97, 2.42, 1.86 | 0, 0, 0 | +100, 0, -100 |
+| tt | 260.0 | 1.100 | 2.25, 1.75, 1.25 | 0, 0, 0 | +100, 0, -100 |
+| ss | 286.0 | 1.060 | 1.86, 1.41, 0.95 | 0, 0, 0 | +100, 0, -100 |
+| ff | 234.0 | 1.140 | 2.72, 2.17, 1.61 | 0, 0, 0 | +100, 0, -100 |
+| sf | 286.0 | 1.060 | 1.86, 1.41, 0.95 | 0, 0, 0 | +100, 0, -100 |
+| fs | 234.0 | 1.140 | 2.72, 2.17, 1.61 | 0, 0, 0 | +100, 0, -100 |
 
 ## Offset and rejection
 
-One sigma, referred to the input, at tt_27, from the mismatch coefficients of the kit's hv models (7 mV um NMOS and 4.5 mV um PMOS threshold, 1.5 % um rppd sheet).
+One sigma, referred to the input, at tt_27, from the mismatch coefficients of the kit's hv models: 7 mV um (NMOS) and 4.5 mV um (PMOS) of threshold and 1.5 % um of rppd sheet for one device, so sqrt(2) times as much for the difference of two.
 
 | group | area per side (um2) | sigma (mV) |
 |---|---|---|
-| input pair | 48 | 1.01 |
-| loads, times gm(load) / gm(pair) | 19 | 0.84 |
-| ten-unit replicas, d (VDDP - VCMinp) | 211 | 1.36 |
-| R1, e (VDDP - VCMinp) | 154 | 0.34 |
-| sum, and 3 sigma against the row's 10 mV | | 1.92, 5.77 |
+| input pair | 198 | 0.70 |
+| loads, times gm(load) / gm(pair) | 77 | 0.59 |
+| ten-unit replicas, d (VDDP - VCMinp) | 760 | 0.88 |
+| R1, e (VDDP - VCMinp) | 154 | 0.42 |
+| sum, and 3 sigma against the row's 10 mV | | 1.34, 4.02 |
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.31 % and e is 0.086 %, so three sigma of d gives 40.7 dB and of e 51.8 dB against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 18163 um2 of gate per replica (86 times the drawn area), and e to 0.1 % would take 2025 um2 of rppd per R1. The replicas dominate.
+The offset bench reads -3.76, 4.32 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
+
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 37.6, 85.2 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
 
 ## Loops
 
 | loop | DC loop gain (dB) | unity-gain frequency (MHz) | second pole (MHz) | predicted margin (deg) |
 |---|---|---|---|---|
-| main, unity feedback, 10 pF | 64.1 | 3.12 | 4.63 | 82 |
-| auxiliary, Q dominant with CQ | 10.7 | 0.94 | 2.58 | 70 |
-| balance, Miller Cm and Rz | 69.2 | 0.51 | 1.47 | 106 |
+| main, unity feedback, 10 pF | 65.2 | 3.35 | 3.30 | 67 |
+| auxiliary, Q dominant with CQ | 7.7 | 0.45 | 0.62 | 78 |
+| balance, Miller Cm and Rz | 68.0 | 0.55 | 1.29 | 95 |
 
 Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance as an offset of a few mV. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves.
 
@@ -134,12 +136,25 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 
 | figure | predicted | simulated |
 |---|---|---|
-| supply current (uA) | 100.60 | 100 |
-| output common mode less vcm (mV) | 0 | -2.8 |
-| VDDP (V) | 1.150 | 1.149 |
-| ICM (uA) | 22.00 | 22.1 |
-| DC loop gain (dB) | 64.1 | 62.6 |
-| phase margin (deg) | 82 | 73.8 |
-| unity-gain frequency (MHz) | 3.12 | 2.61 |
-| local loop DC gains, auxiliary and balance (dB) | 10.7, 69.2 | 10.6, 67.4 |
-| local loop margins, auxiliary and balance (deg) | 70, 106 | 84.6, 87.2 |
+| supply current (uA) | 94.78 | 95.6 |
+| output common mode less vcm (mV) | 0 | -2.32 |
+| VDDP (V) | 1.100 | 1.1 |
+| ICM (uA) | 19.25 | 20.1 |
+| DC loop gain (dB) | 65.2 | 64.4 |
+| phase margin (deg) | 67 | 70.8 |
+| unity-gain frequency (MHz) | 3.35 | 2.99 |
+| local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.3, 66.8 |
+| local loop margins, auxiliary and balance (deg) | 78, 95 | 88.5, 80.2 |
+
+## Figures of merit
+
+Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW CL / P and FOMLS = SR CL / P with P = VDD times the supply current, beside the values that the level-shifting paper gives in its Table 2 (180 nm, 0.6 V in all). The comparison study recomputes the paper's figures from its Tables 2 and 3.
+
+| figure | kc_amp | level-shifting paper, Table 2 |
+|---|---|---|
+| power (uW) | 143.4 | 24.8 |
+| GBW (MHz) | 2.99 | 16.1 |
+| slew rate (V/us) | 2.49 | 8.4 |
+| load (pF) | 10 | 10 |
+| FOMSS (MHz pF / uW) | 0.21 | 6.49 |
+| FOMLS (V/us pF / uW) | 0.17 | 3.39 |
