@@ -12,7 +12,7 @@ SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-si
 
 .PHONY: all sizing sweep check check-rings check-centroid check-protection check-cuts check-report signoff test clean
 
-all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice
+all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds
 
 sizing: build/sizing/kc_amp.dict
 
@@ -29,6 +29,10 @@ build/gds/kc_amp_%.gds: $(SOURCES) build/sizing/kc_amp.dict
 build/spice/kc_amp.spice: cells/amp.tcl lib/amp.tcl $(AMP_CELLS:%=build/gds/%.gds)
 	tclsh cells/amp.tcl
 
+build/gds/kc_amp_rnet.gds: $(SOURCES) build/gds/kc_amp_rfeedback.gds build/gds/kc_amp_rsense.gds
+	@mkdir -p build/log
+	KUTRO_CELL=kc_amp_rnet $(MAGIC) cells/build.tcl > build/log/kc_amp_rnet.txt 2>&1 || (cat build/log/kc_amp_rnet.txt; exit 1)
+
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
 	KUTRO_CELL=$* $(MAGIC) cells/build.tcl > build/log/$*.txt 2>&1 || (cat build/log/$*.txt; exit 1)
@@ -40,13 +44,13 @@ check-rings: all
 	tclsh checks/cells.tcl wiring $(RINGS)
 
 check-centroid: all
-	tclsh checks/cells.tcl centroid $(MATCHED) $(ARRAYS)
+	tclsh checks/cells.tcl centroid $(MATCHED) $(ARRAYS) $(AMP_MATCHED) $(AMP_ARRAYS)
 
 check-protection: all
-	tclsh checks/cells.tcl protection $(MATCHED)
+	tclsh checks/cells.tcl protection $(MATCHED) $(AMP_MATCHED)
 
 check-cuts: all
-	tclsh checks/cells.tcl cuts $(CELLS)
+	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS)
 
 signoff: all
 	@for config in $(CONFIGS); do \

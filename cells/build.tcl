@@ -5,9 +5,16 @@ lappend auto_path [file join $root lib]
 package require kutro
 source [file join $root cells prims.tcl]
 
-# the amplifier's matched groups come from the sizing dictionary
+# the amplifier's network is assembled from its arrays, and its matched groups
+# come from the sizing dictionary
 set name $env(KUTRO_CELL)
-if {[string match kc_amp_* $name]} {
+if {$name eq "kc_amp_rnet"} {
+    if {[catch {kutro::amp_rnet [file join $root build]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    quit -noprompt
+} elseif {[string match kc_amp_* $name]} {
     if {[catch {kutro::amp_calls [kutro::read_design [file join $root build sizing kc_amp.dict]]} cells]} {
         puts stderr $cells
         exit 1

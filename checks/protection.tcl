@@ -145,7 +145,21 @@ proc layout::flood {grid start} {
 
 proc layout::protection {mag cell folder} {
     lassign [flatten $mag $cell $folder] flat ext
-    judge_protection [read_mag $flat] [read_ext $ext]
+    set extraction [read_ext $ext]
+    judge_protection [in_units [read_mag $flat] [mag_unit $flat] [dict get $extraction unit]] $extraction
+}
+
+# rectangles of a layout in the units of an extraction; Magic writes a .mag in
+# lambda or, where the layout needs it, in half lambda, and extracts in half lambda
+proc layout::in_units {layers from to} {
+    set factor [expr {$from / $to}]
+    if {abs($factor - round($factor)) > 1e-9 || round($factor) < 1} {
+        error "layout units of $from um are no whole multiple of the extraction's $to um"
+    }
+    set factor [expr {int(round($factor))}]
+    dict map {layer rects} $layers {
+        lmap rect $rects {lmap value $rect {expr {$value * $factor}}}
+    }
 }
 
 proc layout::judge_protection {layers extraction} {

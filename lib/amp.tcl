@@ -68,12 +68,54 @@ proc kutro::amp_core {design} {
     return $lines
 }
 
+# the network's arrays from the bottom of its layout up, with the nets of their ports
+proc kutro::amp_rnet_children {} {
+    list \
+        {xsense kc_amp_rsense {inp q inn q vcm q vcm pb vss}} \
+        {xfeedback kc_amp_rfeedback {inp zp inn zn zp outn zn outp vss}}
+}
+
+proc kutro::amp_rnet_ports {} {
+    list inp inn zp zn q outp outn vcm pb vss
+}
+
+proc kutro::amp_rnet_subckt {} {
+    set lines [list ".subckt kc_amp_rnet [join [amp_rnet_ports]]"]
+    foreach child [amp_rnet_children] {
+        lassign $child instance cell nets
+        lappend lines "$instance [join $nets] $cell"
+    }
+    lappend lines ".ends kc_amp_rnet"
+    join $lines \n
+}
+
+# the network drawn from its arrays, and the EXTBlock marks of their rppd bodies
+# added to the arrays' structures in its GDS, which Magic writes without them
+proc kutro::amp_rnet {out} {
+    set name kc_amp_rnet
+    set children [lmap child [amp_rnet_children] {lrange $child 1 2}]
+    assemble $name $children [amp_rnet_ports] $out
+    set netlist ""
+    foreach child $children {
+        set channel [open [file join $out spice [lindex $child 0].spice]]
+        append netlist [read $channel] \n
+        close $channel
+    }
+    write $out $name "$netlist[amp_rnet_subckt]\n"
+    foreach child $children {
+        set cell [lindex $child 0]
+        set shapes [gds_read [file join $out gds $cell.gds] $cell]
+        if {![dict exists $shapes 111/0]} {
+            error "kutro::amp_rnet: $cell.gds has no EXTBlock box"
+        }
+        gds_boxes [file join $out gds $name.gds] $cell 111 0 [dict get $shapes 111/0]
+    }
+    return $name
+}
+
 proc kutro::amp_netlist {design} {
     set core [list ".subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss" {*}[amp_core $design] ".ends kc_amp_core"]
-    set rnet [list ".subckt kc_amp_rnet inp inn zp zn q outp outn vcm pb vss" \
-        "xfeedback inp zp inn zn zp outn zn outp vss kc_amp_rfeedback" \
-        "xsense inp q inn q vcm q vcm pb vss kc_amp_rsense" \
-        ".ends kc_amp_rnet"]
+    set rnet [split [amp_rnet_subckt] \n]
 
     # each local loop is joined here, so a bench can break it at the core's pins
     set top [list ".subckt kc_amp inp inn outp outn vcm ibias vdd vss" \

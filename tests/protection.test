@@ -38,6 +38,7 @@ proc protect {name} {
 foreach {name verdict text} {
     v_clean          pass {*closed p+ ring, dummies at both ends of every row}
     v_pclean         pass {*closed n+ ring in n-well, dummies at both ends of every row}
+    v_lambda         pass {*10 devices, 8 matched, in 1 rows, closed p+ ring, dummies at both ends of every row}
     v_no_ring        fail {6 nmos devices with no closed p+ ring around them*}
     v_gap            fail {6 nmos devices with no closed p+ ring around them*}
     v_wrong_type     fail {6 nmos devices with no closed p+ ring around them*}
@@ -65,6 +66,24 @@ test protection-garbled {a garbled layout fails} -body {
 test protection-garbled-rect {a rect line that can't be read fails} -body {
     layout::read_mag [file join $cases garbled.mag]
 } -returnCodes error -match glob -result {*a rect line that can't be read}
+
+test protection-lambda-saved {the flattened wide pair is saved in whole lambda, the clean pair in half lambda} -setup build_variants -body {
+    protect v_lambda
+    protect v_clean
+    lmap name {v_lambda v_clean} {layout::mag_unit [file join $variants check $name ${name}_flat.mag]}
+} -result {0.01 0.005}
+
+test protection-units-double {rectangles in lambda double into half lambda} -body {
+    layout::in_units {metal1 {{1 2 3 4}}} 0.01 0.005
+} -result {metal1 {{2 4 6 8}}}
+
+test protection-units-same {rectangles in the extraction's units stay} -body {
+    layout::in_units {metal1 {{1 2 3 4}}} 0.005 0.005
+} -result {metal1 {{1 2 3 4}}}
+
+test protection-units-finer {a layout finer than its extraction is refused} -body {
+    layout::in_units {metal1 {{1 2 3 4}}} 0.005 0.01
+} -returnCodes error -result {layout units of 0.005 um are no whole multiple of the extraction's 0.01 um}
 
 test protection-no-devices {a layout with no MOS device fails} -body {
     layout::judge_protection {} [dict create unit 0.005 devices {} ports {} nodes {}]

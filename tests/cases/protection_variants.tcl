@@ -23,6 +23,10 @@ proc cut {layers x0 y0 x1 y1} {
 
 set ptap hvpsubdiff,hvpsubdiffcont
 
+# wide fingers at a long length need no half lambda, so Magic saves them in whole
+# lambda as long as nothing drawn before in the session needed it
+kutro::pair v_lambda -device sg13_hv_nmos -w 2.87 -l 4 -fingers 4 -rows 1 -out $out
+
 variant v_clean sg13_hv_nmos
 variant v_pclean sg13_hv_pmos
 

@@ -1,0 +1,164 @@
+# built cells stacked in a column and joined on metal3 and metal4: every pin
+# rises or drops on metal3 to a lane of its own beside its cell, and each lane
+# runs on metal4 to its net's trunk in a channel on the left
+
+namespace eval kutro {
+    variable lane_pitch 0.80
+    variable lane_gap 1.20
+}
+
+# the ports of a built cell, in the order of its subcircuit
+proc kutro::cell_ports {out cell} {
+    set channel [open [file join $out spice $cell.spice]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt $cell (.*)\$" $text - ports]} {
+        error "kutro::assemble: no subcircuit $cell in [file join $out spice $cell.spice]"
+    }
+    return $ports
+}
+
+# layer and centre in um of each port label of a cell, read from its .mag, whose
+# coordinates are in lambda; Magic converts them
+proc kutro::cell_pins {out cell ports} {
+    set channel [open [file join $out mag $cell.mag]]
+    set text [read $channel]
+    close $channel
+    set labels {}
+    foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $text] {
+        dict set labels $name [list $layer $x0 $y0 $x1 $y1]
+    }
+    load $cell -silent
+    set pins {}
+    foreach port $ports {
+        if {![dict exists $labels $port]} {
+            error "kutro::assemble: $cell has no label $port"
+        }
+        lassign [dict get $labels $port] layer x0 y0 x1 y1
+        box values ${x0}l ${y0}l ${x1}l ${y1}l
+        lassign [box values] x0 y0 x1 y1
+        dict set pins $port [list $layer [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+    }
+    select top cell
+    dict set pins {} [box values]
+    return $pins
+}
+
+# from a pin's layer up to metal3, with a pad on each metal
+proc kutro::rise_to_metal3 {layer x y} {
+    variable via
+    variable bus
+    set steps [dict get {metal1 {via1 via2} metal2 {via2} metal3 {}} $layer]
+    foreach cut $steps {
+        square $cut $x $y $via
+    }
+    foreach metal [lrange {metal1 metal2 metal3} [lsearch {metal1 metal2 metal3} $layer] end] {
+        square $metal $x $y $bus
+    }
+}
+
+# children: built cells from bottom to top, with the nets of their ports in order;
+# ports: the assembled cell's ports, labelled on their trunks
+proc kutro::assemble {name children ports out} {
+    variable bus
+    variable via
+    variable lane_pitch
+    variable lane_gap
+    path search [concat [file join $out mag] [path search]]
+
+    # each child's pins, and whether they leave above or below it
+    set cells {}
+    foreach child $children {
+        lassign $child cell nets
+        set names [cell_ports $out $cell]
+        if {[llength $names] != [llength $nets]} {
+            error "kutro::assemble: $cell has [llength $names] ports, given [llength $nets] nets"
+        }
+        set pins [cell_pins $out $cell $names]
+        lassign [dict get $pins {}] x0 y0 x1 y1
+        set middle [expr {($y0 + $y1) / 2.0}]
+        set up {}
+        set down {}
+        foreach port $names net $nets {
+            lassign [dict get $pins $port] layer x y
+            set pin [list $net $layer $x $y]
+            if {$y >= $middle} {
+                lappend up $pin
+            } else {
+                lappend down $pin
+            }
+        }
+        lappend cells [list $cell [list $x0 $y0 $x1 $y1] [lsort -real -index 2 $up] [lsort -real -index 2 $down]]
+    }
+
+    # column: lanes below a cell, the cell, lanes above it
+    prepare $out $name
+    load $name -silent
+    set cursor 0.0
+    set lanes {}
+    set left 0.0
+    foreach item $cells {
+        lassign $item cell box up down
+        lassign $box x0 y0 x1 y1
+        set bottom [expr {$cursor + 2 * $lane_gap + [llength $down] * $lane_pitch}]
+        set dy [snap [expr {$bottom - $y0}]]
+        set dx [snap [expr {-$x0}]]
+        box values ${dx}um ${dy}um ${dx}um ${dy}um
+        getcell $cell child 0 0
+        set k 0
+        foreach pin $down {
+            lassign $pin net layer x y
+            set lane [expr {$bottom - $lane_gap - ($k + 0.5) * $lane_pitch}]
+            lappend lanes [list $net $layer [expr {$x + $dx}] [expr {$y + $dy}] $lane]
+            incr k
+        }
+        set top [expr {$y1 + $dy}]
+        set k 0
+        foreach pin $up {
+            lassign $pin net layer x y
+            set lane [expr {$top + $lane_gap + ($k + 0.5) * $lane_pitch}]
+            lappend lanes [list $net $layer [expr {$x + $dx}] [expr {$y + $dy}] $lane]
+            incr k
+        }
+        set cursor [expr {$top + 2 * $lane_gap + [llength $up] * $lane_pitch}]
+    }
+
+    # trunks in the channel, one column a net, in the order of the ports
+    set trunks {}
+    set k 0
+    foreach port $ports {
+        dict set trunks $port [snap [expr {$left - 2 * $lane_gap - ($k + 0.5) * $lane_pitch}]]
+        incr k
+    }
+    set spans {}
+    set half [expr {$bus / 2.0}]
+    foreach item $lanes {
+        lassign $item net layer x y lane
+        if {![dict exists $trunks $net]} {
+            error "kutro::assemble: net $net of a child is no port of $name"
+        }
+        set trunk [dict get $trunks $net]
+        rise_to_metal3 $layer $x $y
+        rect metal3 [expr {$x - $half}] [expr {min($y, $lane) - $half}] [expr {$x + $half}] [expr {max($y, $lane) + $half}]
+        rect metal4 [expr {$trunk - $half}] [expr {$lane - $half}] [expr {$x + $half}] [expr {$lane + $half}]
+        square via3 $x $lane $via
+        square via3 $trunk $lane $via
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $lane)}] [expr {max($b, $lane)}]]
+        } else {
+            dict set spans $net [list $lane $lane]
+        }
+    }
+    set index 1
+    foreach port $ports {
+        if {![dict exists $spans $port]} {
+            error "kutro::assemble: port $port of $name reaches no child"
+        }
+        lassign [dict get $spans $port] a b
+        set x [dict get $trunks $port]
+        rect metal3 [expr {$x - $half}] [expr {$a - $half}] [expr {$x + $half}] [expr {$b + $half}]
+        pin $port $index metal3 [expr {$x - 0.1}] [expr {$b - 0.1}] [expr {$x + 0.1}] [expr {$b + 0.1}]
+        incr index
+    }
+}
