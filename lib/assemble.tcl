@@ -19,26 +19,31 @@ proc kutro::cell_ports {out cell} {
 }
 
 # layer and centre in um of each port label of a cell, read from its .mag, whose
-# coordinates are in lambda; Magic converts them
-proc kutro::cell_pins {out cell ports} {
-    set channel [open [file join $out mag $cell.mag]]
-    set text [read $channel]
-    close $channel
+# unit is the kit's lambda of 0.01 um, or half of it where Magic saved it so
+proc kutro::mag_labels {text} {
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text - numerator denominator]} {
+        set unit [expr {0.01 * $numerator / double($denominator)}]
+    }
     set labels {}
     foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $text] {
-        dict set labels $name [list $layer $x0 $y0 $x1 $y1]
+        dict set labels $name [list $layer [expr {($x0 + $x1) * $unit / 2.0}] [expr {($y0 + $y1) * $unit / 2.0}]]
     }
-    load $cell -silent
+    return $labels
+}
+
+proc kutro::cell_pins {out cell ports} {
+    set channel [open [file join $out mag $cell.mag]]
+    set labels [mag_labels [read $channel]]
+    close $channel
     set pins {}
     foreach port $ports {
         if {![dict exists $labels $port]} {
             error "kutro::assemble: $cell has no label $port"
         }
-        lassign [dict get $labels $port] layer x0 y0 x1 y1
-        box values ${x0}l ${y0}l ${x1}l ${y1}l
-        lassign [box values] x0 y0 x1 y1
-        dict set pins $port [list $layer [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+        dict set pins $port [dict get $labels $port]
     }
+    load $cell -silent
     select top cell
     dict set pins {} [box values]
     return $pins

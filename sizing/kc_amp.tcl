@@ -199,8 +199,10 @@ dict for {where values} $windows {
 
 # passives in arrays of one unit each
 
+# the kit's rppd: 260 ohm a square over w + 0.012 um (the model and its card each
+# add 6 nm), and 35 ohm um of head resistance at each end
 proc rppd_length {ohms w} {
-    expr {round(($ohms - 2 * 35e-6 / ($w * 1e-6)) * ($w + 0.006) / 260.0 * 100) / 100.0}
+    expr {round(($ohms - 2 * 35.0 / $w) * ($w + 0.012) / 260.0 * 100) / 100.0}
 }
 
 # cap_cmim: area and edge capacitance per um2 and per um, solved for a square unit

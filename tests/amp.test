@@ -127,4 +127,19 @@ test amp-calls {a group becomes the call that cells/prims.tcl would list} -body 
     kutro::amp_calls {cells {kc_amp_inpair {primitive pair device sg13_hv_nmos w 5.97 l 2 fingers 4}}}
 } -result {kc_amp_inpair {pair -device sg13_hv_nmos -w 5.97 -l 2 -fingers 4}}
 
+proc rounded {labels} {
+    dict map {name label} $labels {
+        lassign $label layer x y
+        list $layer [format %.3f $x] [format %.3f $y]
+    }
+}
+
+test amp-labels-lambda {labels of a .mag in lambda read in um} -body {
+    rounded [kutro::mag_labels "magic\ntech ihp-sg13g2\n<< labels >>\nrlabel metal2 5870 4010 5890 4030 0 rinpp\n"]
+} -result {rinpp {metal2 58.800 40.200}}
+
+test amp-labels-half {labels of a .mag saved in half lambda read in um} -body {
+    rounded [kutro::mag_labels "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< labels >>\nrlabel metal2 5870 4010 5890 4030 0 rinpp\n"]
+} -result {rinpp {metal2 29.400 20.100}}
+
 cleanupTests

@@ -80,6 +80,14 @@ kc_amp is the fully differential class-AB amplifier of the level-shifting paper 
 | ibias | in | in | | 5 uA sunk by the block |
 | vdd, vss | supply | supply | vss | 1.5 V and ground |
 
+### Layout of the passives
+
+kc_amp_rnet is drawn by `kutro::amp_rnet` (lib/amp.tcl) from its two arrays, each built by `kutro::rarray` from the dictionary: kc_amp_rfeedback holds both R1 and both R2 interleaved about one centroid (units of 10 kOhm), and kc_amp_rsense holds both 20 R1, the 10 R2 to q and the balance replica of 10 R2 (units of 50 kOhm). `kutro::assemble` (lib/assemble.tcl) stacks the arrays, takes every pin up or down on metal3 to a lane of its own beside its array, and runs each lane on metal4 to its net's trunk in a channel on the left, where the port is labelled. Magic writes the arrays' structures into the network's GDS without EXTBlock, so the build copies each array's EXTBlock boxes into them.
+
+The capacitors and the core's own resistors (RCM, Rlarge, Rc, the VDDP resistor and Rz) stay with the core, in the arrays kc_amp_rcore, kc_amp_rcomp, kc_amp_ccomp and kc_amp_cloop. The slew bench replaces kc_amp_rnet by its own gain-1 network (design review, DR7), so the core must keep its compensation and its local loops' parts; placed with the core's transistors, these arrays also keep the wires to X, the outputs and the gate lines short, off the top cell. Each is a cell of its own in signoff/kc_amp.toml, with drc, lvs and pex, and each matched pair in it (RCM, Rlarge, Rc, Cc and Cbat) is common-centroid. The rppd lengths come from the kit's model: 260 Ohm a square over w + 0.012 um and 35 Ohm um of head resistance at each end, so that arrays of different unit widths keep their ratios.
+
+The bench benches/rnet.sp holds every terminal of the extracted network at one voltage, steps one node at a time by 10 mV, and takes each resistor from the current at its far end; the core's pairs take 10 mV each, and the capacitor pairs 1 V at 1 MHz on their top plates. It prints the error of R2/R1 on each side against 10, of R1 and of 20 R1 across the sides, of each 10 R2 against ten R2, and of each pair, and err_pct, the largest, which the project's own row rnet_err_pct holds to 1 % at every corner.
+
 The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second unit is the diode of its gate line, so Q is the loop's only slow node and CQ compensates it. The balance loop holds PB at Q across a replica of 10 R2 to vcm with an OTA and a Miller capacitor across the replica unit, and mirrors ten times the replica current into a sink at each output. The NMOS outputs are biased from a copy of the load current, so both output devices carry the same current at every corner.
 
 | bench | cells | prints |
@@ -102,8 +110,8 @@ The loop gain of the stb and aux benches is Middlebrook's combination of a volta
 | command | what it holds |
 |---|---|
 | `make check` | tcltest suite in tests/: parameter errors, finger patterns, bench calibration on ideal stand-ins, own checks on small cases |
-| `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides |
-| `make check-protection` | every pair and mirror, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
+| `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, the amplifier's groups among them, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides |
+| `make check-protection` | every pair and mirror, the amplifier's among them, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its time |

@@ -43,10 +43,10 @@ Each group is sized at tt_27 for its gm/id from the table, at its length, and dr
 
 | array | unit | resistors or capacitors (series, parallel units) |
 |---|---|---|
-| kc_amp_rfeedback | rppd 2.0 x 76.88 um, 10.0 kOhm | rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1 |
-| kc_amp_rsense | rppd 0.5 x 97.04 um, 50.0 kOhm | rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1 |
-| kc_amp_rcore | rppd 0.5 x 48.38 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1 |
-| kc_amp_rcomp | rppd 2.0 x 57.6 um, 7.5 kOhm | rca 2 1 rcb 2 1 |
+| kc_amp_rfeedback | rppd 2.0 x 77.11 um, 10.0 kOhm | rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1 |
+| kc_amp_rsense | rppd 0.5 x 98.19 um, 50.0 kOhm | rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1 |
+| kc_amp_rcore | rppd 0.5 x 48.96 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1 |
+| kc_amp_rcomp | rppd 2.0 x 57.77 um, 7.5 kOhm | rca 2 1 rcb 2 1 |
 | kc_amp_ccomp | cap_cmim 15.22 x 15.22 um, 0.350 pF | cca 10 ccb 10 cba 4 cbb 4 |
 | kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 4 |
 
@@ -116,9 +116,9 @@ One sigma, referred to the input, at tt_27, from the mismatch coefficients of th
 | R1, e (VDDP - VCMinp) | 154 | 0.42 |
 | sum, and 3 sigma against the row's 10 mV | | 1.34, 4.02 |
 
-The offset bench reads -3.76, 4.32 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
+The offset bench reads -4.12, 4.52 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 37.6, 85.2 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 35.1, 89.7 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
 
 ## Loops
 
@@ -136,15 +136,15 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 
 | figure | predicted | simulated |
 |---|---|---|
-| supply current (uA) | 94.78 | 95.6 |
-| output common mode less vcm (mV) | 0 | -2.32 |
-| VDDP (V) | 1.100 | 1.1 |
-| ICM (uA) | 19.25 | 20.1 |
-| DC loop gain (dB) | 65.2 | 64.4 |
-| phase margin (deg) | 67 | 70.8 |
-| unity-gain frequency (MHz) | 3.35 | 2.99 |
-| local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.3, 66.8 |
-| local loop margins, auxiliary and balance (deg) | 78, 95 | 88.5, 80.2 |
+| supply current (uA) | 94.78 | 94.9 |
+| output common mode less vcm (mV) | 0 | -2.31 |
+| VDDP (V) | 1.100 | 1.095 |
+| ICM (uA) | 19.25 | 19.7 |
+| DC loop gain (dB) | 65.2 | 64.5 |
+| phase margin (deg) | 67 | 70.4 |
+| unity-gain frequency (MHz) | 3.35 | 2.96 |
+| local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |
+| local loop margins, auxiliary and balance (deg) | 78, 95 | 87.9, 77.1 |
 
 ## Figures of merit
 
@@ -152,9 +152,9 @@ Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW 
 
 | figure | kc_amp | level-shifting paper, Table 2 |
 |---|---|---|
-| power (uW) | 143.4 | 24.8 |
-| GBW (MHz) | 2.99 | 16.1 |
-| slew rate (V/us) | 2.49 | 8.4 |
+| power (uW) | 142.3 | 24.8 |
+| GBW (MHz) | 2.96 | 16.1 |
+| slew rate (V/us) | 2.5 | 8.4 |
 | load (pF) | 10 | 10 |
 | FOMSS (MHz pF / uW) | 0.21 | 6.49 |
-| FOMLS (V/us pF / uW) | 0.17 | 3.39 |
+| FOMLS (V/us pF / uW) | 0.18 | 3.39 |

@@ -6,16 +6,16 @@ Each finding of the design review, and each case of the second review of the pla
 
 | id | finding | closed by | state |
 |---|---|---|---|
-| DR1 | output common mode does not follow VDD, rppd or vcm | vocm_err_mv at every corner, crossings at 1.35 V, 1.65 V and vcm of 0.65 V and 0.85 V | partly closed on the schematic: the replica balance is drawn, and `signoff run signoff/kc_amp.toml` holds vocm_err_mv within 14.7 mV and vocm_err_vcm_mv (vcm at 0.65 V and 0.85 V) within 25.1 mV at all 15 corners; the crossings at 1.35 V and 1.65 V and the extracted netlist are open |
+| DR1 | output common mode does not follow VDD, rppd or vcm | vocm_err_mv at every corner, crossings at 1.35 V, 1.65 V and vcm of 0.65 V and 0.85 V | partly closed on the schematic: the replica balance is drawn, and `signoff run signoff/kc_amp.toml` holds vocm_err_mv within 14.7 mV and vocm_err_vcm_mv (vcm at 0.65 V and 0.85 V) within 25.9 mV at all 15 corners; the crossings at 1.35 V and 1.65 V and the extracted netlist are open |
 | DR2 | unbuilt rows under own keys turn OPEN into FAIL | `.ci/run` green with every unbuilt row under NAME:spec:ROW in signoff/pending | closed, `signoff run signoff/kc_prims.toml` ends in SIGNOFF OPEN with only listed rows open |
 | DR3 | a strap across one RCM leaves the gain | faults rcm_short (lvs and spec:gain_db) | open, it needs the core's layout; the stb bench lists its crossing measures in may_fail, and its stand-in whose loop gain never reaches 0 dB still prints gain_db (tests/bench_stb.test) |
-| DR4 | Cc/10 crashes the generator or hides a negative phase margin | fault cc_tenth, three-pole stand-in of the stb bench | closed on the schematic: Cc is ten cap_cmim units, the fault cc_tenth cuts it to one unit in the built dictionary and is caught by pm_deg/schematic (8.0 deg to 11.3 deg over the 15 corners in the last `signoff run signoff/kc_amp.toml`), and the stb bench reads its three-pole stand-in as a negative margin (tests/bench_stb.test); the layout of Cc is open |
-| DR5 | ICM, R1 and the current row disagree | sizing report with current by branch at ff_0, iq_ua at every corner | closed on the schematic: R1 is 20 kOhm with VDD - VDDP of 0.40 V, ICM is 19.3 uA, docs/kc_amp-sizing.md gives 104 uA by branch at ff_0, and iq_ua reads at most 102.8 uA at all 15 corners |
+| DR4 | Cc/10 crashes the generator or hides a negative phase margin | fault cc_tenth, three-pole stand-in of the stb bench | closed on the schematic, Cc drawn: Cc is ten cap_cmim units in kc_amp_ccomp, drawn common-centroid beside Cbat and signed off with drc, lvs and pex; the rnet bench reads the two Cc within 0.006 % of each other on the extracted array at every corner; the fault cc_tenth cuts Cc to one unit in the built dictionary and is caught by pm_deg/schematic (8.0 deg to 11.3 deg over the 15 corners); the stb bench reads its three-pole stand-in as a negative margin (tests/bench_stb.test) |
+| DR5 | ICM, R1 and the current row disagree | sizing report with current by branch at ff_0, iq_ua at every corner | closed on the schematic: R1 is 20 kOhm with VDD - VDDP of 0.40 V, ICM is 19.3 uA by the sizing and 19.7 uA by the op bench at tt_27, docs/kc_amp-sizing.md gives 104 uA by branch at ff_0, and iq_ua reads at most 102.0 uA at all 15 corners |
 | DR6 | the committed LEF is the built one | [[rebuilt]] comparing lef/*.lef with build/lef/*.lef | open, LEF views |
-| DR7 | the gain-1 slew bench pins the outputs | slew bench prints vocm_v within 100 mV of vcm | closed on the schematic: benches/slew.sp builds the gain-1 network from R2 = 200 kOhm with 20 R2 and 10 R2 on q and 10 R2 on pb; in the last `signoff run signoff/kc_amp.toml` vocm_v at the operating point reads 0.746 V at tt_27, the pulses swing a 0.99 V differential step, and sr_v_us reads at least 2.09 V/us at all 15 corners. During the pulses class-AB rectification lifts the output common mode to 0.91 V (vocm_pulse_v at tt_27), 160 mV above vcm, which no common-mode feedback pulls back; that is open against the finding's 100 mV if it is read as the mean during the pulses |
-| DR8 | single-ended PSRR measures the common-mode slope | psrr bench on the differential output, slope printed apart | closed on the schematic: benches/psrr.sp takes each rail on the differential output against the differential gain, prints vocm_slope and vocm_slope_vss apart (0.136 and 0.202 V/V at tt_27), and is calibrated on stand-ins with known coupling from each rail and a pure common-mode coupling (tests/bench_psrr.test); without mismatch both rows read above 234 dB |
+| DR7 | the gain-1 slew bench pins the outputs | slew bench prints vocm_v within 100 mV of vcm | closed on the schematic at the operating point: benches/slew.sp builds the gain-1 network from R2 = 200 kOhm with 20 R2 and 10 R2 on q and 10 R2 on pb; in the last `signoff run signoff/kc_amp.toml` vocm_v reads 0.746 V at tt_27, the pulses swing a 0.99 V differential step, and sr_v_us reads at least 2.10 V/us at all 15 corners. During the pulses class-AB rectification lifts the output common mode to 0.91 V (vocm_pulse_v at tt_27), 160 mV above vcm, which no common-mode feedback pulls back; read as the mean during the pulses, the finding is open |
+| DR8 | single-ended PSRR measures the common-mode slope | psrr bench on the differential output, slope printed apart | closed on the schematic: benches/psrr.sp takes each rail on the differential output against the differential gain and prints vocm_slope and vocm_slope_vss apart (0.138 and 0.204 V/V at tt_27), and is calibrated on stand-ins with known coupling from each rail and a pure common-mode coupling (tests/bench_psrr.test); without mismatch both rows read above 239 dB |
 | DR9 | the amplifier steps and CI do not fit their budgets | `.ci/run` prints the time of each sign-off run and its own total | closed, times printed by every CI run |
-| DR10 | Magic omits EXTBlock over rppd | LVS of every rarray cell | closed, the build adds 111/0 over every rppd body and signoff's lvs passes kc_rarray_s, kc_rarray_m and kc_rarray_l; a build without the boxes failed lvs with "the resistor has no EXTBlock (111/0), so it is no device" |
+| DR10 | Magic omits EXTBlock over rppd | LVS of every rarray cell | closed: the build adds 111/0 over every rppd body, and signoff's lvs passes kc_rarray_s, kc_rarray_m and kc_rarray_l, and for the amplifier kc_amp_rcore, kc_amp_rcomp and kc_amp_rnet, whose GDS gets its arrays' EXTBlock boxes copied into their structures by kutro::amp_rnet; a build without the boxes failed lvs with "the resistor has no EXTBlock (111/0), so it is no device" |
 
 ## Second review of the plan
 
@@ -23,9 +23,9 @@ The four cases were found by reading the plan and checked against its equations.
 
 | id | case | held for the plan | state |
 |---|---|---|---|
-| SR1 | the auxiliary loop has no compensation and no stability bench, so an oscillating block can pass every row | yes, no bench probes the loop through Vo1 and Q, and the sizing list compensates only the main amplifier | closed on the schematic: both local loops have one slow node and their own capacitor, benches/aux.sp probes each loop between drive output and sense input, aux_pm_deg reads at least 62.6 deg at all 15 corners, and after a 100 mV common-mode step q moves by 27.5 mV and both outputs drift by less than 0.1 mV over the last 5 us of 30 us at tt_27 (the output common mode, with no feedback of its own, settles in a few us); its calibration is tests/bench_aux.test |
-| SR2 | both common-mode rejection rows run without mismatch, which is what limits them | yes, the input error is d or e per volt of input common mode, so CMRR is about 1/d, and 4.5 mV um over 1000 um2 at gm/ID of 10 gives d of 0.14 % (57 dB at one sigma) | run, row missed: docs/kc_amp-sizing.md budgets d of 0.23 % and e of 0.121 % at one sigma (43.2 dB and 48.8 dB at three sigma), and the stretch row cmrr_mc_db reads 37.6 dB as mean less 3 sigma of 40 samples at tt_27 in `signoff run signoff/kc_amp.toml`; 60 dB would take 48 times the replicas' area or a trim, pending row kutro:stretch:cmrr_mc_db. The cmrr bench was calibrated on stand-ins of known leakage of each sign (tests/bench_cmrr.test), which found its common-mode drive at half the differential one |
-| SR3 | with the auxiliary-unit balance the vcm pin has no effect on the output common mode | yes, a sink of ICM/11 gives (R1 + R2) ICM/11 = R1 ICM with R2 = 10 R1, and the network equation then reduces to Vo = VCMinp | closed on the schematic: the replica balance is drawn, benches/op.sp takes vicm and vcm apart, and vocm_err_vcm_mv reads within 25.1 mV at all 15 corners with vcm at 0.65 V and 0.85 V |
+| SR1 | the auxiliary loop has no compensation and no stability bench, so an oscillating block can pass every row | yes, no bench probes the loop through Vo1 and Q, and the sizing list compensates only the main amplifier | closed on the schematic: both local loops have one slow node and their own capacitor, benches/aux.sp probes each loop between drive output and sense input, aux_pm_deg reads at least 59.4 deg at all 15 corners, and after a 100 mV common-mode step q moves by 27.4 mV and both outputs drift by less than 0.1 mV over the last 5 us of 30 us at tt_27 (the output common mode, with no feedback of its own, settles in a few us); its calibration is tests/bench_aux.test |
+| SR2 | both common-mode rejection rows run without mismatch, which is what limits them | yes, the input error is d or e per volt of input common mode, so CMRR is about 1/d, and 4.5 mV um over 1000 um2 at gm/ID of 10 gives d of 0.14 % (57 dB at one sigma) | run, row missed: docs/kc_amp-sizing.md budgets d of 0.23 % and e of 0.121 % at one sigma (43.2 dB and 48.8 dB at three sigma), and the stretch row cmrr_mc_db reads 35.1 dB as mean less 3 sigma of 40 samples at tt_27 in `signoff run signoff/kc_amp.toml`; 60 dB would take 48 times the replicas' area or a trim, pending row kutro:stretch:cmrr_mc_db. The cmrr bench was calibrated on stand-ins of known leakage of each sign (tests/bench_cmrr.test), which found its common-mode drive at half the differential one |
+| SR3 | with the auxiliary-unit balance the vcm pin has no effect on the output common mode | yes, a sink of ICM/11 gives (R1 + R2) ICM/11 = R1 ICM with R2 = 10 R1, and the network equation then reduces to Vo = VCMinp | closed on the schematic: the replica balance is drawn, benches/op.sp takes vicm and vcm apart, and vocm_err_vcm_mv reads within 25.9 mV at all 15 corners with vcm at 0.65 V and 0.85 V |
 | SR4 | nothing checks that matched devices are drawn common-centroid | yes, LVS, DRC, the protection check and the ratio benches all pass an AABB pair | fixed, `make check-centroid` holds every pair, mirror, rppd array and cap_cmim array, with single units in pairs about the centre and one current direction for every transistor group, and the faults pair_aabb, rarray_shifted, carray_sorted, mirror_singles_end and alternate_direction break one pattern each and are caught in `signoff run signoff/kc_prims.toml` |
 
 ### Rules for the parts not built yet
