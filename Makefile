@@ -2,6 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 CELLS := $(shell echo 'source cells/prims.tcl; puts [dict keys $$cells]' | tclsh)
 MATCHED := $(filter kc_pair_% kc_ppair_% kc_mirror_%,$(CELLS))
 ARRAYS := $(filter kc_rarray_% kc_carray_%,$(CELLS))
+RESISTORS := $(filter kc_rarray_%,$(CELLS))
 RINGS := $(filter kc_ring_%,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
@@ -47,7 +48,7 @@ check-centroid: all
 	tclsh checks/cells.tcl centroid $(MATCHED) $(ARRAYS) $(AMP_MATCHED) $(AMP_ARRAYS)
 
 check-protection: all
-	tclsh checks/cells.tcl protection $(MATCHED) $(AMP_MATCHED)
+	tclsh checks/cells.tcl protection $(MATCHED) $(RESISTORS) $(AMP_MATCHED) $(AMP_RESISTORS)
 
 check-cuts: all
 	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS)

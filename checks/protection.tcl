@@ -162,12 +162,19 @@ proc layout::in_units {layers from to} {
     }
 }
 
+# a device's terminals; a resistor's first one in Magic's extraction is its body
+proc layout::ends {device} {
+    set terminals [dict get $device terminals]
+    expr {[dict get $device model] in {rppd rhigh rsil} ? [lrange $terminals 1 end] : $terminals}
+}
+
 proc layout::judge_protection {layers extraction} {
     set taps {
         n {hvpsubdiff hvpsubdiffcont psubdiff psubdiffcont hvptapdiff hvptapdiffcont ptapdiff ptapdiffcont}
         p {hvnsubdiff hvnsubdiffcont nsubdiff nsubdiffcont hvntapdiff hvntapdiffcont ntapdiff ntapdiffcont}
     }
-    set models {sg13_hv_nmos n sg13_lv_nmos n sg13_hv_pmos p sg13_lv_pmos p}
+    set models {sg13_hv_nmos n sg13_lv_nmos n sg13_hv_pmos p sg13_lv_pmos p rppd n}
+    set kinds {sg13_hv_nmos nmos sg13_lv_nmos nmos sg13_hv_pmos pmos sg13_lv_pmos pmos rppd rppd}
     set wells [rects $layers nwell]
     set unit [dict get $extraction unit]
     set grids [dict create n [grid [rects $layers [dict get $taps n]]] p [grid [rects $layers [dict get $taps p]] $wells]]
@@ -202,7 +209,7 @@ proc layout::judge_protection {layers extraction} {
     dict for {type devices} $loose {
         set device [lindex $devices 0]
         lappend lines [list fail [format "%d %s devices with no closed %s around them, the first at (%.3f, %.3f) um" \
-            [llength $devices] [string map {n nmos p pmos} $type] [dict get $ring $type] \
+            [llength $devices] [dict get $kinds [dict get [lindex $devices 0] model]] [dict get $ring $type] \
             [expr {[dict get $device x] * $unit}] [expr {[dict get $device y] * $unit}]]]
     }
     dict for {key devices} $structures {
@@ -224,15 +231,15 @@ proc layout::judge_protection {layers extraction} {
             set row [lsort -integer -index 1 [lmap d [dict get $rows $y] {list $d [dict get $d x]}]]
             foreach end {first last} place [list 0 end] {
                 set device [lindex $row $place 0]
-                set nets [lsort -unique [concat [dict get $device terminals] [list [dict get $device bulk]]]]
+                set nets [lsort -unique [concat [ends $device] [list [dict get $device bulk]]]]
                 if {[llength $nets] != 1} {
                     lappend problems [format "the row at y %.3f um has no dummy at its %s end" [expr {$y * $unit}] $end]
                 }
             }
         }
-        set matched [llength [lmap d $devices {expr {[llength [lsort -unique [dict get $d terminals]]] > 1 ? 1 : [continue]}}]]
+        set matched [llength [lmap d $devices {expr {[llength [lsort -unique [ends $d]]] > 1 ? 1 : [continue]}}]]
         set text [format "%s structure at (%.3f, %.3f) um: %d devices, %d matched, in %d rows, closed %s" \
-            [string map {n nmos p pmos} $type] [expr {[dict get [lindex $devices 0] x] * $unit}] \
+            [dict get $kinds [dict get [lindex $devices 0] model]] [expr {[dict get [lindex $devices 0] x] * $unit}] \
             [expr {[dict get [lindex $devices 0] y] * $unit}] \
             [llength $devices] $matched [dict size $rows] [dict get $ring $type]]
         if {$matched == 0} {
@@ -245,7 +252,7 @@ proc layout::judge_protection {layers extraction} {
         }
     }
     if {![llength $lines]} {
-        lappend lines [list fail "no MOS device found"]
+        lappend lines [list fail "no MOS or rppd device found"]
     }
     return $lines
 }

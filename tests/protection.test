@@ -39,6 +39,8 @@ foreach {name verdict text} {
     v_clean          pass {*closed p+ ring, dummies at both ends of every row}
     v_pclean         pass {*closed n+ ring in n-well, dummies at both ends of every row}
     v_lambda         pass {*10 devices, 8 matched, in 1 rows, closed p+ ring, dummies at both ends of every row}
+    v_rclean         pass {rppd structure at *closed p+ ring, dummies at both ends of every row}
+    v_rno_ring       fail {* rppd devices with no closed p+ ring around them*}
     v_no_ring        fail {6 nmos devices with no closed p+ ring around them*}
     v_gap            fail {6 nmos devices with no closed p+ ring around them*}
     v_wrong_type     fail {6 nmos devices with no closed p+ ring around them*}
@@ -87,6 +89,6 @@ test protection-units-finer {a layout finer than its extraction is refused} -bod
 
 test protection-no-devices {a layout with no MOS device fails} -body {
     layout::judge_protection {} [dict create unit 0.005 devices {} ports {} nodes {}]
-} -result {{fail {no MOS device found}}}
+} -result {{fail {no MOS or rppd device found}}}
 
 cleanupTests

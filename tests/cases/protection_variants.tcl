@@ -23,12 +23,19 @@ proc cut {layers x0 y0 x1 y1} {
 
 set ptap hvpsubdiff,hvpsubdiffcont
 
+kutro::rarray v_rno_ring -w 0.5 -l 2.0 -resistors {r1 2 1 r2 4 1} -out $out
+cut $ptap -100 -100 100 100
+keep v_rno_ring
+
 # wide fingers at a long length need no half lambda, so Magic saves them in whole
 # lambda as long as nothing drawn before in the session needed it
 kutro::pair v_lambda -device sg13_hv_nmos -w 2.87 -l 4 -fingers 4 -rows 1 -out $out
 
 variant v_clean sg13_hv_nmos
 variant v_pclean sg13_hv_pmos
+
+# an rppd array, whole and without its ring
+kutro::rarray v_rclean -w 0.5 -l 2.0 -resistors {r1 2 1 r2 4 1} -out $out
 
 variant v_no_ring sg13_hv_nmos
 cut $ptap -100 -100 100 100
