@@ -9,21 +9,15 @@ proc fail {message} {
     exit 1
 }
 
-set options [dict create \
+set defaults [dict create \
     -table [file join $root sizing devices.tbl] \
     -dict [file join $root build sizing kc_amp.dict] \
     -report [file join $root docs kc_amp-sizing.md] \
     -simulated [file join $root sizing kc_amp-simulated.txt] \
     -drop 0.40 \
     -set {}]
-if {[llength $argv] % 2} {
-    fail "options come as -name value pairs: [dict keys $options]"
-}
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        fail "unknown option $name; known: [dict keys $options]"
-    }
-    dict set options $name $value
+if {[catch {sizing::options $defaults $argv} options]} {
+    fail $options
 }
 if {![string is double -strict [dict get $options -drop]] || [dict get $options -drop] <= 0} {
     fail "-drop [dict get $options -drop] is not a positive voltage"

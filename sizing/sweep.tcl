@@ -24,15 +24,10 @@ proc fail {message} {
 
 # options
 
-set options [dict create -out [file join $root sizing devices.tbl] -corners {tt ss ff sf fs} -temps {0 27 100}]
-if {[llength $argv] % 2} {
-    fail "usage: tclsh sizing/sweep.tcl ?-out PATH? ?-corners LIST? ?-temps LIST?"
-}
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        fail "unknown option $name, known: [dict keys $options]"
-    }
-    dict set options $name $value
+source [file join $root sizing table.tcl]
+set defaults [dict create -out [file join $root sizing devices.tbl] -corners {tt ss ff sf fs} -temps {0 27 100}]
+if {[catch {sizing::options $defaults $argv} options]} {
+    fail $options
 }
 set out [file normalize [dict get $options -out]]
 

@@ -5,6 +5,20 @@ namespace eval sizing {
     variable fields {vgs id gmid vth vdsat gain cgg}
 }
 
+# -name value pairs over their defaults
+proc sizing::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "options come as -name value pairs: [dict keys $defaults]"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "unknown option $name; known: [dict keys $defaults]"
+        }
+        dict set defaults $name $value
+    }
+    return $defaults
+}
+
 proc sizing::read_table {path} {
     variable columns
     if {![file readable $path]} {

@@ -22,7 +22,7 @@ proc mismatches {figures wanted} {
     dict for {name value} $wanted {
         set printed [figure $figures $name]
         if {abs($printed - $value) > [dict get $tolerances $name]} {
-            lappend found "$name = $printed, by hand $value"
+            lappend found "$name = $printed, expected $value"
         }
     }
     return $found

@@ -46,12 +46,12 @@ proc mismatches {args} {
     set found {}
     foreach {name printed wanted tolerance} $args {
         if {[llength $printed] != [llength $wanted]} {
-            lappend found "$name printed [llength $printed] values, by hand [llength $wanted]"
+            lappend found "$name printed [llength $printed] values, expected [llength $wanted]"
             continue
         }
         foreach value $printed hand $wanted {
             if {abs($value - $hand) > $tolerance} {
-                lappend found "$name = $value, by hand $hand"
+                lappend found "$name = $value, expected $hand"
             }
         }
     }

@@ -44,6 +44,20 @@ test sizing-dictionary {the dictionary names every group of the schematic with i
     lsort [lmap {name cell} [dict get $design cells] {list $name [dict get $cell primitive]}]
 } -result {{kc_amp_auxarray mirror} {kc_amp_auxpair pair} {kc_amp_balload mirror} {kc_amp_balpair pair} {kc_amp_balunit mirror} {kc_amp_bias mirror} {kc_amp_ccomp carray} {kc_amp_cloop carray} {kc_amp_inpair pair} {kc_amp_load mirror} {kc_amp_nout pair} {kc_amp_pout pair} {kc_amp_rcomp rarray} {kc_amp_rcore rarray} {kc_amp_rfeedback rarray} {kc_amp_rsense rarray} {kc_amp_sink mirror}}
 
+# options
+
+test sizing-options-unknown {an unknown option stops the sizing} -body {
+    sizing::options {-drop 0.4} {-dorp 0.3}
+} -returnCodes error -result {unknown option -dorp; known: -drop}
+
+test sizing-options-odd {an option without its value stops the sizing} -body {
+    sizing::options {-drop 0.4} {-drop}
+} -returnCodes error -result {options come as -name value pairs: -drop}
+
+test sizing-options-given {a given option replaces its default} -body {
+    sizing::options {-drop 0.4 -set {}} {-drop 0.3}
+} -result {-drop 0.3 -set {}}
+
 # the table
 
 test sizing-table-missing {a missing device table stops the sizing} -body {
