@@ -101,7 +101,6 @@ proc kutro::assemble {name children ports out} {
     load $name -silent
     set cursor 0.0
     set lanes {}
-    set left 0.0
     foreach item $cells {
         lassign $item cell box up down
         lassign $box x0 y0 x1 y1
@@ -132,7 +131,7 @@ proc kutro::assemble {name children ports out} {
     set trunks {}
     set k 0
     foreach port $ports {
-        dict set trunks $port [snap [expr {$left - 2 * $lane_gap - ($k + 0.5) * $lane_pitch}]]
+        dict set trunks $port [snap [expr {-2 * $lane_gap - ($k + 0.5) * $lane_pitch}]]
         incr k
     }
     set spans {}
