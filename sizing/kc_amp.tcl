@@ -556,7 +556,7 @@ line "| main, unity feedback, 10 pF | [f %.1f $gain_db] | [f %.2f [expr {$gbw / 
 line "| auxiliary, Q dominant with CQ | [f %.1f [expr {20 * log10($aux_dc)}]] | [f %.2f [expr {$aux_ugf / 1e6}]] | [f %.2f [expr {$aux_pole / 1e6}]] | [f %.0f $aux_pm] |"
 line "| balance, Miller Cm and Rz | [f %.1f [expr {20 * log10($balance_dc)}]] | [f %.2f [expr {$balance_ugf / 1e6}]] | [f %.2f [expr {$balance_pole / 1e6}]] | [f %.0f $balance_pm] |"
 line
-line "Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance as an offset of a few mV. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves."
+line "Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance of [f %.1f [expr {100 * $delta_aux}]] % as an offset of about [f %.0f [expr {-1e3 * $delta_aux / [point auxpair gmid]}]] mV above VDDP, which PB follows. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves."
 line
 line "## Prediction and simulation at tt_27"
 line

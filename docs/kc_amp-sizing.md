@@ -128,7 +128,7 @@ The same d and e set the rejection of an input common mode: CMRR is near 1 / d a
 | auxiliary, Q dominant with CQ | 7.7 | 0.45 | 0.62 | 78 |
 | balance, Miller Cm and Rz | 68.0 | 0.55 | 1.29 | 95 |
 
-Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance as an offset of a few mV. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves.
+Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance of -14.4 % as an offset of about 12 mV above VDDP, which PB follows. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves.
 
 ## Prediction and simulation at tt_27
 
