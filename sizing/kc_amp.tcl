@@ -159,12 +159,8 @@ proc window {corner temp supply} {
     set tail [operating bias $corner $temp]
     set load [operating load $corner $temp]
     set replica [operating auxarray $corner $temp]
-    set low [expr {[dict get $pair vgs] + [dict get $tail vdsat]}]
-    set pair_high [expr {$supply - [dict get $load vgs] + [dict get $pair vgs] - [dict get $pair vdsat]}]
-    set replica_high [expr {$supply - [dict get $replica vdsat]}]
-    list $low [expr {min($pair_high, $replica_high)}] [expr {$pair_high < $replica_high ? "pair" : "replica"}]
+    sizing::window $pair $tail $load $replica $supply
 }
-
 
 set windows {}
 foreach corner $corners {

@@ -116,6 +116,15 @@ proc sizing::mos_corner {corner device} {
     return $corner
 }
 
+# vddp window from the input pair, the tail, the loads and the replicas at their
+# operating points: {lower upper binding}
+proc sizing::window {pair tail load replica supply} {
+    set low [expr {[dict get $pair vgs] + [dict get $tail vdsat]}]
+    set pair_high [expr {$supply - [dict get $load vgs] + [dict get $pair vgs] - [dict get $pair vdsat]}]
+    set replica_high [expr {$supply - [dict get $replica vdsat]}]
+    list $low [expr {min($pair_high, $replica_high)}] [expr {$pair_high < $replica_high ? "pair" : "replica"}]
+}
+
 proc sizing::check_window {low high vddp where} {
     if {$vddp < $low || $vddp > $high} {
         error [format "vddp of %.3f V lies outside its window of %.3f to %.3f V at %s" $vddp $low $high $where]

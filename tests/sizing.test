@@ -113,6 +113,21 @@ test sizing-lookup-outside {a gm/id above weak inversion is refused} -body {
 
 # vddp window
 
+proc window_of {pair_vgs load_vgs replica_vdsat} {
+    lmap value [sizing::window [dict create vgs $pair_vgs vdsat 0.14] [dict create vdsat 0.18] \
+        [dict create vgs $load_vgs] [dict create vdsat $replica_vdsat] 1.5] {
+        if {[string is double $value]} {format %.3f $value} else {set value}
+    }
+}
+
+test sizing-window-pair {the pair's bound binds when it lies below the replicas'} -body {
+    window_of 0.65 0.80 0.16
+} -result {0.830 1.210 pair}
+
+test sizing-window-replica {the replicas' bound binds when it lies below the pair's} -body {
+    window_of 0.65 0.60 0.30
+} -result {0.830 1.200 replica}
+
 test sizing-window-inside {vddp 1 mV inside either bound passes} -body {
     list [sizing::check_window 0.800 1.200 0.801 here] [sizing::check_window 0.800 1.200 1.199 here]
 } -result {{} {}}
