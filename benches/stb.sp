@@ -1,4 +1,4 @@
-differential loop gain at unity feedback, by injection at both outputs
+differential loop gain at unity feedback and open-loop gain in the gain-10 network
 * a large capacitor across each R2 and a large inductor in each input lead close
 * the loop at AC only, so the operating point stays the block's own
 .param vdd=1.5
@@ -8,9 +8,10 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 ibias vdd ibias 5u
 vref vcm 0 {vcm}
-vsource source 0 {vicm}
-lleadp source inp 1g
-lleadn source inn 1g
+vsourcep sourcep 0 {vicm}
+vsourcen sourcen 0 {vicm}
+lleadp sourcep inp 1g
+lleadn sourcen inn 1g
 xcore zp zn q q outp outn vcm pb pb ibias vdd vss kc_amp_core
 xrnet inp inn zp zn q sensep sensen vcm pb vss kc_amp_rnet
 cshortp zp sensen 1
@@ -34,6 +35,21 @@ alter vproben acmag = 0
 alter iprobep acmag = 0.5
 alter iproben acmag = -0.5
 ac dec 20 1 1g
+alter iprobep acmag = 0
+alter iproben acmag = 0
+
+* open-loop gain as in use: R2 and the input leads restored, so the outputs
+* carry R1 + R2, and a differential input; the gain is the outputs over z
+alter cshortp = 1e-18
+alter cshortn = 1e-18
+alter lleadp = 1e-12
+alter lleadn = 1e-12
+alter vsourcep acmag = 0.5
+alter vsourcen acmag = -0.5
+ac lin 1 1 1
+let gain_db = db((v(outp) - v(outn)) / (v(zp) - v(zn)))
+print gain_db
+setplot ac2
 
 * differential quantities; the network side takes the current that leaves each probe's + node
 let drive = ac1.v(outp) - ac1.v(outn)
@@ -50,7 +66,7 @@ let phase = cph(loop) * 180 / pi
 let wrap = 360 * (phase[0] gt 90)
 let margin = phase + 180 - wrap
 let mhz = frequency / 1e6
-meas ac gain_db find loop_db at=1
+meas ac gain_unloaded_db find loop_db at=1
 meas ac pm_deg find margin when loop_db=0
 meas ac gbw_mhz find mhz when loop_db=0
 .endc
