@@ -1,0 +1,6 @@
+* amplifier stand-in: gain 9, linear
+.subckt kc_amp inp inn outp outn vcm ibias vdd vss
+rbias ibias vss 100k
+ep outp vcm inp inn 4.5
+en outn vcm inp inn -4.5
+.ends
