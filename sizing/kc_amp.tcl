@@ -94,6 +94,53 @@ set i_pb [expr {$i2 / 10}]
 set delta_aux [expr {$i_q / ($aux_tail / 2) - 1}]
 set delta_balance [expr {$i_pb / ($balance_tail / 2) - 1}]
 
+# supply current by branch
+
+proc branches {rsh_scale} {
+    global vdd drop vicm vcm r1 r2 ibias vddp_sink tail unit copy_fingers output_ratio aux_tail balance_tail
+    set corner_vddp [expr {$vdd - $drop * $rsh_scale}]
+    set corner_icm [expr {($corner_vddp - $vicm) / ($r1 * $rsh_scale) + ($corner_vddp - $vcm) / ($r2 * $rsh_scale)}]
+    set corner_pb [expr {($corner_vddp - $vcm) / (10 * $r2 * $rsh_scale)}]
+    list \
+        "bias input" $ibias \
+        "vddp divider" $vddp_sink \
+        "first stage" $tail \
+        "output bias copy" [expr {$copy_fingers * $unit}] \
+        "output stages" [expr {2 * $output_ratio * $tail / 2}] \
+        "auxiliary array, 2.2 ICM" [expr {2.2 * $corner_icm}] \
+        "auxiliary amplifier, less its diode unit" [expr {$aux_tail - $corner_icm / 10}] \
+        "balance ota" $balance_tail \
+        "balance units" [expr {2 * $corner_pb}]
+}
+
+# every branch carries current at every rppd corner, checked before any table
+# look-up, since a negative current has no point on the device curves
+
+set largest_scale [expr {[tcl::mathfunc::max {*}[dict values $rsh_corner]] / $rsh}]
+set drop_bound [expr {($vdd - max($vicm, $vcm)) / $largest_scale}]
+set choice "-drop $drop[expr {[llength [dict get $options -set]] ? " -set {[dict get $options -set]}" : ""}]"
+foreach corner $corners {
+    set scale [expr {[dict get $rsh_corner $corner] / $rsh}]
+    set corner_vddp [expr {$vdd - $drop * $scale}]
+    set currents [list \
+        "I1 = (VDDP - VCMinp) / R1" [expr {($corner_vddp - $vicm) / ($r1 * $scale)}] \
+        "I2 = (VDDP - VrefCM) / R2" [expr {($corner_vddp - $vcm) / ($r2 * $scale)}] \
+        {*}[branches $scale]]
+    foreach {branch current} $currents {
+        if {$current > 0} {
+            continue
+        }
+        if {$branch eq "auxiliary amplifier, less its diode unit"} {
+            set bound [format "aux_tail must stay above ICM / 10, %.3f uA at %s" [expr {($aux_tail - $current) * 1e6}] $corner]
+        } elseif {[regexp {I1|I2|ICM|balance units} $branch]} {
+            set bound [format "-drop must stay below %.4f V, where VDDP lies above VCMinp and VrefCM at every rppd corner" $drop_bound]
+        } else {
+            set bound "the choice that sets it must be positive"
+        }
+        fail [format "%s leaves %s at %.3f uA at %s; a branch current must be positive, so %s" $choice $branch [expr {$current * 1e6}] $corner $bound]
+    }
+}
+
 # devices: current per finger, length, gm/id aimed at, fingers
 
 set groups {
@@ -265,6 +312,10 @@ set gm1 [gm inpair]
 set first [expr {$gm1 * [parallel $rcm [ro inpair] [ro load]]}]
 set second [expr {[gm pout] * [parallel [ro pout] [ro nout] [expr {21 * $r1}]]}]
 set gain_db [expr {20 * log10($first * $second)}]
+
+# open-loop gain in the gain-10 network: taken from z, each output drives R2 into it
+set second_loaded [expr {[gm pout] * [parallel [ro pout] [ro nout] $r2]}]
+set gain_loaded_db [expr {20 * log10($first * $second_loaded)}]
 set coupling [expr {$cbat / ($cbat + [gate_cap nout])}]
 set gm2 [expr {[gm pout] + $coupling * [gm nout]}]
 set gbw [expr {$gm1 / (2 * $pi * $cc)}]
@@ -301,25 +352,6 @@ set cpb [expr {[gate_cap balpair] / 2 + 0.4e-12}]
 set balance_pole [expr {$gm_pb / (2 * $pi * $cpb)}]
 set balance_zero [expr {1.0 / (2 * $pi * $cm * ($rz - 1.0 / $gm_pb))}]
 set balance_pm [expr {90 - [degrees [expr {$balance_ugf / $balance_pole}]] + [degrees [expr {$balance_ugf / $balance_zero}]]}]
-
-# supply current by branch
-
-proc branches {rsh_scale} {
-    global vdd drop vicm vcm r1 r2 ibias vddp_sink tail unit copy_fingers output_ratio aux_tail balance_tail
-    set corner_vddp [expr {$vdd - $drop * $rsh_scale}]
-    set corner_icm [expr {($corner_vddp - $vicm) / ($r1 * $rsh_scale) + ($corner_vddp - $vcm) / ($r2 * $rsh_scale)}]
-    set corner_pb [expr {($corner_vddp - $vcm) / (10 * $r2 * $rsh_scale)}]
-    list \
-        "bias input" $ibias \
-        "vddp divider" $vddp_sink \
-        "first stage" $tail \
-        "output bias copy" [expr {$copy_fingers * $unit}] \
-        "output stages" [expr {2 * $output_ratio * $tail / 2}] \
-        "auxiliary array, 2.2 ICM" [expr {2.2 * $corner_icm}] \
-        "auxiliary amplifier, less its diode unit" [expr {$aux_tail - $corner_icm / 10}] \
-        "balance ota" $balance_tail \
-        "balance units" [expr {2 * $corner_pb}]
-}
 
 # offset and rejection budget at tt_27, one sigma, input-referred
 
@@ -556,7 +588,7 @@ line "Each local loop has one high-impedance node. In the auxiliary loop the gat
 line
 line "## Prediction and simulation at tt_27"
 line
-line "The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op and aux benches at tt_27 for VDDP, ICM and the local loops' DC gains, which are kept for the record)."
+line "The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback."
 line
 line "| figure | predicted | simulated |"
 line "|---|---|---|"
@@ -564,7 +596,8 @@ line "| supply current (uA) | [microamps $iq] | [measured iq_ua] |"
 line "| output common mode less vcm (mV) | 0 | [measured vocm_err_mv] |"
 line "| VDDP (V) | [f %.3f $vddp] | [measured vddp_v %.4g] |"
 line "| ICM (uA) | [microamps $icm] | [measured icm_ua] |"
-line "| DC loop gain (dB) | [f %.1f $gain_db] | [measured gain_db] |"
+line "| open-loop gain in the gain-10 network (dB) | [f %.1f $gain_loaded_db] | [measured gain_db] |"
+line "| DC loop gain at unity feedback (dB) | [f %.1f $gain_db] | [measured gain_unloaded_db] |"
 line "| phase margin (deg) | [f %.0f $pm] | [measured pm_deg] |"
 line "| unity-gain frequency (MHz) | [f %.2f [expr {$gbw / 1e6}]] | [measured gbw_mhz] |"
 line "| local loop DC gains, auxiliary and balance (dB) | [f %.1f [expr {20 * log10($aux_dc)}]], [f %.1f [expr {20 * log10($balance_dc)}]] | [measured aux_dc_db], [measured balance_dc_db] |"

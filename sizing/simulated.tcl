@@ -42,7 +42,7 @@ foreach line [lrange $lines 1 end] {
 
 # figures kept for the record, from the benches' logs at tt_27
 
-foreach {bench names} {op {vddp_v icm_ua} aux {aux_dc_db balance_dc_db}} {
+foreach {bench names} {op {vddp_v icm_ua} aux {aux_dc_db balance_dc_db} stb gain_unloaded_db} {
     set log [slurp [file join $folder spec $bench tt_27 run.log]]
     foreach name $names {
         if {![regexp -line "^$name\\s+= +(\\S+)\$" $log - value] || ![string is double -strict $value]} {

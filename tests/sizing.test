@@ -150,6 +150,42 @@ test sizing-window-closes-low {a drop of 0.6 V leaves the tail no headroom and s
     list $rc [string match "*vddp of 0.8* V lies outside*" $output]
 } -result {1 1}
 
+# branch currents, refused before any table look-up
+
+# exec adds its own last line when the script exits with 1
+proc one_line {output} {
+    set lines [split [string trim $output] \n]
+    if {[lindex $lines end] eq "child process exited abnormally"} {
+        set lines [lrange $lines 0 end-1]
+    }
+    expr {[llength $lines] == 1}
+}
+
+test sizing-icm-far {a drop of 0.9 V, VDDP under the input common mode, stops in one line} -body {
+    lassign [sizing icm_far -drop 0.9] rc output folder
+    list $rc [one_line $output] [string match "sizing: -drop 0.9 leaves I1 = (VDDP - VCMinp) / R1 at -7.500 uA at tt;*-drop must stay below 0.6818 V*" $output] [file exists [file join $folder report.md]]
+} -result {1 1 1 0}
+
+test sizing-icm-past {a drop just past the bound stops at the ss corner, where rppd is highest} -body {
+    lassign [sizing icm_past -drop 0.682] rc output
+    list $rc [one_line $output] [string match "*leaves I1 = (VDDP - VCMinp) / R1 at -0.009 uA at ss;*-drop must stay below 0.6818 V*" $output]
+} -result {1 1 1}
+
+test sizing-icm-inside {a drop just inside the bound passes the current check and meets the VDDP window} -body {
+    lassign [sizing icm_inside -drop 0.681] rc output
+    list $rc [one_line $output] [string match "*vddp of 0.819 V lies outside its window*" $output] [string match "*branch current*" $output]
+} -result {1 1 1 0}
+
+test sizing-aux-past {an auxiliary tail just under ICM / 10 at ff stops in one line naming aux_tail} -body {
+    lassign [sizing aux_past -set {aux_tail 2.38e-6}] rc output
+    list $rc [one_line $output] [string match "*leaves auxiliary amplifier, less its diode unit at -0.003 uA at ff;*aux_tail must stay above ICM / 10, 2.383 uA at ff*" $output]
+} -result {1 1 1}
+
+test sizing-aux-inside {an auxiliary tail just over ICM / 10 at ff is sized} -body {
+    lassign [sizing aux_inside -set {aux_tail 2.39e-6}] rc output
+    list $rc $output
+} -result {0 {}}
+
 # consistency of the choices
 
 test sizing-cc-ten {Cc of twenty units is drawn} -body {
@@ -203,13 +239,16 @@ test sizing-prediction-currents {supply current, icm and vddp agree with the op 
     return $result
 } -result {1 1 1}
 
-test sizing-prediction-loop {gain, unity-gain frequency and margin agree with the stb bench} -body {
+test sizing-prediction-loop {both gains, unity-gain frequency and margin agree with the stb bench} -body {
     set text [slurp [file join $root docs kc_amp-sizing.md]]
-    set gain [expr {abs([report_value $text {DC loop gain (dB)} 1] - [report_value $text {DC loop gain (dB)} 2])}]
+    set result {}
+    foreach label {{open-loop gain in the gain-10 network (dB)} {DC loop gain at unity feedback (dB)}} {
+        lappend result [expr {abs([report_value $text $label 1] - [report_value $text $label 2]) < 3}]
+    }
     set ratio [expr {[report_value $text {unity-gain frequency (MHz)} 1] / [report_value $text {unity-gain frequency (MHz)} 2]}]
     set margin [expr {abs([report_value $text {phase margin (deg)} 1] - [report_value $text {phase margin (deg)} 2])}]
-    list [expr {$gain < 3}] [expr {$ratio > 0.75 && $ratio < 1.33}] [expr {$margin < 10}]
-} -result {1 1 1}
+    lappend result [expr {$ratio > 0.75 && $ratio < 1.33}] [expr {$margin < 10}]
+} -result {1 1 1 1}
 
 test sizing-prediction-local {the local loops' DC gains agree with the aux bench} -body {
     set text [slurp [file join $root docs kc_amp-sizing.md]]
