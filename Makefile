@@ -8,6 +8,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
 SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-simulated.txt
 
+# every goal but these runs Magic or ngspice on the kit, so a missing kit stops
+# make here, in one line, rather than once per cell
+KIT_FREE := clean sizing check-report
+ifneq ($(filter-out $(KIT_FREE),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2 (with libs.tech/magic/ihp-sg13g2.magicrc); it is '$(PDK_ROOT)')
+endif
+endif
+
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
