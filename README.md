@@ -19,7 +19,7 @@ On a machine with the tools below, two commands do all the work from a fresh clo
 | tclsh 8.6 with tcltest | generators' parameter checks, own checks and tests |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device generators, models and rules |
 
-`.ci/run` installs what a fresh machine lacks, builds and runs `make test` with an empty HOME, prints `signoff/pending` and the time of each sign-off run. It takes the kit from `$PDK_ROOT`, which must be set.
+`.ci/run` installs what a fresh machine lacks, builds and runs `make test` with an empty HOME, prints `signoff/pending` and the time of each sign-off run. It takes the kit from `$PDK_ROOT`, which must be set. `make` stops with one line naming PDK_ROOT, before any cell, when `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` is missing; only `make clean`, `make sizing` and `make check-report` run without the kit.
 
 ## Primitives
 
@@ -94,8 +94,9 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 |---|---|---|
 | benches/op.sp | kc_amp | iq_ua (supply current with the 5 uA bias source), vocm_err_mv, and vddp_v and icm_ua for the record |
 | benches/aux.sp | kc_amp_core, kc_amp_rnet | pm_deg of the auxiliary loop, then of the balance loop, by injection between drive output and sense input, their DC gains, and the settling of q and both outputs after a 100 mV common-mode step |
-| benches/stb.sp | kc_amp_core, kc_amp_rnet | gain_db at 1 Hz, pm_deg and gbw_mhz of the differential loop gain at unity feedback, by injection at both outputs; the crossing measures may fail |
-| benches/thd.sp | kc_amp | thd_db of harmonics 2 to 9 against the fundamental, by integrals over the second period of a 10 kHz differential sine of 75 mV peak (1.5 Vpp differential output), and swing_vpp |
+| benches/stb.sp | kc_amp_core, kc_amp_rnet | gain_db, the open-loop gain at 1 Hz in the gain-10 network (the differential output over v(zp) - v(zn) for a differential input, each output driving R2), then pm_deg, gbw_mhz and, for the record, gain_unloaded_db at 1 Hz of the differential loop gain at unity feedback, by injection at both outputs; the crossing measures may fail |
+| benches/gain.sp | kc_amp | gain_cl_db, the open-loop gain from two closed-loop operating points at +10 mV and -10 mV of differential input (change of the differential output over change of v(zp) - v(zn)), and the closed-loop gain gain_cl_vv; no row reads it, and tests/gain.test holds gain_db of the stb bench to it within 0.5 dB at tt_27 |
+| benches/thd.sp | kc_amp | thd_db of harmonics 2 to 9 against the fundamental, by integrals over the second period of a 10 kHz differential sine, swing_vpp, and gain_10k_vv, the closed-loop gain of an AC run at 10 kHz that scales the drive to 1.5 Vpp of differential output; a swing more than 1 % away from 1.5 Vpp fails the run |
 | benches/cmrr.sp | kc_amp | cmrr_db at 1 kHz from a differential and a common-mode AC run of 1 V each; the second run reads the first by its plot, so a mismatch sample holds for both |
 | benches/offset.sp | kc_amp | vos_mv, the differential output at zero input over the closed-loop gain gain_vv of a 1 mV step in the same run, positive when the output is |
 | benches/threein.sp | kc_amp | the level-shifting paper's three cases at 20 mV peak and 100 kHz (common mode only, inp alone, complementary), fundamental of the differential output over the third period: agree_pct of the last two and cm_rejection_db of the third over the first |

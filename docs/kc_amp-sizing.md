@@ -132,7 +132,7 @@ Each local loop has one high-impedance node. In the auxiliary loop the gate line
 
 ## Prediction and simulation at tt_27
 
-The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op and aux benches at tt_27 for VDDP, ICM and the local loops' DC gains, which are kept for the record).
+The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback.
 
 | figure | predicted | simulated |
 |---|---|---|
@@ -140,7 +140,8 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 | output common mode less vcm (mV) | 0 | -2.31 |
 | VDDP (V) | 1.100 | 1.095 |
 | ICM (uA) | 19.25 | 19.7 |
-| DC loop gain (dB) | 65.2 | 64.5 |
+| open-loop gain in the gain-10 network (dB) | 60.0 | 59.8 |
+| DC loop gain at unity feedback (dB) | 65.2 | 64.5 |
 | phase margin (deg) | 67 | 70.4 |
 | unity-gain frequency (MHz) | 3.35 | 2.96 |
 | local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |

@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review, and each case of the second review of the plan, is listed with the test or run that closes it. A finding is closed only when that test or run exists and passes on the current build.
+Each finding of the design review, and each case of the second and third reviews, is listed with the test or run that closes it. A finding is closed only when that test or run exists and passes on the current build.
 
 ## Design review
 
@@ -31,3 +31,16 @@ The four cases were found by reading the plan and checked against its equations.
 ### Rules for the parts not built yet
 
 - Every pair, mirror, rppd array and cap_cmim array passes the centroid check on its extracted layout, and each new primitive adds a planted fault that breaks its pattern.
+
+## Third review
+
+The third review read the plan for the core's and the top cell's layout against the specification and the benches, and simulated two bench figures a second way on the schematic. TR3 to TR6 concern the core's layout and stay open until it is drawn.
+
+| id | finding | closed by | state |
+|---|---|---|---|
+| TR1 | gain_db is taken with the outputs unloaded | the gain row taken in the gain-10 network, and a test against a closed-loop operating-point method within 0.5 dB | closed on the schematic: benches/stb.sp takes gain_db at 1 Hz as the differential output over v(zp) - v(zn) in the gain-10 network and prints the loop gain at unity feedback apart as gain_unloaded_db; benches/gain.sp takes the open-loop gain from operating points at +10 mV and -10 mV of differential input, and tests/gain.test (gain-schematic-tt27) holds the two within 0.5 dB at tt_27 (59.771 dB and 59.769 dB in the run that closed it), with cases 0.49 dB and 0.51 dB apart in both orders; the stand-in with an output resistance of 220k reads 60 dB at unity feedback and 53.55 dB against R2 (tests/bench_stb.test). In the last `signoff run signoff/kc_amp.toml` gain_db reads at least 56.1 dB (fs_100) and gain_unloaded_db 60.6 dB to 66.8 dB |
+| TR2 | thd_db is taken at 1.48 Vpp, not 1.5 Vpp | a drive that gives 1.5 Vpp of differential output at every corner, and a run that fails 1 % away | closed on the schematic: benches/thd.sp scales the drive by the closed-loop gain of an AC run at 10 kHz and fails the run when swing_vpp lies more than 1 % from 1.5 Vpp; stand-ins with a gain of 9 and with cubic terms 0.95 % and 1.05 % above and below are tests in tests/bench_thd.test. In the last `signoff run signoff/kc_amp.toml` swing_vpp reads 1.4992 Vpp to 1.4999 Vpp and thd_db at most -86.3 dB (fs_100) |
+| TR3 | cc_tenth stops being caught once the core is drawn | the fault held by spec:pm_deg on the extracted core, rebuilt through every layout that holds Cc | open, it needs the core's layout |
+| TR4 | the core's wires cross the group cells' own metal | each group cell's metal kept as an obstruction, and drc and lvs of kc_amp_core | open, it needs the core's layout |
+| TR5 | the core's layout generator takes the netlist writer's name | distinct names, and `make` from a clean clone | open, it needs the core's layout generator |
+| TR6 | the output common mode follows the source potentials of pairs in different cells | vocm_err_mv and vocm_err_mc_mv after extraction with rc parasitics | open, it needs the core's layout |
