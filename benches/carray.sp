@@ -1,4 +1,4 @@
-cap_cmim array capacitances against their unit counts at sizes s, m and l
+cap_cmim array capacitances against their unit counts at sizes s, m and l, and in two and four rows
 * one capacitor at a time gets 1 V AC on its top plate; its bottom plate's current to AC ground
 * gives its plate capacitance, while every other plate is held, so wiring to the substrate does not count
 
@@ -26,8 +26,22 @@ vb_l4 b_l4 0 0
 vt_l2 t_l2 mid dc 0 ac 0
 vb_l2 b_l2 0 0
 
+xr2 t_r220 b_r220 t_r22 b_r22 0 kc_carray_r2
+vt_r220 t_r220 mid dc 0 ac 0
+vb_r220 b_r220 0 0
+vt_r22 t_r22 mid dc 0 ac 0
+vb_r22 b_r22 0 0
+
+xr4 t_r410 b_r410 t_r44 b_r44 t_r42 b_r42 0 kc_carray_r4
+vt_r410 t_r410 mid dc 0 ac 0
+vb_r410 b_r410 0 0
+vt_r44 t_r44 mid dc 0 ac 0
+vb_r44 b_r44 0 0
+vt_r42 t_r42 mid dc 0 ac 0
+vb_r42 b_r42 0 0
+
 .control
-foreach cap s10 s1 m20 m2 l10 l4 l2
+foreach cap s10 s1 m20 m2 l10 l4 l2 r220 r22 r410 r44 r42
   alter @vt_{$cap}[acmag] = 1
   ac lin 1 1meg 1meg
   let c = abs(imag(i(vb_$cap))) / (2 * pi * 1e6)
@@ -42,6 +56,11 @@ let err_m_pct = 100 * e1
 let e1 = abs(($c_l4 / 4) / ($c_l10 / 10) - 1)
 let e2 = abs(($c_l2 / 2) / ($c_l10 / 10) - 1)
 let err_l_pct = 100 * (e1 + e2 + abs(e1 - e2)) / 2
-print err_s_pct err_m_pct err_l_pct
+let e1 = abs(($c_r22 / 2) / ($c_r220 / 20) - 1)
+let err_r2_pct = 100 * e1
+let e1 = abs(($c_r44 / 4) / ($c_r410 / 10) - 1)
+let e2 = abs(($c_r42 / 2) / ($c_r410 / 10) - 1)
+let err_r4_pct = 100 * (e1 + e2 + abs(e1 - e2)) / 2
+print err_s_pct err_m_pct err_l_pct err_r2_pct err_r4_pct
 .endc
 .end

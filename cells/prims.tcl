@@ -14,6 +14,8 @@ set cells {
     kc_carray_s {carray -w 3.0 -l 6.4 -capacitors {c10 10 c1 1}}
     kc_carray_m {carray -w 5.0 -l 6.4 -capacitors {c20 20 c2 2}}
     kc_carray_l {carray -w 10.0 -l 12.0 -capacitors {c10 10 c4 4 c2 2}}
+    kc_carray_r2 {carray -w 5.0 -l 6.4 -capacitors {c20 20 c2 2} -rows 2}
+    kc_carray_r4 {carray -w 8.0 -l 12.0 -capacitors {c10 10 c4 4 c2 2} -rows 4}
     kc_ring_p_s {ring -type p -width 4.0 -height 4.0 -ring 0.40}
     kc_ring_p_m {ring -type p -width 12.0 -height 8.0 -ring 0.60}
     kc_ring_p_l {ring -type p -width 30.0 -height 20.0 -ring 1.00}
@@ -24,4 +26,5 @@ set cells {
     kc_mirror_grid {mirror -device sg13_hv_nmos -w 0.5 -l 3.5 -ratios {5 3 1 1 10} -fingers 2 -rows 2 -ring 0.415}
     kc_rarray_grid {rarray -w 0.93 -l 8.01 -resistors {r1 1 2 r2 10 2} -ring 0.415}
     kc_carray_grid {carray -w 5.11 -l 6.41 -capacitors {c10 10 c1 1}}
+    kc_carray_grid_r3 {carray -w 5.11 -l 6.41 -capacitors {c10 10 c2 2} -rows 3}
 }

@@ -10,21 +10,21 @@ proc near {value wanted} {
 
 # a low reference reads (1 / 0.995 - 1), which is 0.50 % within the test's 0.01 %
 foreach {case wanted} {
-    small {0.5 0.5 0.5}
-    large {0.5 0.5 0.5}
-    unequal {0.3 0.3 0.7}
-    unequal_swapped {0.7 0.7 0.7}
+    small {0.5 0.5 0.5 0.5 0.5}
+    large {0.5 0.5 0.5 0.5 0.5}
+    unequal {0.3 0.3 0.7 0.3 0.7}
+    unequal_swapped {0.7 0.7 0.7 0.7 0.7}
 } {
     test bench-carray-$case "carray_$case reads $wanted %" -body {
         set figures [run_deck $deck [file join $cases carray_$case.sp] [scratch carray_$case]]
-        lmap name {err_s_pct err_m_pct err_l_pct} value $wanted {near [figure $figures $name] $value}
-    } -result {1 1 1}
+        lmap name {err_s_pct err_m_pct err_l_pct err_r2_pct err_r4_pct} value $wanted {near [figure $figures $name] $value}
+    } -result {1 1 1 1 1}
 }
 
 test bench-carray-open {a missing capacitor reads a 100 % error, far past the limit} -body {
     set figures [run_deck $deck [file join $cases carray_open.sp] [scratch carray_open]]
-    list [near [figure $figures err_s_pct] 100.0] [near [figure $figures err_m_pct] 0.0]
-} -result {1 1}
+    lmap name {err_s_pct err_m_pct err_r2_pct err_r4_pct} value {100.0 0.0 0.0 100.0} {near [figure $figures $name] $value}
+} -result {1 1 1 1}
 
 test bench-carray-missing {a missing cell fails the run} -body {
     run_deck $deck [file join $cases carray_missing.sp] [scratch carray_missing]

@@ -44,6 +44,9 @@ foreach {name verdict} {
     carray pass
     carray_at_limit pass
     carray_shifted fail
+    carray2d_at_limit pass
+    carray2d_x_past fail
+    carray2d_y_past fail
 } {
     test centroid-$name "$name reads $verdict" -body {
         centroids $name
@@ -58,6 +61,19 @@ foreach name {three_groups three_groups_swapped} {
     test centroid-worst-$name "the worst of three groups is named whichever comes first ($name)" -body {
         lindex [layout::judge_centroids [layout::read_ext [file join $cases ext $name.ext]] 0.01] 1
     } -match glob -result {3 groups, largest centroid offset 0.0150 um ({dgc gc s})*}
+}
+
+# capacitors in rows: the worse of the x and y offsets, in either order; a and b, or
+# c and d, tie up to rounding, so either of the two may be named
+foreach {name group} {
+    carray2d_x_worse {n[ab] p[ab]}
+    carray2d_x_worse_swapped {n[ab] p[ab]}
+    carray2d_y_worse {n[cd] p[cd]}
+    carray2d_y_worse_swapped {n[cd] p[cd]}
+} {
+    test centroid-rows-$name "the larger offset of x and y is the worst ($name)" -body {
+        layout::judge_centroids [layout::read_ext [file join $cases ext $name.ext]] 0.01
+    } -match glob -result [string cat "fail \{4 groups, largest centroid offset 0.0150 um (\{" $group "\})*"]
 }
 
 foreach {name first second} {singles_pairs_apart d1 d4 singles_pairs_apart_swapped d4 d1} {

@@ -59,46 +59,81 @@ test pattern-mirror-two-rows {1:1:10:10 in two rows, each the other turned} -bod
     kutro::mirror_pattern [counts {1 1 10 10}] 2
 } -result {{D 3 4 3 4 3 1 4 3 4 3 4 D} {D 4 3 4 3 4 2 3 4 3 4 3 D}}
 
+# groups of two or more off the centre, and single units whose image through the
+# centre is no single unit: {count of those, units, row lengths}
+proc off_centre {pattern} {
+    set places {}
+    set r 0
+    foreach row $pattern {
+        set k 0
+        foreach label $row {
+            if {$label ne "D"} {
+                dict lappend places $label [list $k $r]
+            }
+            incr k
+        }
+        incr r
+    }
+    set all [concat {*}[dict values $places]]
+    set cx [expr {[tcl::mathop::+ {*}[lmap p $all {lindex $p 0}]] / double([llength $all])}]
+    set cy [expr {[tcl::mathop::+ {*}[lmap p $all {lindex $p 1}]] / double([llength $all])}]
+    set singles {}
+    set off 0
+    dict for {label units} $places {
+        if {[llength $units] == 1} {
+            lappend singles {*}$units
+            continue
+        }
+        set x [expr {[tcl::mathop::+ {*}[lmap p $units {lindex $p 0}]] / double([llength $units])}]
+        set y [expr {[tcl::mathop::+ {*}[lmap p $units {lindex $p 1}]] / double([llength $units])}]
+        if {abs($x - $cx) > 1e-9 || abs($y - $cy) > 1e-9} {
+            incr off
+        }
+    }
+    foreach p $singles {
+        set image [list [expr {round(2 * $cx - [lindex $p 0])}] [expr {round(2 * $cy - [lindex $p 1])}]]
+        if {$image ni $singles || abs(2 * $cx - round(2 * $cx)) > 1e-9 || abs(2 * $cy - round(2 * $cy)) > 1e-9} {
+            incr off
+        }
+    }
+    list $off [llength $all] [lsort -unique [lmap row $pattern {llength $row}]]
+}
+
 foreach {ratios rows} {{1 1 10 10} 1 {1 1 10 10} 2 {2 2 20 20} 2 {1 3} 1 {3 5 4} 2 {1 1 1 1 6} 2 {2 4 6} 1} {
     test pattern-mirror-centroid-[join $ratios :]-$rows "$ratios in $rows rows: groups of two or more on the centre, single units in pairs about it" -body {
-        set pattern [kutro::mirror_pattern [counts $ratios] $rows]
-        set places {}
-        set r 0
-        foreach row $pattern {
-            set k 0
-            foreach label $row {
-                if {$label ne "D"} {
-                    dict lappend places $label [list $k $r]
-                }
-                incr k
-            }
-            incr r
-        }
-        set all [concat {*}[dict values $places]]
-        set cx [expr {[tcl::mathop::+ {*}[lmap p $all {lindex $p 0}]] / double([llength $all])}]
-        set cy [expr {[tcl::mathop::+ {*}[lmap p $all {lindex $p 1}]] / double([llength $all])}]
-        set singles {}
-        set off 0
-        dict for {label units} $places {
-            if {[llength $units] == 1} {
-                lappend singles {*}$units
-                continue
-            }
-            set x [expr {[tcl::mathop::+ {*}[lmap p $units {lindex $p 0}]] / double([llength $units])}]
-            set y [expr {[tcl::mathop::+ {*}[lmap p $units {lindex $p 1}]] / double([llength $units])}]
-            if {abs($x - $cx) > 1e-9 || abs($y - $cy) > 1e-9} {
-                incr off
-            }
-        }
-        # each single unit's image through the centre is a single unit too
-        foreach p $singles {
-            set image [list [expr {round(2 * $cx - [lindex $p 0])}] [expr {round(2 * $cy - [lindex $p 1])}]]
-            if {$image ni $singles || abs(2 * $cx - round(2 * $cx)) > 1e-9 || abs(2 * $cy - round(2 * $cy)) > 1e-9} {
-                incr off
-            }
-        }
-        list $off [llength $all] [lsort -unique [lmap row $pattern {llength $row}]]
+        off_centre [kutro::mirror_pattern [counts $ratios] $rows]
     } -result [list 0 [tcl::mathop::+ {*}$ratios] [expr {[tcl::mathop::+ {*}$ratios] / $rows + 2}]]
+}
+
+# capacitors in rows: every unit and its partner turned about the centre
+
+test pattern-carray-four-rows {10:10:4:4 in four rows of seven, the lower two rows turned into the upper two} -body {
+    kutro::carray_pattern [counts {10 10 4 4}] 4
+} -result {{1 2 3 4 1 2 1} {2 1 2 3 4 1 2} {2 1 4 3 2 1 2} {1 2 1 4 3 2 1}}
+
+test pattern-carray-singles {two single units go nearest the centre, one turned into the other} -body {
+    kutro::carray_pattern [counts {8 1 1}] 2
+} -result {{1 1 2 1 1} {1 1 3 1 1}}
+
+test pattern-carray-spare {places left over go next to the ring, in pairs about the centre} -body {
+    kutro::carray_pattern [counts {10 4}] 4
+} -result {{D 1 2 1} {1 1 2 1} {1 2 1 1} {1 2 1 D}}
+
+foreach {counts rows columns} {{10 10 4 4} 4 7 {12 4} 4 4 {12 4} 2 8 {20 2} 2 11 {10 4 2} 4 4 {8 1 1} 2 5 {10 1 1} 3 4 {10 2} 5 4 {10 4} 4 4 {6 6 1 1 1 1} 3 6 {2 2} 8 1} {
+    test pattern-carray-centroid-[join $counts :]-$rows "$counts in $rows rows: every capacitor on the centre, single units in pairs about it" -body {
+        lassign [off_centre [kutro::carray_pattern [counts $counts] $rows]] off units lengths
+        list $off $units $lengths [llength [kutro::carray_pattern [counts $counts] $rows]]
+    } -result [list 0 [tcl::mathop::+ {*}$counts] $columns $rows]
+}
+
+foreach {name counts rows message} {
+    odd {3 1} 2 {no common centroid in 2 rows*}
+    singles-odd {8 1 1 1} 4 {no common centroid in 4 rows*}
+    singles-only {1 1} 2 {only single units*}
+} {
+    test pattern-carray-refused-$name "$counts in $rows rows is refused" -body {
+        kutro::carray_pattern [counts $counts] $rows
+    } -returnCodes error -match glob -result $message
 }
 
 test netlist-subckt {the netlist writer gives one line a device} -body {

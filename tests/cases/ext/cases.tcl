@@ -26,8 +26,8 @@ proc res {x a b {body ""}} {
     return "device rsubckt rppd $x 0 [expr {$x + 1}] 1 w=100 l=1600 \"b\" \"a_$body#\" 0 0 \"$a\" 100 8600,372 \"$b\" 100 8600,372"
 }
 
-proc cap {x top bottom} {
-    return "device csubckt cap_cmim $x 0 [expr {$x + 1}] 1 w=600 l=1280 \"None\" \"$top\" 2928 0 \"$bottom\" 0 43718400,64176"
+proc cap {x top bottom {y 0}} {
+    return "device csubckt cap_cmim $x $y [expr {$x + 1}] [expr {$y + 1}] w=600 l=1280 \"None\" \"$top\" 2928 0 \"$bottom\" 0 43718400,64176"
 }
 
 proc ports {names layer} {
@@ -109,6 +109,23 @@ set cports [ports {ca cb da db b} m5]
 foreach {name x} {carray 3000 carray_at_limit 3020 carray_shifted 3022} {
     case $name [concat $scale $cports [list [cap 0 b b] [cap 1000 ca cb] [cap 2000 ca cb] [cap $x da db] [cap 4000 ca cb] [cap 5000 ca cb] [cap 6000 b b]]]
 }
+
+# capacitors in rows: a and b of two units about 2500, 2500 each, off it by +dx and -dx,
+# c and d by +dy and -dy, so the common centroid stays; 20 units are 0.0100 um. Each
+# case with the larger offset in x, or in y, is listed in both orders
+set cports2d [ports {pa na pb nb pc nc pd nd b} m5]
+proc grid2d {dx dy} {
+    list \
+        [cap [expr {1000 + $dx}] pa na 1000] [cap [expr {4000 + $dx}] pa na 4000] \
+        [cap [expr {1000 - $dx}] pb nb 4000] [cap [expr {4000 - $dx}] pb nb 1000] \
+        [cap 2000 pc nc [expr {1000 + $dy}]] [cap 3000 pc nc [expr {4000 + $dy}]] \
+        [cap 2000 pd nd [expr {4000 - $dy}]] [cap 3000 pd nd [expr {1000 - $dy}]]
+}
+foreach {name dx dy} {carray2d_at_limit 20 20 carray2d_x_past 21 20 carray2d_y_past 20 21 carray2d_x_worse 30 21 carray2d_y_worse 21 30} {
+    case $name [concat $scale $cports2d [grid2d $dx $dy]]
+}
+case carray2d_x_worse_swapped [concat $scale $cports2d [lreverse [grid2d 30 21]]]
+case carray2d_y_worse_swapped [concat $scale $cports2d [lreverse [grid2d 21 30]]]
 
 # rings
 set ring {{scale 1000 1 0.5} {port "b" 1 380 820 420 860 m1}}
