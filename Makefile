@@ -6,7 +6,7 @@ RESISTORS := $(filter kc_rarray_%,$(CELLS))
 RINGS := $(filter kc_ring_%,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
-SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-simulated.txt
+SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-simulated.txt sizing/kc_amp-outlines.txt
 
 # every goal but these runs Magic or ngspice on the kit, so a missing kit stops
 # make here, in one line, rather than once per cell
@@ -20,7 +20,7 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep check check-rings check-centroid check-protection check-cuts check-report signoff test clean
+.PHONY: all sizing sweep check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds
 
@@ -62,6 +62,10 @@ check-protection: all
 check-cuts: all
 	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS)
 
+# the group cells' outlines as built, and the floorplan's checks on them
+check-outlines: all
+	tclsh sizing/outlines.tcl build/sizing/kc_amp-outlines.txt
+
 signoff: all
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); signoff run $$config; rc=$$?; \
@@ -69,14 +73,16 @@ signoff: all
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	done
 
-# the committed sizing report against one made from the sign-off run just done
+# the committed sizing report against one made from the sign-off run just done and the
+# outlines of the last build
 check-report: build/sizing/kc_amp.dict
 	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt
-	tclsh sizing/kc_amp.tcl -simulated build/sizing/kc_amp-simulated.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
-	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run" \
-	    || { diff docs/kc_amp-sizing.md build/sizing/kc_amp-sizing.md; echo "report: docs/kc_amp-sizing.md differs from the last sign-off run; run make sizing after make signoff"; exit 1; }
+	@test -f build/sizing/kc_amp-outlines.txt || { echo "report: no build/sizing/kc_amp-outlines.txt; run make check-outlines"; exit 1; }
+	tclsh sizing/kc_amp.tcl -simulated build/sizing/kc_amp-simulated.txt -outlines build/sizing/kc_amp-outlines.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
+	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run and build" \
+	    || { diff docs/kc_amp-sizing.md build/sizing/kc_amp-sizing.md; echo "report: docs/kc_amp-sizing.md differs from the last sign-off run or build; run make sizing after make signoff and tclsh sizing/outlines.tcl"; exit 1; }
 
-test: check check-rings check-centroid check-protection check-cuts signoff check-report
+test: check check-rings check-centroid check-protection check-cuts check-outlines signoff check-report
 
 clean:
 	rm -rf build

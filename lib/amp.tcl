@@ -17,10 +17,8 @@ proc kutro::read_design {path} {
         }
         dict set design {*}$line
     }
-    foreach key {cells obias} {
-        if {![dict exists $design $key]} {
-            error "kutro::read_design: $path has no $key"
-        }
+    if {![dict exists $design cells]} {
+        error "kutro::read_design: $path has no cells"
     }
     return $design
 }
@@ -48,13 +46,8 @@ proc kutro::amp_core {design} {
     lappend lines "xbias ibias tail atail atail btail vddp ibias vss vss kc_amp_bias"
     lappend lines "xinpair x xn zp zn tail vss kc_amp_inpair"
     lappend lines "xload x xn vbo cm vdd vdd kc_amp_load"
-    set obias [dict get $design obias]
-    for {set i 0} {$i < [dict get $obias fingers]} {incr i} {
-        lappend lines [join [list xobias$i vbo vbo vss vss [dict get $obias device] \
-            w=[number [dict get $obias w]]u l=[number [dict get $obias l]]u ng=1 m=1]]
-    }
     lappend lines "xpout outp outn x xn vdd vdd kc_amp_pout"
-    lappend lines "xnout outp outn ngp ngn vss vss kc_amp_nout"
+    lappend lines "xnout outp outn vbo ngp ngn vbo vss vss kc_amp_nout"
     lappend lines "xauxarray qd gla zp zn gla vdd vdd kc_amp_auxarray"
     lappend lines "xauxpair gla vdd vddp q atail vss kc_amp_auxpair"
     lappend lines "xbalpair bld glb pb q btail vss kc_amp_balpair"

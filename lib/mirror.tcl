@@ -1,11 +1,15 @@
-# mirror array: devices of integer unit ratios on one gate line, common source
+# mirror array: devices of integer unit ratios on one gate line, or each on a gate
+# of its own, common source
 
 proc kutro::mirror {name args} {
     set who kutro::mirror
-    set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 ring 0.40 kit ihp-sg13g2 out build} $args]
+    set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 gates common ring 0.40 kit ihp-sg13g2 out build} $args]
     check_mos $who $name $p
     dict with p {}
     check_count $who fingers $fingers 1 8
+    if {$gates ni {common own}} {
+        fail $who gates "= $gates is unknown; allowed: common, own"
+    }
     if {[llength $ratios] < 2 || [llength $ratios] > 8} {
         fail $who ratios "= {$ratios} must list 2 to 8 devices"
     }
@@ -27,15 +31,15 @@ proc kutro::mirror {name args} {
         fail $who ratios "= {$ratios} at $fingers fingers a unit in $rows rows has $pattern"
     }
     set drains {}
-    set gates {}
+    set lines {}
     dict for {label count} $counts {
         dict set drains $label d$label
-        dict set gates $label g
+        dict set lines $label [expr {$gates eq "own" ? "g$label" : "g"}]
     }
     prepare $out $name
-    set drawn [array_draw $name $device $w $l $pattern $gates $drains s b $ring]
+    set drawn [array_draw $name $device $w $l $pattern $lines $drains s b $ring]
 
-    set ports [concat [dict values $drains] g s]
+    set ports [concat [dict values $drains] [lsort -unique [dict values $lines]] s]
     pin_buses $drawn $ports
 
     set devices {}
@@ -47,7 +51,7 @@ proc kutro::mirror {name args} {
             if {$label eq "D"} {
                 lappend devices [mos_line XD$n {b b b b} $device $w $l]
             } else {
-                lappend devices [mos_line XM${label}_$n [list d$label g s b] $device $w $l]
+                lappend devices [mos_line XM${label}_$n [list d$label [dict get $lines $label] s b] $device $w $l]
             }
         }
     }

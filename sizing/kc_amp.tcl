@@ -1,4 +1,4 @@
-# tclsh sizing/kc_amp.tcl ?-table PATH? ?-dict PATH? ?-report PATH? ?-simulated PATH? ?-drop V? ?-set {CHOICE VALUE ...}?
+# tclsh sizing/kc_amp.tcl ?-table PATH? ?-dict PATH? ?-report PATH? ?-simulated PATH? ?-outlines PATH? ?-drop V? ?-set {CHOICE VALUE ...}?
 # writes build/sizing/kc_amp.dict and docs/kc_amp-sizing.md
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,6 +14,7 @@ set defaults [dict create \
     -dict [file join $root build sizing kc_amp.dict] \
     -report [file join $root docs kc_amp-sizing.md] \
     -simulated [file join $root sizing kc_amp-simulated.txt] \
+    -outlines [file join $root sizing kc_amp-outlines.txt] \
     -drop 0.40 \
     -set {}]
 if {[catch {sizing::options $defaults $argv} options]} {
@@ -65,6 +66,8 @@ set cc_units 10
 set cbat_units 4
 set cq_units 12
 set cm_units 4
+set ccomp_rows 4
+set cloop_rows 4
 set rcm 500e3
 set rlarge 500e3
 set rc [expr {2 * 7.5e3}]
@@ -144,17 +147,17 @@ foreach corner $corners {
 # devices: current per finger, length, gm/id aimed at, fingers
 
 set groups {
-    inpair      {primitive pair device sg13_hv_nmos l 4 gmid 15 fingers 4 current {$tail / 2 / 4}}
-    bias        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 1 current {$unit}}
-    load        {primitive mirror device sg13_hv_pmos l 2 gmid 12 fingers 1 current {$tail / 2 / $load_fingers}}
-    pout        {primitive pair device sg13_hv_pmos l 2 gmid 12 fingers 30 current {$tail / 2 / $load_fingers}}
-    nout        {primitive pair device sg13_hv_nmos l 4 gmid 10 fingers 30 current {$unit}}
-    auxarray    {primitive mirror device sg13_hv_pmos l 4 gmid 10 fingers 1 current {$i_q}}
-    auxpair     {primitive pair device sg13_hv_nmos l 4 gmid 12 fingers 4 current {$aux_tail / 2 / 4}}
-    balpair     {primitive pair device sg13_hv_nmos l 4 gmid 20 fingers 2 current {$balance_tail / 2 / 2}}
-    balload     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 current {$balance_tail / 2 / 2}}
-    balunit     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 current {$i_pb / 2}}
-    sink        {primitive mirror device sg13_hv_nmos l 8 gmid 10 fingers 1 current {$i_pb}}
+    inpair      {primitive pair device sg13_hv_nmos l 4 gmid 15 fingers 4 rows 1 current {$tail / 2 / 4}}
+    bias        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 1 rows 2 current {$unit}}
+    load        {primitive mirror device sg13_hv_pmos l 2 gmid 12 fingers 1 rows 2 current {$tail / 2 / $load_fingers}}
+    pout        {primitive pair device sg13_hv_pmos l 2 gmid 12 fingers 30 rows 2 current {$tail / 2 / $load_fingers}}
+    nout        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 30 rows 2 current {$unit}}
+    auxarray    {primitive mirror device sg13_hv_pmos l 4 gmid 10 fingers 1 rows 2 current {$i_q}}
+    auxpair     {primitive pair device sg13_hv_nmos l 4 gmid 12 fingers 4 rows 1 current {$aux_tail / 2 / 4}}
+    balpair     {primitive pair device sg13_hv_nmos l 4 gmid 20 fingers 2 rows 1 current {$balance_tail / 2 / 2}}
+    balload     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 rows 1 current {$balance_tail / 2 / 2}}
+    balunit     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 rows 1 current {$i_pb / 2}}
+    sink        {primitive mirror device sg13_hv_nmos l 8 gmid 10 fingers 1 rows 1 current {$i_pb}}
 }
 
 # the nmos outputs and the bias diode of the outputs share the bias unit, and
@@ -177,7 +180,7 @@ dict for {name group} $groups {
     }
     set point [sizing::at_density [sizing::curve $table $device tt 27 $l] [expr {$current * 1e6 / $width}]]
     dict set sized $name [dict create primitive $primitive device $device w $width l $l fingers $fingers \
-        current $current point $point]
+        rows $rows current $current point $point]
 }
 
 proc size {name key} {
@@ -254,8 +257,8 @@ dict for {name array} $rarrays {
     dict set rarrays $name l [rppd_length [dict get $array unit] [dict get $array w]]
 }
 set carrays [dict create \
-    ccomp [dict create w $cap_side l $cap_side capacitors [list cca $cc_units ccb $cc_units cba $cbat_units cbb $cbat_units]] \
-    cloop [dict create w $cap_side l $cap_side capacitors [list cq $cq_units cm $cm_units]]]
+    ccomp [dict create w $cap_side l $cap_side rows $ccomp_rows capacitors [list cca $cc_units ccb $cc_units cba $cbat_units cbb $cbat_units]] \
+    cloop [dict create w $cap_side l $cap_side rows $cloop_rows capacitors [list cq $cq_units cm $cm_units]]]
 
 proc drawn {array resistor} {
     global rarrays
@@ -387,7 +390,12 @@ dict set cells kc_amp_auxarray ratios {1 1 10 10}
 dict set cells kc_amp_balload ratios {2 2}
 dict set cells kc_amp_balunit ratios {2 2}
 dict set cells kc_amp_sink ratios {1 10 10}
-foreach name {bias load balload balunit sink} {
+
+# the nmos outputs share one array with the bias devices that copy their current,
+# each side and the copy on a gate of its own
+dict set cells kc_amp_nout ratios [list $output_fingers $output_fingers $copy_fingers]
+dict set cells kc_amp_nout gates own
+foreach name {bias load balload balunit sink nout} {
     dict set cells kc_amp_$name fingers 1
 }
 dict for {name array} $rarrays {
@@ -396,15 +404,47 @@ dict for {name array} $rarrays {
 }
 dict for {name array} $carrays {
     dict set cells kc_amp_$name [dict create primitive carray w [dict get $array w] l [dict get $array l] \
-        capacitors [dict get $array capacitors]]
+        rows [dict get $array rows] capacitors [dict get $array capacitors]]
 }
+
+# the capacitor arrays in rows take at most 70 % of the unit places, ring included,
+# that one row would take
+proc places {count rows} {
+    if {$rows == 1} {
+        return [expr {3 * ($count + 2)}]
+    }
+    set columns [expr {($count + $rows - 1) / $rows}]
+    if {$rows * $columns % 2} {
+        incr columns
+    }
+    expr {($rows + 2) * ($columns + 2)}
+}
+set array_places {}
+dict for {name array} $carrays {
+    set count [tcl::mathop::+ {*}[lmap {capacitor units} [dict get $array capacitors] {set units}]]
+    set drawn [places $count [dict get $array rows]]
+    set row [places $count 1]
+    dict set array_places $name [list $drawn $row]
+    if {$drawn > 0.7 * $row} {
+        fail [format "kc_amp_$name in %d rows takes %d unit places, %.1f %% of the %d of one row; at most 70 %% is allowed" \
+            [dict get $array rows] $drawn [expr {100.0 * $drawn / $row}] $row]
+    }
+}
+
+# the core's floorplan: bands from the top, each of lines of groups side by side,
+# with a channel for the core's wiring between groups, lines and bands
+set channel_um 10.0
+set bands [dict create \
+    pmos {{pout load auxarray balload balunit}} \
+    passives {{ccomp cloop rcomp} {rcore}} \
+    nmos {{nout bias balpair} {sink inpair auxpair}}]
 
 set design [dict create \
     generator sizing/kc_amp.tcl \
     vdd $vdd vddp $vddp drop $drop vicm $vicm vcm $vcm ibias $ibias \
     r1 $r1 r2 $r2 icm $icm rvddp $rvddp rcm $rcm rlarge $rlarge rc $rc rz $rz \
     cc $cc cbat $cbat cq $cq cm $cm \
-    obias [dict create device sg13_hv_nmos w [size bias w] l [size bias l] fingers $copy_fingers] \
+    channel $channel_um bands $bands \
     cells $cells]
 
 set path [dict get $options -dict]
@@ -431,26 +471,39 @@ close $channel
 
 proc simulated {path} {
     set figures {}
-    if {![file readable $path]} {
-        error "no simulated figures at $path"
-    }
-    set channel [open $path]
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $channel
-            error "$path holds a line that is not a name and a number: $line"
-        }
+    foreach line [sizing::records $path "simulated figures" 1 "a name and a number"] {
         dict lappend figures {*}$line
     }
-    close $channel
     return $figures
 }
 
 if {[catch {simulated [dict get $options -simulated]} measured]} {
     fail $measured
+}
+
+# outlines of the group cells as last built, copied by sizing/outlines.tcl
+
+proc outlines {path} {
+    set found {}
+    foreach line [sizing::records $path outlines 2 "a cell, a width and a height"] {
+        if {![string match kc_amp_* [lindex $line 0]]} {
+            error "$path holds a line that is not a cell, a width and a height: $line"
+        }
+        dict set found [string range [lindex $line 0] 7 end] [lrange $line 1 2]
+    }
+    return $found
+}
+
+if {[catch {outlines [dict get $options -outlines]} drawn]} {
+    fail $drawn
+}
+
+proc outline {group} {
+    global drawn
+    if {![dict exists $drawn $group]} {
+        return "not built"
+    }
+    format "%.1f x %.1f" {*}[dict get $drawn $group]
 }
 
 proc measured {name {format %.3g}} {
@@ -503,22 +556,53 @@ line "## Devices"
 line
 line "Each group is sized at tt_27 for its gm/id from the table, at its length, and drawn by the primitive named. The NMOS outputs share the bias unit and the PMOS outputs the load finger, so their current ratios hold over the corners."
 line
-line "| group | cell | device | fingers x w / l (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |"
-line "|---|---|---|---|---|---|---|---|"
+line "| group | cell | device | fingers x w / l (um) | rows | outline (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |"
+line "|---|---|---|---|---|---|---|---|---|---|"
 dict for {name group} $sized {
     set call [dict get $cells kc_amp_$name]
     set count [expr {[dict exists $call ratios] ? [tcl::mathop::+ {*}[dict get $call ratios]] : 2 * [size $name fingers]}]
-    line "| $name | kc_amp_$name ([dict get $group primitive][expr {[dict exists $call ratios] ? " [join [dict get $call ratios] :]" : ""}]) | [size $name device] | $count x [f %.2f [size $name w]] / [size $name l] | [f %.3f [expr {[size $name current] * 1e6}]] | [f %.1f [point $name gmid]] | [f %.3f [point $name vgs]] | [f %.3f [point $name vdsat]] |"
+    line "| $name | kc_amp_$name ([dict get $group primitive][expr {[dict exists $call ratios] ? " [join [dict get $call ratios] :]" : ""}]) | [size $name device] | $count x [f %.2f [size $name w]] / [size $name l] | [size $name rows] | [outline $name] | [f %.3f [expr {[size $name current] * 1e6}]] | [f %.1f [point $name gmid]] | [f %.3f [point $name vgs]] | [f %.3f [point $name vdsat]] |"
 }
-line "| obias | plain devices | sg13_hv_nmos | $copy_fingers x [f %.2f [size bias w]] / [size bias l] | [f %.3f [expr {$unit * 1e6}]] | | | |"
 line
-line "| array | unit | resistors or capacitors (series, parallel units) |"
-line "|---|---|---|"
+line "The NMOS outputs and the $copy_fingers bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo."
+line
+line "| array | unit | resistors or capacitors (series, parallel units) | rows | outline (um) |"
+line "|---|---|---|---|---|"
 dict for {name array} $rarrays {
-    line "| kc_amp_$name | rppd [dict get $array w] x [dict get $array l] um, [f %.1f [expr {[dict get $array unit] / 1e3}]] kOhm | [dict get $array resistors] |"
+    line "| kc_amp_$name | rppd [dict get $array w] x [dict get $array l] um, [f %.1f [expr {[dict get $array unit] / 1e3}]] kOhm | [dict get $array resistors] | 1 | [outline $name] |"
 }
 dict for {name array} $carrays {
-    line "| kc_amp_$name | cap_cmim [dict get $array w] x [dict get $array l] um, [f %.3f [expr {$cap_unit * 1e12}]] pF | [dict get $array capacitors] |"
+    line "| kc_amp_$name | cap_cmim [dict get $array w] x [dict get $array l] um, [f %.3f [expr {$cap_unit * 1e12}]] pF | [dict get $array capacitors] | [dict get $array rows] | [outline $name] |"
+}
+line
+line "## Floorplan"
+line
+line "The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. In each band the groups of a line stand side by side and the lines are stacked, with a channel of [f %.0f $channel_um] um for the core's wiring between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1."
+line
+line "| band | lines of groups | width x height (um) |"
+line "|---|---|---|"
+if {[catch {sizing::stack $bands $drawn $channel_um} stacked]} {
+    dict for {band band_lines} $bands {
+        line "| $band | [join [lmap band_line $band_lines {join $band_line ", "}] "; "] | not built |"
+    }
+    line
+    line "The stacked outline is not known: $stacked."
+} else {
+    lassign $stacked sizes width height
+    dict for {band band_lines} $bands {
+        line "| $band | [join [lmap band_line $band_lines {join $band_line ", "}] "; "] | [format "%.1f x %.1f" {*}[dict get $sizes $band]] |"
+    }
+    line
+    line [format "The stacked core is %.1f x %.1f um, a width to height ratio of %.2f, and the narrowest band is %.0f %% of the widest." \
+        $width $height [expr {$width / $height}] \
+        [expr {100 * [tcl::mathfunc::min {*}[lmap size [dict values $sizes] {lindex $size 0}]] / $width}]]
+}
+line
+line "| capacitor array | rows | unit places with the ring | in one row | share |"
+line "|---|---|---|---|---|"
+dict for {name counts} $array_places {
+    lassign $counts in_rows in_one
+    line "| kc_amp_$name | [dict get $carrays $name rows] | $in_rows | $in_one | [f %.0f [expr {100.0 * $in_rows / $in_one}]] % |"
 }
 line
 line "## VDDP window"

@@ -130,3 +130,76 @@ proc sizing::check_window {low high vddp where} {
         error [format "vddp of %.3f V lies outside its window of %.3f to %.3f V at %s" $vddp $low $high $where]
     }
 }
+
+# the core's bands stacked from the outlines of their groups (name -> {width height}):
+# in a line the groups stand side by side, a band's lines and the bands stack, with a
+# channel between any two. {{band {width height} ...} width height}
+proc sizing::stack {bands outlines channel} {
+    set sizes {}
+    set width 0.0
+    set height 0.0
+    dict for {band lines} $bands {
+        set band_width 0.0
+        set band_height 0.0
+        foreach line $lines {
+            set line_width [expr {$channel * ([llength $line] - 1)}]
+            set line_height 0.0
+            foreach group $line {
+                if {![dict exists $outlines $group]} {
+                    error "no outline of $group"
+                }
+                lassign [dict get $outlines $group] w h
+                set line_width [expr {$line_width + $w}]
+                set line_height [expr {max($line_height, $h)}]
+            }
+            set band_width [expr {max($band_width, $line_width)}]
+            set band_height [expr {$band_height + $line_height}]
+        }
+        set band_height [expr {$band_height + $channel * ([llength $lines] - 1)}]
+        dict set sizes $band [list $band_width $band_height]
+        set width [expr {max($width, $band_width)}]
+        set height [expr {$height + $band_height}]
+    }
+    set height [expr {$height + $channel * ([dict size $bands] - 1)}]
+    list $sizes $width $height
+}
+
+proc sizing::check_ratio {what width height low high} {
+    set ratio [expr {double($width) / $height}]
+    if {$ratio < $low || $ratio > $high} {
+        error [format "%s of %.1f x %.1f um has a width to height ratio of %.2f, outside %.2f to %.2f" $what $width $height $ratio $low $high]
+    }
+}
+
+# bands of similar width: the narrowest at least the fraction given of the widest
+proc sizing::check_similar {widths fraction} {
+    set sorted [lsort -real -stride 2 -index 1 $widths]
+    lassign [lrange $sorted 0 1] narrow low
+    lassign [lrange $sorted end-1 end] wide high
+    if {$low < $fraction * $high} {
+        error [format "band %s is %.1f um wide, %.1f %% of band %s at %.1f um; the narrowest must be at least %g %% of the widest" \
+            $narrow $low [expr {100.0 * $low / $high}] $wide $high [expr {100 * $fraction}]]
+    }
+}
+
+# lines of a name and count numbers, comments and blank lines left out
+proc sizing::records {path what count shape} {
+    if {![file readable $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set records {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[catch {llength $line} words] || $words != $count + 1 ||
+                [llength [lmap value [lrange $line 1 end] {expr {[string is double -strict $value] ? [continue] : $value}}]]} {
+            error "$path holds a line that is not $shape: $line"
+        }
+        lappend records $line
+    }
+    return $records
+}

@@ -120,7 +120,7 @@ test amp-design-garbled {a line of the dictionary that is not a key and a value 
 } -returnCodes error -match glob -result {*not a key and a value*}
 
 test amp-design-short {a dictionary without the groups is refused} -body {
-    kutro::read_design [design_copy short "vdd 1.5\nobias {w 1}\n"]
+    kutro::read_design [design_copy short "vdd 1.5\nvddp 1.1\n"]
 } -returnCodes error -match glob -result {*has no cells}
 
 test amp-calls {a group becomes the call that cells/prims.tcl would list} -body {

@@ -39,6 +39,23 @@ test generator-pmos-mirror {a two-row pmos mirror at two fingers a unit} -body {
     list $rc [regexp -all -line {^XM} [slurp [file join $out spice t_pmirror.spice]]]
 } -result {0 44}
 
+test generator-mirror-own-gates {a mirror with a gate of its own for each device, as the output stages and their bias copy} -body {
+    set out [scratch own_gates]
+    lassign [generate {mirror t_own -device sg13_hv_nmos -l 4.0 -ratios {6 6 2} -rows 2 -gates own} $out] rc text files
+    set netlist [slurp [file join $out spice t_own.spice]]
+    list $rc [regexp -line {^\.subckt t_own d1 d2 d3 g1 g2 g3 s b$} $netlist] \
+        [lmap k {1 2 3} {regexp -all -line "^XM${k}_\\d+ d$k g$k s b " $netlist}]
+} -result {0 1 {6 6 2}}
+
+test generator-carray-rows {a cap_cmim array in two rows writes every unit and labels each plate's bar} -body {
+    set out [scratch carray_rows]
+    lassign [generate {carray t_rows -w 5.0 -l 6.4 -capacitors {ca 8 cb 2} -rows 2} $out] rc text files
+    set netlist [slurp [file join $out spice t_rows.spice]]
+    set labels [lsort [regexp -all -inline -line {^rlabel metal[36] .* (?:ca|cb)[pn]$} [slurp [file join $out mag t_rows.mag]]]]
+    list $rc [regexp -line {^\.subckt t_rows cap can cbp cbn b$} $netlist] [regexp -all -line {^XC\d+ cap can cap_cmim } $netlist] \
+        [regexp -all -line {^XC\d+ cbp cbn cap_cmim } $netlist] [regexp -all -line {^XCD\d+ b b cap_cmim } $netlist] [llength $labels]
+} -result {0 1 8 2 18 4}
+
 test generator-rarray {an rppd array writes one rppd a unit and EXTBlock over every body} -body {
     set out [scratch rarray]
     lassign [generate {rarray t_rarray -w 0.5 -l 1.0 -resistors {ra 1 2 rb 3 2 rc 4 1}} $out] rc text files
@@ -146,6 +163,10 @@ foreach {name call pattern} {
     carray-half {carray t -w 5.105}                             {w = 5.105 is off the 0.01 um grid}
     carray-singles {carray t -capacitors {ca 1 cb 1}}           {has only single units}
     carray-kit  {carray t -kit nokit}                           {kit = nokit is unknown}
+    mirror-gates {mirror t -gates each}                         {gates = each is unknown; allowed: common, own}
+    carray-rows {carray t -rows 9}                              {rows = 9 is out of range; allowed whole numbers 1 to 8}
+    carray-rows-odd {carray t -capacitors {ca 3 cb 1} -rows 2}  {has no common centroid in 2 rows}
+    carray-rows-singles {carray t -l 14.4 -capacitors {ca 8 cb 1 cc 1 cd 1} -rows 3} {has no common centroid in 3 rows}
     ring-type   {ring t -type x}                                {type = x is unknown; allowed: p, n}
     ring-kit    {ring t -kit nokit}                             {kit = nokit is unknown}
     ring-size   {ring t -width 0.5}                             {width = 0.5 is out of range; allowed 1.0 to 500 um}

@@ -42,7 +42,7 @@ test sizing-dictionary {the dictionary names every group of the schematic with i
     package require kutro
     set design [kutro::read_design [file join $folder kc_amp.dict]]
     lsort [lmap {name cell} [dict get $design cells] {list $name [dict get $cell primitive]}]
-} -result {{kc_amp_auxarray mirror} {kc_amp_auxpair pair} {kc_amp_balload mirror} {kc_amp_balpair pair} {kc_amp_balunit mirror} {kc_amp_bias mirror} {kc_amp_ccomp carray} {kc_amp_cloop carray} {kc_amp_inpair pair} {kc_amp_load mirror} {kc_amp_nout pair} {kc_amp_pout pair} {kc_amp_rcomp rarray} {kc_amp_rcore rarray} {kc_amp_rfeedback rarray} {kc_amp_rsense rarray} {kc_amp_sink mirror}}
+} -result {{kc_amp_auxarray mirror} {kc_amp_auxpair pair} {kc_amp_balload mirror} {kc_amp_balpair pair} {kc_amp_balunit mirror} {kc_amp_bias mirror} {kc_amp_ccomp carray} {kc_amp_cloop carray} {kc_amp_inpair pair} {kc_amp_load mirror} {kc_amp_nout mirror} {kc_amp_pout pair} {kc_amp_rcomp rarray} {kc_amp_rcore rarray} {kc_amp_rfeedback rarray} {kc_amp_rsense rarray} {kc_amp_sink mirror}}
 
 # options
 
@@ -211,6 +211,70 @@ test sizing-set-unknown {a choice that does not exist is refused} -body {
     lassign [sizing unknown -set {r3 1}] rc output
     list $rc [string match "*-set r3 1 names no choice*" $output]
 } -result {1 1}
+
+# capacitor arrays in rows: at most 70 % of the unit places of one row
+
+test sizing-places-past {ccomp in two rows, 64 of 90 places, stops the sizing} -body {
+    lassign [sizing places_past -set {ccomp_rows 2}] rc output
+    list $rc [string match "*kc_amp_ccomp in 2 rows takes 64 unit places, 71.1 % of the 90 of one row; at most 70 % is allowed*" $output]
+} -result {1 1}
+
+test sizing-places-inside {cloop in four rows, 36 of 54 places, is drawn} -body {
+    lassign [sizing places_inside -set {ccomp_rows 4 cloop_rows 4}] rc output folder
+    list $rc [string match "*kc_amp_cloop * rows 4 capacitors*" [slurp [file join $folder kc_amp.dict]]]
+} -result {0 1}
+
+# floorplan: bands stacked from outlines, and the checks on them
+
+test sizing-stack {two bands, one of two lines, with 10 um channels} -body {
+    sizing::stack {top {{a b}} bottom {{c} {d}}} {a {100 20} b {50 30} c {120 40} d {80 10}} 10
+} -result {{top {160 30.0} bottom {120 60.0}} 160 100.0}
+
+test sizing-stack-missing {a group without an outline fails} -body {
+    sizing::stack {top {{a b}}} {a {100 20}} 10
+} -returnCodes error -result {no outline of b}
+
+test sizing-ratio-inside {1:2 and 2:1 pass} -body {
+    list [sizing::check_ratio core 100 200 0.5 2] [sizing::check_ratio core 200 100 0.5 2]
+} -result {{} {}}
+
+test sizing-ratio-wide {a core just wider than 2:1 fails} -body {
+    sizing::check_ratio core 201 100 0.5 2
+} -returnCodes error -result {core of 201.0 x 100.0 um has a width to height ratio of 2.01, outside 0.50 to 2.00}
+
+test sizing-ratio-tall {a core just taller than 1:2 fails} -body {
+    sizing::check_ratio core 100 201 0.5 2
+} -returnCodes error -result {core of 100.0 x 201.0 um has a width to height ratio of 0.50, outside 0.50 to 2.00}
+
+test sizing-similar-inside {the narrowest band at 76 % of the widest passes, in either order} -body {
+    list [sizing::check_similar {a 76 b 100 c 90} 0.75] [sizing::check_similar {c 90 b 100 a 76} 0.75]
+} -result {{} {}}
+
+foreach {name widths} {first {a 74 b 100 c 90} last {c 90 b 100 a 74}} {
+    test sizing-similar-past-$name "the narrowest band at 74 % of the widest fails ($name)" -body {
+        sizing::check_similar $widths 0.75
+    } -returnCodes error -result {band a is 74.0 um wide, 74.0 % of band b at 100.0 um; the narrowest must be at least 75 % of the widest}
+}
+
+test sizing-outlines-garbled {a garbled line of outlines stops the sizing} -body {
+    set path [file join [scratch outlines_garbled] outlines.txt]
+    spit $path "kc_amp_pout 119.26 wide\n"
+    lassign [sizing outlines_garbled -outlines $path] rc output
+    list $rc [string match "*not a cell, a width and a height*" $output]
+} -result {1 1}
+
+test sizing-outlines-missing {a missing file of outlines stops the sizing} -body {
+    lassign [sizing outlines_missing -outlines [file join [scratch outlines_missing] none.txt]] rc output
+    list $rc [string match "*no outlines at*" $output]
+} -result {1 1}
+
+test sizing-outlines-unbuilt {a group without an outline reads not built, and the stack is not known} -body {
+    set path [file join [scratch outlines_unbuilt] outlines.txt]
+    spit $path "kc_amp_pout 119.26 23.28\n"
+    lassign [sizing outlines_unbuilt -outlines $path] rc output folder
+    set text [slurp [file join $folder report.md]]
+    list $rc [string match "*| nout | * | not built |*" $text] [string match "*The stacked outline is not known: no outline of *" $text]
+} -result {0 1 1}
 
 # simulated figures
 

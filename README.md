@@ -28,7 +28,7 @@ On a machine with the tools below, two commands do all the work from a fresh clo
 | `kutro::pair NAME ?options?` | kc_pair_s, kc_pair_m, kc_pair_l (hv NMOS), kc_ppair_m (hv PMOS) | devices A and B in ABBA rows, or two cross-coupled rows, one dummy at each row end tied to bulk, guard ring of the device's type |
 | `kutro::mirror NAME ?options?` | kc_mirror_s (hv NMOS), kc_mirror_m, kc_mirror_l (hv PMOS) | devices of integer unit ratios (1:1:10:10 by default) on one gate line and a common source, interleaved about a common centroid in one row or two, dummies and guard ring as for the pair |
 | `kutro::rarray NAME ?options?` | kc_rarray_s, kc_rarray_m, kc_rarray_l | rppd units of one size in one row, joined in series and parallel into named resistors, each centred on the row's middle, a dummy unit at each end tied to bulk, p+ ring around |
-| `kutro::carray NAME ?options?` | kc_carray_s, kc_carray_m, kc_carray_l | cap_cmim units of one size in one row, joined in parallel into named capacitors about a common centroid, inside a ring of dummy units whose plates are tied to port b |
+| `kutro::carray NAME ?options?` | kc_carray_s, kc_carray_m, kc_carray_l, kc_carray_r2 (two rows), kc_carray_r4 (four rows) | cap_cmim units of one size in one row or more, joined in parallel into named capacitors about a common centroid, inside a ring of dummy units whose plates are tied to port b |
 | `kutro::ring NAME ?options?` | kc_ring_p_s, kc_ring_p_m, kc_ring_p_l, kc_ring_n_s, kc_ring_n_m, kc_ring_n_l | p+ ring in the substrate, or n+ ring in an n-well, around an empty box |
 
 Options of `kutro::pair`:
@@ -44,30 +44,41 @@ Options of `kutro::pair`:
 | -kit | ihp-sg13g2 | ihp-sg13g2 |
 | -out | build | output folder |
 
-Options of `kutro::mirror` are those of the pair, except that -fingers (1 to 8) counts the fingers of one ratio unit, and -ratios lists the devices' unit counts (2 to 8 positive whole numbers, at most 128 fingers in all). One row is mirrored about its middle, and two rows are each the other turned by 180 degrees. Single units go to the middle in symmetric pairs.
+Options of `kutro::mirror` are those of the pair, except that -fingers (1 to 8) counts the fingers of one ratio unit, and -ratios lists the devices' unit counts (2 to 8 positive whole numbers, at most 128 fingers in all). One row is mirrored about its middle, and two rows are each the other turned by 180 degrees. Single units go to the middle in symmetric pairs. With -gates own (the default is common) each device has a gate of its own, g1 to gn, as the amplifier's NMOS outputs and the bias devices that copy their current have.
 
 Every finger of a pair or mirror has its source on the left and its drain on the right, so all matched devices carry current in the same direction. The kit's generators centre each device, so w and l of every device keep to a 0.01 um grid. Guard rings and the ring cell's box are drawn on the 0.005 um grid, and each via is placed from its centre at its full size, so that Magic writes its cut at any ring width.
 
 The mirror, rppd and cap_cmim arrays hold their units about a common centroid, and refuse a set of unit counts that has none:
 - a set of single units alone, with no device of two or more units to centre them on;
 - in one row, more than one odd count, unless both are single units;
-- in two rows (mirror only), an odd count above one, or an odd number of single units.
+- in two rows or more (mirror and cap_cmim array), an odd count above one, or an odd number of single units.
+
+In two rows or more each cap_cmim unit has a partner of the same capacitor turned by 180 degrees about the array's centre, so every capacitor's centroid is the centre in both directions. The array takes as many columns as the units need, and one more where their count of places would be odd; spare places are dummies next to the ring, in pairs about the centre.
 
 Options of `kutro::rarray` are -w (0.50 to 20 um) and -l (0.50 to 100 um) of the unit, each in steps of 0.01 um, -resistors as a list of name, series count and parallel count for 2 to 8 resistors (at most 256 units), -device (rppd), -ring, -kit and -out. The primitive cells hold the amplifier's set: R1 of two parallel units, R2 of two strings of ten, 20 R1 of ten and 10 R2 of fifty units in series. A resistor of two units keeps them beside the middle of the row, so that its port wiring stays short. Each unit is drawn by the kit's rppd generator with bar 0, and the build adds an EXTBlock (111/0) box over every rppd body to the GDS, which Magic leaves out and the kit's LVS needs.
 
-Options of `kutro::carray` are -w (2.30 to 30 um) and -l of the unit, each in steps of 0.01 um, -capacitors as a list of name and unit count for 2 to 4 capacitors (at most 64 units), -device (cap_cmim), -kit and -out. Top plates are joined by TopMetal2 tracks of 2 um at a 4 um pitch across the active row, so l must be at least 4 um per capacitor less 1.6 um. Bottom plates are joined by Metal4 tracks under the row. kc_carray_s holds a capacitor of ten units and one of a single unit, a tenth of it. The units are drawn by the kit's cap_cmim generator, without the guard setting that would make them cap_rfcmim, and the top plate comes first in each device.
+Options of `kutro::carray` are -w (2.30 to 30 um) and -l of the unit, each in steps of 0.01 um, -capacitors as a list of name and unit count for 2 to 4 capacitors (at most 64 units), -rows (1 to 8), -device (cap_cmim), -kit and -out. Top plates are joined by TopMetal2 tracks of 2 um at a 4 um pitch across each active row, so l must be at least 4 um per capacitor less 1.6 um. Bottom plates are joined by Metal4 tracks under each row. In two rows or more the rows' tracks of one capacitor run out of the ring, the top plates' to a TopMetal1 bar on the left and the bottom plates' to a Metal3 bar on the right, where NAMEp and NAMEn are labelled. kc_carray_s holds a capacitor of ten units and one of a single unit, a tenth of it. The units are drawn by the kit's cap_cmim generator, without the guard setting that would make them cap_rfcmim, and the top plate comes first in each device.
 
 Options of `kutro::ring` are -type (p or n), -width and -height of the inner box (1 to 500 um), -ring, -kit and -out. A parameter that is not a number, out of range or off its grid stops the generator with a message that names it and the allowed range, and nothing is written. A build also stops, and leaves no GDS, when Magic reports any problem while writing the GDS, such as a via with no room for its cut.
 
-The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's are d1 to dn, g, s and b. The rppd array's are NAMEp and NAMEn for each resistor, and b. The cap_cmim array's are NAMEp (top plate) and NAMEn (bottom plate) for each capacitor, and b. The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`. Besides the three sizes of each primitive, the grid cells kc_pair_grid, kc_mirror_grid, kc_rarray_grid and kc_carray_grid hold guard rings of 0.415 um and device sizes with an odd last 0.01 um digit, so that signoff's DRC and LVS see every via cut and every size as drawn.
+The pair's ports are da, db, ga, gb, s and b (the ring and bulk). The mirror's are d1 to dn, g (or g1 to gn), s and b. The rppd array's are NAMEp and NAMEn for each resistor, and b. The cap_cmim array's are NAMEp (top plate) and NAMEn (bottom plate) for each capacitor, and b. The ring cell's only port is b. Each cell is written as build/mag/NAME.mag, build/gds/NAME.gds and build/spice/NAME.spice. The cells and their parameters are listed in `cells/prims.tcl`. Besides the three sizes of each primitive, the grid cells kc_pair_grid, kc_mirror_grid, kc_rarray_grid, kc_carray_grid and kc_carray_grid_r3 (three rows, with its bars) hold guard rings of 0.415 um and device sizes with an odd last 0.01 um digit, so that signoff's DRC and LVS see every via cut and every size as drawn.
+
+A wire of a block that places these cells may cross a cell only on a layer that the cell leaves free:
+
+| primitive | own metal | free across the cell |
+|---|---|---|
+| pair, mirror | Metal1 and Metal2 over the rows, Metal3 end straps beside the rows of a two-row cell | Metal3 over the rows, Metal4 and above everywhere |
+| rarray | Metal1 and Metal2 | Metal3 and above |
+| carray | Metal4 tracks, Metal5 and TopMetal1 plates, TopMetal2 tracks; in rows, TopMetal1 bars on the left and Metal3 bars on the right | Metal1 to Metal3 over the units and the ring |
+| ring | Metal1 | Metal2 and above |
 
 ## Amplifier
 
 kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet, and is signed off on its schematic until the layout is drawn (`layout = ""` in signoff/kc_amp.toml).
 
-`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl`). `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make signoff`, `tclsh sizing/simulated.tcl` and `make sizing`.
+`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl`). The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccomp or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `tclsh sizing/simulated.tcl` and `make sizing`.
 
-`make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccomp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device.
+`make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccomp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows and kc_amp_ccomp and kc_amp_cloop in four, so that the core's bands are of similar width.
 
 | pin | kc_amp | kc_amp_core | kc_amp_rnet | function |
 |---|---|---|---|---|
@@ -115,10 +126,11 @@ The loop gain of the stb and aux benches is Middlebrook's combination of a volta
 | `make check-protection` | every pair, mirror and rppd array, the amplifier's among them, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area |
+| `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its time |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done |
 
-The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor.
+The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
 
 Planted faults are patches or scripts in tests/faults that signoff applies to a copy of the project. Each must be caught with the reason that it names, so that a crash of the check is no catch.
 
@@ -128,6 +140,7 @@ Planted faults are patches or scripts in tests/faults that signoff applies to a 
 | ring_removed | kc_pair_m drawn with no ring | `make check-protection`, devices with no closed ring |
 | rarray_shifted | the rppd row repeated in place of mirrored | `make check-centroid`, centroid offset of kc_rarray_s |
 | carray_sorted | the cap_cmim units sorted by capacitor | `make check-centroid`, the single unit of kc_carray_s off the centre |
+| carray_rows_shifted | in an even number of rows, the upper rows a copy of the lower rows reversed in place of the lower rows turned about the centre, so each capacitor keeps its centre in x | `make check-centroid`, the centroid offset in y of kc_carray_r4 |
 | mirror_singles_end | the single units of a one-row mirror at the row's end | `make check-centroid`, the single units of kc_mirror_m off the centre |
 | alternate_direction | source and drain swapped from finger to finger | `make check-centroid`, opposite current directions of d1 and d2 in kc_mirror_m |
 | via_edge_snap | vias snapped edge by edge, a grid step short at odd ring widths | `make all`, Magic's problems writing kc_mirror_grid |

@@ -26,29 +26,47 @@ The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main ampli
 
 Each group is sized at tt_27 for its gm/id from the table, at its length, and drawn by the primitive named. The NMOS outputs share the bias unit and the PMOS outputs the load finger, so their current ratios hold over the corners.
 
-| group | cell | device | fingers x w / l (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |
-|---|---|---|---|---|---|---|---|
-| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 12.38 / 4 | 1.250 | 14.7 | 0.639 | 0.137 |
-| bias | kc_amp_bias (mirror 10:20:8:1:1:4) | sg13_hv_nmos | 44 x 1.54 / 4 | 0.500 | 9.9 | 0.736 | 0.181 |
-| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 0.500 | 11.9 | 0.759 | 0.142 |
-| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 0.500 | 11.9 | 0.759 | 0.142 |
-| nout | kc_amp_nout (pair) | sg13_hv_nmos | 60 x 1.54 / 4 | 0.500 | 9.9 | 0.736 | 0.181 |
-| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 1.925 | 10.0 | 0.808 | 0.159 |
-| auxpair | kc_amp_auxpair (pair) | sg13_hv_nmos | 8 x 2.87 / 4 | 0.563 | 11.9 | 0.689 | 0.158 |
-| balpair | kc_amp_balpair (pair) | sg13_hv_nmos | 4 x 3.43 / 4 | 0.125 | 19.5 | 0.580 | 0.118 |
-| balload | kc_amp_balload (mirror 2:2) | sg13_hv_pmos | 4 x 13.08 / 4 | 0.125 | 19.8 | 0.643 | 0.110 |
-| balunit | kc_amp_balunit (mirror 2:2) | sg13_hv_pmos | 4 x 9.16 / 4 | 0.088 | 19.8 | 0.643 | 0.110 |
-| sink | kc_amp_sink (mirror 1:10:10) | sg13_hv_nmos | 21 x 1.10 / 8 | 0.175 | 9.9 | 0.728 | 0.181 |
-| obias | plain devices | sg13_hv_nmos | 4 x 1.54 / 4 | 0.500 | | | |
+| group | cell | device | fingers x w / l (um) | rows | outline (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 12.38 / 4 | 1 | 55.6 x 20.7 | 1.250 | 14.7 | 0.639 | 0.137 |
+| bias | kc_amp_bias (mirror 10:20:8:1:1:4) | sg13_hv_nmos | 44 x 1.54 / 4 | 2 | 144.2 x 22.0 | 0.500 | 9.9 | 0.736 | 0.181 |
+| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 2 | 58.4 x 23.3 | 0.500 | 11.9 | 0.759 | 0.142 |
+| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 2 | 119.3 x 23.3 | 0.500 | 11.9 | 0.759 | 0.142 |
+| nout | kc_amp_nout (mirror 30:30:4) | sg13_hv_nmos | 64 x 1.54 / 4 | 2 | 196.4 x 20.6 | 0.500 | 9.9 | 0.736 | 0.181 |
+| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 2 | 82.6 x 54.9 | 1.925 | 10.0 | 0.808 | 0.159 |
+| auxpair | kc_amp_auxpair (pair) | sg13_hv_nmos | 8 x 2.87 / 4 | 1 | 55.6 x 11.2 | 0.563 | 11.9 | 0.689 | 0.158 |
+| balpair | kc_amp_balpair (pair) | sg13_hv_nmos | 4 x 3.43 / 4 | 1 | 34.1 x 11.8 | 0.125 | 19.5 | 0.580 | 0.118 |
+| balload | kc_amp_balload (mirror 2:2) | sg13_hv_pmos | 4 x 13.08 / 4 | 1 | 36.2 x 21.6 | 0.125 | 19.8 | 0.643 | 0.110 |
+| balunit | kc_amp_balunit (mirror 2:2) | sg13_hv_pmos | 4 x 9.16 / 4 | 1 | 36.2 x 17.6 | 0.088 | 19.8 | 0.643 | 0.110 |
+| sink | kc_amp_sink (mirror 1:10:10) | sg13_hv_nmos | 21 x 1.10 / 8 | 1 | 217.6 x 9.4 | 0.175 | 9.9 | 0.728 | 0.181 |
 
-| array | unit | resistors or capacitors (series, parallel units) |
+The NMOS outputs and the 4 bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo.
+
+| array | unit | resistors or capacitors (series, parallel units) | rows | outline (um) |
+|---|---|---|---|---|
+| kc_amp_rfeedback | rppd 2.0 x 77.11 um, 10.0 kOhm | rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1 | 1 | 131.3 x 85.7 |
+| kc_amp_rsense | rppd 0.5 x 98.19 um, 50.0 kOhm | rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1 | 1 | 129.9 x 108.8 |
+| kc_amp_rcore | rppd 0.5 x 48.96 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1 | 1 | 140.3 x 62.4 |
+| kc_amp_rcomp | rppd 2.0 x 57.77 um, 7.5 kOhm | rca 2 1 rcb 2 1 | 1 | 19.3 x 64.9 |
+| kc_amp_ccomp | cap_cmim 15.22 x 15.22 um, 0.350 pF | cca 10 ccb 10 cba 4 cbb 4 | 4 | 175.3 x 103.5 |
+| kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 4 | 4 | 113.5 x 103.5 |
+
+## Floorplan
+
+The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. In each band the groups of a line stand side by side and the lines are stacked, with a channel of 10 um for the core's wiring between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1.
+
+| band | lines of groups | width x height (um) |
 |---|---|---|
-| kc_amp_rfeedback | rppd 2.0 x 77.11 um, 10.0 kOhm | rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1 |
-| kc_amp_rsense | rppd 0.5 x 98.19 um, 50.0 kOhm | rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1 |
-| kc_amp_rcore | rppd 0.5 x 48.96 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1 |
-| kc_amp_rcomp | rppd 2.0 x 57.77 um, 7.5 kOhm | rca 2 1 rcb 2 1 |
-| kc_amp_ccomp | cap_cmim 15.22 x 15.22 um, 0.350 pF | cca 10 ccb 10 cba 4 cbb 4 |
-| kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 4 |
+| pmos | pout, load, auxarray, balload, balunit | 372.8 x 54.9 |
+| passives | ccomp, cloop, rcomp; rcore | 328.1 x 175.9 |
+| nmos | nout, bias, balpair; sink, inpair, auxpair | 394.6 x 52.7 |
+
+The stacked core is 394.6 x 303.6 um, a width to height ratio of 1.30, and the narrowest band is 83 % of the widest.
+
+| capacitor array | rows | unit places with the ring | in one row | share |
+|---|---|---|---|---|
+| kc_amp_ccomp | 4 | 54 | 90 | 60 % |
+| kc_amp_cloop | 4 | 36 | 54 | 67 % |
 
 ## VDDP window
 
@@ -116,9 +134,9 @@ One sigma, referred to the input, at tt_27, from the mismatch coefficients of th
 | R1, e (VDDP - VCMinp) | 154 | 0.42 |
 | sum, and 3 sigma against the row's 10 mV | | 1.34, 4.02 |
 
-The offset bench reads -4.12, 4.52 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
+The offset bench reads -3.06, 3.80 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 35.1, 89.7 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 42.8, 81.6 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
 
 ## Loops
 

@@ -24,7 +24,7 @@ The four cases were found by reading the plan and checked against its equations.
 | id | case | held for the plan | state |
 |---|---|---|---|
 | SR1 | the auxiliary loop has no compensation and no stability bench, so an oscillating block can pass every row | yes, no bench probes the loop through Vo1 and Q, and the sizing list compensates only the main amplifier | closed on the schematic: both local loops have one slow node and their own capacitor, benches/aux.sp probes each loop between drive output and sense input, aux_pm_deg reads at least 59.4 deg at all 15 corners, and after a 100 mV common-mode step q moves by 27.4 mV and both outputs drift by less than 0.1 mV over the last 5 us of 30 us at tt_27 (the output common mode, with no feedback of its own, settles in a few us); its calibration is tests/bench_aux.test |
-| SR2 | both common-mode rejection rows run without mismatch, which is what limits them | yes, the input error is d or e per volt of input common mode, so CMRR is about 1/d, and 4.5 mV um over 1000 um2 at gm/ID of 10 gives d of 0.14 % (57 dB at one sigma) | run, row missed: docs/kc_amp-sizing.md budgets d of 0.23 % and e of 0.121 % at one sigma (43.2 dB and 48.8 dB at three sigma), and the stretch row cmrr_mc_db reads 35.1 dB as mean less 3 sigma of 40 samples at tt_27 in `signoff run signoff/kc_amp.toml`; 60 dB would take 48 times the replicas' area or a trim, pending row kutro:stretch:cmrr_mc_db. The cmrr bench was calibrated on stand-ins of known leakage of each sign (tests/bench_cmrr.test), which found its common-mode drive at half the differential one |
+| SR2 | both common-mode rejection rows run without mismatch, which is what limits them | yes, the input error is d or e per volt of input common mode, so CMRR is about 1/d, and 4.5 mV um over 1000 um2 at gm/ID of 10 gives d of 0.14 % (57 dB at one sigma) | run, row missed: docs/kc_amp-sizing.md budgets d of 0.23 % and e of 0.121 % at one sigma (43.2 dB and 48.8 dB at three sigma), and the stretch row cmrr_mc_db reads 42.8 dB as mean less 3 sigma of 40 samples at tt_27 in the last `signoff run signoff/kc_amp.toml` (35.1 dB in the run before, whose devices were numbered otherwise, so each drew other mismatch); 60 dB would take 48 times the replicas' area or a trim, pending row kutro:stretch:cmrr_mc_db. The cmrr bench was calibrated on stand-ins of known leakage of each sign (tests/bench_cmrr.test), which found its common-mode drive at half the differential one |
 | SR3 | with the auxiliary-unit balance the vcm pin has no effect on the output common mode | yes, a sink of ICM/11 gives (R1 + R2) ICM/11 = R1 ICM with R2 = 10 R1, and the network equation then reduces to Vo = VCMinp | closed on the schematic: the replica balance is drawn, benches/op.sp takes vicm and vcm apart, and vocm_err_vcm_mv reads within 25.9 mV at all 15 corners with vcm at 0.65 V and 0.85 V |
 | SR4 | nothing checks that matched devices are drawn common-centroid | yes, LVS, DRC, the protection check and the ratio benches all pass an AABB pair | fixed, `make check-centroid` holds every pair, mirror, rppd array and cap_cmim array, with single units in pairs about the centre and one current direction for every transistor group, and the faults pair_aabb, rarray_shifted, carray_sorted, mirror_singles_end and alternate_direction break one pattern each and are caught in `signoff run signoff/kc_prims.toml` |
 
@@ -41,6 +41,6 @@ The third review read the plan for the core's and the top cell's layout against 
 | TR1 | gain_db is taken with the outputs unloaded | the gain row taken in the gain-10 network, and a test against a closed-loop operating-point method within 0.5 dB | closed on the schematic: benches/stb.sp takes gain_db at 1 Hz as the differential output over v(zp) - v(zn) in the gain-10 network and prints the loop gain at unity feedback apart as gain_unloaded_db; benches/gain.sp takes the open-loop gain from operating points at +10 mV and -10 mV of differential input, and tests/gain.test (gain-schematic-tt27) holds the two within 0.5 dB at tt_27 (59.771 dB and 59.769 dB in the run that closed it), with cases 0.49 dB and 0.51 dB apart in both orders; the stand-in with an output resistance of 220k reads 60 dB at unity feedback and 53.55 dB against R2 (tests/bench_stb.test). In the last `signoff run signoff/kc_amp.toml` gain_db reads at least 56.1 dB (fs_100) and gain_unloaded_db 60.6 dB to 66.8 dB |
 | TR2 | thd_db is taken at 1.48 Vpp, not 1.5 Vpp | a drive that gives 1.5 Vpp of differential output at every corner, and a run that fails 1 % away | closed on the schematic: benches/thd.sp scales the drive by the closed-loop gain of an AC run at 10 kHz and fails the run when swing_vpp lies more than 1 % from 1.5 Vpp; stand-ins with a gain of 9 and with cubic terms 0.95 % and 1.05 % above and below are tests in tests/bench_thd.test. In the last `signoff run signoff/kc_amp.toml` swing_vpp reads 1.4992 Vpp to 1.4999 Vpp and thd_db at most -86.3 dB (fs_100) |
 | TR3 | cc_tenth stops being caught once the core is drawn | the fault held by spec:pm_deg on the extracted core, rebuilt through every layout that holds Cc | open, it needs the core's layout |
-| TR4 | the core's wires cross the group cells' own metal | each group cell's metal kept as an obstruction, and drc and lvs of kc_amp_core | open, it needs the core's layout |
+| TR4 | the core's wires cross the group cells' own metal | each group cell's metal kept as an obstruction, and drc and lvs of kc_amp_core | open, it needs the core's layout. The group cells are shaped for it: kc_amp_ccomp and kc_amp_cloop are drawn in four rows, each array in rows joins its plates outside the units so that Metal1 to Metal3 stay free across it, the README lists the layers a wire may cross each primitive on, and `make check-outlines` holds the stacked bands between 1:2 and 2:1 |
 | TR5 | the core's layout generator takes the netlist writer's name | distinct names, and `make` from a clean clone | open, it needs the core's layout generator |
 | TR6 | the output common mode follows the source potentials of pairs in different cells | vocm_err_mv and vocm_err_mc_mv after extraction with rc parasitics | open, it needs the core's layout |
