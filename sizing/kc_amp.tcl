@@ -431,20 +431,22 @@ dict for {name array} $carrays {
     }
 }
 
-# the core's floorplan: bands from the top, each of lines of groups side by side,
-# with a channel for the core's wiring between groups, lines and bands
+# the core's floorplan: bands from the top, each of lines of groups. The groups that
+# hold both sides stand on the core's axis, one a line, with the other groups of the
+# line beside them; a channel for the core's wiring lies between groups, lines and bands
 set channel_um 10.0
+set axis {inpair load pout nout sink ccomp rcomp rcore}
 set bands [dict create \
-    pmos {{pout load auxarray balload balunit}} \
-    passives {{ccomp cloop rcomp} {rcore}} \
-    nmos {{nout bias balpair} {sink inpair auxpair}}]
+    pmos {{balload load balunit} {auxarray pout}} \
+    passives {{ccomp} {rcomp} {cloop rcore}} \
+    nmos {{auxpair nout balpair} {sink} {bias inpair}}]
 
 set design [dict create \
     generator sizing/kc_amp.tcl \
     vdd $vdd vddp $vddp drop $drop vicm $vicm vcm $vcm ibias $ibias \
     r1 $r1 r2 $r2 icm $icm rvddp $rvddp rcm $rcm rlarge $rlarge rc $rc rz $rz \
     cc $cc cbat $cbat cq $cq cm $cm \
-    channel $channel_um bands $bands \
+    channel $channel_um axis $axis bands $bands \
     cells $cells]
 
 set path [dict get $options -dict]
@@ -577,11 +579,11 @@ dict for {name array} $carrays {
 line
 line "## Floorplan"
 line
-line "The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. In each band the groups of a line stand side by side and the lines are stacked, with a channel of [f %.0f $channel_um] um for the core's wiring between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1."
+line "The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. The groups that hold both sides ([join $axis {, }]) stand on the core's vertical axis, one a line, and the other groups of a line stand beside them, in the order listed from left to right. A channel of [f %.0f $channel_um] um for the core's wiring lies between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1."
 line
-line "| band | lines of groups | width x height (um) |"
+line "| band | lines of groups, left to right | width x height (um) |"
 line "|---|---|---|"
-if {[catch {sizing::stack $bands $drawn $channel_um} stacked]} {
+if {[catch {sizing::stack $bands $drawn $channel_um $axis} stacked]} {
     dict for {band band_lines} $bands {
         line "| $band | [join [lmap band_line $band_lines {join $band_line ", "}] "; "] | not built |"
     }

@@ -20,7 +20,7 @@ proc fail {message} {
 if {[catch {kutro::read_design $path} design]} {
     fail $design
 }
-foreach key {bands channel} {
+foreach key {bands channel axis} {
     if {![dict exists $design $key]} {
         fail "$path has no $key"
     }
@@ -51,7 +51,7 @@ dict for {group size} $outlines {
 close $channel
 
 set problems {}
-if {[catch {sizing::stack [dict get $design bands] $outlines [dict get $design channel]} stacked]} {
+if {[catch {sizing::stack [dict get $design bands] $outlines [dict get $design channel] [dict get $design axis]} stacked]} {
     fail $stacked
 }
 lassign $stacked sizes width height

@@ -131,10 +131,12 @@ proc sizing::check_window {low high vddp where} {
     }
 }
 
-# the core's bands stacked from the outlines of their groups (name -> {width height}):
-# in a line the groups stand side by side, a band's lines and the bands stack, with a
-# channel between any two. {{band {width height} ...} width height}
-proc sizing::stack {bands outlines channel} {
+# the core's bands stacked from the outlines of their groups (name -> {width height}).
+# A line's group that holds both sides (one of axis) stands on the core's axis, the
+# groups listed before it to its left and those after it to its right; a line with
+# none is centred as a whole. A band's lines and the bands stack, and a channel lies
+# between any two groups, lines or bands. {{band {width height} ...} width height}
+proc sizing::stack {bands outlines channel axis} {
     set sizes {}
     set width 0.0
     set height 0.0
@@ -142,17 +144,29 @@ proc sizing::stack {bands outlines channel} {
         set band_width 0.0
         set band_height 0.0
         foreach line $lines {
-            set line_width [expr {$channel * ([llength $line] - 1)}]
+            set centres [lmap group $line {expr {$group in $axis ? $group : [continue]}}]
+            if {[llength $centres] > 1} {
+                error "line {$line} holds [join $centres { and }], which both belong on the axis"
+            }
+            set widths {}
             set line_height 0.0
             foreach group $line {
                 if {![dict exists $outlines $group]} {
                     error "no outline of $group"
                 }
                 lassign [dict get $outlines $group] w h
-                set line_width [expr {$line_width + $w}]
+                lappend widths $w
                 set line_height [expr {max($line_height, $h)}]
             }
-            set band_width [expr {max($band_width, $line_width)}]
+            set whole [expr {[tcl::mathop::+ {*}$widths] + $channel * ([llength $line] - 1)}]
+            if {[llength $centres]} {
+                set k [lsearch -exact $line [lindex $centres 0]]
+                set half [expr {[lindex $widths $k] / 2.0}]
+                set left [expr {$half + [tcl::mathop::+ 0 {*}[lrange $widths 0 $k-1]] + $channel * $k}]
+                set right [expr {$whole - $left}]
+                set whole [expr {2 * max($left, $right)}]
+            }
+            set band_width [expr {max($band_width, $whole)}]
             set band_height [expr {$band_height + $line_height}]
         }
         set band_height [expr {$band_height + $channel * ([llength $lines] - 1)}]

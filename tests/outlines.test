@@ -61,14 +61,14 @@ test outlines-magic {the outlines of ccomp, nout and auxarray hold Magic's box, 
     list $magic_rc [regexp -all -line {^BOX } $text] $bad
 } -result {0 3 {}}
 
-test outlines-wide {every group in one line makes a core wider than 2:1, which fails} -body {
-    set bands {pmos {{pout load auxarray balload balunit nout bias balpair sink inpair auxpair}} passives {{ccomp cloop rcomp rcore}}}
+test outlines-wide {the groups off the axis beside ccomp make a core wider than 2:1, which fails} -body {
+    set bands {pmos {{auxarray balload balunit bias balpair auxpair ccomp cloop}} passives {{rcore}}}
     lassign [outlines wide [design_with wide bands $bands]] rc output
     list $rc [string match "*outlines: FAIL the stacked core of * um has a width to height ratio of *, outside 0.50 to 2.00*" $output]
 } -result {1 1}
 
 test outlines-bands {a band of one small group is far narrower than the others, which fails} -body {
-    set bands {pmos {{pout load auxarray balload balunit}} small {{rcomp}} nmos {{nout bias balpair} {sink inpair auxpair}} passives {{ccomp cloop} {rcore}}}
+    set bands {pmos {{balload load balunit} {auxarray pout}} small {{rcomp}} passives {{ccomp} {cloop rcore}} nmos {{auxpair nout balpair} {sink} {bias inpair}}}
     lassign [outlines bands [design_with bands bands $bands]] rc output
     list $rc [string match "*outlines: FAIL band small is * um wide*the narrowest must be at least 75 % of the widest*" $output]
 } -result {1 1}

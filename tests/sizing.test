@@ -226,12 +226,25 @@ test sizing-places-inside {cloop in four rows, 36 of 54 places, is drawn} -body 
 
 # floorplan: bands stacked from outlines, and the checks on them
 
-test sizing-stack {two bands, one of two lines, with 10 um channels} -body {
-    sizing::stack {top {{a b}} bottom {{c} {d}}} {a {100 20} b {50 30} c {120 40} d {80 10}} 10
+test sizing-stack {two bands, one of two lines, with 10 um channels and no group on the axis} -body {
+    sizing::stack {top {{a b}} bottom {{c} {d}}} {a {100 20} b {50 30} c {120 40} d {80 10}} 10 {}
 } -result {{top {160 30.0} bottom {120 60.0}} 160 100.0}
 
+# b on the axis: 20 um to its right half, 100 + 10 + 20 to its left, so the line is twice 130
+test sizing-stack-axis {a group on the axis with more beside it on the left than on the right} -body {
+    sizing::stack {top {{a b}}} {a {100 20} b {40 30}} 10 {b}
+} -result {{top {260.0 30.0}} 260.0 30.0}
+
+test sizing-stack-axis-right {the same line the other way about reads the same width} -body {
+    sizing::stack {top {{b a}}} {a {100 20} b {40 30}} 10 {b}
+} -result {{top {260.0 30.0}} 260.0 30.0}
+
+test sizing-stack-two-centres {a line with two groups of the axis is refused} -body {
+    sizing::stack {top {{a b}}} {a {100 20} b {40 30}} 10 {a b}
+} -returnCodes error -result {line {a b} holds a and b, which both belong on the axis}
+
 test sizing-stack-missing {a group without an outline fails} -body {
-    sizing::stack {top {{a b}}} {a {100 20}} 10
+    sizing::stack {top {{a b}}} {a {100 20}} 10 {}
 } -returnCodes error -result {no outline of b}
 
 test sizing-ratio-inside {1:2 and 2:1 pass} -body {

@@ -126,7 +126,7 @@ The loop gain of the stb and aux benches is Middlebrook's combination of a volta
 | `make check-protection` | every pair, mirror and rppd array, the amplifier's among them, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area |
-| `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
+| `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its time |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done |
 

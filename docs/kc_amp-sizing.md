@@ -53,15 +53,15 @@ The NMOS outputs and the 4 bias devices that copy their current (output bias) sh
 
 ## Floorplan
 
-The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. In each band the groups of a line stand side by side and the lines are stacked, with a channel of 10 um for the core's wiring between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1.
+The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. The groups that hold both sides (inpair, load, pout, nout, sink, ccomp, rcomp, rcore) stand on the core's vertical axis, one a line, and the other groups of a line stand beside them, in the order listed from left to right. A channel of 10 um for the core's wiring lies between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1.
 
-| band | lines of groups | width x height (um) |
+| band | lines of groups, left to right | width x height (um) |
 |---|---|---|
-| pmos | pout, load, auxarray, balload, balunit | 372.8 x 54.9 |
-| passives | ccomp, cloop, rcomp; rcore | 328.1 x 175.9 |
-| nmos | nout, bias, balpair; sink, inpair, auxpair | 394.6 x 52.7 |
+| pmos | balload, load, balunit; auxarray, pout | 304.5 x 88.2 |
+| passives | ccomp; rcomp; cloop, rcore | 387.3 x 292.0 |
+| nmos | auxpair, nout, balpair; sink; bias, inpair | 364.0 x 72.0 |
 
-The stacked core is 394.6 x 303.6 um, a width to height ratio of 1.30, and the narrowest band is 83 % of the widest.
+The stacked core is 387.3 x 472.2 um, a width to height ratio of 0.82, and the narrowest band is 79 % of the widest.
 
 | capacitor array | rows | unit places with the ring | in one row | share |
 |---|---|---|---|---|
