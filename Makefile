@@ -20,9 +20,9 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
+.PHONY: all sizing sweep picture check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
 
-all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds
+all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds
 
 sizing: build/sizing/kc_amp.dict
 
@@ -31,6 +31,11 @@ build/sizing/kc_amp.dict build/sizing/kc_amp.mk &: $(SIZING)
 
 sweep:
 	tclsh sizing/sweep.tcl
+
+# Magic plots in colour only on a display, so it runs under a virtual one
+picture: build/gds/kc_amp_core.gds
+	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) cells/picture.tcl < /dev/null > build/log/picture.txt 2>&1 || (cat build/log/picture.txt; exit 1)
+	pnmtopng build/picture/kc_amp_core.pnm > docs/kc_amp_core.png
 
 build/gds/kc_amp_%.gds: $(SOURCES) build/sizing/kc_amp.dict
 	@mkdir -p build/log
@@ -42,6 +47,11 @@ build/spice/kc_amp.spice: cells/amp.tcl lib/amp.tcl $(AMP_CELLS:%=build/gds/%.gd
 build/gds/kc_amp_rnet.gds: $(SOURCES) build/gds/kc_amp_rfeedback.gds build/gds/kc_amp_rsense.gds
 	@mkdir -p build/log
 	KUTRO_CELL=kc_amp_rnet $(MAGIC) cells/build.tcl > build/log/kc_amp_rnet.txt 2>&1 || (cat build/log/kc_amp_rnet.txt; exit 1)
+
+# the core places every group cell, so a change of any of them draws it again
+build/gds/kc_amp_core.gds: $(SOURCES) $(AMP_CELLS:%=build/gds/%.gds)
+	@mkdir -p build/log
+	KUTRO_CELL=kc_amp_core $(MAGIC) cells/build.tcl > build/log/kc_amp_core.txt 2>&1 || (cat build/log/kc_amp_core.txt; exit 1)
 
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
@@ -57,10 +67,10 @@ check-centroid: all
 	tclsh checks/cells.tcl centroid $(MATCHED) $(ARRAYS) $(AMP_MATCHED) $(AMP_ARRAYS)
 
 check-protection: all
-	tclsh checks/cells.tcl protection $(MATCHED) $(RESISTORS) $(AMP_MATCHED) $(AMP_RESISTORS)
+	tclsh checks/cells.tcl protection $(MATCHED) $(RESISTORS) $(AMP_MATCHED) $(AMP_RESISTORS) kc_amp_core
 
 check-cuts: all
-	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS)
+	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS) kc_amp_core
 
 # the group cells' outlines as built, and the floorplan's checks on them
 check-outlines: all

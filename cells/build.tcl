@@ -8,8 +8,8 @@ source [file join $root cells prims.tcl]
 # the amplifier's network is assembled from its arrays, and its matched groups
 # come from the sizing dictionary
 set name $env(KUTRO_CELL)
-if {$name eq "kc_amp_rnet"} {
-    if {[catch {kutro::amp_rnet [file join $root build]} message]} {
+if {$name in {kc_amp_rnet kc_amp_core}} {
+    if {[catch {kutro::[string range $name 3 end] [file join $root build]} message]} {
         puts stderr $message
         exit 1
     }

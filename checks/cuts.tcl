@@ -1,6 +1,7 @@
-# the cuts check: every contact and via area of a flat layout has at least one cut in
-# the GDS that Magic wrote from it. Magic keeps a via in the .mag that has no room for
-# its cut, and then writes none, sometimes without a message.
+# the cuts check: every contact and via area of a layout has at least one cut in the
+# GDS that Magic wrote from it. Magic keeps a via in the .mag that has no room for its
+# cut, and then writes none, sometimes without a message. A cell that places others is
+# judged on its own shapes; the cells it places are judged as cells of their own.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib gds.tcl]
 
@@ -14,7 +15,7 @@ namespace eval layout {
 }
 
 proc layout::cuts {mag gds cell} {
-    judge_cuts [read_mag $mag] [mag_unit $mag] [kutro::gds_read $gds $cell]
+    judge_cuts [read_mag $mag 1] [mag_unit $mag] [kutro::gds_read $gds $cell 1]
 }
 
 # um per unit of a .mag of the ihp-sg13g2 technology, whose lambda is 0.01 um

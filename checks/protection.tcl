@@ -7,9 +7,10 @@ proc layout::flatten {mag cell folder} {
     step flat.tcl $cell $mag KUTRO_MAG $folder [list ${cell}_flat.mag ${cell}_flat.ext]
 }
 
-# rectangles of a flat .mag, by layer
+# rectangles of a flat .mag, by layer; with own, those of the cell itself where it
+# places others
 
-proc layout::read_mag {path} {
+proc layout::read_mag {path {own 0}} {
     if {![file readable $path]} {
         error "no layout at $path"
     }
@@ -32,7 +33,7 @@ proc layout::read_mag {path} {
                 error "$path:$number: a rect line that can't be read"
             }
             dict lappend layers $layer [lrange $line 1 end]
-        } elseif {[string match "use *" $line]} {
+        } elseif {[string match "use *" $line] && !$own} {
             error "$path:$number: the layout is not flat"
         }
     }

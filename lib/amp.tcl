@@ -40,7 +40,7 @@ proc kutro::amp_calls {design} {
 
 # instance lines of the core: primitive subcircuits by their port order
 
-proc kutro::amp_core {design} {
+proc kutro::amp_core_subckt {design} {
     set b {}
     set lines {}
     lappend lines "xbias ibias tail atail atail btail vddp ibias vss vss kc_amp_bias"
@@ -107,7 +107,7 @@ proc kutro::amp_rnet {out} {
 }
 
 proc kutro::amp_netlist {design} {
-    set core [list ".subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss" {*}[amp_core $design] ".ends kc_amp_core"]
+    set core [list ".subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss" {*}[amp_core_subckt $design] ".ends kc_amp_core"]
     set rnet [split [amp_rnet_subckt] \n]
 
     # each local loop is joined here, so a bench can break it at the core's pins

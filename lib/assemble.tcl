@@ -147,12 +147,7 @@ proc kutro::assemble {name children ports out} {
         rect metal4 [expr {$trunk - $half}] [expr {$lane - $half}] [expr {$x + $half}] [expr {$lane + $half}]
         square via3 $x $lane $via
         square via3 $trunk $lane $via
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] a b
-            dict set spans $net [list [expr {min($a, $lane)}] [expr {max($b, $lane)}]]
-        } else {
-            dict set spans $net [list $lane $lane]
-        }
+        span_add spans $net $lane
     }
     set index 1
     foreach port $ports {

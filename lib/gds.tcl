@@ -51,9 +51,10 @@ proc kutro::gds_structure {path cell} {
     dict create data $data unit $unit start $start end $end
 }
 
-# bounding boxes in um of the boundaries and boxes of a flat structure, by layer/datatype
+# bounding boxes in um of the boundaries and boxes of a flat structure, by layer/datatype;
+# with own, those of the structure itself where it places others
 
-proc kutro::gds_read {path cell} {
+proc kutro::gds_read {path cell {own 0}} {
     set structure [gds_structure $path $cell]
     set data [dict get $structure data]
     set unit [dict get $structure unit]
@@ -71,7 +72,12 @@ proc kutro::gds_read {path cell} {
             12 {set element text}
             17 {set element ""}
             9 {error "$path: $cell holds a path, which is not read here"}
-            10 - 11 {error "$path: $cell is not flat"}
+            10 - 11 {
+                if {!$own} {
+                    error "$path: $cell is not flat"
+                }
+                set element ""
+            }
             13 {binary scan $data @[expr {$at + 4}]S layer}
             14 - 46 {binary scan $data @[expr {$at + 4}]S datatype}
             16 {

@@ -106,6 +106,7 @@ proc kutro::check_mos {who name p} {
     check_size $who l [dict get $p l] [dict get $kind lmin] 20
     check_count $who rows [dict get $p rows] 1 2
     check_range $who ring [dict get $p ring] 0.40 5.0 um
+    check_range $who source_bus [dict get $p source_bus] 0.40 5.0 um
 }
 
 # finger patterns
@@ -259,6 +260,18 @@ proc kutro::pin {net index layer x0 y0 x1 y1} {
     select clear
 }
 
+# widen the span of y that a net's trunk covers, in the dictionary named, to reach y
+
+proc kutro::span_add {name net y} {
+    upvar 1 $name spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] a b
+        dict set spans $net [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
+    } else {
+        dict set spans $net [list $y $y]
+    }
+}
+
 # labels on the first bus of each net at its left end, then b on the ring's top side
 
 proc kutro::pin_buses {drawn nets} {
@@ -325,7 +338,7 @@ proc kutro::unit_draw {cell device w l} {
 
 # rows of fingers with their buses, dummies tied to bulk, a guard ring around
 
-proc kutro::array_draw {name device w l pattern gates drains source bulk ringwidth} {
+proc kutro::array_draw {name device w l pattern gates drains source bulk ringwidth {source_bus ""}} {
     variable stub
     variable bus
     variable bus_pitch
@@ -354,10 +367,17 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
     }
     lappend bottom_nets $bulk
 
+    # the source bus may be wider than the others, to hold its drop along the row;
+    # the buses below it move down by the difference
+    if {$source_bus eq ""} {
+        set source_bus $bus
+    }
+    set widths [dict create $source $source_bus]
+    set wide [expr {$source_bus - $bus}]
     set top0 [expr {$gy1 + 0.50 + $bus / 2.0}]
     set bottom0 [expr {min($cy0, $py0) - 0.50 - $bus / 2.0}]
     set row_top [expr {$top0 + ([llength $top_nets] - 1) * $bus_pitch + $bus / 2.0}]
-    set row_bottom [expr {$bottom0 - ([llength $bottom_nets] - 1) * $bus_pitch - $bus / 2.0}]
+    set row_bottom [expr {$bottom0 - $wide - ([llength $bottom_nets] - 1) * $bus_pitch - $bus / 2.0}]
     set row_pitch [expr {$row_top - $row_bottom + 0.60}]
 
     # place the fingers, then flatten
@@ -395,7 +415,7 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
         }
         set j 0
         foreach net $bottom_nets {
-            set y [expr {$yr + $bottom0 - $j * $bus_pitch}]
+            set y [expr {$yr + $bottom0 - $j * $bus_pitch - ($j > 0 ? $wide : $wide / 2.0)}]
             dict lappend below $net $y
             dict lappend buses $net $y
             incr j
@@ -459,8 +479,9 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
     }
     dict for {net ys} $buses {
         lassign [dict get $ends $net] a b
+        set half_width [expr {([dict exists $widths $net] ? [dict get $widths $net] : $bus) / 2.0}]
         foreach y $ys {
-            rect metal2 $a [expr {$y - $bus / 2.0}] $b [expr {$y + $bus / 2.0}]
+            rect metal2 $a [expr {$y - $half_width}] $b [expr {$y + $half_width}]
         }
     }
 
@@ -516,3 +537,4 @@ source [file join [file dirname [info script]] carray.tcl]
 source [file join [file dirname [info script]] gds.tcl]
 source [file join [file dirname [info script]] assemble.tcl]
 source [file join [file dirname [info script]] amp.tcl]
+source [file join [file dirname [info script]] core.tcl]

@@ -65,7 +65,7 @@ set cap_edge 40e-18
 set cc_units 10
 set cbat_units 4
 set cq_units 12
-set cm_units 4
+set cm_units 8
 set ccomp_rows 4
 set cloop_rows 4
 set rcm 500e3
@@ -152,7 +152,7 @@ set groups {
     load        {primitive mirror device sg13_hv_pmos l 2 gmid 12 fingers 1 rows 2 current {$tail / 2 / $load_fingers}}
     pout        {primitive pair device sg13_hv_pmos l 2 gmid 12 fingers 30 rows 2 current {$tail / 2 / $load_fingers}}
     nout        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 30 rows 2 current {$unit}}
-    auxarray    {primitive mirror device sg13_hv_pmos l 4 gmid 10 fingers 1 rows 2 current {$i_q}}
+    auxarray    {primitive mirror device sg13_hv_pmos l 4 gmid 10 fingers 1 rows 1 current {$i_q}}
     auxpair     {primitive pair device sg13_hv_nmos l 4 gmid 12 fingers 4 rows 1 current {$aux_tail / 2 / 4}}
     balpair     {primitive pair device sg13_hv_nmos l 4 gmid 20 fingers 2 rows 1 current {$balance_tail / 2 / 2}}
     balload     {primitive mirror device sg13_hv_pmos l 4 gmid 20 fingers 1 rows 1 current {$balance_tail / 2 / 2}}
@@ -398,6 +398,15 @@ dict set cells kc_amp_nout gates own
 foreach name {bias load balload balunit sink nout} {
     dict set cells kc_amp_$name fingers 1
 }
+
+# the groups whose sources set the output current (the loads against the PMOS
+# outputs, the output bias copy against the NMOS outputs) draw a wider source bus,
+# so that the drop along a row stays small beside the strap that feeds it
+set source_bus 1.0
+set wide_sources {load pout nout}
+foreach name $wide_sources {
+    dict set cells kc_amp_$name source_bus $source_bus
+}
 dict for {name array} $rarrays {
     dict set cells kc_amp_$name [dict create primitive rarray w [dict get $array w] l [dict get $array l] \
         resistors [dict get $array resistors]]
@@ -566,7 +575,7 @@ dict for {name group} $sized {
     line "| $name | kc_amp_$name ([dict get $group primitive][expr {[dict exists $call ratios] ? " [join [dict get $call ratios] :]" : ""}]) | [size $name device] | $count x [f %.2f [size $name w]] / [size $name l] | [size $name rows] | [outline $name] | [f %.3f [expr {[size $name current] * 1e6}]] | [f %.1f [point $name gmid]] | [f %.3f [point $name vgs]] | [f %.3f [point $name vdsat]] |"
 }
 line
-line "The NMOS outputs and the $copy_fingers bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo."
+line "The NMOS outputs and the $copy_fingers bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo. The groups whose sources set the output current ([join $wide_sources {, }]) draw their source bus [f %.1f $source_bus] um wide, against 0.4 um for the others (design review, TR6)."
 line
 line "| array | unit | resistors or capacitors (series, parallel units) | rows | outline (um) |"
 line "|---|---|---|---|---|"
@@ -598,6 +607,16 @@ if {[catch {sizing::stack $bands $drawn $channel_um $axis} stacked]} {
     line [format "The stacked core is %.1f x %.1f um, a width to height ratio of %.2f, and the narrowest band is %.0f %% of the widest." \
         $width $height [expr {$width / $height}] \
         [expr {100 * [tcl::mathfunc::min {*}[lmap size [dict values $sizes] {lindex $size 0}]] / $width}]]
+}
+line
+if {[dict exists $drawn core]} {
+    lassign [dict get $drawn core] core_width core_height
+    line [format "The drawn core, kc_amp_core, is %.1f x %.1f um (%.0f um2, a width to height ratio of %.2f), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout." \
+        $core_width $core_height [expr {$core_width * $core_height}] [expr {$core_width / $core_height}]]
+    line
+    line "!\[kc_amp_core: the PMOS band under the vdd rail at the top, the passives, and the NMOS band over the vss rail at the bottom; the wide straps and the inner trunks of x, cx and ng run down the vertical axis\](kc_amp_core.png)"
+} else {
+    line "The core is not drawn yet."
 }
 line
 line "| capacitor array | rows | unit places with the ring | in one row | share |"

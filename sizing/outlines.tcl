@@ -1,7 +1,8 @@
 # tclsh sizing/outlines.tcl ?OUT? ?DICT? ?GDS?: the outline of each of the amplifier's
-# group cells from its built GDS into OUT (sizing/kc_amp-outlines.txt), and the
-# floorplan's checks on them: the stacked core between 1:2 and 2:1, bands of similar
-# width, and each capacitor array between 1:3 and 3:1
+# group cells and of the drawn core from the built GDS into OUT
+# (sizing/kc_amp-outlines.txt), and the floorplan's checks on them: the stacked bands
+# and the drawn core between 1:2 and 2:1, bands of similar width, and each capacitor
+# array between 1:3 and 3:1
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing table.tcl]
@@ -26,13 +27,14 @@ foreach key {bands channel axis} {
     }
 }
 
+# the core's own rails and trunks enclose the cells that it places
 set outlines {}
-foreach cell [dict keys [dict get $design cells]] {
+foreach cell [concat [dict keys [dict get $design cells]] kc_amp_core] {
     set gds [file join $folder $cell.gds]
     if {![file readable $gds]} {
         fail "no layout $gds; run make"
     }
-    if {[catch {kutro::gds_read $gds $cell} shapes] || ![dict size $shapes]} {
+    if {[catch {kutro::gds_read $gds $cell [expr {$cell eq "kc_amp_core"}]} shapes] || ![dict size $shapes]} {
         fail "$gds can't be read: $shapes"
     }
     set boxes [concat {*}[dict values $shapes]]
@@ -51,12 +53,13 @@ dict for {group size} $outlines {
 close $channel
 
 set problems {}
-if {[catch {sizing::stack [dict get $design bands] $outlines [dict get $design channel] [dict get $design axis]} stacked]} {
+if {[catch {sizing::stack [dict get $design bands] [dict remove $outlines core] [dict get $design channel] [dict get $design axis]} stacked]} {
     fail $stacked
 }
 lassign $stacked sizes width height
 foreach {what check} [list \
     core [list sizing::check_ratio "the stacked core" $width $height 0.5 2.0] \
+    drawn [list sizing::check_ratio kc_amp_core {*}[dict get $outlines core] 0.5 2.0] \
     bands [list sizing::check_similar [dict map {band size} $sizes {lindex $size 0}] 0.75] \
     ccomp [list sizing::check_ratio kc_amp_ccomp {*}[dict get $outlines ccomp] [expr {1 / 3.0}] 3.0] \
     cloop [list sizing::check_ratio kc_amp_cloop {*}[dict get $outlines cloop] [expr {1 / 3.0}] 3.0]] {
@@ -67,7 +70,7 @@ foreach {what check} [list \
 foreach problem $problems {
     puts "outlines: FAIL $problem"
 }
-puts [format "outlines: stacked core %.1f x %.1f um, bands %s, %s" $width $height \
+puts [format "outlines: drawn core %.1f x %.1f um, stacked bands %.1f x %.1f um, bands %s, %s" {*}[dict get $outlines core] $width $height \
     [join [dict values [dict map {band size} $sizes {format "%s %.1f um wide" $band [lindex $size 0]}]] ", "] \
     [expr {[llength $problems] ? "[llength $problems] checks fail" : "every check passes"}]]
 exit [expr {[llength $problems] > 0}]

@@ -259,6 +259,23 @@ test cuts-built {a generated pair at a ring of 0.415 um has a cut in every area,
         [lindex [layout::judge_cuts [layout::read_mag $mag] 0.01 $shapes] 0 0]
 } -result {0.005 pass fail}
 
+# a cell that places others: its own shapes only, and only when asked
+set placing "magic\ntech ihp-sg13g2\n<< via1 >>\nrect 0 0 40 40\nuse t_child t_child_0 build\ntimestamp 1\ntransform 1 0 0 0 1 0\nbox 0 0 10 10\n<< end >>\n"
+
+test cuts-placing-mag {a .mag that places a cell is refused as flat, and read for its own shapes} -body {
+    set path [file join [scratch cuts_placing] t_parent.mag]
+    spit $path $placing
+    list [catch {layout::read_mag $path} message] [string match "*the layout is not flat" $message] [layout::read_mag $path 1]
+} -result {1 1 {via1 {{0 0 40 40}}}}
+
+test cuts-placing-gds {a GDS structure that places others is refused as flat, and read for its own shapes} -body {
+    global root
+    set gds [file join $root build gds kc_amp_rnet.gds]
+    set own [kutro::gds_read $gds kc_amp_rnet 1]
+    list [catch {kutro::gds_read $gds kc_amp_rnet} message] [string match "*kc_amp_rnet is not flat" $message] \
+        [dict exists $own 49/0] [dict exists $own 129/0]
+} -result {1 1 1 0}
+
 test cuts-missing-gds {a missing GDS fails} -setup {
     set out [variants]
 } -body {

@@ -47,6 +47,18 @@ test generator-mirror-own-gates {a mirror with a gate of its own for each device
         [lmap k {1 2 3} {regexp -all -line "^XM${k}_\\d+ d$k g$k s b " $netlist}]
 } -result {0 1 {6 6 2}}
 
+test generator-source-bus {a two-row mirror with a 2 um source bus draws each row's s bus at that width, and the other buses at 0.40 um} -body {
+    set out [scratch source_bus]
+    lassign [generate {mirror t_sbus -device sg13_hv_nmos -l 1.0 -ratios {2 2} -rows 2 -source_bus 2.0} $out] rc text files
+    set shapes [kutro::gds_read [file join $out gds t_sbus.gds] t_sbus]
+    set heights [lsort -unique -real [lmap box [dict get $shapes 10/0] {
+        lassign $box x0 y0 x1 y1
+        if {$x1 - $x0 < 5.0} continue
+        format %.3f [expr {$y1 - $y0}]
+    }]]
+    list $rc $heights
+} -result {0 {0.400 2.000}}
+
 test generator-carray-rows {a cap_cmim array in two rows writes every unit and labels each plate's bar} -body {
     set out [scratch carray_rows]
     lassign [generate {carray t_rows -w 5.0 -l 6.4 -capacitors {ca 8 cb 2} -rows 2} $out] rc text files
@@ -116,6 +128,9 @@ foreach {name call pattern} {
     l-half      {pair t -l 0.455}                               {l = 0.455 is off the 0.01 um grid}
     w-text      {pair t -w abc}                                 {w = abc is not a number; allowed 0.30 to 50 um}
     ring-grid   {pair t -ring 0.4125}                           {ring = 0.4125 is off the 0.005 um grid}
+    source-bus-low {pair t -source_bus 0.395}                   {source_bus = 0.395 is out of range; allowed 0.40 to 5.0 um}
+    source-bus-high {mirror t -source_bus 5.005}                {source_bus = 5.005 is out of range; allowed 0.40 to 5.0 um}
+    source-bus-text {mirror t -source_bus wide}                 {source_bus = wide is not a number}
     mirror-half {mirror t -w 2.005}                             {w = 2.005 is off the 0.01 um grid}
     mirror-singles {mirror t -ratios {1 1}}                     {ratios = {1 1} at 1 fingers a unit in 1 rows has only single units}
     fingers-odd {pair t -fingers 3}                             {fingers = 3 is odd}

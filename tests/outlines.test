@@ -33,10 +33,10 @@ proc design_with {name key value} {
     return $path
 }
 
-test outlines-built {every group cell of the built amplifier has an outline, and every check passes} -body {
+test outlines-built {every group cell of the built amplifier and the drawn core have an outline, and every check passes} -body {
     lassign [outlines built $dict] rc output found
-    list $rc [dict size $found] [string match "*every check passes*" $output]
-} -result {0 17 1}
+    list $rc [dict size $found] [dict exists $found kc_amp_core] [string match "*every check passes*" $output]
+} -result {0 18 1 1}
 
 # a second measurement: Magic's own box of the cell's paint, in um. The GDS adds the
 # thick-oxide layer 0.27 um about every hv device, so its outline may be up to 0.54 um larger

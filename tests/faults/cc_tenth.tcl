@@ -1,5 +1,5 @@
 # Deliberate test bug: Cc is cut to a tenth of its units in the sizing dictionary,
-# and the capacitor array and the schematic are rebuilt from it
+# and every layout that holds the capacitor array, and the schematic, are rebuilt from it
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set path [file join $root build sizing kc_amp.dict]
@@ -26,4 +26,4 @@ set channel [open $path w]
 puts $channel [join $lines \n]
 close $channel
 
-exec make -C $root build/gds/kc_amp_ccomp.gds build/spice/kc_amp.spice >@ stdout 2>@ stderr
+exec make -C $root all >@ stdout 2>@ stderr

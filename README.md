@@ -41,6 +41,7 @@ Options of `kutro::pair`:
 | -fingers | 2 | even, 2 to 32 per device |
 | -rows | 1 | 1 (ABBA) or 2 (cross-coupled) |
 | -ring | 0.40 | 0.40 to 5.0 um guard-ring width, in steps of 0.005 um |
+| -source_bus | 0.40 | 0.40 to 5.0 um width of the Metal2 source bus of each row, in steps of 0.005 um; the other buses are 0.40 um |
 | -kit | ihp-sg13g2 | ihp-sg13g2 |
 | -out | build | output folder |
 
@@ -74,7 +75,7 @@ A wire of a block that places these cells may cross a cell only on a layer that 
 
 ## Amplifier
 
-kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet, and is signed off on its schematic until the layout is drawn (`layout = ""` in signoff/kc_amp.toml).
+kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet. The core and the network are drawn and signed off with drc, lvs and pex, so the benches that hold them (stb, aux, slew and rnet) run on their extraction. The top cell is held on its schematic until it is drawn (`layout = ""` in signoff/kc_amp.toml).
 
 `make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl`). The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccomp or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `tclsh sizing/simulated.tcl` and `make sizing`.
 
@@ -94,6 +95,17 @@ kc_amp is the fully differential class-AB amplifier of the level-shifting paper 
 ### Layout of the passives
 
 kc_amp_rnet is drawn by `kutro::amp_rnet` (lib/amp.tcl) from its two arrays, each built by `kutro::rarray` from the dictionary: kc_amp_rfeedback holds both R1 and both R2 interleaved about one centroid (units of 10 kOhm), and kc_amp_rsense holds both 20 R1, the 10 R2 to q and the balance replica of 10 R2 (units of 50 kOhm). `kutro::assemble` (lib/assemble.tcl) stacks the arrays, takes every pin up or down on metal3 to a lane of its own beside its array, and runs each lane on metal4 to its net's trunk in a channel on the left, where the port is labelled. Magic writes the arrays' structures into the network's GDS without EXTBlock, so the build copies each array's EXTBlock boxes into them.
+
+### Layout of the core
+
+`kutro::amp_core` (lib/core.tcl) draws kc_amp_core from the sizing dictionary and the built group cells; the netlist writer's procedure that lists the core's instances is `kutro::amp_core_subckt`. It places the cells in the bands and lines of the dictionary, each group that holds both sides with the centre of its units on the vertical axis and the other groups of its line beside it, the PMOS band under a vdd rail at the top and the NMOS band over a vss rail at the bottom. The core adds only wires, vias, rails and labels:
+
+- Every pin is tapped on metal3 at a slot of 1 um of its own, over its cell on a layer that the cell leaves free, and taken up or down to a metal4 lane of its own in the channel beside its line. The two nets of a pair (x and xn, outp and outn, zp and zn, cxp and cxn, ngp and ngn) are tapped on slots mirrored about the axis.
+- Each lane runs to its net's metal3 trunk. The trunks of x, xn, cxp, cxn, ngp and ngn run beside the axis over the cells, mirrored, so that their lanes stay short; the others run in side channels, a pair's two nets mirrored about the axis.
+- The sources and rings on vdd of the PMOS groups on the axis (load and pout) reach the vdd rail on one metal3 strap 3 um wide down the axis of their band, and those on vss of the NMOS groups on the axis (nout with its output bias copy, sink and the input pair's ring) the vss rail on another, so that each pair of sources that sets the output current sits on one strap. The strap takes every row's source bus of a two-row group at the axis, and load, pout and nout draw their source bus 1.0 um wide, so that the drop along a row stays small (design review, TR6).
+- Every port is labelled on its trunk, vdd and vss on their rails at the axis, where their straps leave, and the inner nets x, xn, tail, vddp and cm are labelled on their trunks, so benches can probe them on the extraction.
+
+Its GDS depends in the Makefile on every group cell, and the build copies the EXTBlock boxes of the rppd arrays into their structures, as for the network. `make picture` draws build/picture/kc_amp_core.pnm with Magic's `plot pnm` under a virtual display (Magic plots in colour only on a display) and converts it to docs/kc_amp_core.png with netpbm's pnmtopng; it needs xvfb-run and pnmtopng (Debian's xvfb and netpbm).
 
 The capacitors and the core's own resistors (RCM, Rlarge, Rc, the VDDP resistor and Rz) stay with the core, in the arrays kc_amp_rcore, kc_amp_rcomp, kc_amp_ccomp and kc_amp_cloop. The slew bench replaces kc_amp_rnet by its own gain-1 network (design review, DR7), so the core must keep its compensation and its local loops' parts; placed with the core's transistors, these arrays also keep the wires to X, the outputs and the gate lines short, off the top cell. Each is a cell of its own in signoff/kc_amp.toml, with drc, lvs and pex, and each matched pair in it (RCM, Rlarge, Rc, Cc and Cbat) is common-centroid. The rppd lengths come from the kit's model: 260 Ohm a square over w + 0.012 um and 35 Ohm um of head resistance at each end, so that arrays of different unit widths keep their ratios.
 
@@ -115,7 +127,7 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 | benches/psrr.sp | kc_amp | psrr_vdd_db and psrr_vss_db at 1 kHz on the differential output against the differential gain, and the output common-mode slopes vocm_slope and vocm_slope_vss apart |
 | benches/noise.sp | kc_amp | vn_1mhz_nv, the noise density at 1 MHz referred to a differential drive of both inputs |
 
-The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB on the schematic, a numerical floor; the stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary and is caught by pm_deg on the schematic.
+The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB on the schematic, a numerical floor; the stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
 
 ## Checks and benches
 
@@ -123,9 +135,9 @@ The loop gain of the stb and aux benches is Middlebrook's combination of a volta
 |---|---|
 | `make check` | tcltest suite in tests/: parameter errors, finger patterns, bench calibration on ideal stand-ins, own checks on small cases |
 | `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, the amplifier's groups among them, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides |
-| `make check-protection` | every pair, mirror and rppd array, the amplifier's among them, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
+| `make check-protection` | every pair, mirror and rppd array, the amplifier's among them and those placed in kc_amp_core, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
-| `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area |
+| `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its time |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done |
@@ -145,7 +157,9 @@ Planted faults are patches or scripts in tests/faults that signoff applies to a 
 | alternate_direction | source and drain swapped from finger to finger | `make check-centroid`, opposite current directions of d1 and d2 in kc_mirror_m |
 | via_edge_snap | vias snapped edge by edge, a grid step short at odd ring widths | `make all`, Magic's problems writing kc_mirror_grid |
 | drop_ring_cuts | the Via1 cuts of one ring side taken out of kc_pair_grid's GDS | `make check-cuts`, via areas with no cut |
-| cc_tenth | Cc cut to a tenth of its units in the built sizing dictionary, and the schematic rebuilt | signoff/kc_amp.toml, pm_deg on the schematic (8.0 deg to 11.3 deg over the 15 corners in the last `signoff run`) |
+| cc_tenth | Cc cut to a tenth of its units in the built sizing dictionary, and every layout and the schematic rebuilt | signoff/kc_amp.toml, pm_deg on the extracted core |
+| rcm_short_lvs, rcm_short_gain | a metal4 strap from the trunk of x to that of xn over kc_amp_rcore, across both RCM | signoff/kc_amp.toml, lvs of kc_amp_core, and gain_db on the extracted core |
+| replica_open_lvs | the lane of the first ten-unit replica output of kc_amp_auxarray (to zp) left out | signoff/kc_amp.toml, lvs of kc_amp_core |
 
 Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run. A listed case that passes or does not run fails the run, as does a test file that errors while loading.
 

@@ -20,7 +20,7 @@ The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main ampli
 | auxiliary pair imbalance | -14.4 % | Q unit current against half the tail |
 | output stages | 15.00 uA each | 3 times the load current, both devices |
 | Rvddp, RCM, Rlarge, Rc, Rz | 200 kOhm, 500 kOhm, 500 kOhm, 15.0 kOhm, 400 kOhm | |
-| Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 1.40 pF | 10, 4, 12 and 4 units of 0.35 pF |
+| Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 2.80 pF | 10, 4, 12 and 8 units of 0.35 pF |
 
 ## Devices
 
@@ -30,17 +30,17 @@ Each group is sized at tt_27 for its gm/id from the table, at its length, and dr
 |---|---|---|---|---|---|---|---|---|---|
 | inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 12.38 / 4 | 1 | 55.6 x 20.7 | 1.250 | 14.7 | 0.639 | 0.137 |
 | bias | kc_amp_bias (mirror 10:20:8:1:1:4) | sg13_hv_nmos | 44 x 1.54 / 4 | 2 | 144.2 x 22.0 | 0.500 | 9.9 | 0.736 | 0.181 |
-| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 2 | 58.4 x 23.3 | 0.500 | 11.9 | 0.759 | 0.142 |
-| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 2 | 119.3 x 23.3 | 0.500 | 11.9 | 0.759 | 0.142 |
-| nout | kc_amp_nout (mirror 30:30:4) | sg13_hv_nmos | 64 x 1.54 / 4 | 2 | 196.4 x 20.6 | 0.500 | 9.9 | 0.736 | 0.181 |
-| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 2 | 82.6 x 54.9 | 1.925 | 10.0 | 0.808 | 0.159 |
+| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 2 | 58.4 x 24.5 | 0.500 | 11.9 | 0.759 | 0.142 |
+| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 2 | 119.3 x 24.5 | 0.500 | 11.9 | 0.759 | 0.142 |
+| nout | kc_amp_nout (mirror 30:30:4) | sg13_hv_nmos | 64 x 1.54 / 4 | 2 | 196.4 x 21.8 | 0.500 | 9.9 | 0.736 | 0.181 |
+| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 1 | 133.1 x 28.9 | 1.925 | 10.0 | 0.808 | 0.159 |
 | auxpair | kc_amp_auxpair (pair) | sg13_hv_nmos | 8 x 2.87 / 4 | 1 | 55.6 x 11.2 | 0.563 | 11.9 | 0.689 | 0.158 |
 | balpair | kc_amp_balpair (pair) | sg13_hv_nmos | 4 x 3.43 / 4 | 1 | 34.1 x 11.8 | 0.125 | 19.5 | 0.580 | 0.118 |
 | balload | kc_amp_balload (mirror 2:2) | sg13_hv_pmos | 4 x 13.08 / 4 | 1 | 36.2 x 21.6 | 0.125 | 19.8 | 0.643 | 0.110 |
 | balunit | kc_amp_balunit (mirror 2:2) | sg13_hv_pmos | 4 x 9.16 / 4 | 1 | 36.2 x 17.6 | 0.088 | 19.8 | 0.643 | 0.110 |
 | sink | kc_amp_sink (mirror 1:10:10) | sg13_hv_nmos | 21 x 1.10 / 8 | 1 | 217.6 x 9.4 | 0.175 | 9.9 | 0.728 | 0.181 |
 
-The NMOS outputs and the 4 bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo.
+The NMOS outputs and the 4 bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo. The groups whose sources set the output current (load, pout, nout) draw their source bus 1.0 um wide, against 0.4 um for the others (design review, TR6).
 
 | array | unit | resistors or capacitors (series, parallel units) | rows | outline (um) |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The NMOS outputs and the 4 bias devices that copy their current (output bias) sh
 | kc_amp_rcore | rppd 0.5 x 48.96 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1 | 1 | 140.3 x 62.4 |
 | kc_amp_rcomp | rppd 2.0 x 57.77 um, 7.5 kOhm | rca 2 1 rcb 2 1 | 1 | 19.3 x 64.9 |
 | kc_amp_ccomp | cap_cmim 15.22 x 15.22 um, 0.350 pF | cca 10 ccb 10 cba 4 cbb 4 | 4 | 175.3 x 103.5 |
-| kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 4 | 4 | 113.5 x 103.5 |
+| kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 8 | 4 | 130.9 x 103.5 |
 
 ## Floorplan
 
@@ -57,16 +57,20 @@ The core is stacked from three bands, PMOS under the vdd rail, the passives, and
 
 | band | lines of groups, left to right | width x height (um) |
 |---|---|---|
-| pmos | balload, load, balunit; auxarray, pout | 304.5 x 88.2 |
-| passives | ccomp; rcomp; cloop, rcore | 387.3 x 292.0 |
-| nmos | auxpair, nout, balpair; sink; bias, inpair | 364.0 x 72.0 |
+| pmos | balload, load, balunit; auxarray, pout | 405.4 x 63.4 |
+| passives | ccomp; rcomp; cloop, rcore | 422.1 x 292.0 |
+| nmos | auxpair, nout, balpair; sink; bias, inpair | 364.0 x 73.2 |
 
-The stacked core is 387.3 x 472.2 um, a width to height ratio of 0.82, and the narrowest band is 79 % of the widest.
+The stacked core is 422.1 x 448.5 um, a width to height ratio of 0.94, and the narrowest band is 86 % of the widest.
+
+The drawn core, kc_amp_core, is 452.0 x 501.1 um (226505 um2, a width to height ratio of 0.90), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
+
+![kc_amp_core: the PMOS band under the vdd rail at the top, the passives, and the NMOS band over the vss rail at the bottom; the wide straps and the inner trunks of x, cx and ng run down the vertical axis](kc_amp_core.png)
 
 | capacitor array | rows | unit places with the ring | in one row | share |
 |---|---|---|---|---|
 | kc_amp_ccomp | 4 | 54 | 90 | 60 % |
-| kc_amp_cloop | 4 | 36 | 54 | 67 % |
+| kc_amp_cloop | 4 | 42 | 66 | 64 % |
 
 ## VDDP window
 
@@ -144,7 +148,7 @@ The same d and e set the rejection of an input common mode: CMRR is near 1 / d a
 |---|---|---|---|---|
 | main, unity feedback, 10 pF | 65.2 | 3.35 | 3.30 | 67 |
 | auxiliary, Q dominant with CQ | 7.7 | 0.45 | 0.62 | 78 |
-| balance, Miller Cm and Rz | 68.0 | 0.55 | 1.29 | 95 |
+| balance, Miller Cm and Rz | 68.0 | 0.28 | 1.29 | 106 |
 
 Each local loop has one high-impedance node. In the auxiliary loop the gate line is held by the diode unit, so Q is the only slow node and CQ sets the unity-gain frequency. Its DC gain is only about half the auxiliary pair's gm times the resistance at Q (10 R1 in parallel with 10 R2), so Q carries the pair's imbalance of -14.4 % as an offset of about 12 mV above VDDP, which PB follows. In the balance loop an OTA drives the gate line of the replica units and Cm with Rz across the PB unit splits the poles, so PB follows Q to well under a millivolt when vcm moves.
 
@@ -163,7 +167,7 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 | phase margin (deg) | 67 | 70.4 |
 | unity-gain frequency (MHz) | 3.35 | 2.96 |
 | local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |
-| local loop margins, auxiliary and balance (deg) | 78, 95 | 87.9, 77.1 |
+| local loop margins, auxiliary and balance (deg) | 78, 106 | 87.9, 77.1 |
 
 ## Figures of merit
 
