@@ -22,7 +22,7 @@ endif
 
 .PHONY: all sizing sweep picture check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
 
-all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds
+all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds
 
 sizing: build/sizing/kc_amp.dict
 
@@ -53,6 +53,11 @@ build/gds/kc_amp_core.gds: $(SOURCES) $(AMP_CELLS:%=build/gds/%.gds)
 	@mkdir -p build/log
 	KUTRO_CELL=kc_amp_core $(MAGIC) cells/build.tcl > build/log/kc_amp_core.txt 2>&1 || (cat build/log/kc_amp_core.txt; exit 1)
 
+# the top cell places the core and the network, and keeps the schematic's writer's netlist
+build/gds/kc_amp.gds: $(SOURCES) build/gds/kc_amp_core.gds build/gds/kc_amp_rnet.gds build/spice/kc_amp.spice
+	@mkdir -p build/log
+	KUTRO_CELL=kc_amp $(MAGIC) cells/build.tcl > build/log/kc_amp.txt 2>&1 || (cat build/log/kc_amp.txt; exit 1)
+
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
 	KUTRO_CELL=$* $(MAGIC) cells/build.tcl > build/log/$*.txt 2>&1 || (cat build/log/$*.txt; exit 1)
@@ -70,16 +75,18 @@ check-protection: all
 	tclsh checks/cells.tcl protection $(MATCHED) $(RESISTORS) $(AMP_MATCHED) $(AMP_RESISTORS) kc_amp_core
 
 check-cuts: all
-	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS) kc_amp_core
+	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS) kc_amp_core kc_amp_rnet kc_amp
 
 # the group cells' outlines as built, and the floorplan's checks on them
 check-outlines: all
 	tclsh sizing/outlines.tcl build/sizing/kc_amp-outlines.txt
 
 signoff: all
+	@mkdir -p build/log
 	@for config in $(CONFIGS); do \
-	    start=$$(date +%s); signoff run $$config; rc=$$?; \
-	    echo "signoff time $$config: $$(( $$(date +%s) - start )) s"; \
+	    start=$$(date +%s); /usr/bin/time -f '%U %S' -o build/log/signoff-cpu.txt signoff run $$config; rc=$$?; \
+	    cpu=$$(tail -n 1 build/log/signoff-cpu.txt | awk '{printf "%d", $$1 + $$2}'); \
+	    echo "signoff time $$config: $$(( $$(date +%s) - start )) s wall, $${cpu:-no} s CPU"; \
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	done
 

@@ -1,6 +1,8 @@
 differential loop gain at unity feedback and open-loop gain in the gain-10 network
 * a large capacitor across each R2 and a large inductor in each input lead close
 * the loop at AC only, so the operating point stays the block's own
+* the default solver, not KLU, which loses the small probe currents of the
+* ideal stand-ins (tests/bench_stb.test)
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

@@ -8,8 +8,9 @@ source [file join $root cells prims.tcl]
 # the amplifier's network is assembled from its arrays, and its matched groups
 # come from the sizing dictionary
 set name $env(KUTRO_CELL)
-if {$name in {kc_amp_rnet kc_amp_core}} {
-    if {[catch {kutro::[string range $name 3 end] [file join $root build]} message]} {
+set drawn {kc_amp_rnet amp_rnet kc_amp_core amp_core kc_amp amp_top}
+if {[dict exists $drawn $name]} {
+    if {[catch {kutro::[dict get $drawn $name] [file join $root build]} message]} {
         puts stderr $message
         exit 1
     }

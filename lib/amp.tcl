@@ -87,7 +87,7 @@ proc kutro::amp_rnet_subckt {} {
 proc kutro::amp_rnet {out} {
     set name kc_amp_rnet
     set children [lmap child [amp_rnet_children] {lrange $child 1 2}]
-    assemble $name $children [amp_rnet_ports] $out
+    assemble $name $children [amp_rnet_ports] $out {inp inn zp zn outp outn}
     set netlist ""
     foreach child $children {
         set channel [open [file join $out spice [lindex $child 0].spice]]
@@ -95,14 +95,7 @@ proc kutro::amp_rnet {out} {
         close $channel
     }
     write $out $name "$netlist[amp_rnet_subckt]\n"
-    foreach child $children {
-        set cell [lindex $child 0]
-        set shapes [gds_read [file join $out gds $cell.gds] $cell]
-        if {![dict exists $shapes 111/0]} {
-            error "kutro::amp_rnet: $cell.gds has no EXTBlock box"
-        }
-        gds_boxes [file join $out gds $name.gds] $cell 111 0 [dict get $shapes 111/0]
-    }
+    copy_extblock $out $name [lmap child $children {lindex $child 0}]
     return $name
 }
 

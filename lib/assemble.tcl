@@ -1,6 +1,7 @@
-# built cells stacked in a column and joined on metal3 and metal4: every pin
-# rises or drops on metal3 to a lane of its own beside its cell, and each lane
-# runs on metal4 to its net's trunk in a channel on the left
+# built cells stacked in a column about one vertical axis and joined on metal3 and
+# metal4: every pin rises or drops on metal3 to a lane of its own beside its cell,
+# and each lane runs on metal4 to its net's trunk in a channel beside the column,
+# the two nets of a pair in channels mirrored about the axis, the others on the left
 
 namespace eval kutro {
     variable lane_pitch 0.80
@@ -63,8 +64,9 @@ proc kutro::rise_to_metal3 {layer x y} {
 }
 
 # children: built cells from bottom to top, with the nets of their ports in order;
-# ports: the assembled cell's ports, labelled on their trunks
-proc kutro::assemble {name children ports out} {
+# ports: the assembled cell's ports, labelled on their trunks; pairs: nets whose
+# trunks are mirrored, the left one first
+proc kutro::assemble {name children ports out {pairs {}}} {
     variable bus
     variable via
     variable lane_pitch
@@ -96,17 +98,19 @@ proc kutro::assemble {name children ports out} {
         lappend cells [list $cell [list $x0 $y0 $x1 $y1] [lsort -real -index 2 $up] [lsort -real -index 2 $down]]
     }
 
-    # column: lanes below a cell, the cell, lanes above it
+    # column: lanes below a cell, the cell centred on the axis, lanes above it
     prepare $out $name
     load $name -silent
     set cursor 0.0
     set lanes {}
+    set reach 0.0
     foreach item $cells {
         lassign $item cell box up down
         lassign $box x0 y0 x1 y1
         set bottom [expr {$cursor + 2 * $lane_gap + [llength $down] * $lane_pitch}]
         set dy [snap [expr {$bottom - $y0}]]
-        set dx [snap [expr {-$x0}]]
+        set dx [snap [expr {-($x0 + $x1) / 2.0}]]
+        set reach [expr {max($reach, -($x0 + $dx), $x1 + $dx)}]
         box values ${dx}um ${dy}um ${dx}um ${dy}um
         getcell $cell child 0 0
         set k 0
@@ -127,12 +131,21 @@ proc kutro::assemble {name children ports out} {
         set cursor [expr {$top + 2 * $lane_gap + [llength $up] * $lane_pitch}]
     }
 
-    # trunks in the channel, one column a net, in the order of the ports
+    # trunks in the channels, one column a net: the pairs first, mirrored, then the
+    # other ports on the left, in the order of the ports
     set trunks {}
     set k 0
-    foreach port $ports {
-        dict set trunks $port [snap [expr {-2 * $lane_gap - ($k + 0.5) * $lane_pitch}]]
+    foreach {left right} $pairs {
+        set x [snap [expr {$reach + 2 * $lane_gap + ($k + 0.5) * $lane_pitch}]]
+        dict set trunks $left [expr {-$x}]
+        dict set trunks $right $x
         incr k
+    }
+    foreach port $ports {
+        if {![dict exists $trunks $port]} {
+            dict set trunks $port [snap [expr {-$reach - 2 * $lane_gap - ($k + 0.5) * $lane_pitch}]]
+            incr k
+        }
     }
     set spans {}
     set half [expr {$bus / 2.0}]
@@ -144,7 +157,7 @@ proc kutro::assemble {name children ports out} {
         set trunk [dict get $trunks $net]
         rise_to_metal3 $layer $x $y
         rect metal3 [expr {$x - $half}] [expr {min($y, $lane) - $half}] [expr {$x + $half}] [expr {max($y, $lane) + $half}]
-        rect metal4 [expr {$trunk - $half}] [expr {$lane - $half}] [expr {$x + $half}] [expr {$lane + $half}]
+        rect metal4 [expr {min($x, $trunk) - $half}] [expr {$lane - $half}] [expr {max($x, $trunk) + $half}] [expr {$lane + $half}]
         square via3 $x $lane $via
         square via3 $trunk $lane $via
         span_add spans $net $lane

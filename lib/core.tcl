@@ -563,16 +563,9 @@ proc kutro::amp_core {out} {
     }
     append netlist [join [list ".subckt $name [join $ports]" {*}[amp_core_subckt $design] ".ends $name"] \n] \n
     write $out $name $netlist
-    foreach cell [dict keys $instances] {
-        if {[dict get $design cells $cell primitive] ne "rarray"} {
-            continue
-        }
-        set shapes [gds_read [file join $out gds $cell.gds] $cell]
-        if {![dict exists $shapes 111/0]} {
-            error "kutro::amp_core: $cell.gds has no EXTBlock box"
-        }
-        gds_boxes [file join $out gds $name.gds] $cell 111 0 [dict get $shapes 111/0]
-    }
+    copy_extblock $out $name [lmap cell [dict keys $instances] {
+        expr {[dict get $design cells $cell primitive] eq "rarray" ? $cell : [continue]}
+    }]
     return $name
 }
 

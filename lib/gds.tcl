@@ -119,3 +119,15 @@ proc kutro::gds_boxes {path cell layer datatype boxes} {
     puts -nonewline $channel [string range $data 0 [expr {$end - 1}]]$records[string range $data $end end]
     close $channel
 }
+
+# Magic writes the structures of rppd arrays without their EXTBlock boxes: each
+# array's boxes copied from its own GDS into its structure in a cell that places it
+proc kutro::copy_extblock {out name cells} {
+    foreach cell $cells {
+        set shapes [gds_read [file join $out gds $cell.gds] $cell]
+        if {![dict exists $shapes 111/0]} {
+            error "kutro::copy_extblock: $cell.gds has no EXTBlock box"
+        }
+        gds_boxes [file join $out gds $name.gds] $cell 111 0 [dict get $shapes 111/0]
+    }
+}

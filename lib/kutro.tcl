@@ -500,10 +500,12 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
 
 # files
 
-proc kutro::prepare {out name} {
-    foreach folder {mag gds spice} extension {mag gds spice} {
-        file mkdir [file join $out $folder]
-        file delete -force [file join $out $folder $name.$extension]
+# the views a generator writes, emptied first; a cell whose schematic another
+# script writes (kc_amp) keeps it
+proc kutro::prepare {out name {views {mag gds spice}}} {
+    foreach view $views {
+        file mkdir [file join $out $view]
+        file delete -force [file join $out $view $name.$view]
     }
 }
 
@@ -524,9 +526,11 @@ proc kutro::write {out name netlist} {
         file delete [file join $out gds $name.gds]
         error "$name: Magic reported $problems problems while writing the GDS, such as a via with no room for its cut"
     }
-    set channel [open [file join $out spice $name.spice] w]
-    puts -nonewline $channel $netlist
-    close $channel
+    if {$netlist ne ""} {
+        set channel [open [file join $out spice $name.spice] w]
+        puts -nonewline $channel $netlist
+        close $channel
+    }
 }
 
 source [file join [file dirname [info script]] ring.tcl]
@@ -538,3 +542,4 @@ source [file join [file dirname [info script]] gds.tcl]
 source [file join [file dirname [info script]] assemble.tcl]
 source [file join [file dirname [info script]] amp.tcl]
 source [file join [file dirname [info script]] core.tcl]
+source [file join [file dirname [info script]] top.tcl]

@@ -94,7 +94,11 @@ kc_amp is the fully differential class-AB amplifier of the level-shifting paper 
 
 ### Layout of the passives
 
-kc_amp_rnet is drawn by `kutro::amp_rnet` (lib/amp.tcl) from its two arrays, each built by `kutro::rarray` from the dictionary: kc_amp_rfeedback holds both R1 and both R2 interleaved about one centroid (units of 10 kOhm), and kc_amp_rsense holds both 20 R1, the 10 R2 to q and the balance replica of 10 R2 (units of 50 kOhm). `kutro::assemble` (lib/assemble.tcl) stacks the arrays, takes every pin up or down on metal3 to a lane of its own beside its array, and runs each lane on metal4 to its net's trunk in a channel on the left, where the port is labelled. Magic writes the arrays' structures into the network's GDS without EXTBlock, so the build copies each array's EXTBlock boxes into them.
+kc_amp_rnet is drawn by `kutro::amp_rnet` (lib/amp.tcl) from its two arrays, each built by `kutro::rarray` from the dictionary: kc_amp_rfeedback holds both R1 and both R2 interleaved about one centroid (units of 10 kOhm), and kc_amp_rsense holds both 20 R1, the 10 R2 to q and the balance replica of 10 R2 (units of 50 kOhm). `kutro::assemble` (lib/assemble.tcl) stacks the arrays centred on one vertical axis, takes every pin up or down on metal3 to a lane of its own beside its array, and runs each lane on metal4 to its net's trunk in a channel beside the arrays, where the port is labelled: the two nets of each pair (inp and inn, zp and zn, outp and outn) in channels mirrored about the axis, the others on the left. Magic writes the arrays' structures into the network's GDS without EXTBlock, so the build copies each array's EXTBlock boxes into them.
+
+### Layout of the top cell
+
+`kutro::amp_top` (lib/top.tcl) draws kc_amp: kc_amp_core at the top and kc_amp_rnet under it, both on the core's axis, placed as the instances xcore and xrnet of the schematic, whose netlist cells/amp.tcl writes. The nets they share (zp, zn, outp, outn, q, pb and vcm) run on metal4 lanes in a channel between them, each reached from the cells' trunks on metal3 columns; each pair takes one lane height and columns mirrored about the axis, started at the same height. The rnet's vss rises to the core's vss rail. The signal ports inp, inn, outp, outn, vcm and ibias are labelled on metal3 at the cell's bottom edge, vdd and vss on metal4 at the left ends of the core's rails, and the inner nets zp, zn, q and pb on their lanes and x, xn and vddp on the core's trunks, in the top cell. The GDS depends in the Makefile on the core's, the network's and the schematic.
 
 ### Layout of the core
 
@@ -137,9 +141,9 @@ The loop gain of the stb and aux benches is Middlebrook's combination of a volta
 | `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, the amplifier's groups among them, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides |
 | `make check-protection` | every pair, mirror and rppd array, the amplifier's among them and those placed in kc_amp_core, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
-| `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core) is judged on its own shapes, the cells it places as cells of their own |
+| `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
-| `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its time |
+| `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing); .ci/run prints its own wall and CPU time at the end |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
