@@ -20,7 +20,7 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep picture check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
+.PHONY: all sizing sweep picture schematic check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds
 
@@ -92,8 +92,15 @@ signoff: all
 
 # the committed sizing report against one made from the sign-off run just done and the
 # outlines of the last build
-check-report: build/sizing/kc_amp.dict
-	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt
+# the benches whose rows only the layout's imbalance sets, on the schematic at tt_27
+schematic: all
+	@for bench in cmrr threein psrr offset; do \
+	    signoff sim signoff/kc_amp.toml $$bench --schematic --corner tt_27 --samples 0 --out build/schematic/$$bench > build/log/schematic-$$bench.txt 2>&1 \
+	        || { cat build/log/schematic-$$bench.txt; echo "schematic: the $$bench bench failed"; exit 1; }; \
+	done
+
+check-report: build/sizing/kc_amp.dict schematic
+	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt build/schematic
 	@test -f build/sizing/kc_amp-outlines.txt || { echo "report: no build/sizing/kc_amp-outlines.txt; run make check-outlines"; exit 1; }
 	tclsh sizing/kc_amp.tcl -simulated build/sizing/kc_amp-simulated.txt -outlines build/sizing/kc_amp-outlines.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
 	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run and build" \

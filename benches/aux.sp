@@ -1,8 +1,6 @@
 local loops: loop gain of the auxiliary and the balance loop, and a common-mode input step
 * each loop is broken between the core's drive output and its sense input
-* KLU, because the default solver's fill-in on the core's extracted wiring
-* capacitance makes each run many times slower
-.option klu
+.option klu noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

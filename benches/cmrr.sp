@@ -1,4 +1,5 @@
 common-mode rejection at 1 kHz, closed-loop gain 10: a differential and a common-mode run
+.option noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

@@ -1,4 +1,5 @@
 open-loop gain from two closed-loop operating points at gain 10
+.option noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

@@ -1,4 +1,5 @@
 input-referred noise density at 1 MHz, referred to the differential input
+.option noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

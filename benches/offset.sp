@@ -1,4 +1,5 @@
 input-referred offset: differential output at zero input over the closed-loop gain of the same run
+.option noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

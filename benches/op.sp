@@ -1,4 +1,5 @@
 amplifier operating point: supply current, output common mode, vddp and icm
+.option noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

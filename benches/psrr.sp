@@ -1,4 +1,5 @@
 supply rejection at 1 kHz on the differential output, referred to the differential gain, vcm held
+.option noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

@@ -2,9 +2,7 @@ slew rate at closed-loop gain 1: 1 Vpp differential pulse at 500 kHz, 20 % to 80
 * the gain-1 network sits in the bench: R1 = R2 = the design's R2, with 20 R2 from each
 * input and 10 R2 from vcm to q, and 10 R2 from vcm to pb, so the operating point
 * stays the block's own (design review, DR7)
-* KLU, because the default solver's fill-in on the core's extracted wiring
-* capacitance makes each run many times slower
-.option klu
+.option klu noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 .param r2=200k

@@ -3,6 +3,7 @@ differential loop gain at unity feedback and open-loop gain in the gain-10 netwo
 * the loop at AC only, so the operating point stays the block's own
 * the default solver, not KLU, which loses the small probe currents of the
 * ideal stand-ins (tests/bench_stb.test)
+.option noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

@@ -1,4 +1,5 @@
 total harmonic distortion at 1.5 Vpp differential output, 10 kHz, closed-loop gain 10
+.option klu noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

@@ -1,4 +1,5 @@
 the level-shifting paper's three input cases at 20 mV peak and 100 kHz: common mode only, single-ended, complementary
+.option klu noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 .param peak=20m

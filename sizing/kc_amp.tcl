@@ -708,6 +708,27 @@ line "| unity-gain frequency (MHz) | [f %.2f [expr {$gbw / 1e6}]] | [measured gb
 line "| local loop DC gains, auxiliary and balance (dB) | [f %.1f [expr {20 * log10($aux_dc)}]], [f %.1f [expr {20 * log10($balance_dc)}]] | [measured aux_dc_db], [measured balance_dc_db] |"
 line "| local loop margins, auxiliary and balance (deg) | [f %.0f $aux_pm], [f %.0f $balance_pm] | [measured aux_pm_deg] |"
 line
+line "## Layout against schematic at tt_27"
+line
+line "Without mismatch the schematic is symmetric, so its common-mode and supply rejection read a numerical floor and its offset is that of the topology alone. On the extracted block they read the layout's own imbalance. The schematic column comes from `make schematic` (the same benches at tt_27 with --schematic), the extracted one from the sign-off run."
+line
+line "| figure | schematic | extracted |"
+line "|---|---|---|"
+line "| CMRR at 1 kHz (dB) | [measured cmrr_db_schematic %.1f] | [measured cmrr_db %.1f] |"
+line "| common-mode rejection of the three-input run (dB) | [measured cm_rejection_db_schematic %.1f] | [measured cm_rejection_db %.1f] |"
+line "| PSRR from vdd (dB) | [measured psrr_vdd_db_schematic %.1f] | [measured psrr_vdd_db %.1f] |"
+line "| PSRR from vss (dB) | [measured psrr_vss_db_schematic %.1f] | [measured psrr_vss_db %.1f] |"
+line "| offset of the nominal sample (mV) | [measured vos_mv_schematic %.3f] | [measured vos_mv %.3f] |"
+line
+line "Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):"
+line
+line "| net pair | capacitance (fF) |"
+line "|---|---|"
+line "| X, X' | [measured wiring_ff_xcore_x %.1f], [measured wiring_ff_xcore_xn %.1f] |"
+line "| outp, outn | [measured wiring_ff_outp %.1f], [measured wiring_ff_outn %.1f] |"
+line "| Z, Z' | [measured wiring_ff_zp %.1f], [measured wiring_ff_zn %.1f] |"
+line "| left out by the loop benches | [measured wiring_ff_top %.1f] of [measured wiring_ff_block %.1f] |"
+line
 line "## Figures of merit"
 line
 line "Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW CL / P and FOMLS = SR CL / P with P = VDD times the supply current, beside the values that the level-shifting paper gives in its Table 2 (180 nm, 0.6 V in all). The comparison study recomputes the paper's figures from its Tables 2 and 3."

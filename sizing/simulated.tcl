@@ -1,9 +1,11 @@
-# tclsh sizing/simulated.tcl ?FOLDER? ?OUT?: the tt_27 figures of a signoff run of
-# signoff/kc_amp.toml, for the sizing report
+# tclsh sizing/simulated.tcl ?FOLDER? ?OUT? ?SCHEMATIC?: the tt_27 figures of a signoff
+# run of signoff/kc_amp.toml, the same benches' figures on the schematic, and the
+# wiring capacitance of the extracted block, for the sizing report
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff kc_amp]}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root sizing kc_amp-simulated.txt]}]
+set schematic [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $root build schematic]}]
 
 proc fail {message} {
     puts stderr "simulated: $message"
@@ -42,15 +44,86 @@ foreach line [lrange $lines 1 end] {
 
 # figures kept for the record, from the benches' logs at tt_27
 
-foreach {bench names} {op {vddp_v icm_ua} aux {aux_dc_db balance_dc_db} stb gain_unloaded_db} {
-    set log [slurp [file join $folder spec $bench tt_27 run.log]]
+proc logged {path bench names suffix} {
+    set log [slurp $path]
+    set found {}
     foreach name $names {
         if {![regexp -line "^$name\\s+= +(\\S+)\$" $log - value] || ![string is double -strict $value]} {
             fail "the $bench log at tt_27 prints no number for $name"
         }
-        lappend figures [list $name $value]
+        lappend found [list $name$suffix $value]
     }
+    return $found
 }
+
+foreach {bench names} {op {vddp_v icm_ua} aux {aux_dc_db balance_dc_db} stb gain_unloaded_db} {
+    lappend figures {*}[logged [file join $folder spec $bench tt_27 run.log] $bench $names ""]
+}
+
+# the rows that only the layout's imbalance sets, from the run and from the
+# schematic runs of make schematic (a symmetric schematic reads a numerical floor)
+
+set imbalance {cmrr cmrr_db threein cm_rejection_db psrr {psrr_vdd_db psrr_vss_db} offset vos_mv}
+foreach {bench names} $imbalance {
+    lappend figures {*}[logged [file join $folder spec $bench tt_27 run.log] $bench $names ""]
+}
+foreach {bench names} $imbalance {
+    lappend figures {*}[logged [file join $schematic $bench spec $bench tt_27 run.log] $bench $names _schematic]
+}
+
+# wiring capacitance in fF of each net of the amplifier's pairs in the extracted
+# block, and the block's less its core's and network's (the top-level wires and
+# the coupling between the cells, which the stb, aux and slew benches leave out)
+
+proc farads {word} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[string is double -strict $word]} {
+        return $word
+    }
+    if {[regexp {^([-+0-9.eE]+)([fpnum])$} [string tolower $word] - number unit] && [string is double -strict $number]} {
+        return [expr {$number * [dict get $scale $unit]}]
+    }
+    fail "a capacitor has the value $word"
+}
+
+proc wiring {path} {
+    set total 0.0
+    set nets {}
+    foreach line [split [slurp $path] \n] {
+        if {![regexp -nocase {^c\S*\s} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} {
+            fail "[file tail $path] holds a capacitor line that is cut: $line"
+        }
+        lassign $words - a b value
+        set value [farads $value]
+        set total [expr {$total + $value}]
+        foreach net [lsort -unique [list $a $b]] {
+            set before [expr {[dict exists $nets $net] ? [dict get $nets $net] : 0.0}]
+            dict set nets $net [expr {$before + $value}]
+        }
+    }
+    if {$total == 0.0} {
+        fail "[file tail $path] holds no capacitor"
+    }
+    dict create total $total nets $nets
+}
+
+set block [wiring [file join $folder netlists kc_amp.spice]]
+foreach net {xcore_x xcore_xn outp outn zp zn} {
+    if {![dict exists $block nets $net]} {
+        fail "netlists/kc_amp.spice has no capacitor on $net"
+    }
+    lappend figures [list wiring_ff_$net [format %.2f [expr {1e15 * [dict get $block nets $net]}]]]
+}
+set children 0.0
+foreach cell {kc_amp_core kc_amp_rnet} {
+    set children [expr {$children + [dict get [wiring [file join $folder netlists $cell.spice]] total]}]
+}
+lappend figures [list wiring_ff_top [format %.1f [expr {1e15 * ([dict get $block total] - $children)}]]]
+lappend figures [list wiring_ff_block [format %.1f [expr {1e15 * [dict get $block total]}]]]
 foreach row $rows {
     if {[lsearch -index 0 $figures $row] < 0} {
         fail "spec/values.csv has no value of $row at tt_27"

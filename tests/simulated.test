@@ -5,14 +5,20 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set script [file join $root sizing simulated.tcl]
 set case [file join $cases simulated]
 
-# a copy of the case's run folder with one file changed: {rc output text}
+set schematic [file join $cases simulated-schematic]
+
+# a copy of the case's run folder and schematic runs with one file changed, named
+# from the run folder (spec/..., netlists/...) or the schematic runs (schematic/...):
+# {rc output text}
 proc copy_run {name {file ""} {map {}}} {
-    global case script
+    global case script schematic
     set folder [scratch simulated_$name]
     file mkdir $folder
     file copy [file join $case spec] [file join $folder spec]
+    file copy [file join $case netlists] [file join $folder netlists]
+    file copy $schematic [file join $folder schematic]
     if {$file ne ""} {
-        set path [file join $folder spec $file]
+        set path [file join $folder $file]
         if {$map eq "delete"} {
             file delete $path
         } else {
@@ -20,43 +26,78 @@ proc copy_run {name {file ""} {map {}}} {
         }
     }
     set out [file join $folder simulated.txt]
-    set rc [catch {exec tclsh $script $folder $out 2>@1} output]
+    set rc [catch {exec tclsh $script $folder $out [file join $folder schematic] 2>@1} output]
     list $rc $output [expr {[file exists $out] ? [slurp $out] : ""}]
 }
 
 test simulated-figures {the tt_27 rows, both bounds of each Monte Carlo row and the logs' figures are copied} -body {
     lassign [copy_run whole] rc output text
     list $rc [lrange [split [string trim $text] \n] 1 end]
-} -result {0 {{gain_db 59.8} {pm_deg 70.4} {iq_ua 94.9} {vocm_err_mv -2.31} {aux_pm_deg 87.9} {aux_pm_deg 77.1} {gbw_mhz 2.96} {thd_db -90.6} {slew_v_us 2.5} {noise_nv 64.3} {offset_mv -4.12} {offset_mv 4.52} {cmrr_mc_db 35.1} {cmrr_mc_db 89.7} {vddp_v 1.095e+00} {icm_ua 1.97e+01} {aux_dc_db 7.39e+00} {balance_dc_db 6.68e+01} {gain_unloaded_db 6.45e+01}}}
+} -result {0 {{gain_db 59.8} {pm_deg 70.4} {iq_ua 94.9} {vocm_err_mv -2.31} {aux_pm_deg 87.9} {aux_pm_deg 77.1} {gbw_mhz 2.96} {thd_db -90.6} {slew_v_us 2.5} {noise_nv 64.3} {offset_mv -4.12} {offset_mv 4.52} {cmrr_mc_db 35.1} {cmrr_mc_db 89.7} {vddp_v 1.095e+00} {icm_ua 1.97e+01} {aux_dc_db 7.39e+00} {balance_dc_db 6.68e+01} {gain_unloaded_db 6.45e+01} {cmrr_db 7.21e+01} {cm_rejection_db 6.85e+01} {psrr_vdd_db 5.52e+01} {psrr_vss_db 6.03e+01} {vos_mv -1.25e-01} {cmrr_db_schematic 2.26e+02} {cm_rejection_db_schematic 1.95e+02} {psrr_vdd_db_schematic 2.41e+02} {psrr_vss_db_schematic 2.38e+02} {vos_mv_schematic 2.0e-03} {wiring_ff_xcore_x 5.00} {wiring_ff_xcore_xn 6.50} {wiring_ff_outp 11.50} {wiring_ff_outn 13.50} {wiring_ff_zp 750.00} {wiring_ff_zn 450.00} {wiring_ff_top 500.0} {wiring_ff_block 983.0}}}
 
 test simulated-row-missing {a row with no value at tt_27 fails} -body {
-    lassign [copy_run row values.csv {"gain_db,tt_27,59.8" "gain_db,tt_0,59.8"}] rc output
+    lassign [copy_run row spec/values.csv {"gain_db,tt_27,59.8" "gain_db,tt_0,59.8"}] rc output
     list $rc [string match "*has no value of gain_db at tt_27*" $output]
 } -result {1 1}
 
 test simulated-header {an unknown header fails} -body {
-    lassign [copy_run header values.csv {row,where nothing,where}] rc output
+    lassign [copy_run header spec/values.csv {row,where nothing,where}] rc output
     list $rc [string match "*unknown header*" $output]
 } -result {1 1}
 
 test simulated-word {a value that is no number fails} -body {
-    lassign [copy_run word values.csv {iq_ua,tt_27,94.9 iq_ua,tt_27,lots}] rc output
+    lassign [copy_run word spec/values.csv {iq_ua,tt_27,94.9 iq_ua,tt_27,lots}] rc output
     list $rc [string match "*gives iq_ua the value lots*" $output]
 } -result {1 1}
 
 test simulated-log-missing {a missing op log fails} -body {
-    lassign [copy_run log op/tt_27/run.log delete] rc output
+    lassign [copy_run log spec/op/tt_27/run.log delete] rc output
     list $rc [string match "*no file*run.log*" $output]
 } -result {1 1}
 
 test simulated-log-figure {a log that prints no number for a figure fails} -body {
-    lassign [copy_run logfigure aux/tt_27/run.log {7.39e+00 none}] rc output
+    lassign [copy_run logfigure spec/aux/tt_27/run.log {7.39e+00 none}] rc output
     list $rc [string match "*prints no number for aux_dc_db*" $output]
 } -result {1 1}
 
 test simulated-log-stb {a stb log without the loop gain at unity feedback fails} -body {
-    lassign [copy_run stb stb/tt_27/run.log {gain_unloaded_db gain_other_db}] rc output
+    lassign [copy_run stb spec/stb/tt_27/run.log {gain_unloaded_db gain_other_db}] rc output
     list $rc [string match "*the stb log at tt_27 prints no number for gain_unloaded_db*" $output]
+} -result {1 1}
+
+test simulated-schematic-missing {a missing schematic log fails} -body {
+    lassign [copy_run schematic_missing schematic/psrr/spec/psrr/tt_27/run.log delete] rc output
+    list $rc [string match "*no file*psrr*run.log*" $output]
+} -result {1 1}
+
+test simulated-imbalance-figure {a cmrr log of the run that prints no number fails} -body {
+    lassign [copy_run imbalance spec/cmrr/tt_27/run.log {7.21e+01 none}] rc output
+    list $rc [string match "*the cmrr log at tt_27 prints no number for cmrr_db*" $output]
+} -result {1 1}
+
+test simulated-netlist-missing {a run with no extracted block fails} -body {
+    lassign [copy_run netlist_missing netlists/kc_amp.spice delete] rc output
+    list $rc [string match "*no file*kc_amp.spice*" $output]
+} -result {1 1}
+
+test simulated-netlist-garbled {a capacitor whose value is no number fails} -body {
+    lassign [copy_run netlist_garbled netlists/kc_amp.spice {0.5p lots}] rc output
+    list $rc [string match "*a capacitor has the value lots*" $output]
+} -result {1 1}
+
+test simulated-netlist-cut {a capacitor line with no value fails} -body {
+    lassign [copy_run netlist_cut netlists/kc_amp.spice {"outp outn 1.5f" "outp outn"}] rc output
+    list $rc [string match "*capacitor line that is cut*" $output]
+} -result {1 1}
+
+test simulated-netlist-net {a block with no capacitor on X fails} -body {
+    lassign [copy_run netlist_net netlists/kc_amp.spice {xcore_x xcore_y}] rc output
+    list $rc [string match "*no capacitor on xcore_x*" $output]
+} -result {1 1}
+
+test simulated-netlist-empty {a child netlist with no capacitor fails} -body {
+    lassign [copy_run netlist_empty netlists/kc_amp_rnet.spice {"C0 r s 83e-15" ""}] rc output
+    list $rc [string match "*kc_amp_rnet.spice holds no capacitor*" $output]
 } -result {1 1}
 
 cleanupTests
