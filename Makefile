@@ -20,7 +20,7 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep picture schematic check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
+.PHONY: all sizing sweep picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds
 
@@ -92,15 +92,19 @@ signoff: all
 
 # the committed sizing report against one made from the sign-off run just done and the
 # outlines of the last build
-# the benches whose rows only the layout's imbalance sets, on the schematic at tt_27
-schematic: all
+# the benches whose rows only the layout's imbalance sets, on the schematic at tt_27,
+# and the nominal offset of the extraction, which the sign-off run's samples leave out
+figures: all
+	@mkdir -p build/log
 	@for bench in cmrr threein psrr offset; do \
-	    signoff sim signoff/kc_amp.toml $$bench --schematic --corner tt_27 --samples 0 --out build/schematic/$$bench > build/log/schematic-$$bench.txt 2>&1 \
-	        || { cat build/log/schematic-$$bench.txt; echo "schematic: the $$bench bench failed"; exit 1; }; \
+	    signoff sim signoff/kc_amp.toml $$bench --schematic --corner tt_27 --samples 0 --out build/figures/schematic/$$bench > build/log/figures-$$bench.txt 2>&1 \
+	        || { cat build/log/figures-$$bench.txt; echo "figures: the $$bench bench failed on the schematic"; exit 1; }; \
 	done
+	@signoff sim signoff/kc_amp.toml offset --corner tt_27 --samples 0 --out build/figures/extracted/offset > build/log/figures-offset-extracted.txt 2>&1 \
+	    || { cat build/log/figures-offset-extracted.txt; echo "figures: the offset bench failed on the extraction"; exit 1; }
 
-check-report: build/sizing/kc_amp.dict schematic
-	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt build/schematic
+check-report: build/sizing/kc_amp.dict figures
+	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt build/figures
 	@test -f build/sizing/kc_amp-outlines.txt || { echo "report: no build/sizing/kc_amp-outlines.txt; run make check-outlines"; exit 1; }
 	tclsh sizing/kc_amp.tcl -simulated build/sizing/kc_amp-simulated.txt -outlines build/sizing/kc_amp-outlines.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
 	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run and build" \

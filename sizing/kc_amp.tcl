@@ -492,6 +492,17 @@ if {[catch {simulated [dict get $options -simulated]} measured]} {
     fail $measured
 }
 
+# the margin again with the wiring capacitance of X and X' in the last extracted run,
+# which lowers the second and third poles
+set wired 0.0
+if {[dict exists $measured wiring_ff_xcore_x] && [dict exists $measured wiring_ff_xcore_xn]} {
+    set wired [expr {0.5e-15 * ([lindex [dict get $measured wiring_ff_xcore_x] 0] + [lindex [dict get $measured wiring_ff_xcore_xn] 0])}]
+}
+set cx_wired [expr {$cx + $wired}]
+set pole2_wired [expr {$gm2 * $cc / (2 * $pi * ($cx_wired * $cload + $cc * ($cx_wired + $cload)))}]
+set pole3_wired [expr {1.0 / (2 * $pi * $rc * $cx_wired)}]
+set pm_wired [expr {90 - [degrees [expr {$gbw / $pole2_wired}]] - [degrees [expr {$gbw / $pole3_wired}]] + [degrees [expr {$gbw / $zero}]]}]
+
 # outlines of the group cells as last built, copied by sizing/outlines.tcl
 
 proc outlines {path} {
@@ -693,7 +704,7 @@ line "Each local loop has one high-impedance node. In the auxiliary loop the gat
 line
 line "## Prediction and simulation at tt_27"
 line
-line "The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback."
+line "The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run ([f %.0f [expr {$wired * 1e15}]] fF, their mean) added to the gate capacitance at X ([f %.0f [expr {$cx * 1e15}]] fF), which lowers the second and third poles; without it the model gives [f %.0f $pm] deg."
 line
 line "| figure | predicted | simulated |"
 line "|---|---|---|"
@@ -703,14 +714,14 @@ line "| VDDP (V) | [f %.3f $vddp] | [measured vddp_v %.4g] |"
 line "| ICM (uA) | [microamps $icm] | [measured icm_ua] |"
 line "| open-loop gain in the gain-10 network (dB) | [f %.1f $gain_loaded_db] | [measured gain_db] |"
 line "| DC loop gain at unity feedback (dB) | [f %.1f $gain_db] | [measured gain_unloaded_db] |"
-line "| phase margin (deg) | [f %.0f $pm] | [measured pm_deg] |"
+line "| phase margin (deg) | [f %.0f $pm_wired] | [measured pm_deg] |"
 line "| unity-gain frequency (MHz) | [f %.2f [expr {$gbw / 1e6}]] | [measured gbw_mhz] |"
 line "| local loop DC gains, auxiliary and balance (dB) | [f %.1f [expr {20 * log10($aux_dc)}]], [f %.1f [expr {20 * log10($balance_dc)}]] | [measured aux_dc_db], [measured balance_dc_db] |"
 line "| local loop margins, auxiliary and balance (deg) | [f %.0f $aux_pm], [f %.0f $balance_pm] | [measured aux_pm_deg] |"
 line
 line "## Layout against schematic at tt_27"
 line
-line "Without mismatch the schematic is symmetric, so its common-mode and supply rejection read a numerical floor and its offset is that of the topology alone. On the extracted block they read the layout's own imbalance. The schematic column comes from `make schematic` (the same benches at tt_27 with --schematic), the extracted one from the sign-off run."
+line "Without mismatch the schematic is symmetric, so its common-mode and supply rejection read a numerical floor and its offset is that of the topology alone. On the extracted block they read the layout's own imbalance. The schematic column comes from `make figures` (the same benches at tt_27 with --schematic), the extracted one from the sign-off run, and the extracted nominal offset from `make figures` too, since the sign-off run draws only mismatch samples. The extraction holds wiring capacitance only, which changes nothing at DC, so the nominal offset stays at the numerical floor on both netlists, and the rejection figures read the capacitive imbalance alone."
 line
 line "| figure | schematic | extracted |"
 line "|---|---|---|"
@@ -718,7 +729,7 @@ line "| CMRR at 1 kHz (dB) | [measured cmrr_db_schematic %.1f] | [measured cmrr_
 line "| common-mode rejection of the three-input run (dB) | [measured cm_rejection_db_schematic %.1f] | [measured cm_rejection_db %.1f] |"
 line "| PSRR from vdd (dB) | [measured psrr_vdd_db_schematic %.1f] | [measured psrr_vdd_db %.1f] |"
 line "| PSRR from vss (dB) | [measured psrr_vss_db_schematic %.1f] | [measured psrr_vss_db %.1f] |"
-line "| offset of the nominal sample (mV) | [measured vos_mv_schematic %.3f] | [measured vos_mv %.3f] |"
+line "| offset of the nominal sample (mV) | [measured vos_mv_schematic %.1e] | [measured vos_mv %.1e] |"
 line
 line "Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):"
 line

@@ -1,11 +1,12 @@
-# tclsh sizing/simulated.tcl ?FOLDER? ?OUT? ?SCHEMATIC?: the tt_27 figures of a signoff
-# run of signoff/kc_amp.toml, the same benches' figures on the schematic, and the
-# wiring capacitance of the extracted block, for the sizing report
+# tclsh sizing/simulated.tcl ?FOLDER? ?OUT? ?FIGURES?: the tt_27 figures of a signoff
+# run of signoff/kc_amp.toml, those of the runs of make figures (benches on the
+# schematic, and the nominal offset of the extraction), and the wiring capacitance
+# of the extracted block, for the sizing report
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff kc_amp]}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root sizing kc_amp-simulated.txt]}]
-set schematic [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $root build schematic]}]
+set extra [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $root build figures]}]
 
 proc fail {message} {
     puts stderr "simulated: $message"
@@ -60,15 +61,17 @@ foreach {bench names} {op {vddp_v icm_ua} aux {aux_dc_db balance_dc_db} stb gain
     lappend figures {*}[logged [file join $folder spec $bench tt_27 run.log] $bench $names ""]
 }
 
-# the rows that only the layout's imbalance sets, from the run and from the
-# schematic runs of make schematic (a symmetric schematic reads a numerical floor)
+# the rows that only the layout's imbalance sets, from the run (the offset's nominal
+# sample from make figures, since the run draws only mismatch samples) and from the
+# schematic runs of make figures (a symmetric schematic reads a numerical floor)
 
-set imbalance {cmrr cmrr_db threein cm_rejection_db psrr {psrr_vdd_db psrr_vss_db} offset vos_mv}
+set imbalance {cmrr cmrr_db threein cm_rejection_db psrr {psrr_vdd_db psrr_vss_db}}
 foreach {bench names} $imbalance {
     lappend figures {*}[logged [file join $folder spec $bench tt_27 run.log] $bench $names ""]
 }
-foreach {bench names} $imbalance {
-    lappend figures {*}[logged [file join $schematic $bench spec $bench tt_27 run.log] $bench $names _schematic]
+lappend figures {*}[logged [file join $extra extracted offset spec offset tt_27 run.log] offset vos_mv ""]
+foreach {bench names} [concat $imbalance {offset vos_mv}] {
+    lappend figures {*}[logged [file join $extra schematic $bench spec $bench tt_27 run.log] $bench $names _schematic]
 }
 
 # wiring capacitance in fF of each net of the amplifier's pairs in the extracted
@@ -111,7 +114,25 @@ proc wiring {path} {
     dict create total $total nets $nets
 }
 
-set block [wiring [file join $folder netlists kc_amp.spice]]
+# each cell's total against the run's own figure CELL.wiring_fF in report.json
+package require json
+if {[catch {json::json2dict [slurp [file join $folder report.json]]} report] || ![dict exists $report figures]} {
+    fail "report.json of the run cannot be read or has no figures"
+}
+proc checked {folder report cell} {
+    set found [wiring [file join $folder netlists $cell.spice]]
+    if {![dict exists $report figures $cell.wiring_fF]} {
+        fail "report.json has no figure $cell.wiring_fF"
+    }
+    set figure [dict get $report figures $cell.wiring_fF]
+    set total [expr {1e15 * [dict get $found total]}]
+    if {abs($total - $figure) > 1e-3 * abs($figure)} {
+        fail "netlists/$cell.spice sums to [format %.1f $total] fF, the run's $cell.wiring_fF is [format %.1f $figure] fF"
+    }
+    return $found
+}
+
+set block [checked $folder $report kc_amp]
 foreach net {xcore_x xcore_xn outp outn zp zn} {
     if {![dict exists $block nets $net]} {
         fail "netlists/kc_amp.spice has no capacitor on $net"
@@ -120,7 +141,7 @@ foreach net {xcore_x xcore_xn outp outn zp zn} {
 }
 set children 0.0
 foreach cell {kc_amp_core kc_amp_rnet} {
-    set children [expr {$children + [dict get [wiring [file join $folder netlists $cell.spice]] total]}]
+    set children [expr {$children + [dict get [checked $folder $report $cell] total]}]
 }
 lappend figures [list wiring_ff_top [format %.1f [expr {1e15 * ([dict get $block total] - $children)}]]]
 lappend figures [list wiring_ff_block [format %.1f [expr {1e15 * [dict get $block total]}]]]

@@ -5,18 +5,19 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set script [file join $root sizing simulated.tcl]
 set case [file join $cases simulated]
 
-set schematic [file join $cases simulated-schematic]
+set extra [file join $cases simulated-figures]
 
-# a copy of the case's run folder and schematic runs with one file changed, named
-# from the run folder (spec/..., netlists/...) or the schematic runs (schematic/...):
-# {rc output text}
+# a copy of the case's run folder and the runs of make figures with one file
+# changed, named from the run folder (spec/..., netlists/..., report.json) or the
+# figures' runs (figures/...): {rc output text}
 proc copy_run {name {file ""} {map {}}} {
-    global case script schematic
+    global case script extra
     set folder [scratch simulated_$name]
     file mkdir $folder
     file copy [file join $case spec] [file join $folder spec]
     file copy [file join $case netlists] [file join $folder netlists]
-    file copy $schematic [file join $folder schematic]
+    file copy [file join $case report.json] [file join $folder report.json]
+    file copy $extra [file join $folder figures]
     if {$file ne ""} {
         set path [file join $folder $file]
         if {$map eq "delete"} {
@@ -26,7 +27,7 @@ proc copy_run {name {file ""} {map {}}} {
         }
     }
     set out [file join $folder simulated.txt]
-    set rc [catch {exec tclsh $script $folder $out [file join $folder schematic] 2>@1} output]
+    set rc [catch {exec tclsh $script $folder $out [file join $folder figures] 2>@1} output]
     list $rc $output [expr {[file exists $out] ? [slurp $out] : ""}]
 }
 
@@ -66,8 +67,13 @@ test simulated-log-stb {a stb log without the loop gain at unity feedback fails}
 } -result {1 1}
 
 test simulated-schematic-missing {a missing schematic log fails} -body {
-    lassign [copy_run schematic_missing schematic/psrr/spec/psrr/tt_27/run.log delete] rc output
+    lassign [copy_run schematic_missing figures/schematic/psrr/spec/psrr/tt_27/run.log delete] rc output
     list $rc [string match "*no file*psrr*run.log*" $output]
+} -result {1 1}
+
+test simulated-nominal-missing {a missing nominal offset of the extraction fails} -body {
+    lassign [copy_run nominal_missing figures/extracted/offset/spec/offset/tt_27/run.log delete] rc output
+    list $rc [string match "*no file*extracted*offset*run.log*" $output]
 } -result {1 1}
 
 test simulated-imbalance-figure {a cmrr log of the run that prints no number fails} -body {
@@ -98,6 +104,31 @@ test simulated-netlist-net {a block with no capacitor on X fails} -body {
 test simulated-netlist-empty {a child netlist with no capacitor fails} -body {
     lassign [copy_run netlist_empty netlists/kc_amp_rnet.spice {"C0 r s 83e-15" ""}] rc output
     list $rc [string match "*kc_amp_rnet.spice holds no capacitor*" $output]
+} -result {1 1}
+
+test simulated-report-differs {a netlist whose sum is 0.2 % off the run's wiring figure fails} -body {
+    lassign [copy_run report_differs report.json {"kc_amp.wiring_fF\": 983.0" "kc_amp.wiring_fF\": 985.0"}] rc output
+    list $rc [string match "*kc_amp.spice sums to 983.0 fF, the run's kc_amp.wiring_fF is 985.0 fF*" $output]
+} -result {1 1}
+
+test simulated-report-inside {a netlist whose sum is 0.05 % off the run's wiring figure passes} -body {
+    lassign [copy_run report_inside report.json {"kc_amp.wiring_fF\": 983.0" "kc_amp.wiring_fF\": 983.5"}] rc output
+    set rc
+} -result 0
+
+test simulated-report-missing {a run with no report.json fails} -body {
+    lassign [copy_run report_missing report.json delete] rc output
+    list $rc [string match "*no file*report.json*" $output]
+} -result {1 1}
+
+test simulated-report-garbled {a report.json that is no JSON fails} -body {
+    lassign [copy_run report_garbled report.json [list {"verdict":} {verdict}]] rc output
+    list $rc [string match "*report.json of the run cannot be read*" $output]
+} -result {1 1}
+
+test simulated-report-figure {a report without a child's wiring figure fails} -body {
+    lassign [copy_run report_figure report.json {kc_amp_rnet.wiring_fF kc_amp_other.wiring_fF}] rc output
+    list $rc [string match "*report.json has no figure kc_amp_rnet.wiring_fF*" $output]
 } -result {1 1}
 
 cleanupTests

@@ -77,7 +77,7 @@ A wire of a block that places these cells may cross a cell only on a layer that 
 
 kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet. The top cell, the core and the network are drawn and signed off with drc, lvs and pex, and every bench runs on the extraction of the cell it holds: op, thd, cmrr, offset, threein, psrr, noise and gain on kc_amp, stb, aux and slew on kc_amp_core with kc_amp_rnet or the bench's own network, and rnet on kc_amp_rnet. All are extracted with wiring capacitance only (parasitics "c"), for the reason given in signoff/kc_amp.toml.
 
-`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the schematic runs of `make schematic` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccomp or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make schematic`, `tclsh sizing/simulated.tcl` and `make sizing`.
+`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccomp or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl` and `make sizing`.
 
 `make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccomp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows and kc_amp_ccomp and kc_amp_cloop in four, so that the core's bands are of similar width.
 
@@ -133,7 +133,7 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 
 Every bench sets `.option noopiter`, so the operating point goes straight to gmin stepping. From a start with every node at 0 V the plain Newton iteration meets a nearly singular matrix (nodes such as the one between Rz and Cm hang on transistors that are still off), fails at most corners, and makes the default sparse solver reorder at every step. On the core's extraction at fs_27 one stb run of a `signoff run` was still going after 11 min of CPU without it, and `signoff sim signoff/kc_amp.toml stb --corner fs_27` took 25 s of CPU with it for both its runs, extraction included. gain_db agreed to 10 digits with an earlier run at that corner, and pm_deg read 56.49 deg against 56.38 deg, a difference within the tolerance of the operating point. The transient benches (aux, slew, thd and threein) also set `klu`, which steps through the extracted wiring capacitance faster than the sparse solver (`signoff sim signoff/kc_amp.toml slew --corner tt_27` took 38 s of CPU against 94 s, and gave the same slew rate to 1e-6). stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
 
-The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the schematic's differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB there, a numerical floor. On the extraction they read the layout's own imbalance, which the sizing report gives beside the schematic's figures (`make schematic` runs those benches on the schematic at tt_27). The stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
+The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the schematic's differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB there, a numerical floor. On the extraction they read the layout's own imbalance, which the sizing report gives beside the schematic's figures (`make figures` runs those benches on the schematic at tt_27, and the offset bench's nominal sample on the extraction, which the sign-off run's mismatch samples leave out). The stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
 
 ## Checks and benches
 
@@ -146,7 +146,7 @@ The loop gain of the stb and aux benches is Middlebrook's combination of a volta
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing); .ci/run prints its own wall and CPU time at the end |
-| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make schematic`, which runs the cmrr, threein, psrr and offset benches on the schematic at tt_27 into build/schematic |
+| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs the cmrr, threein, psrr and offset benches on the schematic at tt_27 and the offset bench's nominal sample on the extraction into build/figures |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
 

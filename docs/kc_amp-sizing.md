@@ -138,9 +138,9 @@ One sigma, referred to the input, at tt_27, from the mismatch coefficients of th
 | R1, e (VDDP - VCMinp) | 154 | 0.42 |
 | sum, and 3 sigma against the row's 10 mV | | 1.34, 4.02 |
 
-The offset bench reads -3.06, 3.80 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
+The offset bench reads -3.35, 3.65 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 42.8, 81.6 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 34.9, 88.9 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
 
 ## Loops
 
@@ -154,7 +154,7 @@ Each local loop has one high-impedance node. In the auxiliary loop the gate line
 
 ## Prediction and simulation at tt_27
 
-The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback.
+The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run (643 fF, their mean) added to the gate capacitance at X (1012 fF), which lowers the second and third poles; without it the model gives 67 deg.
 
 | figure | predicted | simulated |
 |---|---|---|
@@ -164,10 +164,31 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 | ICM (uA) | 19.25 | 19.7 |
 | open-loop gain in the gain-10 network (dB) | 60.0 | 59.8 |
 | DC loop gain at unity feedback (dB) | 65.2 | 64.5 |
-| phase margin (deg) | 67 | 70.4 |
-| unity-gain frequency (MHz) | 3.35 | 2.96 |
+| phase margin (deg) | 53 | 53 |
+| unity-gain frequency (MHz) | 3.35 | 2.63 |
 | local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |
-| local loop margins, auxiliary and balance (deg) | 78, 106 | 87.9, 77.1 |
+| local loop margins, auxiliary and balance (deg) | 78, 106 | 88, 80.8 |
+
+## Layout against schematic at tt_27
+
+Without mismatch the schematic is symmetric, so its common-mode and supply rejection read a numerical floor and its offset is that of the topology alone. On the extracted block they read the layout's own imbalance. The schematic column comes from `make figures` (the same benches at tt_27 with --schematic), the extracted one from the sign-off run, and the extracted nominal offset from `make figures` too, since the sign-off run draws only mismatch samples. The extraction holds wiring capacitance only, which changes nothing at DC, so the nominal offset stays at the numerical floor on both netlists, and the rejection figures read the capacitive imbalance alone.
+
+| figure | schematic | extracted |
+|---|---|---|
+| CMRR at 1 kHz (dB) | 220.8 | 139.2 |
+| common-mode rejection of the three-input run (dB) | 156.6 | 74.3 |
+| PSRR from vdd (dB) | 175.5 | 118.2 |
+| PSRR from vss (dB) | 193.7 | 105.4 |
+| offset of the nominal sample (mV) | -1.5e-07 | 2.6e-09 |
+
+Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):
+
+| net pair | capacitance (fF) |
+|---|---|
+| X, X' | 653.6, 631.5 |
+| outp, outn | 513.7, 505.9 |
+| Z, Z' | 249.5, 280.2 |
+| left out by the loop benches | 290.7 of 8725.5 |
 
 ## Figures of merit
 
@@ -176,8 +197,8 @@ Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW 
 | figure | kc_amp | level-shifting paper, Table 2 |
 |---|---|---|
 | power (uW) | 142.3 | 24.8 |
-| GBW (MHz) | 2.96 | 16.1 |
+| GBW (MHz) | 2.63 | 16.1 |
 | slew rate (V/us) | 2.5 | 8.4 |
 | load (pF) | 10 | 10 |
-| FOMSS (MHz pF / uW) | 0.21 | 6.49 |
+| FOMSS (MHz pF / uW) | 0.18 | 6.49 |
 | FOMLS (V/us pF / uW) | 0.18 | 3.39 |

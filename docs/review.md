@@ -38,9 +38,9 @@ The third review read the plan for the core's and the top cell's layout against 
 
 | id | finding | closed by | state |
 |---|---|---|---|
-| TR1 | gain_db is taken with the outputs unloaded | the gain row taken in the gain-10 network, and a test against a closed-loop operating-point method within 0.5 dB | closed on the schematic: benches/stb.sp takes gain_db at 1 Hz as the differential output over v(zp) - v(zn) in the gain-10 network and prints the loop gain at unity feedback apart as gain_unloaded_db; benches/gain.sp takes the open-loop gain from operating points at +10 mV and -10 mV of differential input, and tests/gain.test (gain-schematic-tt27) holds the two within 0.5 dB at tt_27 (59.771 dB and 59.769 dB in the run that closed it), with cases 0.49 dB and 0.51 dB apart in both orders; the stand-in with an output resistance of 220k reads 60 dB at unity feedback and 53.55 dB against R2 (tests/bench_stb.test). In the last `signoff run signoff/kc_amp.toml` gain_db reads at least 56.1 dB (fs_100) and gain_unloaded_db 60.6 dB to 66.8 dB |
-| TR2 | thd_db is taken at 1.48 Vpp, not 1.5 Vpp | a drive that gives 1.5 Vpp of differential output at every corner, and a run that fails 1 % away | closed on the schematic: benches/thd.sp scales the drive by the closed-loop gain of an AC run at 10 kHz and fails the run when swing_vpp lies more than 1 % from 1.5 Vpp; stand-ins with a gain of 9 and with cubic terms 0.95 % and 1.05 % above and below are tests in tests/bench_thd.test. In the last `signoff run signoff/kc_amp.toml` swing_vpp reads 1.4992 Vpp to 1.4999 Vpp and thd_db at most -86.3 dB (fs_100) |
-| TR3 | cc_tenth stops being caught once the core is drawn | the fault held by spec:pm_deg on the extracted core, rebuilt through every layout that holds Cc | closed: the fault's script cuts Cc in the dictionary and runs `make all`, which draws kc_amp_ccomp and kc_amp_core again (the core's GDS depends in the Makefile on every group cell), and `signoff run signoff/kc_amp.toml --only faults` read pm_deg of 6.0 deg to 8.5 deg at the 15 corners on the extracted core, against at least 47.8 deg without the fault |
+| TR1 | gain_db is taken with the outputs unloaded | the gain row taken in the gain-10 network, and a test against a closed-loop operating-point method within 0.5 dB | closed on the schematic: benches/stb.sp takes gain_db at 1 Hz as the differential output over v(zp) - v(zn) in the gain-10 network and prints the loop gain at unity feedback apart as gain_unloaded_db; benches/gain.sp takes the open-loop gain from operating points at +10 mV and -10 mV of differential input, and tests/gain.test (gain-schematic-tt27) holds the two within 0.5 dB at tt_27 (59.771 dB and 59.769 dB in the run that closed it), with cases 0.49 dB and 0.51 dB apart in both orders; the stand-in with an output resistance of 220k reads 60 dB at unity feedback and 53.55 dB against R2 (tests/bench_stb.test). In the last `signoff run signoff/kc_amp.toml`, on the core's extraction, gain_db reads at least 56.1 dB (fs_100) and gain_unloaded_db 60.6 dB to 66.8 dB |
+| TR2 | thd_db is taken at 1.48 Vpp, not 1.5 Vpp | a drive that gives 1.5 Vpp of differential output at every corner, and a run that fails 1 % away | closed on the schematic: benches/thd.sp scales the drive by the closed-loop gain of an AC run at 10 kHz and fails the run when swing_vpp lies more than 1 % from 1.5 Vpp; stand-ins with a gain of 9 and with cubic terms 0.95 % and 1.05 % above and below are tests in tests/bench_thd.test. In the last `signoff run signoff/kc_amp.toml`, on the extraction of kc_amp, swing_vpp reads 1.4992 Vpp to 1.4999 Vpp and thd_db at most -85.1 dB (fs_100) |
+| TR3 | cc_tenth stops being caught once the core is drawn | the fault held by spec:pm_deg on the extracted core, rebuilt through every layout that holds Cc | closed: the fault's script cuts Cc in the dictionary and runs `make all`, which draws kc_amp_ccomp and kc_amp_core again (the core's GDS depends in the Makefile on every group cell), and `signoff run signoff/kc_amp.toml --only faults` read pm_deg of 6.0 deg to 8.5 deg at the 15 corners on the extracted core, against at least 47.9 deg (ff_100) without the fault |
 | TR4 | the core's wires cross the group cells' own metal | each group cell's metal kept as an obstruction, and drc and lvs of kc_amp_core | closed for the core: `kutro::amp_core` taps each pin on metal3 only where the cell leaves metal3 free (no slot within 0.55 um of the cell's own metal3), runs lanes on metal4 only in the channels between lines, and the README lists the layers each primitive leaves free; signoff's drc and lvs pass kc_amp_core. The top cell adds only metal3 columns in the channels beside its cells and metal4 lanes between them, and signoff's drc and lvs pass kc_amp |
 | TR5 | the core's layout generator takes the netlist writer's name | distinct names, and `make` from a clean clone | closed: `kutro::amp_core_subckt` lists the core's instances for the netlist writer and `kutro::amp_core` (lib/core.tcl) draws the core; `.ci/run` runs `make` on a clean clone |
 | TR6 | the output common mode follows the source potentials of pairs in different cells | vocm_err_mv and vocm_err_mc_mv after extraction with rc parasitics | open: the sources of load and pout share one 3 um metal3 strap to the vdd rail, and nout holds the output bias copy on its own source bus and shares a strap to the vss rail with sink; the strap takes every row's source bus of a two-row group, and load, pout and nout draw their source bus 1.0 um wide. One operating point at tt_27 of kc_amp_core extracted with rc parasitics (through `signoff sim` with a deck and a configuration that are not kept in the project) read the sources of load and pout within 0.081 mV of each other, and those of the output bias copy and nout within 0.090 mV; with one tap a cell and 0.4 um buses the same run had read 0.41 mV and 0.58 mV. With the top cell drawn, vocm_err_mv and vocm_err_mc_mv are held on its extraction with wiring capacitance only (parasitics "c"), which sees no drop; one operating point at tt_27 of kc_amp extracted with rc parasitics (`signoff sim` of the op bench with a copy of signoff/kc_amp.toml, not kept) read vocm_err_mv at -14.0 mV against -2.3 mV with c, within the limit of 100 mV. rc stays out of the sign-off for CI's budget, with the reason in signoff/kc_amp.toml, so the case stays open for vocm_err_mc_mv with rc |
