@@ -165,7 +165,7 @@ Planted faults are patches or scripts in tests/faults that signoff applies to a 
 | drop_ring_cuts | the Via1 cuts of one ring side taken out of kc_pair_grid's GDS | `make check-cuts`, via areas with no cut |
 | cc_tenth | Cc cut to a tenth of its units in the built sizing dictionary, and every layout and the schematic rebuilt | signoff/kc_amp.toml, pm_deg on the extracted core |
 | rcm_short_lvs, rcm_short_gain | a metal4 strap from the trunk of x to that of xn over kc_amp_rcore, across both RCM | signoff/kc_amp.toml, lvs of kc_amp_core, and gain_db on the extracted core |
-| replica_open_lvs | the lane of the first ten-unit replica output of kc_amp_auxarray (to zp) left out | signoff/kc_amp.toml, lvs of kc_amp_core |
+| replica_open_lvs, replica_open_cmrr | the lane of the first ten-unit replica output of kc_amp_auxarray (to zp) left out | signoff/kc_amp.toml, lvs of kc_amp_core, and cmrr_db on the extraction of kc_amp |
 
 Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run. A listed case that passes or does not run fails the run, as does a test file that errors while loading.
 
