@@ -115,9 +115,10 @@ proc kutro::core_clear {metal3 x} {
 }
 
 # taps of a placed cell (shifted by dx): a pair's two nets on slots mirrored about
-# the axis, other nets on the nearest free slot, fixed pins where they are; none on
-# the axis strap
-proc kutro::core_taps {cell info map dx on_axis reserved skip} {
+# the axis, other nets on the nearest free slot, fixed pins where they are. The
+# strapped pins (supply pins of a group on the axis) get no tap here, since the
+# band's strap joins them to the rail; no tap lands on that strap
+proc kutro::core_taps {cell info map dx on_axis reserved strapped} {
     variable slot
     set pins [dict get $info pins]
     set metal3 [dict get $info metal3]
@@ -126,7 +127,7 @@ proc kutro::core_taps {cell info map dx on_axis reserved skip} {
     set order {}
     set loose {}
     foreach port [dict keys $pins] {
-        if {$port in $skip} {
+        if {$port in $strapped} {
             continue
         }
         lassign [dict get $pins $port] layer x y span
@@ -307,12 +308,12 @@ proc kutro::amp_core {out} {
             set map [dict get $instances $cell]
             set dx [dict get $line places $group]
             set on_axis [expr {$group eq [dict get $line centre]}]
-            set skip {}
+            set strapped {}
             if {$on_axis && $rail ne ""} {
-                set skip [lmap port [dict keys $map] {expr {[dict get $map $port] eq $rail ? $port : [continue]}}]
+                set strapped [lmap port [dict keys $map] {expr {[dict get $map $port] eq $rail ? $port : [continue]}}]
             }
             set reserved [expr {$base + $inner_width + 0.3}]
-            set taps [core_taps $cell $info $map $dx $on_axis $reserved $skip]
+            set taps [core_taps $cell $info $map $dx $on_axis $reserved $strapped]
             lassign [dict get $info box] x0 y0 x1 y1
             dict for {port tap} $taps {
                 lassign [dict get $info pins $port] layer x y
@@ -320,7 +321,7 @@ proc kutro::amp_core {out} {
                 lappend pins [dict create line $index cell $cell port $port net [dict get $map $port] \
                     layer $layer x $tap y $y up $up]
             }
-            foreach port $skip {
+            foreach port $strapped {
                 lassign [dict get $info pins $port] layer x y span buses
                 foreach row $buses {
                     lappend pins [dict create line $index cell $cell port $port net [dict get $map $port] \

@@ -20,25 +20,13 @@ proc kutro::top_inner {} {
 }
 
 # the span of y of the metal3 column through (x, y): boxes that hold x, joined where
-# they touch
+# they touch (spans_at on the boxes turned about the diagonal)
 proc kutro::column_span {boxes x y} {
-    set runs {}
-    foreach box $boxes {
+    set turned [lmap box $boxes {
         lassign $box x0 y0 x1 y1
-        if {$x >= $x0 - 1e-6 && $x <= $x1 + 1e-6} {
-            lappend runs [list $y0 $y1]
-        }
-    }
-    set merged {}
-    foreach run [lsort -real -index 0 $runs] {
-        lassign $run a b
-        if {[llength $merged] && $a <= [lindex $merged end 1] + 1e-6} {
-            lset merged end 1 [expr {max([lindex $merged end 1], $b)}]
-        } else {
-            lappend merged [list $a $b]
-        }
-    }
-    foreach run $merged {
+        list $y0 $x0 $y1 $x1
+    }]
+    foreach run [spans_at $turned $x] {
         if {$y >= [lindex $run 0] - 1e-6 && $y <= [lindex $run 1] + 1e-6} {
             return $run
         }
