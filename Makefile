@@ -90,8 +90,6 @@ signoff: all
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	done
 
-# the committed sizing report against one made from the sign-off run just done and the
-# outlines of the last build
 # the benches whose rows only the layout's imbalance sets, on the schematic at tt_27,
 # and the nominal offset of the extraction, which the sign-off run's samples leave out
 figures: all
@@ -103,6 +101,8 @@ figures: all
 	@signoff sim signoff/kc_amp.toml offset --corner tt_27 --samples 0 --out build/figures/extracted/offset > build/log/figures-offset-extracted.txt 2>&1 \
 	    || { cat build/log/figures-offset-extracted.txt; echo "figures: the offset bench failed on the extraction"; exit 1; }
 
+# the committed sizing report against one made from the sign-off run just done, the
+# runs of make figures and the outlines of the last build
 check-report: build/sizing/kc_amp.dict figures
 	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt build/figures
 	@test -f build/sizing/kc_amp-outlines.txt || { echo "report: no build/sizing/kc_amp-outlines.txt; run make check-outlines"; exit 1; }
