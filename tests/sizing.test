@@ -327,6 +327,19 @@ test sizing-prediction-loop {both gains, unity-gain frequency and margin agree w
     lappend result [expr {$ratio > 0.75 && $ratio < 1.33}] [expr {$margin < 10}]
 } -result {1 1 1 1}
 
+test sizing-wired-margin {the margin falls with X's extracted wiring, and without wiring figures it is the schematic model's} -body {
+    set simulated [slurp [file join $root sizing kc_amp-simulated.txt]]
+    set bare [file join [scratch sizing_wired] simulated.txt]
+    spit $bare [join [lsearch -all -inline -not -glob [split $simulated \n] wiring_ff_xcore_x*] \n]
+    lassign [sizing wired_bare -simulated $bare] rc_bare - bare_folder
+    lassign [sizing wired_full -simulated [file join $root sizing kc_amp-simulated.txt]] rc_full - full_folder
+    set bare_text [slurp [file join $bare_folder report.md]]
+    set full_text [slurp [file join $full_folder report.md]]
+    set model [report_value $bare_text {main, unity feedback, 10 pF} 4]
+    list $rc_bare $rc_full [expr {[report_value $bare_text {phase margin (deg)} 1] == $model}] \
+        [expr {[report_value $full_text {phase margin (deg)} 1] < $model - 5}]
+} -result {0 0 1 1}
+
 test sizing-prediction-local {the local loops' DC gains agree with the aux bench} -body {
     set text [slurp [file join $root docs kc_amp-sizing.md]]
     lassign [split [report_value $text {local loop DC gains, auxiliary and balance (dB)} 1] ,] auxiliary balance
