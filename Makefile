@@ -20,9 +20,10 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
+.PHONY: all sizing sweep lef picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
 
-all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds
+all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
+	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model
 
 sizing: build/sizing/kc_amp.dict
 
@@ -57,6 +58,25 @@ build/gds/kc_amp_core.gds: $(SOURCES) $(AMP_CELLS:%=build/gds/%.gds)
 build/gds/kc_amp.gds: $(SOURCES) build/gds/kc_amp_core.gds build/gds/kc_amp_rnet.gds build/spice/kc_amp.spice
 	@mkdir -p build/log
 	KUTRO_CELL=kc_amp $(MAGIC) cells/build.tcl > build/log/kc_amp.txt 2>&1 || (cat build/log/kc_amp.txt; exit 1)
+
+# the top cell's LEF; make lef copies it to lef/, which the sign-off compares with it
+build/lef/kc_amp.lef: cells/lef.tcl cells/load.tcl build/gds/kc_amp.gds
+	@mkdir -p build/log
+	$(MAGIC) cells/lef.tcl > build/log/lef.txt 2>&1 || (cat build/log/lef.txt; exit 1)
+	@test -s $@ || { cat build/log/lef.txt; echo "lef: Magic wrote no $@"; exit 1; }
+
+lef: build/lef/kc_amp.lef
+	@mkdir -p lef
+	cp build/lef/kc_amp.lef lef/kc_amp.lef
+
+# the behavioural model: its code compiled by OpenVAF, and its parameters from the
+# sizing dictionary and the last sign-off run's figures
+build/va/kc_amp.osdi: va/kc_amp.va
+	@mkdir -p build/va build/log
+	openvaf va/kc_amp.va -o $@ > build/log/openvaf.txt 2>&1 || (cat build/log/openvaf.txt; exit 1)
+
+build/va/kc_amp.model: va/model.tcl sizing/table.tcl lib/amp.tcl build/sizing/kc_amp.dict sizing/kc_amp-simulated.txt
+	tclsh va/model.tcl
 
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log

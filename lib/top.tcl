@@ -19,6 +19,12 @@ proc kutro::top_inner {} {
     list x xn vddp
 }
 
+# direction and use of each port, for the LEF
+proc kutro::top_classes {} {
+    dict create inp {input signal} inn {input signal} outp {output signal} outn {output signal} \
+        vcm {input signal} ibias {input signal} vdd {inout power} vss {inout ground}
+}
+
 # the span of y of the metal3 column through (x, y): boxes that hold x, joined where
 # they touch (spans_at on the boxes turned about the diagonal)
 proc kutro::column_span {boxes x y} {
@@ -199,6 +205,12 @@ proc kutro::amp_top {out} {
             set x [lindex $found 0]
             pin $port $index metal3 [expr {$x - 0.1}] $edge [expr {$x + 0.1}] [expr {$edge + 0.2}]
         }
+        if {![dict exists [top_classes] $port]} {
+            error "kutro::amp_top: port $port has no direction"
+        }
+        lassign [dict get [top_classes] $port] class use
+        port $index class $class
+        port $index use $use
         incr index
     }
 

@@ -450,12 +450,18 @@ set bands [dict create \
     passives {{ccomp} {rcomp} {cloop rcore}} \
     nmos {{auxpair nout balpair} {sink} {bias inpair}}]
 
+# operating points at tt_27 that va/model.tcl reads for the behavioural model
+set points {}
+foreach {name key} {pout vdsat nout vdsat inpair vgs inpair vdsat bias vgs bias vdsat bias gmid load vgs} {
+    dict set points ${name}_$key [format %.4g [point $name $key]]
+}
+
 set design [dict create \
     generator sizing/kc_amp.tcl \
     vdd $vdd vddp $vddp drop $drop vicm $vicm vcm $vcm ibias $ibias \
     r1 $r1 r2 $r2 icm $icm rvddp $rvddp rcm $rcm rlarge $rlarge rc $rc rz $rz \
     cc $cc cbat $cbat cq $cq cm $cm \
-    channel $channel_um axis $axis bands $bands \
+    channel $channel_um axis $axis bands $bands points $points \
     cells $cells]
 
 set path [dict get $options -dict]

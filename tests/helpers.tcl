@@ -48,7 +48,7 @@ proc generate {call out} {
 
 # a bench deck on stand-in cells: its printed figures, or an error
 
-proc run_deck {deck cells folder {vdd 1.5}} {
+proc run_deck {deck cells folder {vdd 1.5} {osdi {}}} {
     file mkdir $folder
     set lines [lsearch -all -inline -not -regexp [split [slurp $deck] \n] {(?i)^\.param\s+vdd\s*=\s*\S+\s*$}]
     if {[llength [lsearch -all -regexp $lines {(?i)^\.param\s.*\mvdd\s*=}]]} {
@@ -58,7 +58,11 @@ proc run_deck {deck cells folder {vdd 1.5}} {
     spit [file join $folder run.sp] $text
 
     # ngspice reads .spiceinit from its working folder; the default is two threads
-    spit [file join $folder .spiceinit] "set num_threads=1\n"
+    set init "set num_threads=1\n"
+    foreach path $osdi {
+        append init "osdi '[file normalize $path]'\n"
+    }
+    spit [file join $folder .spiceinit] $init
     set rc [catch {exec env -C $folder OMP_NUM_THREADS=1 ngspice -b run.sp 2>@1} output]
     spit [file join $folder run.txt] $output
     set errors [regexp -all -inline -line {^.*(?:[Ee]rror|unknown subckt|not found).*$} $output]

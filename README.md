@@ -18,6 +18,7 @@ On a machine with the tools below, two commands do all the work from a fresh clo
 | ngspice | benches and their calibration tests |
 | tclsh 8.6 with tcltest | generators' parameter checks, own checks and tests |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device generators, models and rules |
+| OpenVAF (`openvaf`) | compiles the behavioural model va/kc_amp.va; no registry here packages it, so `.ci/run` stops with one line where it is missing |
 
 `.ci/run` installs what a fresh machine lacks, builds and runs `make test` with an empty HOME, prints `signoff/pending` and the time of each sign-off run. It takes the kit from `$PDK_ROOT`, which must be set. `make` stops with one line naming PDK_ROOT, before any cell, when `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` is missing; only `make clean`, `make sizing` and `make check-report` run without the kit.
 
@@ -130,10 +131,39 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 | benches/slew.sp | kc_amp_core with a gain-1 network of R2 = 200 kOhm in the bench | sr_v_us, the lesser of the 20 % to 80 % rising and falling rates of a 1 Vpp differential pulse at 500 kHz, vocm_v at the operating point and vocm_pulse_v during the pulses |
 | benches/psrr.sp | kc_amp | psrr_vdd_db and psrr_vss_db at 1 kHz on the differential output against the differential gain, and the output common-mode slopes vocm_slope and vocm_slope_vss apart |
 | benches/noise.sp | kc_amp | vn_1mhz_nv, the noise density at 1 MHz referred to a differential drive of both inputs |
+| benches/va.sp | kc_amp beside the behavioural model kc_amp_va, each with its own bias source and loads | one DC sweep of the differential input from -160 mV to 160 mV in 0.5 mV steps and one AC point: va_gain_err_pct (the open-loop gain from z to the outputs at 10 mV each way, as in benches/gain.sp), va_cl_gain_err_pct (closed-loop gain at 10 kHz), va_swing_err_pct (the differential output where the closed-loop gain, the derivative of the sweep, has fallen by 1 % from that at zero, the lesser of the two ways) and va_offset_err_mv (the model's offset less the block's, each the zero-input output over the gain at zero), each as a magnitude |
 
-Every bench sets `.option noopiter`, so the operating point goes straight to gmin stepping. From a start with every node at 0 V the plain Newton iteration meets a nearly singular matrix (nodes such as the one between Rz and Cm hang on transistors that are still off), fails at most corners, and makes the default sparse solver reorder at every step. On the core's extraction at fs_27 one stb run of a `signoff run` was still going after 11 min of CPU without it, and `signoff sim signoff/kc_amp.toml stb --corner fs_27` took 25 s of CPU with it for both its runs, extraction included. gain_db agreed to 10 digits with an earlier run at that corner, and pm_deg read 56.49 deg against 56.38 deg, a difference within the tolerance of the operating point. The transient benches (aux, slew, thd and threein) also set `klu`, which steps through the extracted wiring capacitance faster than the sparse solver (`signoff sim signoff/kc_amp.toml slew --corner tt_27` took 38 s of CPU against 94 s, and gave the same slew rate to 1e-6). stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
+Every bench sets `.option noopiter`, so the operating point goes straight to gmin stepping. From a start with every node at 0 V the plain Newton iteration meets a nearly singular matrix (nodes such as the one between Rz and Cm hang on transistors that are still off), fails at most corners, and makes the default sparse solver reorder at every step. On the core's extraction at fs_27 one stb run of a `signoff run` was still going after 11 min of CPU without it, and `signoff sim signoff/kc_amp.toml stb --corner fs_27` took 25 s of CPU with it for both its runs, extraction included. gain_db agreed to 10 digits with an earlier run at that corner, and pm_deg read 56.49 deg against 56.38 deg, a difference within the tolerance of the operating point. The transient benches (aux, slew, thd and threein) also set `klu`, which steps through the extracted wiring capacitance faster than the sparse solver (`signoff sim signoff/kc_amp.toml slew --corner tt_27` took 38 s of CPU against 94 s, and gave the same slew rate to 1e-6). The va bench sets `klu` too: its DC sweep of 141 points on the extracted block at tt_27 took 20.3 s of CPU on the sparse solver and 1.5 s under KLU, with the same figures to 0.001 % (one-off runs of the bench's deck, not kept). stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
 
 The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the schematic's differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB there, a numerical floor. On the extraction they read the layout's own imbalance, which the sizing report gives beside the schematic's figures (`make figures` runs those benches on the schematic at tt_27, and the offset bench's nominal sample on the extraction, which the sign-off run's mismatch samples leave out). The stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
+
+### Views of kc_amp
+
+| view | committed file | made by | held by |
+|---|---|---|---|
+| layout | (none; build/gds/kc_amp.gds) | `make` | signoff drc, lvs and pex |
+| schematic | (none; build/spice/kc_amp.spice) | `make` (cells/amp.tcl) | signoff lvs |
+| LEF | lef/kc_amp.lef | `make lef` (cells/lef.tcl writes build/lef/kc_amp.lef and the target copies it) | signoff lef, and rebuilt against build/lef/kc_amp.lef |
+| behavioural model | va/kc_amp.va | `make`: OpenVAF compiles build/va/kc_amp.osdi, and va/model.tcl writes its parameters to build/va/kc_amp.model | the va bench and its rows, and the fault va_gain_double |
+
+The LEF is written by Magic's `lef write -hide` from the drawn top cell. Each port is a pin on the metal of its label, cut out of the obstruction: the signal ports as metal3 columns from the bottom edge, vdd and vss as metal4 at the left ends of the core's rails. inp, inn, vcm and ibias are inputs, outp and outn outputs, vdd is inout power and vss inout ground (set on the ports by `kutro::amp_top`). All other metal of each layer is one obstruction. `make` writes build/lef/kc_amp.lef only; after a change of the top cell, `make lef` copies it to lef/kc_amp.lef, which is then committed, and the sign-off's rebuilt check fails until it is (design review, DR6).
+
+The behavioural model has the block's pins and holds the feedback network (R1, R2 and the sense resistors), the level shifting, the core's differential gain with two poles, the output limits, the input offset, the output common mode and the supply current:
+
+| parameter | meaning | taken from |
+|---|---|---|
+| r1, r2 | network | sizing dictionary |
+| a0 | open-loop gain from z to the outputs under the network's load | gain_db of the last sign-off run at tt_27 |
+| fp1, fp2 | dominant and second pole, placed so that the gain crosses unity at gbw_mhz with the margin pm_deg | gbw_mhz and pm_deg at tt_27 |
+| vos | input offset, in series with inp | vos_mv, the extracted block's nominal offset |
+| vocm_err | output common mode less vcm | vocm_err_mv at tt_27 |
+| vdsat_p, vdsat_n | each output's limits below vdd and above vss, with a limiter x / (1 + (x/h)^8)^(1/8) about their middle | saturation voltages of pout and nout in the sizing dictionary |
+| icm, zdrop, gaux | ICM into each z from vdd, the z common mode below vdd where it is icm, and the auxiliary loop's transconductance (its DC loop gain over R1 parallel R2), never negative | icm_ua and aux_dc_db at tt_27, with R1, R2, vicm and vcm |
+| zlow, zhigh | the input pair's window of z above vss and below vdd, outside which the gain falls within about 10 mV | vgs and saturation voltages of inpair, bias and load in the sizing dictionary |
+| ibias0, vgs_bias, gmid_bias | the bias pin as the bias array's diode | sizing dictionary |
+| iq | the core's own supply current at the nominal bias, scaled with the bias pin's current | iq_ua at tt_27, less the bias, both ICM and the sense resistors' currents |
+
+The input common-mode range follows from the last two rows. The z nodes follow the input common mode at about 0.27 V/V through the weak auxiliary loop, so the gain holds while the input common mode keeps z inside the input pair's window. The sizing dictionary keeps the operating points that the model reads under its key points, and the tt_27 figures come from sizing/kc_amp-simulated.txt, which `make check-report` holds to the last sign-off run. A change of the design is therefore followed by the model on the next `make`. The model has no process or temperature terms.
 
 ## Checks and benches
 
@@ -166,6 +196,7 @@ Planted faults are patches or scripts in tests/faults that signoff applies to a 
 | cc_tenth | Cc cut to a tenth of its units in the built sizing dictionary, and every layout and the schematic rebuilt | signoff/kc_amp.toml, pm_deg on the extracted core |
 | rcm_short_lvs, rcm_short_gain | a metal4 strap from the trunk of x to that of xn over kc_amp_rcore, across both RCM | signoff/kc_amp.toml, lvs of kc_amp_core, and gain_db on the extracted core |
 | replica_open_lvs, replica_open_cmrr | the lane of the first ten-unit replica output of kc_amp_auxarray (to zp) left out | signoff/kc_amp.toml, lvs of kc_amp_core, and cmrr_db on the extraction of kc_amp |
+| va_gain_double | the behavioural model's first pole node driven with twice its gain a0 | signoff/kc_amp.toml, va_gain_err_pct at tt_27 |
 
 Test cases that fail and stay in are listed in tests/misses, and are reported without failing the run. A listed case that passes or does not run fails the run, as does a test file that errors while loading.
 
@@ -181,3 +212,5 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | sizing report, review table |
+| lef/ | committed LEF of kc_amp |
+| va/ | behavioural model of kc_amp and the script that writes its parameters |

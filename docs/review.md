@@ -11,7 +11,7 @@ Each finding of the design review, and each case of the second and third reviews
 | DR3 | a strap across one RCM leaves the gain | faults rcm_short (lvs and spec:gain_db) | open, it needs the core's layout; the stb bench lists its crossing measures in may_fail, and its stand-in whose loop gain never reaches 0 dB still prints gain_db (tests/bench_stb.test) |
 | DR4 | Cc/10 crashes the generator or hides a negative phase margin | fault cc_tenth, three-pole stand-in of the stb bench | closed on the schematic, Cc drawn: Cc is ten cap_cmim units in kc_amp_ccomp, drawn common-centroid beside Cbat and signed off with drc, lvs and pex; the rnet bench reads the two Cc within 0.003 % of each other (and the two Cbat within 0.006 %) on the extracted array at every corner; the fault cc_tenth cuts Cc to one unit in the built dictionary and is caught by pm_deg/schematic (8.0 deg to 11.3 deg over the 15 corners); the stb bench reads its three-pole stand-in as a negative margin (tests/bench_stb.test) |
 | DR5 | ICM, R1 and the current row disagree | sizing report with current by branch at ff_0, iq_ua at every corner | closed on the schematic: R1 is 20 kOhm with VDD - VDDP of 0.40 V, ICM is 19.3 uA by the sizing and 19.7 uA by the op bench at tt_27, docs/kc_amp-sizing.md gives 104 uA by branch at ff_0, and iq_ua reads at most 102.0 uA at all 15 corners |
-| DR6 | the committed LEF is the built one | [[rebuilt]] comparing lef/*.lef with build/lef/*.lef | open, LEF views |
+| DR6 | the committed LEF is the built one | [[rebuilt]] comparing lef/*.lef with build/lef/*.lef | closed: `make` writes build/lef/kc_amp.lef only, `make lef` copies it to the committed lef/kc_amp.lef, and signoff/kc_amp.toml compares the two with a [[rebuilt]] entry; with the committed height edited by 0.01 um, `signoff run signoff/kc_amp.toml --only rebuilt` failed with "lef/kc_amp.lef: differs from build/lef/kc_amp.lef" (a one-off run, the edit taken back) |
 | DR7 | the gain-1 slew bench pins the outputs | slew bench prints vocm_v within 100 mV of vcm | closed on the schematic at the operating point: benches/slew.sp builds the gain-1 network from R2 = 200 kOhm with 20 R2 and 10 R2 on q and 10 R2 on pb; in the last `signoff run signoff/kc_amp.toml` vocm_v reads 0.746 V at tt_27, the pulses swing a 0.99 V differential step, and sr_v_us reads at least 2.10 V/us at all 15 corners. During the pulses class-AB rectification lifts the output common mode to 0.91 V (vocm_pulse_v at tt_27), 160 mV above vcm, which no common-mode feedback pulls back; read as the mean during the pulses, the finding is open |
 | DR8 | single-ended PSRR measures the common-mode slope | psrr bench on the differential output, slope printed apart | closed on the schematic: benches/psrr.sp takes each rail on the differential output against the differential gain and prints vocm_slope and vocm_slope_vss apart (0.138 and 0.204 V/V at tt_27), and is calibrated on stand-ins with known coupling from each rail and a pure common-mode coupling (tests/bench_psrr.test); without mismatch both rows read above 239 dB |
 | DR9 | the amplifier steps and CI do not fit their budgets | `.ci/run` prints the time of each sign-off run and its own total | closed, times printed by every CI run |
