@@ -20,10 +20,10 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep lef picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-report signoff test clean
+.PHONY: all sizing sweep lef picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
-	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model
+	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice
 
 sizing: build/sizing/kc_amp.dict
 
@@ -34,9 +34,10 @@ sweep:
 	tclsh sizing/sweep.tcl
 
 # Magic plots in colour only on a display, so it runs under a virtual one
-picture: build/gds/kc_amp_core.gds
+picture: build/gds/kc_amp_core.gds build/gds/kc_amp.gds
 	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) cells/picture.tcl < /dev/null > build/log/picture.txt 2>&1 || (cat build/log/picture.txt; exit 1)
 	pnmtopng build/picture/kc_amp_core.pnm > docs/kc_amp_core.png
+	pnmtopng build/picture/kc_amp.pnm > docs/kc_amp.png
 
 build/gds/kc_amp_%.gds: $(SOURCES) build/sizing/kc_amp.dict
 	@mkdir -p build/log
@@ -78,6 +79,14 @@ build/va/kc_amp.osdi: va/kc_amp.va
 build/va/kc_amp.model: va/model.tcl sizing/table.tcl lib/amp.tcl build/sizing/kc_amp.dict sizing/kc_amp-simulated.txt
 	tclsh va/model.tcl
 
+# the testbench netlisted by xschem in batch; it stops without a .xschem folder in
+# HOME, so one is made, and keeps its undo buffer in memory
+build/xschem/kc_amp_tb.spice: xschem/kc_amp_tb.sch xschem/kc_amp.sym xschem/xschemrc
+	@mkdir -p build/xschem build/log $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N kc_amp_tb.spice xschem/kc_amp_tb.sch > build/log/xschem.txt 2>&1 \
+	    || (cat build/log/xschem.txt; exit 1)
+	@grep -q '^xdut ' $@ || { cat build/log/xschem.txt; echo "xschem: $@ holds no instance xdut"; exit 1; }
+
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
 	KUTRO_CELL=$* $(MAGIC) cells/build.tcl > build/log/$*.txt 2>&1 || (cat build/log/$*.txt; exit 1)
@@ -104,17 +113,19 @@ check-outlines: all
 signoff: all
 	@mkdir -p build/log
 	@for config in $(CONFIGS); do \
+	    { echo "commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"; echo "date $$(date -u +%F)"; } > build/log/$$(basename $$config .toml).run; \
 	    start=$$(date +%s); /usr/bin/time -f '%U %S' -o build/log/signoff-cpu.txt signoff run $$config; rc=$$?; \
 	    cpu=$$(tail -n 1 build/log/signoff-cpu.txt | awk '{printf "%d", $$1 + $$2}'); \
 	    echo "signoff time $$config: $$(( $$(date +%s) - start )) s wall, $${cpu:-no} s CPU"; \
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	done
 
-# the benches whose rows only the layout's imbalance sets, on the schematic at tt_27,
-# and the nominal offset of the extraction, which the sign-off run's samples leave out
+# every bench that a row reads, on the schematic at tt_27, for the sizing report and
+# the datasheet, and the nominal offset of the extraction, which the sign-off run's
+# samples leave out
 figures: all
 	@mkdir -p build/log
-	@for bench in cmrr threein psrr offset; do \
+	@for bench in op aux stb thd cmrr offset threein slew psrr noise rnet va; do \
 	    signoff sim signoff/kc_amp.toml $$bench --schematic --corner tt_27 --samples 0 --out build/figures/schematic/$$bench > build/log/figures-$$bench.txt 2>&1 \
 	        || { cat build/log/figures-$$bench.txt; echo "figures: the $$bench bench failed on the schematic"; exit 1; }; \
 	done
@@ -130,7 +141,14 @@ check-report: build/sizing/kc_amp.dict figures
 	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run and build" \
 	    || { diff docs/kc_amp-sizing.md build/sizing/kc_amp-sizing.md; echo "report: docs/kc_amp-sizing.md differs from the last sign-off run or build; run make sizing after make signoff and tclsh sizing/outlines.tcl"; exit 1; }
 
-test: check check-rings check-centroid check-protection check-cuts check-outlines signoff check-report
+# the datasheet and its plots from the last sign-off run and the runs of make figures
+datasheet: figures
+	tclsh tools/datasheet.tcl
+
+check-datasheet: figures
+	tclsh tools/datasheet.tcl -out build/datasheet/made -against docs
+
+test: check check-rings check-centroid check-protection check-cuts check-outlines signoff check-report check-datasheet
 
 clean:
 	rm -rf build

@@ -51,5 +51,11 @@ meas tran mean_p avg v(outp) from=4u to=6u
 meas tran mean_n avg v(outn) from=4u to=6u
 let vocm_pulse_v = (mean_p + mean_n) / 2
 print rising falling sr_v_us vocm_pulse_v step
+
+* the third period's pulses for the datasheet's plot
+let input = v(inp) - v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata datasheet_pulse.txt input out
 .endc
 .end

@@ -72,5 +72,13 @@ let mhz = frequency / 1e6
 meas ac gain_unloaded_db find loop_db at=1
 meas ac pm_deg find margin when loop_db=0
 meas ac gbw_mhz find mhz when loop_db=0
+
+* the loop for the datasheet's plot, its phase taken so that the margin is its
+* distance from -180 deg
+let magnitude_db = loop_db
+let phase_deg = margin - 180
+set wr_singlescale
+set wr_vecnames
+wrdata datasheet_loop.txt magnitude_db phase_deg
 .endc
 .end

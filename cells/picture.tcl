@@ -1,8 +1,11 @@
-# magic batch under a display: the core's layout as build/picture/kc_amp_core.pnm
+# magic batch under a display: the core's and the top cell's layouts as
+# build/picture/kc_amp_core.pnm and build/picture/kc_amp.pnm
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
-load_built kc_amp_core picture
-expand
 file mkdir [file join $root build picture]
-plot pnm [file join $root build picture kc_amp_core.pnm] 1400
+foreach cell {kc_amp_core kc_amp} {
+    load_built $cell picture
+    expand
+    plot pnm [file join $root build picture $cell.pnm] 1400
+}
 quit -noprompt

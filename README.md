@@ -18,6 +18,8 @@ On a machine with the tools below, two commands do all the work from a fresh clo
 | ngspice | benches and their calibration tests |
 | tclsh 8.6 with tcltest | generators' parameter checks, own checks and tests |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device generators, models and rules |
+| xschem | the symbol and the testbench in xschem/, netlisted in batch by `make` (Debian's xschem, which `.ci/run` installs where it is missing) |
+| gnuplot | the datasheet's plots, drawn by ngspice's gnuplot command (Debian's gnuplot-nox) |
 | OpenVAF (`openvaf`) | compiles the behavioural model va/kc_amp.va; no registry here packages it, so `.ci/run` stops with one line where it is missing |
 
 `.ci/run` installs what a fresh machine lacks, builds and runs `make test` with an empty HOME, prints `signoff/pending` and the time of each sign-off run. It takes the kit from `$PDK_ROOT`, which must be set. `make` stops with one line naming PDK_ROOT, before any cell, when `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` is missing; only `make clean`, `make sizing` and `make check-report` run without the kit.
@@ -78,7 +80,7 @@ A wire of a block that places these cells may cross a cell only on a layer that 
 
 kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet. The top cell, the core and the network are drawn and signed off with drc, lvs and pex, and every bench runs on the extraction of the cell it holds: op, thd, cmrr, offset, threein, psrr, noise and gain on kc_amp, stb, aux and slew on kc_amp_core with kc_amp_rnet or the bench's own network, and rnet on kc_amp_rnet. All are extracted with wiring capacitance only (parasitics "c"), for the reason given in signoff/kc_amp.toml.
 
-`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccomp or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl` and `make sizing`.
+`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccomp or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
 
 `make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccomp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows and kc_amp_ccomp and kc_amp_cloop in four, so that the core's bands are of similar width.
 
@@ -144,6 +146,8 @@ The loop gain of the stb and aux benches is Middlebrook's combination of a volta
 | layout | (none; build/gds/kc_amp.gds) | `make` | signoff drc, lvs and pex |
 | schematic | (none; build/spice/kc_amp.spice) | `make` (cells/amp.tcl) | signoff lvs |
 | LEF | lef/kc_amp.lef | `make lef` (cells/lef.tcl writes build/lef/kc_amp.lef and the target copies it) | signoff lef, and rebuilt against build/lef/kc_amp.lef |
+| datasheet | docs/kc_amp-datasheet.md and its plots in docs/datasheet/ | `make datasheet` (tools/datasheet.tcl), after `make signoff` | `make check-datasheet` |
+| symbol | xschem/kc_amp.sym, with the testbench xschem/kc_amp_tb.sch | `make` netlists the testbench into build/xschem/kc_amp_tb.spice | tests/xschem.test |
 | behavioural model | va/kc_amp.va | `make`: OpenVAF compiles build/va/kc_amp.osdi, and va/model.tcl writes its parameters to build/va/kc_amp.model | the va bench and its rows, and the fault va_gain_double |
 
 The LEF is written by Magic's `lef write -hide` from the drawn top cell. Each port is a pin on the metal of its label, cut out of the obstruction: the signal ports as metal3 columns from the bottom edge, vdd and vss as metal4 at the left ends of the core's rails. inp, inn, vcm and ibias are inputs, outp and outn outputs, vdd is inout power and vss inout ground (set on the ports by `kutro::amp_top`). All other metal of each layer is one obstruction. `make` writes build/lef/kc_amp.lef only; after a change of the top cell, `make lef` copies it to lef/kc_amp.lef, which is then committed, and the sign-off's rebuilt check fails until it is (design review, DR6).
@@ -165,6 +169,10 @@ The behavioural model has the block's pins and holds the feedback network (R1, R
 
 The input common-mode range follows from the last two rows. The z nodes follow the input common mode at about 0.27 V/V through the weak auxiliary loop, so the gain holds while the input common mode keeps z inside the input pair's window. The sizing dictionary keeps the operating points that the model reads under its key points, and the tt_27 figures come from sizing/kc_amp-simulated.txt, which `make check-report` holds to the last sign-off run. A change of the design is therefore followed by the model on the next `make`. The model has no process or temperature terms.
 
+The datasheet is written by tools/datasheet.tcl from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, report.json and the benches' own data in its run folders), the runs of `make figures`, the configuration's rows, the sizing dictionary, the committed LEF and signoff/pending. It gives the pins, the operating conditions, every row's least, tt_27 and greatest value with their corners beside the schematic's at tt_27, the Monte Carlo and stretch rows, the area, the figures of merit at every corner beside those of the level-shifting paper (Tables 2 and 3) and the DTMOS paper (Table 1) that tools/fom.tcl recomputes from their printed figures, what was not simulated, and the pending rows. `make signoff` records the commit (`git describe --always --dirty`) and the date of each run in build/log/NAME.run, which the datasheet names. Its plots are drawn by ngspice's gnuplot command from the run's data rounded to four digits: the loop gain at tt_27 and at the corner of least phase margin (written by the stb bench), the harmonics of the thd run at tt_27, a histogram of the offset samples at tt_27, and the slew bench's pulse (written by the slew bench). `make picture` draws docs/kc_amp.png beside docs/kc_amp_core.png. `make check-datasheet` writes the datasheet again into build/datasheet/made and fails where it or a plot differs from the committed one, the run's commit and date aside. After a sign-off run that moves a figure, `make datasheet` is run and the result committed.
+
+The xschem symbol has the pins of the kc_amp subcircuit in order and netlists as `@name @pinlist kc_amp`. The testbench holds kc_amp at gain 10 with 10 pF loads and prints tb_gain_vv (the closed-loop gain at 1 kHz) and tb_vocm_mv. It is the bench tb of signoff/kc_amp.toml, which no row reads; tests/xschem.test netlists it, checks the instance line's pin order, and runs it with `signoff sim` on the extracted block at tt_27 against a hand calculation of the closed-loop gain from the last run's gain_db.
+
 ## Checks and benches
 
 | command | what it holds |
@@ -176,7 +184,8 @@ The input common-mode range follows from the last two rows. The z nodes follow t
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing); .ci/run prints its own wall and CPU time at the end |
-| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs the cmrr, threein, psrr and offset benches on the schematic at tt_27 and the offset bench's nominal sample on the extraction into build/figures |
+| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27 and the offset bench's nominal sample on the extraction into build/figures |
+| `make check-datasheet` | the committed datasheet and its plots against those made from the sign-off run just done and from `make figures` |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
 
@@ -211,6 +220,8 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | sizing/ | gm/id sweeps and their table, the amplifier's sizing and the copy of its simulated figures |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
-| docs/ | sizing report, review table |
+| docs/ | sizing report, review table, datasheet with its plots, layout pictures |
 | lef/ | committed LEF of kc_amp |
+| tools/ | the datasheet's generator and the figures of merit of the papers |
+| xschem/ | symbol of kc_amp, its testbench and the rc file that finds their symbols |
 | va/ | behavioural model of kc_amp and the script that writes its parameters |
