@@ -10,7 +10,7 @@ SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-si
 
 # every goal but these runs Magic or ngspice on the kit, so a missing kit stops
 # make here, in one line, rather than once per cell
-KIT_FREE := clean sizing check-report
+KIT_FREE := clean sizing check-report check-coupling
 ifneq ($(filter-out $(KIT_FREE),$(or $(MAKECMDGOALS),all)),)
 ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2 (with libs.tech/magic/ihp-sg13g2.magicrc); it is '$(PDK_ROOT)')
@@ -20,7 +20,7 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep lef picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-report datasheet check-datasheet signoff test clean
+.PHONY: all sizing sweep lef picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
 	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice
@@ -131,6 +131,10 @@ figures: all
 	done
 	@signoff sim signoff/kc_amp.toml offset --corner tt_27 --samples 0 --out build/figures/extracted/offset > build/log/figures-offset-extracted.txt 2>&1 \
 	    || { cat build/log/figures-offset-extracted.txt; echo "figures: the offset bench failed on the extraction"; exit 1; }
+	@for bench in op offset; do \
+	    signoff sim signoff/kc_amp.toml $$bench --corner tt_27 --samples 0 -D extraction=rc --out build/figures/rc/$$bench > build/log/figures-$$bench-rc.txt 2>&1 \
+	        || { cat build/log/figures-$$bench-rc.txt; echo "figures: the $$bench bench failed on the rc extraction"; exit 1; }; \
+	done
 
 # the committed sizing report against one made from the sign-off run just done, the
 # runs of make figures and the outlines of the last build
@@ -141,6 +145,10 @@ check-report: build/sizing/kc_amp.dict figures
 	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run and build" \
 	    || { diff docs/kc_amp-sizing.md build/sizing/kc_amp-sizing.md; echo "report: docs/kc_amp-sizing.md differs from the last sign-off run or build; run make sizing after make signoff and tclsh sizing/outlines.tcl"; exit 1; }
 
+# capacitance between opposite nets of the core in the last sign-off run's extractions
+check-coupling:
+	tclsh checks/coupling.tcl build/signoff/kc_amp/netlists/kc_amp_core.spice "" build/signoff/kc_amp/netlists/kc_amp.spice xcore_
+
 # the datasheet and its plots from the last sign-off run and the runs of make figures
 datasheet: figures
 	tclsh tools/datasheet.tcl
@@ -148,7 +156,7 @@ datasheet: figures
 check-datasheet: figures
 	tclsh tools/datasheet.tcl -out build/datasheet/made -against docs
 
-test: check check-rings check-centroid check-protection check-cuts check-outlines signoff check-report check-datasheet
+test: check check-rings check-centroid check-protection check-cuts check-outlines signoff check-coupling check-report check-datasheet
 
 clean:
 	rm -rf build

@@ -34,7 +34,8 @@ vcca cca 0 0
 vccb ccb 0 0
 vcba cba 0 0
 vcbb cbb 0 0
-xccomp cc_top cca cc_top ccb cc_top cba cc_top cbb vss kc_amp_ccomp
+xccompp cc_top cca cc_top cba vss kc_amp_ccompp
+xccompn cc_top ccb cc_top cbb vss kc_amp_ccompn
 
 .control
 * each run's figures are kept as variables, since plots are numbered from the

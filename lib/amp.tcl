@@ -56,7 +56,8 @@ proc kutro::amp_core_subckt {design} {
     lappend lines "xsink sk outp outn sk vss vss kc_amp_sink"
     lappend lines "xrcore x cm xn cm vbo ngp vbo ngn vdd vddp glb mz vss kc_amp_rcore"
     lappend lines "xrcomp outp cxp outn cxn vss kc_amp_rcomp"
-    lappend lines "xccomp x cxp xn cxn ngp x ngn xn vss kc_amp_ccomp"
+    lappend lines "xccompp x cxp ngp x vss kc_amp_ccompp"
+    lappend lines "xccompn xn cxn ngn xn vss kc_amp_ccompn"
     lappend lines "xcloop qd vss mz pbd vss kc_amp_cloop"
     return $lines
 }

@@ -3,7 +3,7 @@
 
 proc kutro::carray {name args} {
     set who kutro::carray
-    set p [options $who {device cap_cmim w 3.0 l 6.4 capacitors {c10 10 c1 1} rows 1 kit ihp-sg13g2 out build} $args]
+    set p [options $who {device cap_cmim w 3.0 l 6.4 capacitors {c10 10 c1 1} rows 1 mirror 0 kit ihp-sg13g2 out build} $args]
     check_name $who $name
     check_kit $who [dict get $p kit]
     dict with p {}
@@ -11,6 +11,9 @@ proc kutro::carray {name args} {
         fail $who device "= $device is unknown; allowed: cap_cmim"
     }
     check_count $who rows $rows 1 8
+    if {$mirror ni {0 1}} {
+        fail $who mirror "= $mirror is unknown; allowed: 0 or 1"
+    }
     if {[llength $capacitors] % 2 || [llength $capacitors] < 4 || [llength $capacitors] > 8} {
         fail $who capacitors "= {$capacitors} must list 2 to 4 capacitors as name and unit count"
     }
@@ -44,6 +47,22 @@ proc kutro::carray {name args} {
 
     prepare $out $name
     set drawn [carray_draw $name $w $l $grid $labels]
+
+    # the mirror image about the cell's vertical middle, for the other side of a pair
+    # of arrays placed about an axis
+    if {$mirror} {
+        lassign [cell_box] x0 y0 x1 y1
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        select area
+        sideways
+        select clear
+        set pins {}
+        dict for {net pin} [dict get $drawn pins] {
+            lassign $pin layer x y
+            dict set pins $net [list $layer [expr {$x0 + $x1 - $x}] $y]
+        }
+        dict set drawn pins $pins
+    }
 
     set ports {}
     dict for {capacitor label} $labels {

@@ -261,7 +261,11 @@ proc kutro::amp_core {out} {
                     set edge [expr {$b + $dx}]
                 }
             } else {
-                set whole [expr {$cell_gap * ([llength $groups] - 1)}]
+                # a line of one side's group beside the other side's, such as the two
+                # capacitor arrays, leaves room on the axis for the inner trunks and
+                # the shield between them
+                set gap [expr {[llength $groups] == 2 ? 2 * $cell_gap : $cell_gap}]
+                set whole [expr {$gap * ([llength $groups] - 1)}]
                 foreach group $groups {
                     lassign [dict get $infos $group box] a - b -
                     set whole [expr {$whole + $b - $a}]
@@ -270,7 +274,7 @@ proc kutro::amp_core {out} {
                 foreach group $groups {
                     lassign [dict get $infos $group box] a - b -
                     dict set places $group [expr {$edge - $a}]
-                    set edge [expr {$edge + $b - $a + $cell_gap}]
+                    set edge [expr {$edge + $b - $a + $gap}]
                 }
             }
             lappend lines [dict create band $band groups $groups infos $infos places $places \
@@ -523,6 +527,26 @@ proc kutro::amp_core {out} {
                 }
                 square via2 $offset $y $via
             }
+        }
+    }
+
+    # a vss track down the axis of the passives band, from the vss strap to below the
+    # vdd strap, runs between the inner trunks of each pair, where no strap does; over
+    # the line of the two capacitor arrays it rises to metal4 as a shield between them
+    set shield_top [expr {[tcl::mathfunc::min {*}[lmap item [dict get $straps vdd] {lindex $item 1}]] - $bus / 2.0 - 2.0}]
+    set shield_bottom [tcl::mathfunc::max {*}[lmap item [dict get $straps vss] {lindex $item 1}]]
+    set half [expr {$supply_width / 2.0}]
+    rect metal3 [expr {-$half}] $shield_bottom $half $shield_top
+    for {set i 0} {$i < $count} {incr i} {
+        set line [lindex $lines $i]
+        if {[dict get $line band] ne "passives" || [dict get $line centre] ne ""} {
+            continue
+        }
+        set top [lindex $tops $i]
+        set bottom [lindex $bottoms $i]
+        rect metal4 [expr {-$half}] $bottom $half $top
+        for {set y [expr {$bottom + 1.0}]} {$y < $top - 0.5} {set y [expr {$y + 10.0}]} {
+            square via3 0.0 $y $via
         }
     }
 

@@ -338,7 +338,21 @@ proc kutro::unit_draw {cell device w l} {
 
 # rows of fingers with their buses, dummies tied to bulk, a guard ring around
 
-proc kutro::array_draw {name device w l pattern gates drains source bulk ringwidth {source_bus ""}} {
+# a row's bus nets with a shield (an empty name) between each two signal nets
+proc kutro::shielded {nets source bulk} {
+    set slots {}
+    set last ""
+    foreach net $nets {
+        if {$last ni [list "" $source $bulk] && $net ni [list $source $bulk]} {
+            lappend slots ""
+        }
+        lappend slots $net
+        set last $net
+    }
+    return $slots
+}
+
+proc kutro::array_draw {name device w l pattern gates drains source bulk ringwidth {source_bus ""} {shield 0}} {
     variable stub
     variable bus
     variable bus_pitch
@@ -376,8 +390,12 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
     set wide [expr {$source_bus - $bus}]
     set top0 [expr {$gy1 + 0.50 + $bus / 2.0}]
     set bottom0 [expr {min($cy0, $py0) - 0.50 - $bus / 2.0}]
-    set row_top [expr {$top0 + ([llength $top_nets] - 1) * $bus_pitch + $bus / 2.0}]
-    set row_bottom [expr {$bottom0 - $wide - ([llength $bottom_nets] - 1) * $bus_pitch - $bus / 2.0}]
+    # shields: a bus of the bulk net between two signal buses, so that the nets of
+    # the two sides of a pair never run side by side
+    set top_slots [expr {$shield ? [shielded $top_nets $source $bulk] : $top_nets}]
+    set bottom_slots [expr {$shield ? [shielded $bottom_nets $source $bulk] : $bottom_nets}]
+    set row_top [expr {$top0 + ([llength $top_slots] - 1) * $bus_pitch + $bus / 2.0}]
+    set row_bottom [expr {$bottom0 - $wide - ([llength $bottom_slots] - 1) * $bus_pitch - $bus / 2.0}]
     set row_pitch [expr {$row_top - $row_bottom + 0.60}]
 
     # place the fingers, then flatten
@@ -403,24 +421,36 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
     set above {}
     set below {}
     set buses {}
+    set shields {}
     set r 0
     foreach row $pattern {
         set yr [expr {-$r * $row_pitch}]
         set j 0
-        foreach net $top_nets {
+        foreach net $top_slots {
             set y [expr {$yr + $top0 + $j * $bus_pitch}]
-            dict lappend above $net $y
-            dict lappend buses $net $y
+            if {$net eq ""} {
+                lappend shields $y
+            } else {
+                dict lappend above $net $y
+                dict lappend buses $net $y
+            }
             incr j
         }
         set j 0
-        foreach net $bottom_nets {
+        foreach net $bottom_slots {
             set y [expr {$yr + $bottom0 - $j * $bus_pitch - ($j > 0 ? $wide : $wide / 2.0)}]
-            dict lappend below $net $y
-            dict lappend buses $net $y
+            if {$net eq ""} {
+                lappend shields $y
+            } else {
+                dict lappend below $net $y
+                dict lappend buses $net $y
+            }
             incr j
         }
         incr r
+    }
+    foreach y $shields {
+        dict lappend buses $bulk $y
     }
 
     # stubs and vias from every stripe and gate to its bus

@@ -3,10 +3,13 @@
 
 proc kutro::mirror {name args} {
     set who kutro::mirror
-    set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 gates common ring 0.40 source_bus 0.40 kit ihp-sg13g2 out build} $args]
+    set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 gates common ring 0.40 source_bus 0.40 shield 0 kit ihp-sg13g2 out build} $args]
     check_mos $who $name $p
     dict with p {}
     check_count $who fingers $fingers 1 8
+    if {$shield ni {0 1}} {
+        fail $who shield "= $shield is unknown; allowed: 0 or 1"
+    }
     if {$gates ni {common own}} {
         fail $who gates "= $gates is unknown; allowed: common, own"
     }
@@ -37,7 +40,7 @@ proc kutro::mirror {name args} {
         dict set lines $label [expr {$gates eq "own" ? "g$label" : "g"}]
     }
     prepare $out $name
-    set drawn [array_draw $name $device $w $l $pattern $lines $drains s b $ring $source_bus]
+    set drawn [array_draw $name $device $w $l $pattern $lines $drains s b $ring $source_bus $shield]
 
     set ports [concat [dict values $drains] [lsort -unique [dict values $lines]] s]
     pin_buses $drawn $ports

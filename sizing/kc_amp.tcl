@@ -60,10 +60,11 @@ set output_fingers [expr {$output_ratio * $load_fingers}]
 
 # passives
 set cap_unit 0.35e-12
+set cc_unit 0.175e-12
 set cap_area 1.5e-15
 set cap_edge 40e-18
-set cc_units 10
-set cbat_units 4
+set cc_units 20
+set cbat_units 8
 set cq_units 12
 set cm_units 8
 set ccomp_rows 4
@@ -246,7 +247,12 @@ proc rppd_length {ohms w} {
 }
 
 # cap_cmim: area and edge capacitance per um2 and per um, solved for a square unit
-set cap_side [expr {round((-4 * $cap_edge + sqrt(16 * $cap_edge ** 2 + 4 * $cap_area * $cap_unit)) / (2 * $cap_area) * 100) / 100.0}]
+proc cap_square {unit} {
+    global cap_area cap_edge
+    expr {round((-4 * $cap_edge + sqrt(16 * $cap_edge ** 2 + 4 * $cap_area * $unit)) / (2 * $cap_area) * 100) / 100.0}
+}
+set cap_side [cap_square $cap_unit]
+set cc_side [cap_square $cc_unit]
 
 set rarrays [dict create \
     rfeedback [dict create unit 10e3 w 2.0 resistors [list rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1]] \
@@ -256,8 +262,11 @@ set rarrays [dict create \
 dict for {name array} $rarrays {
     dict set rarrays $name l [rppd_length [dict get $array unit] [dict get $array w]]
 }
+# each side's Cc and Cbat in an array of its own, the right-hand one the mirror image
+# of the left, so that no track or plate of one side runs beside one of the other
 set carrays [dict create \
-    ccomp [dict create w $cap_side l $cap_side rows $ccomp_rows capacitors [list cca $cc_units ccb $cc_units cba $cbat_units cbb $cbat_units]] \
+    ccompp [dict create w $cc_side l $cc_side rows $ccomp_rows capacitors [list cc $cc_units cbat $cbat_units]] \
+    ccompn [dict create w $cc_side l $cc_side rows $ccomp_rows capacitors [list cc $cc_units cbat $cbat_units] mirror 1] \
     cloop [dict create w $cap_side l $cap_side rows $cloop_rows capacitors [list cq $cq_units cm $cm_units]]]
 
 proc drawn {array resistor} {
@@ -274,8 +283,8 @@ foreach {name ohms array resistor} [list r1 $r1 rfeedback rinp r2 $r2 rfeedback 
         fail "$name of [format %g $ohms] ohm is drawn as [format %g [drawn $array $resistor]] ohm in $array"
     }
 }
-if {$cc_units % 10} {
-    fail "Cc of $cc_units units is not a multiple of ten units"
+if {$cc_units % 20} {
+    fail "Cc of $cc_units units is not a multiple of twenty units"
 }
 
 # small-signal figures at tt_27
@@ -305,8 +314,8 @@ proc degrees {ratio} {
 }
 
 set pi [expr {acos(-1)}]
-set cc [expr {$cc_units * $cap_unit}]
-set cbat [expr {$cbat_units * $cap_unit}]
+set cc [expr {$cc_units * $cc_unit}]
+set cbat [expr {$cbat_units * $cc_unit}]
 set cq [expr {$cq_units * $cap_unit}]
 set cm [expr {$cm_units * $cap_unit}]
 
@@ -407,6 +416,13 @@ set wide_sources {load pout nout}
 foreach name $wide_sources {
     dict set cells kc_amp_$name source_bus $source_bus
 }
+# the groups that hold the nets of both sides draw a bus of their bulk between any two
+# signal buses, so that no net of one side runs beside one of the other
+set shielded {inpair load pout nout auxarray}
+foreach name $shielded {
+    dict set cells kc_amp_$name shield 1
+}
+
 dict for {name array} $rarrays {
     dict set cells kc_amp_$name [dict create primitive rarray w [dict get $array w] l [dict get $array l] \
         resistors [dict get $array resistors]]
@@ -414,6 +430,9 @@ dict for {name array} $rarrays {
 dict for {name array} $carrays {
     dict set cells kc_amp_$name [dict create primitive carray w [dict get $array w] l [dict get $array l] \
         rows [dict get $array rows] capacitors [dict get $array capacitors]]
+    if {[dict exists $array mirror]} {
+        dict set cells kc_amp_$name mirror [dict get $array mirror]
+    }
 }
 
 # the capacitor arrays in rows take at most 70 % of the unit places, ring included,
@@ -444,10 +463,10 @@ dict for {name array} $carrays {
 # hold both sides stand on the core's axis, one a line, with the other groups of the
 # line beside them; a channel for the core's wiring lies between groups, lines and bands
 set channel_um 10.0
-set axis {inpair load pout nout sink ccomp rcomp rcore}
+set axis {inpair load pout nout sink rcomp rcore}
 set bands [dict create \
     pmos {{balload load balunit} {auxarray pout}} \
-    passives {{ccomp} {rcomp} {cloop rcore}} \
+    passives {{ccompp ccompn} {rcomp} {cloop rcore}} \
     nmos {{auxpair nout balpair} {sink} {bias inpair}}]
 
 # operating points at tt_27 that va/model.tcl reads for the behavioural model
@@ -578,7 +597,7 @@ line "| tail, auxiliary and balance tails | [microamps $tail] uA, [microamps $au
 line "| auxiliary pair imbalance | [f %.1f [expr {100 * $delta_aux}]] % | Q unit current against half the tail |"
 line "| output stages | [microamps [expr {$output_ratio * $tail / 2}]] uA each | [f %d $output_ratio] times the load current, both devices |"
 line "| Rvddp, RCM, Rlarge, Rc, Rz | [f %.0f [expr {$rvddp / 1e3}]] kOhm, [f %.0f [expr {$rcm / 1e3}]] kOhm, [f %.0f [expr {$rlarge / 1e3}]] kOhm, [f %.1f [expr {$rc / 1e3}]] kOhm, [f %.0f [expr {$rz / 1e3}]] kOhm | |"
-line "| Cc, Cbat, CQ, Cm | [f %.2f [expr {$cc * 1e12}]] pF, [f %.2f [expr {$cbat * 1e12}]] pF, [f %.2f [expr {$cq * 1e12}]] pF, [f %.2f [expr {$cm * 1e12}]] pF | [f %d $cc_units], [f %d $cbat_units], [f %d $cq_units] and [f %d $cm_units] units of [f %.2f [expr {$cap_unit * 1e12}]] pF |"
+line "| Cc, Cbat, CQ, Cm | [f %.2f [expr {$cc * 1e12}]] pF, [f %.2f [expr {$cbat * 1e12}]] pF, [f %.2f [expr {$cq * 1e12}]] pF, [f %.2f [expr {$cm * 1e12}]] pF | [f %d $cc_units] and [f %d $cbat_units] units of [f %.3f [expr {$cc_unit * 1e12}]] pF a side, [f %d $cq_units] and [f %d $cm_units] units of [f %.2f [expr {$cap_unit * 1e12}]] pF |"
 line
 line "## Devices"
 line
@@ -592,7 +611,7 @@ dict for {name group} $sized {
     line "| $name | kc_amp_$name ([dict get $group primitive][expr {[dict exists $call ratios] ? " [join [dict get $call ratios] :]" : ""}]) | [size $name device] | $count x [f %.2f [size $name w]] / [size $name l] | [size $name rows] | [outline $name] | [f %.3f [expr {[size $name current] * 1e6}]] | [f %.1f [point $name gmid]] | [f %.3f [point $name vgs]] | [f %.3f [point $name vdsat]] |"
 }
 line
-line "The NMOS outputs and the $copy_fingers bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo. The groups whose sources set the output current ([join $wide_sources {, }]) draw their source bus [f %.1f $source_bus] um wide, against 0.4 um for the others (design review, TR6)."
+line "The NMOS outputs and the $copy_fingers bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo. The groups whose sources set the output current ([join $wide_sources {, }]) draw their source bus [f %.1f $source_bus] um wide, against 0.4 um for the others (design review, TR6). The groups that hold the nets of both sides ([join $shielded {, }]) draw a bus of their bulk between any two signal buses of a row, so that no net of one side runs beside one of the other (fourth review, FR1)."
 line
 line "| array | unit | resistors or capacitors (series, parallel units) | rows | outline (um) |"
 line "|---|---|---|---|---|"
@@ -600,7 +619,8 @@ dict for {name array} $rarrays {
     line "| kc_amp_$name | rppd [dict get $array w] x [dict get $array l] um, [f %.1f [expr {[dict get $array unit] / 1e3}]] kOhm | [dict get $array resistors] | 1 | [outline $name] |"
 }
 dict for {name array} $carrays {
-    line "| kc_amp_$name | cap_cmim [dict get $array w] x [dict get $array l] um, [f %.3f [expr {$cap_unit * 1e12}]] pF | [dict get $array capacitors] | [dict get $array rows] | [outline $name] |"
+    set unit [expr {[string match ccomp* $name] ? $cc_unit : $cap_unit}]
+    line "| kc_amp_$name | cap_cmim [dict get $array w] x [dict get $array l] um, [f %.3f [expr {$unit * 1e12}]] pF | [dict get $array capacitors] | [dict get $array rows] | [outline $name] |"
 }
 line
 line "## Floorplan"
@@ -745,6 +765,22 @@ line "| X, X' | [measured wiring_ff_xcore_x %.1f], [measured wiring_ff_xcore_xn 
 line "| outp, outn | [measured wiring_ff_outp %.1f], [measured wiring_ff_outn %.1f] |"
 line "| Z, Z' | [measured wiring_ff_zp %.1f], [measured wiring_ff_zn %.1f] |"
 line "| left out by the loop benches | [measured wiring_ff_top %.1f] of [measured wiring_ff_block %.1f] |"
+line
+line "Capacitance between each pair of opposite nets, in the extracted core and in the extracted block, as `make check-coupling` reads it and holds it to at most 20 fF (fourth review, FR1). Each side's Cc and Cbat stand in an array of their own, the two arrays mirror images about the axis with a vss track between them that rises to metal4 over their line, and the groups that hold both sides draw a bus of their bulk between any two signal buses."
+line
+line "| nets | core (fF) | block (fF) |"
+line "|---|---|---|"
+foreach pair {{x xn} {x cxn} {xn cxp} {cxp cxn} {x ngn} {xn ngp} {ngp ngn} {zp zn}} {
+    set key [join $pair _]
+    line "| [join $pair {, }] | [measured coupling_ff_kc_amp_core_$key %.2f] | [measured coupling_ff_kc_amp_$key %.2f] |"
+}
+line
+line "With wire resistance (an extraction with rc parasitics, from `make figures`) the layout's IR drops reach DC, which the sign-off's extraction with capacitance only cannot show (fourth review, FR2):"
+line
+line "| figure at tt_27 | extraction with c | extraction with rc |"
+line "|---|---|---|"
+line "| output common mode less vcm (mV) | [measured vocm_err_mv %.2f] | [measured vocm_err_mv_rc %.2f] |"
+line "| offset of the nominal sample (mV) | [measured vos_mv %.1e] | [measured vos_mv_rc %.3f] |"
 line
 line "## Figures of merit"
 line

@@ -61,7 +61,8 @@ foreach {what check} [list \
     core [list sizing::check_ratio "the stacked core" $width $height 0.5 2.0] \
     drawn [list sizing::check_ratio kc_amp_core {*}[dict get $outlines core] 0.5 2.0] \
     bands [list sizing::check_similar [dict map {band size} $sizes {lindex $size 0}] 0.75] \
-    ccomp [list sizing::check_ratio kc_amp_ccomp {*}[dict get $outlines ccomp] [expr {1 / 3.0}] 3.0] \
+    ccompp [list sizing::check_ratio kc_amp_ccompp {*}[dict get $outlines ccompp] [expr {1 / 3.0}] 3.0] \
+    ccompn [list sizing::check_ratio kc_amp_ccompn {*}[dict get $outlines ccompn] [expr {1 / 3.0}] 3.0] \
     cloop [list sizing::check_ratio kc_amp_cloop {*}[dict get $outlines cloop] [expr {1 / 3.0}] 3.0]] {
     if {[catch $check message]} {
         lappend problems $message

@@ -70,6 +70,11 @@ foreach {bench names} $imbalance {
     lappend figures {*}[logged [file join $folder spec $bench tt_27 run.log] $bench $names ""]
 }
 lappend figures {*}[logged [file join $extra extracted offset spec offset tt_27 run.log] offset vos_mv ""]
+
+# the output common mode and the nominal offset on an extraction with wire
+# resistance, from make figures
+lappend figures {*}[logged [file join $extra rc op spec op tt_27 run.log] op vocm_err_mv _rc]
+lappend figures {*}[logged [file join $extra rc offset spec offset tt_27 run.log] offset vos_mv _rc]
 foreach {bench names} [concat $imbalance {offset vos_mv}] {
     lappend figures {*}[logged [file join $extra schematic $bench spec $bench tt_27 run.log] $bench $names _schematic]
 }
@@ -144,6 +149,18 @@ foreach cell {kc_amp_core kc_amp_rnet} {
     set children [expr {$children + [dict get [checked $folder $report $cell] total]}]
 }
 lappend figures [list wiring_ff_top [format %.1f [expr {1e15 * ([dict get $block total] - $children)}]]]
+
+# capacitance between opposite nets, in the core and in the block, as make
+# check-coupling reads it
+source [file join $root checks coupling.tcl]
+foreach {cell prefix} {kc_amp_core "" kc_amp xcore_} {
+    if {[catch {coupling::measure [coupling::capacitors [file join $folder netlists $cell.spice]] $prefix} sums]} {
+        fail $sums
+    }
+    dict for {pair ff} $sums {
+        lappend figures [list coupling_ff_${cell}_[join $pair _] [format %.2f $ff]]
+    }
+}
 lappend figures [list wiring_ff_block [format %.1f [expr {1e15 * [dict get $block total]}]]]
 foreach row $rows {
     if {[lsearch -index 0 $figures $row] < 0} {

@@ -104,7 +104,7 @@ test amp-groups {each matched group is an instance of the subcircuit its primiti
     lmap name [dict keys [dict get $design cells]] {
         expr {[lsearch -exact $used $name] >= 0 && [dict exists $cells $name]}
     }
-} -result [lrepeat 17 1]
+} -result [lrepeat 18 1]
 
 test amp-feedback {R1 and R2 join the inputs, the z nodes and the crossed outputs} -body {
     set cells [subcircuits [slurp $schematic]]

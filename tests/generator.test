@@ -59,6 +59,38 @@ test generator-source-bus {a two-row mirror with a 2 um source bus draws each ro
     list $rc $heights
 } -result {0 {0.400 2.000}}
 
+test generator-shield {a pair with shields draws a bulk bus between its two gate buses and its two drain buses} -body {
+    set counts {}
+    foreach shield {0 1} {
+        set out [scratch shield_$shield]
+        lassign [generate [list pair t_shield -device sg13_hv_nmos -l 1.0 -fingers 4 -shield $shield] $out] rc text files
+        set shapes [kutro::gds_read [file join $out gds t_shield.gds] t_shield]
+        lappend counts $rc [llength [lmap box [dict get $shapes 10/0] {
+            lassign $box x0 y0 x1 y1
+            expr {$x1 - $x0 > 5.0 ? $box : [continue]}
+        }]]
+    }
+    set counts
+} -result {0 7 0 9}
+
+test generator-carray-mirror {a mirrored cap_cmim array has its TopMetal1 bars right of its Metal3 bars, in the same outline} -body {
+    set found {}
+    foreach mirror {0 1} {
+        set out [scratch carray_mirror_$mirror]
+        lassign [generate [list carray t_cm -w 8.0 -l 12.0 -capacitors {c2 2 c4 4} -rows 2 -mirror $mirror] $out] rc text files
+        set shapes [kutro::gds_read [file join $out gds t_cm.gds] t_cm]
+        set bars {}
+        foreach layer {126/0 30/0} {
+            set xs [lmap box [dict get $shapes $layer] {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}]
+            lappend bars [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        }
+        set all [concat {*}[dict values $shapes]]
+        lappend found $rc [expr {[lindex $bars 0] < [lindex $bars 1] ? "left" : "right"}] \
+            [format %.2f [expr {[tcl::mathfunc::max {*}[lmap b $all {lindex $b 2}]] - [tcl::mathfunc::min {*}[lmap b $all {lindex $b 0}]]}]]
+    }
+    list [lrange $found 0 1] [lrange $found 3 4] [expr {[lindex $found 2] == [lindex $found 5]}]
+} -result {{0 left} {0 right} 1}
+
 test generator-carray-rows {a cap_cmim array in two rows writes every unit and labels each plate's bar} -body {
     set out [scratch carray_rows]
     lassign [generate {carray t_rows -w 5.0 -l 6.4 -capacitors {ca 8 cb 2} -rows 2} $out] rc text files
@@ -131,6 +163,9 @@ foreach {name call pattern} {
     source-bus-low {pair t -source_bus 0.395}                   {source_bus = 0.395 is out of range; allowed 0.40 to 5.0 um}
     source-bus-high {mirror t -source_bus 5.005}                {source_bus = 5.005 is out of range; allowed 0.40 to 5.0 um}
     source-bus-text {mirror t -source_bus wide}                 {source_bus = wide is not a number}
+    shield-pair {pair t -shield 2}                              {shield = 2 is unknown; allowed: 0 or 1}
+    shield-mirror {mirror t -shield yes}                        {shield = yes is unknown; allowed: 0 or 1}
+    carray-mirror {carray t -mirror 2}                          {mirror = 2 is unknown; allowed: 0 or 1}
     mirror-half {mirror t -w 2.005}                             {w = 2.005 is off the 0.01 um grid}
     mirror-singles {mirror t -ratios {1 1}}                     {ratios = {1 1} at 1 fingers a unit in 1 rows has only single units}
     fingers-odd {pair t -fingers 3}                             {fingers = 3 is odd}

@@ -36,16 +36,16 @@ proc design_with {name key value} {
 test outlines-built {every group cell of the built amplifier and the drawn core have an outline, and every check passes} -body {
     lassign [outlines built $dict] rc output found
     list $rc [dict size $found] [dict exists $found kc_amp_core] [string match "*every check passes*" $output]
-} -result {0 18 1 1}
+} -result {0 19 1 1}
 
 # a second measurement: Magic's own box of the cell's paint, in um. The GDS adds the
 # thick-oxide layer 0.27 um about every hv device, so its outline may be up to 0.54 um larger
-test outlines-magic {the outlines of ccomp, nout and auxarray hold Magic's box, at most 0.6 um larger} -body {
+test outlines-magic {the outlines of ccompn, nout and auxarray hold Magic's box, at most 0.6 um larger} -body {
     global root
     lassign [outlines magic $dict] rc output found
     set box [file join [scratch outlines_magic_box] box.tcl]
     set lines {}
-    foreach cell {kc_amp_ccomp kc_amp_nout kc_amp_auxarray} {
+    foreach cell {kc_amp_ccompn kc_amp_nout kc_amp_auxarray} {
         lappend lines "load [file join $root build mag $cell.mag] -silent" "select top cell" "puts \"BOX $cell \[box width\] \[box height\]\""
     }
     lappend lines "quit -noprompt"
@@ -61,14 +61,14 @@ test outlines-magic {the outlines of ccomp, nout and auxarray hold Magic's box, 
     list $magic_rc [regexp -all -line {^BOX } $text] $bad
 } -result {0 3 {}}
 
-test outlines-wide {the groups off the axis beside ccomp make a core wider than 2:1, which fails} -body {
-    set bands {pmos {{auxarray balload balunit bias balpair auxpair ccomp cloop}} passives {{rcore}}}
+test outlines-wide {the groups off the axis beside rcomp make a core wider than 2:1, which fails} -body {
+    set bands {pmos {{auxarray balload balunit bias balpair auxpair ccompp ccompn cloop rcomp}} passives {{rcore}}}
     lassign [outlines wide [design_with wide bands $bands]] rc output
     list $rc [string match "*outlines: FAIL the stacked core of * um has a width to height ratio of *, outside 0.50 to 2.00*" $output]
 } -result {1 1}
 
 test outlines-bands {a band of one small group is far narrower than the others, which fails} -body {
-    set bands {pmos {{balload load balunit} {auxarray pout}} small {{rcomp}} passives {{ccomp} {cloop rcore}} nmos {{auxpair nout balpair} {sink} {bias inpair}}}
+    set bands {pmos {{balload load balunit} {auxarray pout}} small {{rcomp}} passives {{ccompp ccompn} {cloop rcore}} nmos {{auxpair nout balpair} {sink} {bias inpair}}}
     lassign [outlines bands [design_with bands bands $bands]] rc output
     list $rc [string match "*outlines: FAIL band small is * um wide*the narrowest must be at least 75 % of the widest*" $output]
 } -result {1 1}

@@ -34,7 +34,7 @@ proc copy_run {name {file ""} {map {}}} {
 test simulated-figures {the tt_27 rows, both bounds of each Monte Carlo row and the logs' figures are copied} -body {
     lassign [copy_run whole] rc output text
     list $rc [lrange [split [string trim $text] \n] 1 end]
-} -result {0 {{gain_db 59.8} {pm_deg 70.4} {iq_ua 94.9} {vocm_err_mv -2.31} {aux_pm_deg 87.9} {aux_pm_deg 77.1} {gbw_mhz 2.96} {thd_db -90.6} {slew_v_us 2.5} {noise_nv 64.3} {offset_mv -4.12} {offset_mv 4.52} {cmrr_mc_db 35.1} {cmrr_mc_db 89.7} {vddp_v 1.095e+00} {icm_ua 1.97e+01} {aux_dc_db 7.39e+00} {balance_dc_db 6.68e+01} {gain_unloaded_db 6.45e+01} {cmrr_db 7.21e+01} {cm_rejection_db 6.85e+01} {psrr_vdd_db 5.52e+01} {psrr_vss_db 6.03e+01} {vos_mv -1.25e-01} {cmrr_db_schematic 2.26e+02} {cm_rejection_db_schematic 1.95e+02} {psrr_vdd_db_schematic 2.41e+02} {psrr_vss_db_schematic 2.38e+02} {vos_mv_schematic 2.0e-03} {wiring_ff_xcore_x 5.00} {wiring_ff_xcore_xn 6.50} {wiring_ff_outp 11.50} {wiring_ff_outn 13.50} {wiring_ff_zp 750.00} {wiring_ff_zn 450.00} {wiring_ff_top 500.0} {wiring_ff_block 983.0}}}
+} -result {0 {{gain_db 59.8} {pm_deg 70.4} {iq_ua 94.9} {vocm_err_mv -2.31} {aux_pm_deg 87.9} {aux_pm_deg 77.1} {gbw_mhz 2.96} {thd_db -90.6} {slew_v_us 2.5} {noise_nv 64.3} {offset_mv -4.12} {offset_mv 4.52} {cmrr_mc_db 35.1} {cmrr_mc_db 89.7} {vddp_v 1.095e+00} {icm_ua 1.97e+01} {aux_dc_db 7.39e+00} {balance_dc_db 6.68e+01} {gain_unloaded_db 6.45e+01} {cmrr_db 7.21e+01} {cm_rejection_db 6.85e+01} {psrr_vdd_db 5.52e+01} {psrr_vss_db 6.03e+01} {vos_mv -1.25e-01} {vocm_err_mv_rc -1.32e+01} {vos_mv_rc -6.70e-02} {cmrr_db_schematic 2.26e+02} {cm_rejection_db_schematic 1.95e+02} {psrr_vdd_db_schematic 2.41e+02} {psrr_vss_db_schematic 2.38e+02} {vos_mv_schematic 2.0e-03} {wiring_ff_xcore_x 5.00} {wiring_ff_xcore_xn 6.50} {wiring_ff_outp 11.50} {wiring_ff_outn 13.50} {wiring_ff_zp 750.00} {wiring_ff_zn 450.00} {wiring_ff_top 500.0} {coupling_ff_kc_amp_core_x_xn 0.00} {coupling_ff_kc_amp_core_x_cxn 0.00} {coupling_ff_kc_amp_core_xn_cxp 0.00} {coupling_ff_kc_amp_core_cxp_cxn 0.00} {coupling_ff_kc_amp_core_x_ngn 0.00} {coupling_ff_kc_amp_core_xn_ngp 0.00} {coupling_ff_kc_amp_core_ngp_ngn 0.00} {coupling_ff_kc_amp_core_zp_zn 0.00} {coupling_ff_kc_amp_x_xn 2.00} {coupling_ff_kc_amp_x_cxn 0.00} {coupling_ff_kc_amp_xn_cxp 0.00} {coupling_ff_kc_amp_cxp_cxn 0.00} {coupling_ff_kc_amp_x_ngn 0.00} {coupling_ff_kc_amp_xn_ngp 0.00} {coupling_ff_kc_amp_ngp_ngn 0.00} {coupling_ff_kc_amp_zp_zn 250.00} {wiring_ff_block 983.0}}}
 
 test simulated-row-missing {a row with no value at tt_27 fails} -body {
     lassign [copy_run row spec/values.csv {"gain_db,tt_27,59.8" "gain_db,tt_0,59.8"}] rc output
@@ -69,6 +69,13 @@ test simulated-log-stb {a stb log without the loop gain at unity feedback fails}
 test simulated-schematic-missing {a missing schematic log fails} -body {
     lassign [copy_run schematic_missing figures/schematic/psrr/spec/psrr/tt_27/run.log delete] rc output
     list $rc [string match "*no file*psrr*run.log*" $output]
+} -result {1 1}
+
+# by hand: the block's netlist holds 2 fF from xcore_x to xcore_xn and 250 fF from zn
+# to zp, named the other way round; the core's holds no capacitor between such nets
+test simulated-rc-missing {a missing op log of the rc extraction fails} -body {
+    lassign [copy_run rc_missing figures/rc/op/spec/op/tt_27/run.log delete] rc output
+    list $rc [string match "*no file*rc*op*run.log*" $output]
 } -result {1 1}
 
 test simulated-nominal-missing {a missing nominal offset of the extraction fails} -body {

@@ -42,7 +42,7 @@ test sizing-dictionary {the dictionary names every group of the schematic with i
     package require kutro
     set design [kutro::read_design [file join $folder kc_amp.dict]]
     lsort [lmap {name cell} [dict get $design cells] {list $name [dict get $cell primitive]}]
-} -result {{kc_amp_auxarray mirror} {kc_amp_auxpair pair} {kc_amp_balload mirror} {kc_amp_balpair pair} {kc_amp_balunit mirror} {kc_amp_bias mirror} {kc_amp_ccomp carray} {kc_amp_cloop carray} {kc_amp_inpair pair} {kc_amp_load mirror} {kc_amp_nout mirror} {kc_amp_pout pair} {kc_amp_rcomp rarray} {kc_amp_rcore rarray} {kc_amp_rfeedback rarray} {kc_amp_rsense rarray} {kc_amp_sink mirror}}
+} -result {{kc_amp_auxarray mirror} {kc_amp_auxpair pair} {kc_amp_balload mirror} {kc_amp_balpair pair} {kc_amp_balunit mirror} {kc_amp_bias mirror} {kc_amp_ccompn carray} {kc_amp_ccompp carray} {kc_amp_cloop carray} {kc_amp_inpair pair} {kc_amp_load mirror} {kc_amp_nout mirror} {kc_amp_pout pair} {kc_amp_rcomp rarray} {kc_amp_rcore rarray} {kc_amp_rfeedback rarray} {kc_amp_rsense rarray} {kc_amp_sink mirror}}
 
 # options
 
@@ -188,14 +188,14 @@ test sizing-aux-inside {an auxiliary tail just over ICM / 10 at ff is sized} -bo
 
 # consistency of the choices
 
-test sizing-cc-ten {Cc of twenty units is drawn} -body {
-    lassign [sizing cc20 -set {cc_units 20}] rc output folder
-    list $rc [string match "*cca 20 ccb 20*" [slurp [file join $folder kc_amp.dict]]]
-} -result {0 1}
+test sizing-cc-forty {Cc of forty units a side is drawn in both arrays} -body {
+    lassign [sizing cc40 -set {cc_units 40}] rc output folder
+    list $rc [regexp -all {capacitors \{cc 40 cbat 8\}} [slurp [file join $folder kc_amp.dict]]]
+} -result {0 2}
 
-test sizing-cc-eleven {Cc of eleven units, no multiple of ten, stops the sizing} -body {
-    lassign [sizing cc11 -set {cc_units 11}] rc output
-    list $rc [string match "*Cc of 11 units is not a multiple of ten units*" $output]
+test sizing-cc-thirty {Cc of thirty units, no multiple of twenty, stops the sizing} -body {
+    lassign [sizing cc30 -set {cc_units 30}] rc output
+    list $rc [string match "*Cc of 30 units is not a multiple of twenty units*" $output]
 } -result {1 1}
 
 test sizing-r1-inside {R1 half a part per million off its units is drawn} -body {
@@ -214,9 +214,9 @@ test sizing-set-unknown {a choice that does not exist is refused} -body {
 
 # capacitor arrays in rows: at most 70 % of the unit places of one row
 
-test sizing-places-past {ccomp in two rows, 64 of 90 places, stops the sizing} -body {
+test sizing-places-past {each side's Cc and Cbat in two rows, 64 of 90 places, stops the sizing} -body {
     lassign [sizing places_past -set {ccomp_rows 2}] rc output
-    list $rc [string match "*kc_amp_ccomp in 2 rows takes 64 unit places, 71.1 % of the 90 of one row; at most 70 % is allowed*" $output]
+    list $rc [string match "*kc_amp_ccompp in 2 rows takes 64 unit places, 71.1 % of the 90 of one row; at most 70 % is allowed*" $output]
 } -result {1 1}
 
 test sizing-places-inside {cloop in four rows, 36 of 54 places, is drawn} -body {

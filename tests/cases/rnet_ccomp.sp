@@ -1,7 +1,10 @@
-* kc_amp_ccomp stand-in: ideal capacitors of the values its case sets, top plate first
-.subckt kc_amp_ccomp ccap ccan ccbp ccbn cbap cban cbbp cbbn b
-cca ccap ccan {cca}
-ccb ccbp ccbn {ccb}
-cba cbap cban {cba}
-cbb cbbp cbbn {cbb}
+* kc_amp_ccompp and kc_amp_ccompn stand-ins: ideal capacitors of the values its case
+* sets, top plate first
+.subckt kc_amp_ccompp ccp ccn cbatp cbatn b
+cca ccp ccn {cca}
+cba cbatp cbatn {cba}
+.ends
+.subckt kc_amp_ccompn ccp ccn cbatp cbatn b
+ccb ccp ccn {ccb}
+cbb cbatp cbatn {cbb}
 .ends

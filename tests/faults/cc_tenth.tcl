@@ -11,11 +11,11 @@ set lines {}
 foreach line [split [string trimright $text \n] \n] {
     if {[lindex $line 0] eq "cells"} {
         set cells [lindex $line 1]
-        set capacitors [dict get $cells kc_amp_ccomp capacitors]
-        foreach name {cca ccb} {
-            dict set capacitors $name [expr {[dict get $capacitors $name] / 10}]
+        foreach cell {kc_amp_ccompp kc_amp_ccompn} {
+            set capacitors [dict get $cells $cell capacitors]
+            dict set capacitors cc [expr {[dict get $capacitors cc] / 10}]
+            dict set cells $cell capacitors $capacitors
         }
-        dict set cells kc_amp_ccomp capacitors $capacitors
         set line [list cells $cells]
     } elseif {[lindex $line 0] eq "cc"} {
         set line [list cc [expr {[lindex $line 1] / 10.0}]]

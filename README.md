@@ -45,6 +45,7 @@ Options of `kutro::pair`:
 | -rows | 1 | 1 (ABBA) or 2 (cross-coupled) |
 | -ring | 0.40 | 0.40 to 5.0 um guard-ring width, in steps of 0.005 um |
 | -source_bus | 0.40 | 0.40 to 5.0 um width of the Metal2 source bus of each row, in steps of 0.005 um; the other buses are 0.40 um |
+| -shield | 0 | 0 or 1; with 1 a bus of the bulk net runs between any two signal buses of a row (between the two gate buses and between the two drain buses of a pair), so that the nets of the two sides of a differential pair do not run side by side |
 | -kit | ihp-sg13g2 | ihp-sg13g2 |
 | -out | build | output folder |
 
@@ -61,7 +62,7 @@ In two rows or more each cap_cmim unit has a partner of the same capacitor turne
 
 Options of `kutro::rarray` are -w (0.50 to 20 um) and -l (0.50 to 100 um) of the unit, each in steps of 0.01 um, -resistors as a list of name, series count and parallel count for 2 to 8 resistors (at most 256 units), -device (rppd), -ring, -kit and -out. The primitive cells hold the amplifier's set: R1 of two parallel units, R2 of two strings of ten, 20 R1 of ten and 10 R2 of fifty units in series. A resistor of two units keeps them beside the middle of the row, so that its port wiring stays short. Each unit is drawn by the kit's rppd generator with bar 0, and the build adds an EXTBlock (111/0) box over every rppd body to the GDS, which Magic leaves out and the kit's LVS needs.
 
-Options of `kutro::carray` are -w (2.30 to 30 um) and -l of the unit, each in steps of 0.01 um, -capacitors as a list of name and unit count for 2 to 4 capacitors (at most 64 units), -rows (1 to 8), -device (cap_cmim), -kit and -out. Top plates are joined by TopMetal2 tracks of 2 um at a 4 um pitch across each active row, so l must be at least 4 um per capacitor less 1.6 um. Bottom plates are joined by Metal4 tracks under each row. In two rows or more the rows' tracks of one capacitor run out of the ring, the top plates' to a TopMetal1 bar on the left and the bottom plates' to a Metal3 bar on the right, where NAMEp and NAMEn are labelled. kc_carray_s holds a capacitor of ten units and one of a single unit, a tenth of it. The units are drawn by the kit's cap_cmim generator, without the guard setting that would make them cap_rfcmim, and the top plate comes first in each device.
+Options of `kutro::carray` are -w (2.30 to 30 um) and -l of the unit, each in steps of 0.01 um, -capacitors as a list of name and unit count for 2 to 4 capacitors (at most 64 units), -rows (1 to 8), -mirror (0 or 1; 1 draws the mirror image about the cell's vertical middle, with the TopMetal1 bars on the right and the Metal3 bars on the left), -device (cap_cmim), -kit and -out. Top plates are joined by TopMetal2 tracks of 2 um at a 4 um pitch across each active row, so l must be at least 4 um per capacitor less 1.6 um. Bottom plates are joined by Metal4 tracks under each row. In two rows or more the rows' tracks of one capacitor run out of the ring, the top plates' to a TopMetal1 bar on the left and the bottom plates' to a Metal3 bar on the right, where NAMEp and NAMEn are labelled. kc_carray_s holds a capacitor of ten units and one of a single unit, a tenth of it. The units are drawn by the kit's cap_cmim generator, without the guard setting that would make them cap_rfcmim, and the top plate comes first in each device.
 
 Options of `kutro::ring` are -type (p or n), -width and -height of the inner box (1 to 500 um), -ring, -kit and -out. A parameter that is not a number, out of range or off its grid stops the generator with a message that names it and the allowed range, and nothing is written. A build also stops, and leaves no GDS, when Magic reports any problem while writing the GDS, such as a via with no room for its cut.
 
@@ -80,9 +81,9 @@ A wire of a block that places these cells may cross a cell only on a layer that 
 
 kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet. The top cell, the core and the network are drawn and signed off with drc, lvs and pex, and every bench runs on the extraction of the cell it holds: op, thd, cmrr, offset, threein, psrr, noise and gain on kc_amp, stb, aux and slew on kc_amp_core with kc_amp_rnet or the bench's own network, and rnet on kc_amp_rnet. All are extracted with wiring capacitance only (parasitics "c"), for the reason given in signoff/kc_amp.toml.
 
-`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccomp or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
+`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccompp, kc_amp_ccompn or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
 
-`make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccomp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows and kc_amp_ccomp and kc_amp_cloop in four, so that the core's bands are of similar width.
+`make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccompp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows and the capacitor arrays in four, so that the core's bands are of similar width. The groups that hold the nets of both sides (inpair, load, pout, nout and auxarray) are drawn with shields.
 
 | pin | kc_amp | kc_amp_core | kc_amp_rnet | function |
 |---|---|---|---|---|
@@ -114,7 +115,7 @@ kc_amp_rnet is drawn by `kutro::amp_rnet` (lib/amp.tcl) from its two arrays, eac
 
 Its GDS depends in the Makefile on every group cell, and the build copies the EXTBlock boxes of the rppd arrays into their structures, as for the network. `make picture` draws build/picture/kc_amp_core.pnm with Magic's `plot pnm` under a virtual display (Magic plots in colour only on a display) and converts it to docs/kc_amp_core.png with netpbm's pnmtopng; it needs xvfb-run and pnmtopng (Debian's xvfb and netpbm).
 
-The capacitors and the core's own resistors (RCM, Rlarge, Rc, the VDDP resistor and Rz) stay with the core, in the arrays kc_amp_rcore, kc_amp_rcomp, kc_amp_ccomp and kc_amp_cloop. The slew bench replaces kc_amp_rnet by its own gain-1 network (design review, DR7), so the core must keep its compensation and its local loops' parts; placed with the core's transistors, these arrays also keep the wires to X, the outputs and the gate lines short, off the top cell. Each is a cell of its own in signoff/kc_amp.toml, with drc, lvs and pex, and each matched pair in it (RCM, Rlarge, Rc, Cc and Cbat) is common-centroid. The rppd lengths come from the kit's model: 260 Ohm a square over w + 0.012 um and 35 Ohm um of head resistance at each end, so that arrays of different unit widths keep their ratios.
+The capacitors and the core's own resistors (RCM, Rlarge, Rc, the VDDP resistor and Rz) stay with the core, in the arrays kc_amp_rcore, kc_amp_rcomp, kc_amp_ccompp, kc_amp_ccompn and kc_amp_cloop. Each side's Cc (20 units of 0.175 pF) and Cbat (8 units) stand in an array of their own, kc_amp_ccompp for outp's side and kc_amp_ccompn for outn's, drawn with `-mirror 1` so that the two are mirror images about the core's axis; they share a line of the passives band 20 um apart, twice the usual gap, so that the inner trunks and a shield run between them. A vss track 1 um wide runs down the axis of the passives band from the vss strap to 2 um below the vdd strap, between the inner trunks of each pair where no strap does, and over the line of the two arrays it rises to metal4 as a shield between them (fourth review, FR1 and FR7). `make check-coupling` (checks/coupling.tcl) reads the extracted kc_amp_core and kc_amp of the last sign-off run and fails where the capacitance between two opposite nets among X, CX, NG and Z (x and xn, x and cxn, xn and cxp, cxp and cxn, x and ngn, xn and ngp, ngp and ngn, zp and zn) is above 20 fF; the sizing report lists each. The slew bench replaces kc_amp_rnet by its own gain-1 network (design review, DR7), so the core must keep its compensation and its local loops' parts; placed with the core's transistors, these arrays also keep the wires to X, the outputs and the gate lines short, off the top cell. Each is a cell of its own in signoff/kc_amp.toml, with drc, lvs and pex, and each matched pair in it (RCM, Rlarge, Rc, Cc and Cbat) is common-centroid. The rppd lengths come from the kit's model: 260 Ohm a square over w + 0.012 um and 35 Ohm um of head resistance at each end, so that arrays of different unit widths keep their ratios.
 
 The bench benches/rnet.sp holds every terminal of the extracted network at one voltage, steps one node at a time by 10 mV, and takes each resistor from the current at its far end; the core's pairs take 10 mV each, and the capacitor pairs 1 V at 1 MHz on their top plates. It prints the error of R2/R1 on each side against 10, of R1 and of 20 R1 across the sides, of each 10 R2 against ten R2, and of each pair, and err_pct, the largest, which the project's own row rnet_err_pct holds to 1 % at every corner.
 
@@ -182,9 +183,10 @@ The xschem symbol has the pins of the kc_amp subcircuit in order and netlists as
 | `make check-protection` | every pair, mirror and rppd array, the amplifier's among them and those placed in kc_amp_core, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |
-| `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccomp and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
+| `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccompp, kc_amp_ccompn and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing); .ci/run prints its own wall and CPU time at the end |
-| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27 and the offset bench's nominal sample on the extraction into build/figures |
+| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml) into build/figures |
+| `make check-coupling` | the capacitance between each pair of opposite nets of the core in the extracted kc_amp_core and kc_amp of the last sign-off run, at most 20 fF |
 | `make check-datasheet` | the committed datasheet and its plots against those made from the sign-off run just done and from `make figures` |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.

@@ -20,7 +20,7 @@ The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main ampli
 | auxiliary pair imbalance | -14.4 % | Q unit current against half the tail |
 | output stages | 15.00 uA each | 3 times the load current, both devices |
 | Rvddp, RCM, Rlarge, Rc, Rz | 200 kOhm, 500 kOhm, 500 kOhm, 15.0 kOhm, 400 kOhm | |
-| Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 2.80 pF | 10, 4, 12 and 8 units of 0.35 pF |
+| Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 2.80 pF | 20 and 8 units of 0.175 pF a side, 12 and 8 units of 0.35 pF |
 
 ## Devices
 
@@ -28,19 +28,19 @@ Each group is sized at tt_27 for its gm/id from the table, at its length, and dr
 
 | group | cell | device | fingers x w / l (um) | rows | outline (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 12.38 / 4 | 1 | 55.6 x 20.7 | 1.250 | 14.7 | 0.639 | 0.137 |
+| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 12.38 / 4 | 1 | 55.6 x 22.1 | 1.250 | 14.7 | 0.639 | 0.137 |
 | bias | kc_amp_bias (mirror 10:20:8:1:1:4) | sg13_hv_nmos | 44 x 1.54 / 4 | 2 | 144.2 x 22.0 | 0.500 | 9.9 | 0.736 | 0.181 |
-| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 2 | 58.4 x 24.5 | 0.500 | 11.9 | 0.759 | 0.142 |
-| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 2 | 119.3 x 24.5 | 0.500 | 11.9 | 0.759 | 0.142 |
-| nout | kc_amp_nout (mirror 30:30:4) | sg13_hv_nmos | 64 x 1.54 / 4 | 2 | 196.4 x 21.8 | 0.500 | 9.9 | 0.736 | 0.181 |
-| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 1 | 133.1 x 28.9 | 1.925 | 10.0 | 0.808 | 0.159 |
+| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 2 | 58.4 x 27.3 | 0.500 | 11.9 | 0.759 | 0.142 |
+| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 2 | 119.3 x 27.3 | 0.500 | 11.9 | 0.759 | 0.142 |
+| nout | kc_amp_nout (mirror 30:30:4) | sg13_hv_nmos | 64 x 1.54 / 4 | 2 | 196.4 x 27.4 | 0.500 | 9.9 | 0.736 | 0.181 |
+| auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 1 | 133.1 x 31.0 | 1.925 | 10.0 | 0.808 | 0.159 |
 | auxpair | kc_amp_auxpair (pair) | sg13_hv_nmos | 8 x 2.87 / 4 | 1 | 55.6 x 11.2 | 0.563 | 11.9 | 0.689 | 0.158 |
 | balpair | kc_amp_balpair (pair) | sg13_hv_nmos | 4 x 3.43 / 4 | 1 | 34.1 x 11.8 | 0.125 | 19.5 | 0.580 | 0.118 |
 | balload | kc_amp_balload (mirror 2:2) | sg13_hv_pmos | 4 x 13.08 / 4 | 1 | 36.2 x 21.6 | 0.125 | 19.8 | 0.643 | 0.110 |
 | balunit | kc_amp_balunit (mirror 2:2) | sg13_hv_pmos | 4 x 9.16 / 4 | 1 | 36.2 x 17.6 | 0.088 | 19.8 | 0.643 | 0.110 |
 | sink | kc_amp_sink (mirror 1:10:10) | sg13_hv_nmos | 21 x 1.10 / 8 | 1 | 217.6 x 9.4 | 0.175 | 9.9 | 0.728 | 0.181 |
 
-The NMOS outputs and the 4 bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo. The groups whose sources set the output current (load, pout, nout) draw their source bus 1.0 um wide, against 0.4 um for the others (design review, TR6).
+The NMOS outputs and the 4 bias devices that copy their current (output bias) share kc_amp_nout, each on a gate of its own: outp and outn on ngp and ngn, the copy diode-connected on vbo. The groups whose sources set the output current (load, pout, nout) draw their source bus 1.0 um wide, against 0.4 um for the others (design review, TR6). The groups that hold the nets of both sides (inpair, load, pout, nout, auxarray) draw a bus of their bulk between any two signal buses of a row, so that no net of one side runs beside one of the other (fourth review, FR1).
 
 | array | unit | resistors or capacitors (series, parallel units) | rows | outline (um) |
 |---|---|---|---|---|
@@ -48,28 +48,30 @@ The NMOS outputs and the 4 bias devices that copy their current (output bias) sh
 | kc_amp_rsense | rppd 0.5 x 98.19 um, 50.0 kOhm | rsp 8 1 rsn 8 1 rsq 40 1 rsb 40 1 | 1 | 129.9 x 108.8 |
 | kc_amp_rcore | rppd 0.5 x 48.96 um, 25.0 kOhm | rcma 20 1 rcmb 20 1 rlga 20 1 rlgb 20 1 rvddp 8 1 rz 16 1 | 1 | 140.3 x 62.4 |
 | kc_amp_rcomp | rppd 2.0 x 57.77 um, 7.5 kOhm | rca 2 1 rcb 2 1 | 1 | 19.3 x 64.9 |
-| kc_amp_ccomp | cap_cmim 15.22 x 15.22 um, 0.350 pF | cca 10 ccb 10 cba 4 cbb 4 | 4 | 175.3 x 103.5 |
+| kc_amp_ccompp | cap_cmim 10.75 x 10.75 um, 0.175 pF | cc 20 cbat 8 | 4 | 125.5 x 76.7 |
+| kc_amp_ccompn | cap_cmim 10.75 x 10.75 um, 0.175 pF | cc 20 cbat 8 | 4 | 125.5 x 76.7 |
 | kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 8 | 4 | 130.9 x 103.5 |
 
 ## Floorplan
 
-The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. The groups that hold both sides (inpair, load, pout, nout, sink, ccomp, rcomp, rcore) stand on the core's vertical axis, one a line, and the other groups of a line stand beside them, in the order listed from left to right. A channel of 10 um for the core's wiring lies between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1.
+The core is stacked from three bands, PMOS under the vdd rail, the passives, and NMOS over the vss rail. The groups that hold both sides (inpair, load, pout, nout, sink, rcomp, rcore) stand on the core's vertical axis, one a line, and the other groups of a line stand beside them, in the order listed from left to right. A channel of 10 um for the core's wiring lies between any two groups, lines or bands. The outlines are those of the last build (sizing/kc_amp-outlines.txt, written by sizing/outlines.tcl), and `make check-outlines` holds the stacked core between 1:2 and 2:1, the narrowest band to at least 75 % of the widest, and each capacitor array between 1:3 and 3:1.
 
 | band | lines of groups, left to right | width x height (um) |
 |---|---|---|
-| pmos | balload, load, balunit; auxarray, pout | 405.4 x 63.4 |
-| passives | ccomp; rcomp; cloop, rcore | 422.1 x 292.0 |
-| nmos | auxpair, nout, balpair; sink; bias, inpair | 364.0 x 73.2 |
+| pmos | balload, load, balunit; auxarray, pout | 405.4 x 68.2 |
+| passives | ccompp, ccompn; rcomp; cloop, rcore | 422.1 x 265.1 |
+| nmos | auxpair, nout, balpair; sink; bias, inpair | 364.0 x 78.9 |
 
-The stacked core is 422.1 x 448.5 um, a width to height ratio of 0.94, and the narrowest band is 86 % of the widest.
+The stacked core is 422.1 x 432.3 um, a width to height ratio of 0.98, and the narrowest band is 86 % of the widest.
 
-The drawn core, kc_amp_core, is 452.0 x 501.1 um (226505 um2, a width to height ratio of 0.90), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
+The drawn core, kc_amp_core, is 452.0 x 486.3 um (219816 um2, a width to height ratio of 0.93), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
 
 ![kc_amp_core: the PMOS band under the vdd rail at the top, the passives, and the NMOS band over the vss rail at the bottom; the wide straps and the inner trunks of x, cx and ng run down the vertical axis](kc_amp_core.png)
 
 | capacitor array | rows | unit places with the ring | in one row | share |
 |---|---|---|---|---|
-| kc_amp_ccomp | 4 | 54 | 90 | 60 % |
+| kc_amp_ccompp | 4 | 54 | 90 | 60 % |
+| kc_amp_ccompn | 4 | 54 | 90 | 60 % |
 | kc_amp_cloop | 4 | 42 | 66 | 64 % |
 
 ## VDDP window
@@ -106,13 +108,13 @@ Branches at ff_0, where rppd is 10 % low and ICM is greatest, and the sum at tt_
 | bias input | 5.00 | 5.00 |
 | vddp divider | 2.00 | 2.00 |
 | first stage | 10.00 | 10.00 |
-| output bias copy | 2.00 | 2.00 |
+| output bias copy | 0.00 | 0.00 |
 | output stages | 30.00 | 30.00 |
 | auxiliary array, 2.2 ICM | 52.43 | 42.35 |
 | auxiliary amplifier, less its diode unit | 2.12 | 2.58 |
 | balance ota | 0.50 | 0.50 |
 | balance units | 0.43 | 0.35 |
-| total, against the row's 150 uA | 104.48 | 94.78 |
+| total, against the row's 150 uA | 102.48 | 94.78 |
 
 ## Output common mode
 
@@ -138,9 +140,9 @@ One sigma, referred to the input, at tt_27, from the mismatch coefficients of th
 | R1, e (VDDP - VCMinp) | 154 | 0.42 |
 | sum, and 3 sigma against the row's 10 mV | | 1.34, 4.02 |
 
-The offset bench reads -3.35, 3.65 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
+The offset bench reads -4.15, 4.13 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 34.9, 88.9 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 32.0, 92.2 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
 
 ## Loops
 
@@ -154,20 +156,20 @@ Each local loop has one high-impedance node. In the auxiliary loop the gate line
 
 ## Prediction and simulation at tt_27
 
-The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run (643 fF, their mean) added to the gate capacitance at X (1012 fF), which lowers the second and third poles; without it the model gives 67 deg.
+The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run (498 fF, their mean) added to the gate capacitance at X (1012 fF), which lowers the second and third poles; without it the model gives 67 deg.
 
 | figure | predicted | simulated |
 |---|---|---|
 | supply current (uA) | 94.78 | 94.9 |
-| output common mode less vcm (mV) | 0 | -2.31 |
+| output common mode less vcm (mV) | 0 | -2.32 |
 | VDDP (V) | 1.100 | 1.095 |
 | ICM (uA) | 19.25 | 19.7 |
 | open-loop gain in the gain-10 network (dB) | 60.0 | 59.8 |
 | DC loop gain at unity feedback (dB) | 65.2 | 64.5 |
-| phase margin (deg) | 53 | 53 |
-| unity-gain frequency (MHz) | 3.35 | 2.63 |
+| phase margin (deg) | 56 | 65.3 |
+| unity-gain frequency (MHz) | 3.35 | 2.74 |
 | local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |
-| local loop margins, auxiliary and balance (deg) | 78, 106 | 88, 80.8 |
+| local loop margins, auxiliary and balance (deg) | 78, 106 | 88.1, 80.9 |
 
 ## Layout against schematic at tt_27
 
@@ -175,20 +177,40 @@ Without mismatch the schematic is symmetric, so its common-mode and supply rejec
 
 | figure | schematic | extracted |
 |---|---|---|
-| CMRR at 1 kHz (dB) | 220.8 | 139.2 |
-| common-mode rejection of the three-input run (dB) | 156.6 | 74.3 |
-| PSRR from vdd (dB) | 175.5 | 118.2 |
-| PSRR from vss (dB) | 193.7 | 105.4 |
-| offset of the nominal sample (mV) | -1.5e-07 | 2.6e-09 |
+| CMRR at 1 kHz (dB) | 211.3 | 129.0 |
+| common-mode rejection of the three-input run (dB) | 162.6 | 84.0 |
+| PSRR from vdd (dB) | 200.8 | 123.0 |
+| PSRR from vss (dB) | 181.5 | 125.2 |
+| offset of the nominal sample (mV) | -5.8e-07 | -8.9e-10 |
 
 Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):
 
 | net pair | capacitance (fF) |
 |---|---|
-| X, X' | 653.6, 631.5 |
-| outp, outn | 513.7, 505.9 |
-| Z, Z' | 249.5, 280.2 |
-| left out by the loop benches | 290.7 of 8725.5 |
+| X, X' | 478.5, 517.5 |
+| outp, outn | 512.8, 511.8 |
+| Z, Z' | 248.7, 279.1 |
+| left out by the loop benches | 292.6 of 8879.3 |
+
+Capacitance between each pair of opposite nets, in the extracted core and in the extracted block, as `make check-coupling` reads it and holds it to at most 20 fF (fourth review, FR1). Each side's Cc and Cbat stand in an array of their own, the two arrays mirror images about the axis with a vss track between them that rises to metal4 over their line, and the groups that hold both sides draw a bus of their bulk between any two signal buses.
+
+| nets | core (fF) | block (fF) |
+|---|---|---|
+| x, xn | 14.43 | 14.43 |
+| x, cxn | 0.00 | 0.00 |
+| xn, cxp | 0.45 | 0.45 |
+| cxp, cxn | 0.18 | 0.18 |
+| x, ngn | 0.18 | 0.18 |
+| xn, ngp | 0.64 | 0.64 |
+| ngp, ngn | 10.83 | 10.83 |
+| zp, zn | 2.35 | 3.17 |
+
+With wire resistance (an extraction with rc parasitics, from `make figures`) the layout's IR drops reach DC, which the sign-off's extraction with capacitance only cannot show (fourth review, FR2):
+
+| figure at tt_27 | extraction with c | extraction with rc |
+|---|---|---|
+| output common mode less vcm (mV) | -2.32 | -13.23 |
+| offset of the nominal sample (mV) | -8.9e-10 | -0.067 |
 
 ## Figures of merit
 
@@ -197,8 +219,8 @@ Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW 
 | figure | kc_amp | level-shifting paper, Table 2 |
 |---|---|---|
 | power (uW) | 142.3 | 24.8 |
-| GBW (MHz) | 2.63 | 16.1 |
-| slew rate (V/us) | 2.5 | 8.4 |
+| GBW (MHz) | 2.74 | 16.1 |
+| slew rate (V/us) | 2.42 | 8.4 |
 | load (pF) | 10 | 10 |
-| FOMSS (MHz pF / uW) | 0.18 | 6.49 |
-| FOMLS (V/us pF / uW) | 0.18 | 3.39 |
+| FOMSS (MHz pF / uW) | 0.19 | 6.49 |
+| FOMLS (V/us pF / uW) | 0.17 | 3.39 |

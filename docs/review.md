@@ -44,3 +44,13 @@ The third review read the plan for the core's and the top cell's layout against 
 | TR4 | the core's wires cross the group cells' own metal | each group cell's metal kept as an obstruction, and drc and lvs of kc_amp_core | closed for the core: `kutro::amp_core` taps each pin on metal3 only where the cell leaves metal3 free (no slot within 0.55 um of the cell's own metal3), runs lanes on metal4 only in the channels between lines, and the README lists the layers each primitive leaves free; signoff's drc and lvs pass kc_amp_core. The top cell adds only metal3 columns in the channels beside its cells and metal4 lanes between them, and signoff's drc and lvs pass kc_amp |
 | TR5 | the core's layout generator takes the netlist writer's name | distinct names, and `make` from a clean clone | closed: `kutro::amp_core_subckt` lists the core's instances for the netlist writer and `kutro::amp_core` (lib/core.tcl) draws the core; `.ci/run` runs `make` on a clean clone |
 | TR6 | the output common mode follows the source potentials of pairs in different cells | vocm_err_mv and vocm_err_mc_mv after extraction with rc parasitics | open: the sources of load and pout share one 3 um metal3 strap to the vdd rail, and nout holds the output bias copy on its own source bus and shares a strap to the vss rail with sink; the strap takes every row's source bus of a two-row group, and load, pout and nout draw their source bus 1.0 um wide. One operating point at tt_27 of kc_amp_core extracted with rc parasitics (through `signoff sim` with a deck and a configuration that are not kept in the project) read the sources of load and pout within 0.081 mV of each other, and those of the output bias copy and nout within 0.090 mV; with one tap a cell and 0.4 um buses the same run had read 0.41 mV and 0.58 mV. With the top cell drawn, vocm_err_mv and vocm_err_mc_mv are held on its extraction with wiring capacitance only (parasitics "c"), which sees no drop; one operating point at tt_27 of kc_amp extracted with rc parasitics (`signoff sim` of the op bench with a copy of signoff/kc_amp.toml, not kept) read vocm_err_mv at -14.0 mV against -2.3 mV with c, within the limit of 100 mV. rc stays out of the sign-off for CI's budget, with the reason in signoff/kc_amp.toml, so the case stays open for vocm_err_mc_mv with rc |
+
+## Fourth review
+
+The fourth review read the extracted amplifier against its schematic and the plan of the second release. FR1, FR2 and FR7 concern the core's layout and are closed here; FR3 to FR6 belong to the second release's blocks, which are not built yet.
+
+| id | finding | closed by | state |
+|---|---|---|---|
+| FR1 | the two sides of the amplifier couple inside kc_amp_ccomp and along the core, and cost 11 deg of phase margin | each side's Cc and Cbat in an array of its own with a shield between, `make check-coupling` at 20 fF, the margin at every corner | closed: kc_amp_ccompp and kc_amp_ccompn are mirror images 20 um apart with a vss track down the axis between them (metal4 over their line, metal3 through the passives band), and the groups that hold both sides (inpair, load, pout, nout, auxarray) draw a bulk bus between any two signal buses; `make check-coupling` reads at most 14.4 fF (x to xn) in the extracted core and block, against 265.3 fF before. On the netlist of the landed main the same check read the figures of the review (x to xn 265.3 fF, cxp to cxn 138.7 fF, ngp to ngn 121.2 fF), and a Magic extraction of the group cells alone put 67 fF of x to xn in pout, load and inpair, 64 fF of ngp to ngn in nout and 29 fF of zp to zn in auxarray and inpair, which the shields remove. The least phase margin of the sign-off run is 58.1 deg at ff_100, against 47.9 deg before |
+| FR2 | the sign-off's extraction has no wire resistance, so it cannot see the layout's DC imbalance | op and offset at tt_27 on an rc extraction in `make figures`, reported beside the c figures | closed: signoff/kc_amp.toml takes its extraction from the [vars] entry extraction, and `make figures` runs op and offset at tt_27 with `-D extraction=rc`; the sizing report gives vocm_err_mv of -13.2 mV on rc against -2.3 mV on c, and a nominal offset of -0.067 mV on rc, and `make check-report` holds both |
+| FR7 | a tenth of Cc cannot be drawn in each side's own array | Cc of 20 units a side, so its tenth is 2 units, and cc_tenth still fails spec:pm_deg | closed: Cc is 20 units of 0.175 pF a side and Cbat 8, the sizing stops where Cc is no multiple of twenty units (tests/sizing.test), and cc_tenth cuts each side's Cc to 2 units and is caught by spec:pm_deg (8.5 deg to 11.2 deg over the 15 corners) |
