@@ -33,9 +33,17 @@ build/sizing/kc_amp.dict build/sizing/kc_amp.mk &: $(SIZING)
 sweep:
 	tclsh sizing/sweep.tcl
 
-# Magic plots in colour only on a display, so it runs under a virtual one
+# Magic plots in colour only on a display, so it runs under a virtual one. Xvfb names
+# its display on a pipe once it is ready (-displayfd), which xvfb-run does not wait
+# for reliably: its signal can come before it waits, and then it waits for ever
 picture: build/gds/kc_amp_core.gds build/gds/kc_amp.gds
-	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) cells/picture.tcl < /dev/null > build/log/picture.txt 2>&1 || (cat build/log/picture.txt; exit 1)
+	@mkdir -p build/log build/picture
+	@rm -f build/picture/display && mkfifo build/picture/display
+	@Xvfb -displayfd 3 -screen 0 640x480x8 -nolisten tcp 3>build/picture/display > build/log/xvfb.txt 2>&1 & server=$$!; \
+	    read display < build/picture/display; rm -f build/picture/display; \
+	    if [ -z "$$display" ]; then cat build/log/xvfb.txt; echo "picture: Xvfb named no display"; exit 1; fi; \
+	    DISPLAY=:$$display $(subst -dnull,-d XR,$(MAGIC)) cells/picture.tcl < /dev/null > build/log/picture.txt 2>&1; rc=$$?; \
+	    kill $$server; [ $$rc -eq 0 ] || { cat build/log/picture.txt; exit 1; }
 	pnmtopng build/picture/kc_amp_core.pnm > docs/kc_amp_core.png
 	pnmtopng build/picture/kc_amp.pnm > docs/kc_amp.png
 

@@ -59,16 +59,15 @@ set output_ratio 3
 set output_fingers [expr {$output_ratio * $load_fingers}]
 
 # passives
-set cap_unit 0.35e-12
-set cc_unit 0.175e-12
+set small_unit 0.175e-12
 set cap_area 1.5e-15
 set cap_edge 40e-18
 set cc_units 20
 set cbat_units 8
-set cq_units 12
-set cm_units 8
+set cq_units 24
+set cm_units 16
 set ccomp_rows 4
-set cloop_rows 4
+set cloop_rows 6
 set rcm 500e3
 set rlarge 500e3
 set rc [expr {2 * 7.5e3}]
@@ -251,8 +250,7 @@ proc cap_square {unit} {
     global cap_area cap_edge
     expr {round((-4 * $cap_edge + sqrt(16 * $cap_edge ** 2 + 4 * $cap_area * $unit)) / (2 * $cap_area) * 100) / 100.0}
 }
-set cap_side [cap_square $cap_unit]
-set cc_side [cap_square $cc_unit]
+set small_side [cap_square $small_unit]
 
 set rarrays [dict create \
     rfeedback [dict create unit 10e3 w 2.0 resistors [list rinp 2 1 rinn 2 1 rfbp 20 1 rfbn 20 1]] \
@@ -265,9 +263,9 @@ dict for {name array} $rarrays {
 # each side's Cc and Cbat in an array of its own, the right-hand one the mirror image
 # of the left, so that no track or plate of one side runs beside one of the other
 set carrays [dict create \
-    ccompp [dict create w $cc_side l $cc_side rows $ccomp_rows capacitors [list cc $cc_units cbat $cbat_units]] \
-    ccompn [dict create w $cc_side l $cc_side rows $ccomp_rows capacitors [list cc $cc_units cbat $cbat_units] mirror 1] \
-    cloop [dict create w $cap_side l $cap_side rows $cloop_rows capacitors [list cq $cq_units cm $cm_units]]]
+    ccompp [dict create w $small_side l $small_side rows $ccomp_rows capacitors [list cc $cc_units cbat $cbat_units]] \
+    ccompn [dict create w $small_side l $small_side rows $ccomp_rows capacitors [list cc $cc_units cbat $cbat_units] mirror 1] \
+    cloop [dict create w $small_side l $small_side rows $cloop_rows capacitors [list cq $cq_units cm $cm_units]]]
 
 proc drawn {array resistor} {
     global rarrays
@@ -314,10 +312,10 @@ proc degrees {ratio} {
 }
 
 set pi [expr {acos(-1)}]
-set cc [expr {$cc_units * $cc_unit}]
-set cbat [expr {$cbat_units * $cc_unit}]
-set cq [expr {$cq_units * $cap_unit}]
-set cm [expr {$cm_units * $cap_unit}]
+set cc [expr {$cc_units * $small_unit}]
+set cbat [expr {$cbat_units * $small_unit}]
+set cq [expr {$cq_units * $small_unit}]
+set cm [expr {$cm_units * $small_unit}]
 
 # main amplifier at unity feedback: the outputs see 21 R1 towards q at low frequency
 set gm1 [gm inpair]
@@ -597,7 +595,7 @@ line "| tail, auxiliary and balance tails | [microamps $tail] uA, [microamps $au
 line "| auxiliary pair imbalance | [f %.1f [expr {100 * $delta_aux}]] % | Q unit current against half the tail |"
 line "| output stages | [microamps [expr {$output_ratio * $tail / 2}]] uA each | [f %d $output_ratio] times the load current, both devices |"
 line "| Rvddp, RCM, Rlarge, Rc, Rz | [f %.0f [expr {$rvddp / 1e3}]] kOhm, [f %.0f [expr {$rcm / 1e3}]] kOhm, [f %.0f [expr {$rlarge / 1e3}]] kOhm, [f %.1f [expr {$rc / 1e3}]] kOhm, [f %.0f [expr {$rz / 1e3}]] kOhm | |"
-line "| Cc, Cbat, CQ, Cm | [f %.2f [expr {$cc * 1e12}]] pF, [f %.2f [expr {$cbat * 1e12}]] pF, [f %.2f [expr {$cq * 1e12}]] pF, [f %.2f [expr {$cm * 1e12}]] pF | [f %d $cc_units] and [f %d $cbat_units] units of [f %.3f [expr {$cc_unit * 1e12}]] pF a side, [f %d $cq_units] and [f %d $cm_units] units of [f %.2f [expr {$cap_unit * 1e12}]] pF |"
+line "| Cc, Cbat, CQ, Cm | [f %.2f [expr {$cc * 1e12}]] pF, [f %.2f [expr {$cbat * 1e12}]] pF, [f %.2f [expr {$cq * 1e12}]] pF, [f %.2f [expr {$cm * 1e12}]] pF | [f %d $cc_units] and [f %d $cbat_units] units a side, [f %d $cq_units] and [f %d $cm_units] units, each of [f %.3f [expr {$small_unit * 1e12}]] pF |"
 line
 line "## Devices"
 line
@@ -619,8 +617,7 @@ dict for {name array} $rarrays {
     line "| kc_amp_$name | rppd [dict get $array w] x [dict get $array l] um, [f %.1f [expr {[dict get $array unit] / 1e3}]] kOhm | [dict get $array resistors] | 1 | [outline $name] |"
 }
 dict for {name array} $carrays {
-    set unit [expr {[string match ccomp* $name] ? $cc_unit : $cap_unit}]
-    line "| kc_amp_$name | cap_cmim [dict get $array w] x [dict get $array l] um, [f %.3f [expr {$unit * 1e12}]] pF | [dict get $array capacitors] | [dict get $array rows] | [outline $name] |"
+    line "| kc_amp_$name | cap_cmim [dict get $array w] x [dict get $array l] um, [f %.3f [expr {$small_unit * 1e12}]] pF | [dict get $array capacitors] | [dict get $array rows] | [outline $name] |"
 }
 line
 line "## Floorplan"

@@ -219,7 +219,7 @@ test sizing-places-past {each side's Cc and Cbat in two rows, 64 of 90 places, s
     list $rc [string match "*kc_amp_ccompp in 2 rows takes 64 unit places, 71.1 % of the 90 of one row; at most 70 % is allowed*" $output]
 } -result {1 1}
 
-test sizing-places-inside {cloop in four rows, 36 of 54 places, is drawn} -body {
+test sizing-places-inside {cloop in four rows, 72 of 126 places, is drawn} -body {
     lassign [sizing places_inside -set {ccomp_rows 4 cloop_rows 4}] rc output folder
     list $rc [string match "*kc_amp_cloop * rows 4 capacitors*" [slurp [file join $folder kc_amp.dict]]]
 } -result {0 1}

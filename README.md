@@ -83,7 +83,7 @@ kc_amp is the fully differential class-AB amplifier of the level-shifting paper 
 
 `make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccompp, kc_amp_ccompn or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
 
-`make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccompp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows and the capacitor arrays in four, so that the core's bands are of similar width. The groups that hold the nets of both sides (inpair, load, pout, nout and auxarray) are drawn with shields.
+`make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccompp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows, kc_amp_ccompp and kc_amp_ccompn in four and kc_amp_cloop in six, so that the core's bands are of similar width. The groups that hold the nets of both sides (inpair, load, pout, nout and auxarray) are drawn with shields.
 
 | pin | kc_amp | kc_amp_core | kc_amp_rnet | function |
 |---|---|---|---|---|
@@ -113,7 +113,7 @@ kc_amp_rnet is drawn by `kutro::amp_rnet` (lib/amp.tcl) from its two arrays, eac
 - The sources and rings on vdd of the PMOS groups on the axis (load and pout) reach the vdd rail on one metal3 strap 3 um wide down the axis of their band, and those on vss of the NMOS groups on the axis (nout with its output bias copy, sink and the input pair's ring) the vss rail on another, so that each pair of sources that sets the output current sits on one strap. The strap takes every row's source bus of a two-row group at the axis, and load, pout and nout draw their source bus 1.0 um wide, so that the drop along a row stays small (design review, TR6).
 - Every port is labelled on its trunk, vdd and vss on their rails at the axis, where their straps leave, and the inner nets x, xn, tail, vddp and cm are labelled on their trunks, so benches can probe them on the extraction.
 
-Its GDS depends in the Makefile on every group cell, and the build copies the EXTBlock boxes of the rppd arrays into their structures, as for the network. `make picture` draws build/picture/kc_amp_core.pnm with Magic's `plot pnm` under a virtual display (Magic plots in colour only on a display) and converts it to docs/kc_amp_core.png with netpbm's pnmtopng; it needs xvfb-run and pnmtopng (Debian's xvfb and netpbm).
+Its GDS depends in the Makefile on every group cell, and the build copies the EXTBlock boxes of the rppd arrays into their structures, as for the network. `make picture` draws build/picture/kc_amp_core.pnm and build/picture/kc_amp.pnm with Magic's `plot pnm` under a virtual display (Magic plots in colour only on a display) and converts them to docs/kc_amp_core.png and docs/kc_amp.png with netpbm's pnmtopng; it needs Xvfb and pnmtopng (Debian's xvfb and netpbm). The recipe starts Xvfb itself and waits for the display that Xvfb names on a pipe once it is ready (-displayfd), because xvfb-run can miss Xvfb's ready signal and then waits for ever: a clean-clone run of .ci/run stood still in `make picture` for 18 minutes on a loaded machine, with Xvfb up and Magic never started. Plotting kc_amp_core alone took 139 s of one core in a one-off run.
 
 The capacitors and the core's own resistors (RCM, Rlarge, Rc, the VDDP resistor and Rz) stay with the core, in the arrays kc_amp_rcore, kc_amp_rcomp, kc_amp_ccompp, kc_amp_ccompn and kc_amp_cloop. Each side's Cc (20 units of 0.175 pF) and Cbat (8 units) stand in an array of their own, kc_amp_ccompp for outp's side and kc_amp_ccompn for outn's, drawn with `-mirror 1` so that the two are mirror images about the core's axis; they share a line of the passives band 20 um apart, twice the usual gap, so that the inner trunks and a shield run between them. A vss track 1 um wide runs down the axis of the passives band from the vss strap to 2 um below the vdd strap, between the inner trunks of each pair where no strap does, and over the line of the two arrays it rises to metal4 as a shield between them (fourth review, FR1 and FR7). `make check-coupling` (checks/coupling.tcl) reads the extracted kc_amp_core and kc_amp of the last sign-off run and fails where the capacitance between two opposite nets among X, CX, NG and Z (x and xn, x and cxn, xn and cxp, cxp and cxn, x and ngn, xn and ngp, ngp and ngn, zp and zn) is above 20 fF; the sizing report lists each. The slew bench replaces kc_amp_rnet by its own gain-1 network (design review, DR7), so the core must keep its compensation and its local loops' parts; placed with the core's transistors, these arrays also keep the wires to X, the outputs and the gate lines short, off the top cell. Each is a cell of its own in signoff/kc_amp.toml, with drc, lvs and pex, and each matched pair in it (RCM, Rlarge, Rc, Cc and Cbat) is common-centroid. The rppd lengths come from the kit's model: 260 Ohm a square over w + 0.012 um and 35 Ohm um of head resistance at each end, so that arrays of different unit widths keep their ratios.
 

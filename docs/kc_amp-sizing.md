@@ -20,7 +20,7 @@ The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main ampli
 | auxiliary pair imbalance | -14.4 % | Q unit current against half the tail |
 | output stages | 15.00 uA each | 3 times the load current, both devices |
 | Rvddp, RCM, Rlarge, Rc, Rz | 200 kOhm, 500 kOhm, 500 kOhm, 15.0 kOhm, 400 kOhm | |
-| Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 2.80 pF | 20 and 8 units of 0.175 pF a side, 12 and 8 units of 0.35 pF |
+| Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 2.80 pF | 20 and 8 units a side, 24 and 16 units, each of 0.175 pF |
 
 ## Devices
 
@@ -50,7 +50,7 @@ The NMOS outputs and the 4 bias devices that copy their current (output bias) sh
 | kc_amp_rcomp | rppd 2.0 x 57.77 um, 7.5 kOhm | rca 2 1 rcb 2 1 | 1 | 19.3 x 64.9 |
 | kc_amp_ccompp | cap_cmim 10.75 x 10.75 um, 0.175 pF | cc 20 cbat 8 | 4 | 125.5 x 76.7 |
 | kc_amp_ccompn | cap_cmim 10.75 x 10.75 um, 0.175 pF | cc 20 cbat 8 | 4 | 125.5 x 76.7 |
-| kc_amp_cloop | cap_cmim 15.22 x 15.22 um, 0.350 pF | cq 12 cm 8 | 4 | 130.9 x 103.5 |
+| kc_amp_cloop | cap_cmim 10.75 x 10.75 um, 0.175 pF | cq 24 cm 16 | 6 | 125.5 x 102.6 |
 
 ## Floorplan
 
@@ -59,12 +59,12 @@ The core is stacked from three bands, PMOS under the vdd rail, the passives, and
 | band | lines of groups, left to right | width x height (um) |
 |---|---|---|
 | pmos | balload, load, balunit; auxarray, pout | 405.4 x 68.2 |
-| passives | ccompp, ccompn; rcomp; cloop, rcore | 422.1 x 265.1 |
+| passives | ccompp, ccompn; rcomp; cloop, rcore | 411.3 x 264.2 |
 | nmos | auxpair, nout, balpair; sink; bias, inpair | 364.0 x 78.9 |
 
-The stacked core is 422.1 x 432.3 um, a width to height ratio of 0.98, and the narrowest band is 86 % of the widest.
+The stacked core is 411.3 x 431.4 um, a width to height ratio of 0.95, and the narrowest band is 88 % of the widest.
 
-The drawn core, kc_amp_core, is 452.0 x 486.3 um (219816 um2, a width to height ratio of 0.93), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
+The drawn core, kc_amp_core, is 441.2 x 485.4 um (214167 um2, a width to height ratio of 0.91), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
 
 ![kc_amp_core: the PMOS band under the vdd rail at the top, the passives, and the NMOS band over the vss rail at the bottom; the wide straps and the inner trunks of x, cx and ng run down the vertical axis](kc_amp_core.png)
 
@@ -72,7 +72,7 @@ The drawn core, kc_amp_core, is 452.0 x 486.3 um (219816 um2, a width to height 
 |---|---|---|---|---|
 | kc_amp_ccompp | 4 | 54 | 90 | 60 % |
 | kc_amp_ccompn | 4 | 54 | 90 | 60 % |
-| kc_amp_cloop | 4 | 42 | 66 | 64 % |
+| kc_amp_cloop | 6 | 72 | 126 | 57 % |
 
 ## VDDP window
 
@@ -108,13 +108,13 @@ Branches at ff_0, where rppd is 10 % low and ICM is greatest, and the sum at tt_
 | bias input | 5.00 | 5.00 |
 | vddp divider | 2.00 | 2.00 |
 | first stage | 10.00 | 10.00 |
-| output bias copy | 0.00 | 0.00 |
+| output bias copy | 2.00 | 2.00 |
 | output stages | 30.00 | 30.00 |
 | auxiliary array, 2.2 ICM | 52.43 | 42.35 |
 | auxiliary amplifier, less its diode unit | 2.12 | 2.58 |
 | balance ota | 0.50 | 0.50 |
 | balance units | 0.43 | 0.35 |
-| total, against the row's 150 uA | 102.48 | 94.78 |
+| total, against the row's 150 uA | 104.48 | 94.78 |
 
 ## Output common mode
 
@@ -140,9 +140,9 @@ One sigma, referred to the input, at tt_27, from the mismatch coefficients of th
 | R1, e (VDDP - VCMinp) | 154 | 0.42 |
 | sum, and 3 sigma against the row's 10 mV | | 1.34, 4.02 |
 
-The offset bench reads -4.15, 4.13 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
+The offset bench reads -4.04, 3.86 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 32.0, 92.2 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 32.4, 94.2 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
 
 ## Loops
 
@@ -169,7 +169,7 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 | phase margin (deg) | 56 | 65.3 |
 | unity-gain frequency (MHz) | 3.35 | 2.74 |
 | local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |
-| local loop margins, auxiliary and balance (deg) | 78, 106 | 88.1, 80.9 |
+| local loop margins, auxiliary and balance (deg) | 78, 106 | 88.3, 79.5 |
 
 ## Layout against schematic at tt_27
 
@@ -177,20 +177,20 @@ Without mismatch the schematic is symmetric, so its common-mode and supply rejec
 
 | figure | schematic | extracted |
 |---|---|---|
-| CMRR at 1 kHz (dB) | 211.3 | 129.0 |
-| common-mode rejection of the three-input run (dB) | 162.6 | 84.0 |
-| PSRR from vdd (dB) | 200.8 | 123.0 |
-| PSRR from vss (dB) | 181.5 | 125.2 |
-| offset of the nominal sample (mV) | -5.8e-07 | -8.9e-10 |
+| CMRR at 1 kHz (dB) | 218.9 | 129.6 |
+| common-mode rejection of the three-input run (dB) | 155.5 | 83.9 |
+| PSRR from vdd (dB) | 192.5 | 123.1 |
+| PSRR from vss (dB) | 186.7 | 125.7 |
+| offset of the nominal sample (mV) | -4.5e-07 | 5.5e-10 |
 
 Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):
 
 | net pair | capacitance (fF) |
 |---|---|
-| X, X' | 478.5, 517.5 |
-| outp, outn | 512.8, 511.8 |
-| Z, Z' | 248.7, 279.1 |
-| left out by the loop benches | 292.6 of 8879.3 |
+| X, X' | 478.4, 517.4 |
+| outp, outn | 509.6, 509.0 |
+| Z, Z' | 246.0, 277.5 |
+| left out by the loop benches | 288.2 of 8968.7 |
 
 Capacitance between each pair of opposite nets, in the extracted core and in the extracted block, as `make check-coupling` reads it and holds it to at most 20 fF (fourth review, FR1). Each side's Cc and Cbat stand in an array of their own, the two arrays mirror images about the axis with a vss track between them that rises to metal4 over their line, and the groups that hold both sides draw a bus of their bulk between any two signal buses.
 
@@ -209,8 +209,8 @@ With wire resistance (an extraction with rc parasitics, from `make figures`) the
 
 | figure at tt_27 | extraction with c | extraction with rc |
 |---|---|---|
-| output common mode less vcm (mV) | -2.32 | -13.23 |
-| offset of the nominal sample (mV) | -8.9e-10 | -0.067 |
+| output common mode less vcm (mV) | -2.32 | -13.22 |
+| offset of the nominal sample (mV) | 5.5e-10 | -0.067 |
 
 ## Figures of merit
 
