@@ -83,15 +83,13 @@ foreach {bench names} [concat $imbalance {offset vos_mv}] {
 # block, and the block's less its core's and network's (the top-level wires and
 # the coupling between the cells, which the stb, aux and slew benches leave out)
 
+# a capacitor's value, read as the coupling check reads it
+source [file join $root checks coupling.tcl]
 proc farads {word} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {[string is double -strict $word]} {
-        return $word
+    if {[catch {coupling::farads $word} value]} {
+        fail "a capacitor has the value $word"
     }
-    if {[regexp {^([-+0-9.eE]+)([fpnum])$} [string tolower $word] - number unit] && [string is double -strict $number]} {
-        return [expr {$number * [dict get $scale $unit]}]
-    }
-    fail "a capacitor has the value $word"
+    return $value
 }
 
 proc wiring {path} {
@@ -152,7 +150,6 @@ lappend figures [list wiring_ff_top [format %.1f [expr {1e15 * ([dict get $block
 
 # capacitance between opposite nets, in the core and in the block, as make
 # check-coupling reads it
-source [file join $root checks coupling.tcl]
 foreach {cell prefix} {kc_amp_core "" kc_amp xcore_} {
     if {[catch {coupling::measure [coupling::capacitors [file join $folder netlists $cell.spice]] $prefix} sums]} {
         fail $sums

@@ -4,6 +4,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools fom.tcl]
+namespace eval kutro {}
+source [file join $root lib amp.tcl]
 package require csv
 package require json
 
@@ -313,13 +315,7 @@ proc datasheet::stamp {path} {
 }
 
 proc datasheet::design {path} {
-    set design {}
-    foreach line [split [slurp $path "sizing dictionary"] \n] {
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        dict set design {*}$line
-    }
+    set design [kutro::read_design $path]
     foreach key {r1 r2 drop vdd points} {
         if {![dict exists $design $key]} {
             error "$path has no $key"
