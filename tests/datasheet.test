@@ -149,4 +149,14 @@ test datasheet-compare {another run's commit passes, a changed figure or plot fa
     list $same $figure [datasheet::compare $a $b]
 } -result {{} {{line 2 was: | gain | 59.77 |} {line 2 is now: | gain | 59.78 |}} {{datasheet/loop.png differs from the one just made}}}
 
+test datasheet-compare-missing-plot {a plot that the datasheet names and that is not committed fails} -body {
+    set a [scratch datasheet_compare_none_a]
+    set b [scratch datasheet_compare_none_b]
+    foreach folder [list $a $b] {
+        spit [file join $folder kc_amp-datasheet.md] "| gain | 59.77 |\n!\[x\](datasheet/pulse.png)\n"
+    }
+    spit [file join $b datasheet pulse.png] "picture"
+    lmap line [datasheet::compare $a $b] {string range $line end-15 end}
+} -result {is not committed}
+
 cleanupTests

@@ -224,4 +224,4 @@ Every row of signoff/pending at the time of generation:
 - `kutro:release2:offset_trim`: second release, the offset trim options are not designed yet
 - `kutro:stretch:vocm_err_mc_mv`: missed on the extracted block, -149 mV and +141 mV as mean and 3 sigma of 40 samples at tt_27 against 100 mV; the mismatch of the output stages' currents moves the output common mode by R1 + R2 per ampere, and no common-mode feedback corrects it
 - `kutro:stretch:cmrr_mc_db`: missed on the extracted block, 32.4 dB as mean less 3 sigma of 40 samples at tt_27 against 60 dB; the ten-unit replicas dominate (d of 0.23 % at one sigma), and 60 dB would take about 48 times their area or a trim (second review, case 2)
-- `kutro:stretch:va_gain_err_pct_corners`: missed at 11 of 15 corners on the extracted block, 53.1 % at fs_100 against 10 % (0.04 % at tt_27, where the binding row holds it); the model's open-loop gain is the tt_27 figure of 59.8 dB with no process or temperature term, while the block's runs from 56.1 dB (fs_100) to 62.0 dB (sf_0)
+- `kutro:stretch:va_gain_err_pct_corners`: missed at 11 of 15 corners on the extracted block, 53.1 % at fs_100 against 10 % (0.03 % at tt_27, where the binding row holds it); the model's open-loop gain is the tt_27 figure of 59.8 dB with no process or temperature term, while the block's runs from 56.1 dB (fs_100) to 62.0 dB (sf_0)
