@@ -157,6 +157,6 @@ test datasheet-compare-missing-plot {a plot that the datasheet names and that is
     }
     spit [file join $b datasheet pulse.png] "picture"
     lmap line [datasheet::compare $a $b] {string range $line end-15 end}
-} -result {is not committed}
+} -result {{is not committed}}
 
 cleanupTests
