@@ -126,6 +126,7 @@ signoff: all
 	    cpu=$$(tail -n 1 build/log/signoff-cpu.txt | awk '{printf "%d", $$1 + $$2}'); \
 	    echo "signoff time $$config: $$(( $$(date +%s) - start )) s wall, $${cpu:-no} s CPU"; \
 	    [ $$rc -eq 0 ] || exit $$rc; \
+	    tclsh tools/runtime.tcl build/signoff/$$(basename $$config .toml) $$cpu || exit 1; \
 	done
 
 # every bench that a row reads, on the schematic at tt_27, for the sizing report and

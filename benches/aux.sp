@@ -23,7 +23,6 @@ vprobeb pb pbdrive dc 0 ac 0
 iprobeb 0 pbdrive dc 0 ac 0
 
 .control
-op
 alter vprobeq acmag = 1
 ac dec 20 10 1g
 alter vprobeq acmag = 0
@@ -61,8 +60,9 @@ meas ac pm_deg find balance_margin when balance_db=0
 
 * 100 mV common-mode step at 1 us; the output common mode has no feedback of its
 * own and settles with (R1 + R2) against the load and Cc, a few us, so the drift
-* is taken over the last 5 us of 30 us
-tran 20n 30u
+* is taken over the last 5 us of 30 us; the step is held to 50 ns, not 20 ns
+* (Sign-off time, Cheaper runs)
+tran 20n 30u 0 50n
 meas tran q_before find v(q) at=0.9u
 meas tran q_end find v(q) at=30u
 meas tran q_late find v(q) at=25u

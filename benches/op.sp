@@ -1,5 +1,5 @@
 amplifier operating point: supply current, output common mode, vddp and icm
-.option noopiter
+.option klu noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

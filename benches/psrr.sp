@@ -1,5 +1,5 @@
 supply rejection at 1 kHz on the differential output, referred to the differential gain, vcm held
-.option noopiter
+.option klu noopiter
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 
@@ -14,7 +14,6 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 
 .control
-op
 alter vinp acmag = 0.5
 alter vinn acmag = -0.5
 ac lin 1 1k 1k

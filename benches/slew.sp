@@ -31,8 +31,9 @@ let vocm_v = (v(outp) + v(outn)) / 2
 print vocm_v
 
 * two periods to settle; outp follows inp, so in the third the output rises at 4 us
-* and falls at 5 us
-tran 2n 6u 0 2n
+* and falls at 5 us. The pulse's edges set breakpoints and the step control refines
+* the slewing edges itself, so the step is held to 20 ns, not 2 ns (Sign-off time, Cheaper runs)
+tran 2n 6u 0 20n
 let out = v(outp) - v(outn)
 meas tran high find out at=4.95u
 meas tran low find out at=5.95u

@@ -29,7 +29,6 @@ iprobep 0 outp dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
 .control
-op
 alter vprobep acmag = 0.5
 alter vproben acmag = -0.5
 ac dec 20 1 1g

@@ -24,8 +24,9 @@ alter @vinp[sin] = [ 0 $&peak 10k ]
 let peak = -peak
 alter @vinn[sin] = [ 0 $&peak 10k ]
 
-* one period to settle, then harmonics 1 to 9 over the second, by integrals
-tran 50n 200u 0 50n
+* one period to settle, then harmonics 1 to 9 over the second, by integrals; steps
+* of up to 100 ns take half the time of 50 ns (Sign-off time, Cheaper runs, compares the figures)
+tran 50n 200u 0 100n
 let out = v(outp) - v(outn)
 let w = 2 * pi * 1e4
 foreach harmonic 1 2 3 4 5 6 7 8 9

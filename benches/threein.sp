@@ -17,9 +17,10 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 
 .control
-* each case settles for two periods and is read over the third, fundamental only
+* each case settles for two periods and is read over the third, fundamental only;
+* steps of up to 100 ns take a quarter of the time of 20 ns (Sign-off time, Cheaper runs)
 let w = 2 * pi * 1e5
-tran 20n 30u 0 20n
+tran 20n 30u 0 100n
 let out = v(outp) - v(outn)
 let cosine = out * cos(w * time)
 let sine = out * sin(w * time)
@@ -27,7 +28,7 @@ meas tran common_a integ cosine from=20u to=30u
 meas tran common_b integ sine from=20u to=30u
 
 alter einn gain = 0
-tran 20n 30u 0 20n
+tran 20n 30u 0 100n
 let out = v(outp) - v(outn)
 let cosine = out * cos(w * time)
 let sine = out * sin(w * time)
@@ -36,7 +37,7 @@ meas tran single_b integ sine from=20u to=30u
 
 alter einp gain = 10m
 alter einn gain = -10m
-tran 20n 30u 0 20n
+tran 20n 30u 0 100n
 let out = v(outp) - v(outn)
 let cosine = out * cos(w * time)
 let sine = out * sin(w * time)

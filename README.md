@@ -136,7 +136,9 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 | benches/noise.sp | kc_amp | vn_1mhz_nv, the noise density at 1 MHz referred to a differential drive of both inputs |
 | benches/va.sp | kc_amp beside the behavioural model kc_amp_va, each with its own bias source and loads | one DC sweep of the differential input from -160 mV to 160 mV in 0.5 mV steps and one AC point: va_gain_err_pct (the open-loop gain from z to the outputs at 10 mV each way, as in benches/gain.sp), va_cl_gain_err_pct (closed-loop gain at 10 kHz), va_swing_err_pct (the differential output where the closed-loop gain, the derivative of the sweep, has fallen by 1 % from that at zero, the lesser of the two ways) and va_offset_err_mv (the model's offset less the block's, each the zero-input output over the gain at zero), each as a magnitude |
 
-Every bench sets `.option noopiter`, so the operating point goes straight to gmin stepping. From a start with every node at 0 V the plain Newton iteration meets a nearly singular matrix (nodes such as the one between Rz and Cm hang on transistors that are still off), fails at most corners, and makes the default sparse solver reorder at every step. On the core's extraction at fs_27 one stb run of a `signoff run` was still going after 11 min of CPU without it, and `signoff sim signoff/kc_amp.toml stb --corner fs_27` took 25 s of CPU with it for both its runs, extraction included. gain_db agreed to 10 digits with an earlier run at that corner, and pm_deg read 56.49 deg against 56.38 deg, a difference within the tolerance of the operating point. The transient benches (aux, slew, thd and threein) also set `klu`, which steps through the extracted wiring capacitance faster than the sparse solver (`signoff sim signoff/kc_amp.toml slew --corner tt_27` took 38 s of CPU against 94 s, and gave the same slew rate to 1e-6). The va bench sets `klu` too: its DC sweep of 141 points on the extracted block at tt_27 took 20.3 s of CPU on the sparse solver and 1.5 s under KLU, with the same figures to 0.001 % (one-off runs of the bench's deck, not kept). stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
+Every bench sets `.option noopiter`, so the operating point goes straight to gmin stepping. From a start with every node at 0 V the plain Newton iteration meets a nearly singular matrix (nodes such as the one between Rz and Cm hang on transistors that are still off), fails at most corners, and makes the default sparse solver reorder at every step. On the core's extraction at fs_27 one stb run of a `signoff run` was still going after 11 min of CPU without it, and `signoff sim signoff/kc_amp.toml stb --corner fs_27` took 25 s of CPU with it for both its runs, extraction included. gain_db agreed to 10 digits with an earlier run at that corner, and pm_deg read 56.49 deg against 56.38 deg, a difference within the tolerance of the operating point. The transient benches (aux, slew, thd and threein) also set `klu`, which steps through the extracted wiring capacitance faster than the sparse solver (`signoff sim signoff/kc_amp.toml slew --corner tt_27` took 38 s of CPU against 94 s, and gave the same slew rate to 1e-6). The va bench sets `klu` too: its DC sweep of 141 points on the extracted block at tt_27 took 20.3 s of CPU on the sparse solver and 1.5 s under KLU, with the same figures to 0.001 % (one-off runs of the bench's deck, not kept). So do op, offset, cmrr and psrr. stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
+
+The benches are written for the CI's time as well (the report Sign-off time). An ac analysis computes its own operating point, so no bench runs an op before one. The offset bench takes its zero input and its 1 mV step as the two points of one DC sweep of a differential source, so the second starts from the first's solution. Each transient holds its step to a maximum above its print step (thd and threein 100 ns, aux 50 ns, slew 20 ns), and the step control refines it where the waveform asks. benches/tolerances.txt gives how far each row may move under such a change, and `tclsh tools/agree.tcl BEFORE AFTER benches/tolerances.txt` sets the values.csv of two sign-off runs side by side against it. Each Monte Carlo sample's operating point keeps gmin stepping from a start at 0 V: source stepping reached a solution 0.028 mV of offset away, more than the offset bench's tolerance of 0.01 mV, because the iteration stops within reltol of each node voltage.
 
 The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the schematic's differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB there, a numerical floor. On the extraction they read the layout's own imbalance, which the sizing report gives beside the schematic's figures (`make figures` runs those benches on the schematic at tt_27, and the offset bench's nominal sample on the extraction, which the sign-off run's mismatch samples leave out). The stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
 
@@ -184,7 +186,7 @@ The xschem symbol has the pins of the kc_amp subcircuit in order and netlists as
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccompp, kc_amp_ccompn and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
-| `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing); .ci/run prints its own wall and CPU time at the end |
+| `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml) into build/figures |
 | `make check-coupling` | the capacitance between each pair of opposite nets of the core in the extracted kc_amp_core and kc_amp of the last sign-off run, at most 20 fF |
 | `make check-datasheet` | the committed datasheet and its plots against those made from the sign-off run just done and from `make figures` |
@@ -224,6 +226,6 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | sizing report, review table, datasheet with its plots, layout pictures |
 | lef/ | committed LEF of kc_amp |
-| tools/ | the datasheet's generator and the figures of merit of the papers |
+| tools/ | the datasheet's generator, the figures of merit of the papers, the sign-off's time table (runtime.tcl) and the side-by-side comparison of two runs' row values (agree.tcl) |
 | xschem/ | symbol of kc_amp, its testbench and the rc file that finds their symbols |
 | va/ | behavioural model of kc_amp and the script that writes its parameters |

@@ -177,11 +177,11 @@ Without mismatch the schematic is symmetric, so its common-mode and supply rejec
 
 | figure | schematic | extracted |
 |---|---|---|
-| CMRR at 1 kHz (dB) | 218.9 | 129.6 |
-| common-mode rejection of the three-input run (dB) | 155.5 | 83.9 |
-| PSRR from vdd (dB) | 192.5 | 123.1 |
-| PSRR from vss (dB) | 186.7 | 125.7 |
-| offset of the nominal sample (mV) | -4.5e-07 | 5.5e-10 |
+| CMRR at 1 kHz (dB) | 303.3 | 129.6 |
+| common-mode rejection of the three-input run (dB) | 142.7 | 83.9 |
+| PSRR from vdd (dB) | 305.2 | 123.1 |
+| PSRR from vss (dB) | 312.2 | 125.7 |
+| offset of the nominal sample (mV) | 2.0e-06 | -6.6e-07 |
 
 Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):
 
@@ -210,7 +210,7 @@ With wire resistance (an extraction with rc parasitics, from `make figures`) the
 | figure at tt_27 | extraction with c | extraction with rc |
 |---|---|---|
 | output common mode less vcm (mV) | -2.32 | -13.22 |
-| offset of the nominal sample (mV) | 5.5e-10 | -0.067 |
+| offset of the nominal sample (mV) | -6.6e-07 | -0.067 |
 
 ## Figures of merit
 
