@@ -47,10 +47,11 @@ The third review read the plan for the core's and the top cell's layout against 
 
 ## Fourth review
 
-The fourth review read the extracted amplifier against its schematic and the plan of the second release. FR1, FR2 and FR7 concern the core's layout and are closed here; FR3 to FR6 belong to the second release's blocks, which are not built yet.
+The fourth review read the extracted amplifier against its schematic and the plan of the second release. FR1, FR2 and FR7 concern the core's layout and are closed here, as is FR4 for today's run; FR3, FR5 and FR6 and the rest of FR4 belong to the second release's blocks, which are not built yet.
 
 | id | finding | closed by | state |
 |---|---|---|---|
 | FR1 | the two sides of the amplifier couple inside kc_amp_ccomp and along the core, and cost 11 deg of phase margin | each side's Cc and Cbat in an array of its own with a shield between, `make check-coupling` at 20 fF, the margin at every corner | closed: kc_amp_ccompp and kc_amp_ccompn are mirror images 20 um apart with a vss track down the axis between them (metal4 over their line, metal3 through the passives band), and the groups that hold both sides (inpair, load, pout, nout, auxarray) draw a bulk bus between any two signal buses; `make check-coupling` reads at most 14.4 fF (x to xn) in the extracted core and block, against 265.3 fF before. On the netlist of the landed main the same check read the figures of the review (x to xn 265.3 fF, cxp to cxn 138.7 fF, ngp to ngn 121.2 fF), and a Magic extraction of the group cells alone put 67 fF of x to xn in pout, load and inpair, 64 fF of ngp to ngn in nout and 29 fF of zp to zn in auxarray and inpair, which the shields remove. The least phase margin of the sign-off run is 58.1 deg at ff_100, against 47.9 deg before |
 | FR2 | the sign-off's extraction has no wire resistance, so it cannot see the layout's DC imbalance | op and offset at tt_27 on an rc extraction in `make figures`, reported beside the c figures | closed: signoff/kc_amp.toml takes its extraction from the [vars] entry extraction, and `make figures` runs op and offset at tt_27 with `-D extraction=rc`; the sizing report gives vocm_err_mv of -13.2 mV on rc against -2.3 mV on c, and a nominal offset of -0.067 mV on rc, and `make check-report` holds both |
+| FR4 | CI is already over its 2-core budget, and the second release adds more | CPU time printed by configuration, today's run under 7,200 s, trim rows from bit weights at the 27 C corners, kc_front on the bias-dependent benches only | closed for today's run: `make signoff` prints each configuration's CPU time and the table of each bench's runs and time (tools/runtime.tcl), and CI on a clean clone of commit 9f0b2f2 took 2,318 s of CPU and 513 s of wall time on 8 cores, against 3,596 s and 993 s for the landed main (commit 4a4cccb) on the same machine, with every row value within its tolerance (the report Sign-off time). The trim rows and kc_front are to be priced when they are added |
 | FR7 | a tenth of Cc cannot be drawn in each side's own array | Cc of 20 units a side, so its tenth is 2 units, and cc_tenth still fails spec:pm_deg | closed: Cc is 20 units of 0.175 pF a side and Cbat 8, the sizing stops where Cc is no multiple of twenty units (tests/sizing.test), and cc_tenth cuts each side's Cc to 2 units and is caught by spec:pm_deg (8.5 deg to 11.2 deg over the 15 corners) |

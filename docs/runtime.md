@@ -1,0 +1,227 @@
+# Sign-off time
+
+CI builds every cell, draws the layout pictures and runs `make test`, whose two sign-off runs take most of its CPU time. Its budget is 7,200 s of CPU, an hour on 2 cores, and 30 minutes of wall time on 8 cores, each measured on a clean clone with an empty HOME. The second release adds the bias reference, the amplifier on that reference and the trim rows (fourth review, FR4), so the amplifier's benches were made cheaper first, without dropping a sample, a corner, a row or a fault.
+
+| CI on a clean clone, 8 cores | landed main (4a4cccb) | result (9f0b2f2) |
+|---|---|---|
+| whole run, as .ci/run prints it | 993 s wall, 3,596 s CPU | 513 s wall, 2,318 s CPU |
+| `signoff run signoff/kc_amp.toml` | 388 s wall, 2,696 s CPU | 271 s wall, 1,780 s CPU |
+| `signoff run signoff/kc_prims.toml` | 51 s wall, 270 s CPU | 58 s wall, 309 s CPU |
+| the rest: make all, make picture, the tests, the own checks and make figures | 630 s CPU | 229 s CPU |
+
+The filing of this repair quoted 7,349 s of CPU for the landed main on another machine, where the same commit took about twice the time it takes here. On that machine the result would take about 4,700 s. kc_prims is unchanged, and its two runs differ by the spread of its faults' builds.
+
+## Where the time goes
+
+`make signoff` prints, after each configuration's verdict, the table of tools/runtime.tcl. A bench's row gives its runs, their summed time and the time of one run. A run's time is the wall time from the writing of its deck to the last line of its log, read from the files that signoff leaves in build/signoff/NAME. ngspice runs one thread and signoff starts no more runs than there are cores, so this is the run's CPU time plus any wait for a core. The checks give the wall time that signoff reports for them, and each fault its patch, build and sign-off run or command. The table's sum stands beside GNU time's CPU for the whole run. For kc_amp they agree within 1 %. For kc_prims GNU time reads 15 % to 16 % more, because signoff's LVS and DRC checks run their cells in parallel and are listed by wall time. tests/runtime.test times one ngspice run both ways and holds the table's figure within 30 % of GNU time's CPU.
+
+A run on the extracted kc_amp costs about 0.7 s before any analysis: the offset deck of one sample at tt_27 took 1.0 s, of which ngspice counted 0.28 s of analysis and 0.50 s of subcircuit and parameter expansion. The kit's sg13_hv_nmos and sg13_hv_pmos subcircuits include its parameter library, and it is expanded for each of the 729 extracted devices. The count of runs, 881 for kc_amp, follows from the rows, corners and samples, so this part was left as it is.
+
+### Landed main, commit 4a4cccb
+
+| kc_amp | runs | seconds | seconds a run |
+|---|---|---|---|
+| bench offset | 600 | 1079.1 | 1.80 |
+| bench threein | 15 | 297.4 | 19.82 |
+| bench thd | 18 | 295.9 | 16.44 |
+| bench slew | 15 | 173.2 | 11.54 |
+| bench aux | 15 | 142.4 | 9.49 |
+| bench cmrr | 55 | 123.9 | 2.25 |
+| bench op | 85 | 102.1 | 1.20 |
+| bench stb | 18 | 80.1 | 4.45 |
+| bench va | 15 | 57.8 | 3.85 |
+| bench psrr | 15 | 45.0 | 3.00 |
+| bench noise | 15 | 17.8 | 1.18 |
+| bench rnet | 15 | 11.5 | 0.77 |
+| all benches | 881 | 2426.1 | |
+| check pex (wall) | | 3.2 | |
+| check lvs (wall) | | 3.2 | |
+| check drc (wall) | | 10.6 | |
+| fault cc_tenth: build |  | 8.2 | |
+| fault cc_tenth: run | 15 | 60.4 | |
+| fault rcm_short_gain: patch |  | 0.0 | |
+| fault rcm_short_gain: build |  | 15.5 | |
+| fault rcm_short_gain: run | 15 | 56.1 | |
+| fault rcm_short_lvs: patch |  | 0.0 | |
+| fault rcm_short_lvs: build |  | 15.5 | |
+| fault rcm_short_lvs: run | 0 | 6.1 | |
+| fault replica_open_cmrr: patch |  | 0.0 | |
+| fault replica_open_cmrr: build |  | 15.3 | |
+| fault replica_open_cmrr: run | 15 | 38.6 | |
+| fault replica_open_lvs: patch |  | 0.0 | |
+| fault replica_open_lvs: build |  | 15.6 | |
+| fault replica_open_lvs: run | 0 | 6.0 | |
+| fault va_gain_double: patch |  | 0.0 | |
+| fault va_gain_double: build |  | 0.2 | |
+| fault va_gain_double: run | 1 | 6.5 | |
+| sum | | 2687.0 | |
+| CPU of the whole run (GNU time) | | 2696.0 | |
+
+| kc_prims | runs | seconds | seconds a run |
+|---|---|---|---|
+| bench pair | 15 | 13.1 | 0.87 |
+| bench mirror | 15 | 9.4 | 0.63 |
+| bench rarray | 15 | 6.2 | 0.42 |
+| bench carray | 15 | 4.2 | 0.28 |
+| all benches | 60 | 32.9 | |
+| check pex (wall) | | 3.6 | |
+| check lvs (wall) | | 2.3 | |
+| check drc (wall) | | 6.1 | |
+| fault alternate_direction: patch |  | 0.0 | |
+| fault alternate_direction: build |  | 15.3 | |
+| fault alternate_direction: command |  | 10.8 | |
+| fault carray_rows_shifted: patch |  | 0.0 | |
+| fault carray_rows_shifted: build |  | 14.9 | |
+| fault carray_rows_shifted: command |  | 10.9 | |
+| fault carray_sorted: patch |  | 0.0 | |
+| fault carray_sorted: build |  | 15.2 | |
+| fault carray_sorted: command |  | 11.0 | |
+| fault drop_ring_cuts: build |  | 0.0 | |
+| fault drop_ring_cuts: command |  | 2.9 | |
+| fault mirror_singles_end: patch |  | 0.0 | |
+| fault mirror_singles_end: build |  | 15.0 | |
+| fault mirror_singles_end: command |  | 11.1 | |
+| fault pair_aabb: patch |  | 0.0 | |
+| fault pair_aabb: build |  | 15.2 | |
+| fault pair_aabb: command |  | 11.0 | |
+| fault rarray_shifted: patch |  | 0.0 | |
+| fault rarray_shifted: build |  | 15.2 | |
+| fault rarray_shifted: command |  | 10.8 | |
+| fault ring_removed: patch |  | 0.0 | |
+| fault ring_removed: build |  | 14.9 | |
+| fault ring_removed: command |  | 7.8 | |
+| fault via_edge_snap: patch |  | 0.0 | |
+| fault via_edge_snap: command |  | 6.3 | |
+| sum | | 233.3 | |
+| CPU of the whole run (GNU time) | | 270.0 | |
+
+### Result, commit 9f0b2f2
+
+| kc_amp | runs | seconds | seconds a run |
+|---|---|---|---|
+| bench offset | 600 | 714.4 | 1.19 |
+| bench thd | 18 | 191.6 | 10.65 |
+| bench aux | 15 | 104.3 | 6.95 |
+| bench threein | 15 | 91.1 | 6.08 |
+| bench op | 85 | 88.8 | 1.05 |
+| bench stb | 18 | 81.8 | 4.54 |
+| bench cmrr | 55 | 78.5 | 1.43 |
+| bench va | 15 | 59.9 | 4.00 |
+| bench slew | 15 | 49.9 | 3.33 |
+| bench psrr | 15 | 28.7 | 1.92 |
+| bench noise | 15 | 18.5 | 1.23 |
+| bench rnet | 15 | 12.0 | 0.80 |
+| all benches | 881 | 1519.6 | |
+| check pex (wall) | | 3.8 | |
+| check lvs (wall) | | 3.6 | |
+| check drc (wall) | | 12.5 | |
+| fault cc_tenth: build |  | 8.9 | |
+| fault cc_tenth: run | 15 | 53.7 | |
+| fault rcm_short_gain: patch |  | 0.0 | |
+| fault rcm_short_gain: build |  | 16.7 | |
+| fault rcm_short_gain: run | 15 | 50.0 | |
+| fault rcm_short_lvs: patch |  | 0.0 | |
+| fault rcm_short_lvs: build |  | 16.5 | |
+| fault rcm_short_lvs: run | 0 | 6.7 | |
+| fault replica_open_cmrr: patch |  | 0.0 | |
+| fault replica_open_cmrr: build |  | 16.8 | |
+| fault replica_open_cmrr: run | 15 | 26.1 | |
+| fault replica_open_lvs: patch |  | 0.0 | |
+| fault replica_open_lvs: build |  | 16.4 | |
+| fault replica_open_lvs: run | 0 | 6.8 | |
+| fault va_gain_double: patch |  | 0.0 | |
+| fault va_gain_double: build |  | 0.3 | |
+| fault va_gain_double: run | 1 | 6.9 | |
+| sum | | 1765.3 | |
+| CPU of the whole run (GNU time) | | 1780.0 | |
+
+| kc_prims | runs | seconds | seconds a run |
+|---|---|---|---|
+| bench pair | 15 | 12.7 | 0.85 |
+| bench mirror | 15 | 11.0 | 0.73 |
+| bench rarray | 15 | 5.7 | 0.38 |
+| bench carray | 15 | 4.6 | 0.31 |
+| all benches | 60 | 34.0 | |
+| check pex (wall) | | 3.7 | |
+| check lvs (wall) | | 3.5 | |
+| check drc (wall) | | 6.5 | |
+| fault alternate_direction: patch |  | 0.0 | |
+| fault alternate_direction: build |  | 16.7 | |
+| fault alternate_direction: command |  | 13.9 | |
+| fault carray_rows_shifted: patch |  | 0.0 | |
+| fault carray_rows_shifted: build |  | 17.3 | |
+| fault carray_rows_shifted: command |  | 13.0 | |
+| fault carray_sorted: patch |  | 0.0 | |
+| fault carray_sorted: build |  | 17.0 | |
+| fault carray_sorted: command |  | 13.8 | |
+| fault drop_ring_cuts: build |  | 0.0 | |
+| fault drop_ring_cuts: command |  | 3.2 | |
+| fault mirror_singles_end: patch |  | 0.0 | |
+| fault mirror_singles_end: build |  | 17.7 | |
+| fault mirror_singles_end: command |  | 13.6 | |
+| fault pair_aabb: patch |  | 0.0 | |
+| fault pair_aabb: build |  | 17.0 | |
+| fault pair_aabb: command |  | 13.9 | |
+| fault rarray_shifted: patch |  | 0.0 | |
+| fault rarray_shifted: build |  | 17.4 | |
+| fault rarray_shifted: command |  | 14.3 | |
+| fault ring_removed: patch |  | 0.0 | |
+| fault ring_removed: build |  | 16.6 | |
+| fault ring_removed: command |  | 9.6 | |
+| fault via_edge_snap: patch |  | 0.0 | |
+| fault via_edge_snap: command |  | 6.9 | |
+| sum | | 269.6 | |
+| CPU of the whole run (GNU time) | | 309.0 | |
+
+## Cheaper runs
+
+| bench | change | one run before | one run after |
+|---|---|---|---|
+| offset | KLU, and the zero input and the 1 mV step taken as the two points of one DC sweep of a differential source, so the second starts from the first's solution | 1.80 s | 1.19 s |
+| thd | the transient step held to 100 ns at most, not 50 ns | 16.44 s | 10.65 s |
+| threein | the three transients' step held to 100 ns at most, not 20 ns | 19.82 s | 6.08 s |
+| slew | the transient step held to 20 ns at most, not 2 ns; the pulse's edges set breakpoints and the step control refines the slewing edges | 11.54 s | 3.33 s |
+| aux | no op before the ac analyses, which compute their own, and the transient step held to 50 ns, not 20 ns | 9.49 s | 6.95 s |
+| cmrr | KLU, and no op before the ac analyses | 2.25 s | 1.43 s |
+| psrr | KLU, and no op before the ac analyses | 3.00 s | 1.92 s |
+| op | KLU | 1.20 s | 1.05 s |
+| stb | no op before the ac analyses | 4.45 s | 4.54 s |
+
+The per-run figures are from the two CI runs above, where eight runs share the machine, and a bench's time can move by 20 % from one run to the next without any change. stb's explicit op was one of its four operating points, and the change is within that spread.
+
+`make picture` plots the layout with Magic's PNM sampling at every eighth internal unit (`plot parameter pnmdownsample 3`), still several samples a pixel at 1400 pixels wide. At every unit it took 320 s of one core; now it takes 6 s (GNU time, each once on the same build). KLU also cut make figures' operating point and offset on the rc extraction, which that target runs at tt_27.
+
+Tried and not kept, on the tt_27 or fs_100 run deck of the landed main's sign-off run:
+- Source stepping in place of gmin stepping for a Monte Carlo sample's operating point took 1,414 iterations against 153, and found an operating point whose offset was 0.028 mV away (0.792 mV against 0.764 mV), more than the offset bench's tolerance. The iteration stops within reltol of each node voltage, about 0.75 mV at the outputs, so the path to the solution moves the offset by that much. Every sample keeps gmin stepping from 0 V.
+- thd with steps of up to 200 ns moved thd_db by 0.40 dB at tt_27, more than its tolerance of 0.1 dB.
+- aux with steps of up to 100 ns took longer than with 20 ns, 26 s at fs_100: Newton needed 13 iterations a step against 2 (at tt_27).
+- stb under KLU was not tried, because KLU loses the small probe currents of the ideal stand-ins of tests/bench_stb.test, and the noise bench cannot run under KLU.
+
+## Same figures
+
+benches/tolerances.txt gives how far each row may move under such a change, in the row's unit, set from each figure's resolution and its distance from its limit after the one-off runs of single decks above and before any whole comparison. `tclsh tools/agree.tcl` sets the values.csv of the two CI runs' sign-off runs side by side, every row at every corner and every Monte Carlo statistic, and fails where one moved by more or stands in one run only. All 374 values of kc_amp and all 225 of kc_prims agree; the whole side-by-side table is the report Row values before and after the repair of the CI's time. The largest moves:
+
+| row | values | tolerance | largest move | where |
+|---|---|---|---|---|
+| thd_db | 15 | 0.1 dB | 0.047 dB | ss_0 |
+| thd_db_1v2 | 3 | 0.1 dB | 0.0038 dB | tt_27 at 1.2 V |
+| threein_cm_db | 15 | 0.1 dB | 0.017 dB | fs_0 |
+| threein_agree_pct | 15 | 0.001 % | 0.000044 % | ss_27 |
+| slew_v_us | 15 | 0.005 V/us | 0.0015 V/us | ff_100 |
+| vocm_err_vcm_mv | 30 | 0.01 mV | 0.0045 mV | ss_0, vcm 0.85 V |
+| vocm_err_mv | 15 | 0.01 mV | 0.0043 mV | ss_0 |
+| psrr_vss_db | 15 | 0.1 dB | 0.0029 dB | ss_0 |
+| psrr_vdd_db | 15 | 0.1 dB | 0.00061 dB | ff_0 |
+| vocm_err_mc_mv | 2 | 0.01 mV | 0.00026 mV | tt_27, mean plus 3 sigma |
+| va_swing_err_pct and its corners | 16 | 0.05 % | 0.0001 % | fs_100 |
+| va_gain_err_pct and its corners | 16 | 0.01 % | 0.00007 % | fs_100 |
+| cmrr_db | 15 | 0.1 dB | 0.00003 dB | fs_100 |
+| offset_mv | 30 | 0.01 mV | 0.0000065 mV | ss_100, mean plus 3 sigma |
+
+gain_db, gain_db_1v2, pm_deg, gbw_mhz, aux_pm_deg, noise_nv and rnet_err_pct did not move, nor did any row of kc_prims. iq_ua, cmrr_mc_db and the rest of the va rows moved by less than a thousandth of their tolerance.
+
+The calibration tests passed as before (534 tests on the landed main, 561 with the 27 new tests of tools/runtime.tcl and tools/agree.tcl, and the same two listed misses). Every fault was caught as before, with the same figures but one: replica_open_cmrr read cmrr_db at -18.55451 dB at ff_100 against -18.55449 dB. Without mismatch the schematic's rejection figures read a numerical floor, which moved with the solver (CMRR 219 dB to 303 dB, PSRR from vdd 192 dB to 305 dB, the three-input common-mode rejection 155 dB to 143 dB); the sizing report and the datasheet were made again from runs of the result.
+
+## Room for the second release
+
+The fourth review (FR4) prices the trim rows from bit weights at 13 operating points a corner at the five 27 C corners, the trim procedure on 40 samples at about 1,000 s on the reviewing machine, and kc_front on the stb, aux, op, thd and slew benches. On this machine those benches now take about 520 s of a kc_amp run, so kc_front on them would bring CI to about 2,850 s of CPU here, and each new block states its own time when it is added.
