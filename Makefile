@@ -161,9 +161,11 @@ check-coupling:
 # the datasheet and its plots from the last sign-off run and the runs of make figures
 datasheet: figures
 	tclsh tools/datasheet.tcl
+	tclsh tools/mismatch.tcl
 
 check-datasheet: figures
 	tclsh tools/datasheet.tcl -out build/datasheet/made -against docs
+	tclsh tools/mismatch.tcl -out build/datasheet/made -against docs
 
 test: check check-rings check-centroid check-protection check-cuts check-outlines signoff check-coupling check-report check-datasheet
 

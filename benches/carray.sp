@@ -62,5 +62,15 @@ let e1 = abs(($c_r44 / 4) / ($c_r410 / 10) - 1)
 let e2 = abs(($c_r42 / 2) / ($c_r410 / 10) - 1)
 let err_r4_pct = 100 * (e1 + e2 + abs(e1 - e2)) / 2
 print err_s_pct err_m_pct err_l_pct err_r2_pct err_r4_pct
+
+* each capacitor's error per unit with its sign, whose sigma over mismatch samples is its own
+let c1_s_pct = 100 * (($c_s1 / 1) / ($c_s10 / 10) - 1)
+let c2_m_pct = 100 * (($c_m2 / 2) / ($c_m20 / 20) - 1)
+let c4_l_pct = 100 * (($c_l4 / 4) / ($c_l10 / 10) - 1)
+let c2_l_pct = 100 * (($c_l2 / 2) / ($c_l10 / 10) - 1)
+let c2_r2_pct = 100 * (($c_r22 / 2) / ($c_r220 / 20) - 1)
+let c4_r4_pct = 100 * (($c_r44 / 4) / ($c_r410 / 10) - 1)
+let c2_r4_pct = 100 * (($c_r42 / 2) / ($c_r410 / 10) - 1)
+print c1_s_pct c2_m_pct c4_l_pct c2_l_pct c2_r2_pct c4_r4_pct c2_r4_pct
 .endc
 .end

@@ -49,9 +49,16 @@ foreach size s m l
   let e4 = abs(i(v4_$size) / (10 * unit) - 1)
   let e34 = (e3 + e4 + abs(e3 - e4)) / 2
   let err_{$size}_pct = 100 * (e2 + e34 + abs(e2 - e34)) / 2
+
+  * each output's error with its sign, whose sigma over mismatch samples is the output's
+  let out2_{$size}_pct = 100 * (i(v2_$size) / unit - 1)
+  let out3_{$size}_pct = 100 * (i(v3_$size) / (10 * unit) - 1)
+  let out4_{$size}_pct = 100 * (i(v4_$size) / (10 * unit) - 1)
+
   * a failed line must not leave the last size's values behind
   unlet unit e2 e3 e4 e34
 end
 print err_s_pct err_m_pct err_l_pct
+print out2_s_pct out3_s_pct out4_s_pct out2_m_pct out3_m_pct out4_m_pct out2_l_pct out3_l_pct out4_l_pct
 .endc
 .end

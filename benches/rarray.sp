@@ -33,9 +33,15 @@ foreach size s m l
   let ea = abs(ratio_a / 10 - 1)
   let eb = abs(ratio_b / 5 - 1)
   let err_{$size}_pct = 100 * (ea + eb + abs(ea - eb)) / 2
+
+  * the two errors with their signs, whose sigma over mismatch samples is each ratio's
+  let r2r1_{$size}_pct = 100 * (ratio_a / 10 - 1)
+  let r10r20_{$size}_pct = 100 * (ratio_b / 5 - 1)
+
   * a failed line must not leave the last size's values behind
   unlet ratio_a ratio_b ea eb
 end
 print err_s_pct err_m_pct err_l_pct
+print r2r1_s_pct r10r20_s_pct r2r1_m_pct r10r20_m_pct r2r1_l_pct r10r20_l_pct
 .endc
 .end

@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 set devices {
     sg13_hv_nmos {prefix xn lengths {0.45 1 2 4 8}}
-    sg13_hv_pmos {prefix xp lengths {0.40 1 2 4 8}}
+    sg13_hv_pmos {prefix xp lengths {0.40 0.8 1 2 3 4 8}}
 }
 set width 10
 set supply 1.5

@@ -22,6 +22,13 @@ foreach {case wanted} {
     } -result {1 1 1}
 }
 
+test bench-mirror-signed {each output's error with its sign: 0, -0.8 % and +0.3 % at every size} -body {
+    set figures [run_deck $deck [file join $cases mirror_low.sp] [scratch mirror_signed]]
+    lmap size {s m l} {
+        lmap output {2 3 4} wanted {0.0 -0.8 0.3} {near [figure $figures out${output}_${size}_pct] $wanted}
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1}}
+
 test bench-mirror-missing {a missing cell fails the run} -body {
     run_deck $deck [file join $cases mirror_missing.sp] [scratch mirror_missing]
 } -returnCodes error -match glob -result {ngspice failed*}

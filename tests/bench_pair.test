@@ -21,6 +21,20 @@ test bench-pair-mixed {unequal stand-ins read their own errors} -body {
     lmap name $names wanted {0.5 1.5 0.0 0.0} {near [figure $figures $name] $wanted}
 } -result {1 1 1 1}
 
+# va - vb at equal currents: +3 and +0.5 mV where A needs more gate, -1.5 mV where B does,
+# and -2 mV for the pmos A that needs 2 mV more below its source
+test bench-pair-offset {threshold offsets of the stand-ins read with their signs} -body {
+    set figures [run_deck $deck [file join $cases pair_offset.sp] [scratch pair_offset]]
+    lmap name {vos_s_mv vos_m_mv vos_l_mv vos_pm_mv} wanted {3.0 -1.5 0.5 -2.0} {
+        expr {abs([figure $figures $name] - $wanted) <= 0.001}
+    }
+} -result {1 1 1 1}
+
+test bench-pair-offset-none {stand-ins without offset read 0 mV at every size, whatever their currents} -body {
+    set figures [run_deck $deck [file join $cases pair_mixed.sp] [scratch pair_offset_none]]
+    list [expr {abs([figure $figures vos_l_mv]) <= 0.001}] [expr {abs([figure $figures vos_pm_mv]) <= 0.001}]
+} -result {1 1}
+
 test bench-pair-missing {a missing cell fails the run} -body {
     run_deck $deck [file join $cases pair_missing.sp] [scratch pair_missing]
 } -returnCodes error -match glob -result {ngspice failed*}

@@ -1,17 +1,17 @@
 * pair stand-ins: unequal errors, 0.50 % on A at size s, 1.50 % on B at size m, none at size l
 .subckt kc_pair_s da db ga gb s b
-ra da s 10k
-rb db s 10.05k
+gsa da s ga s 50.25u
+gsb db s gb s 50u
 .ends
 .subckt kc_pair_m da db ga gb s b
-ra da s 10.15k
-rb db s 10k
+gsa da s ga s 50u
+gsb db s gb s 50.75u
 .ends
 .subckt kc_pair_l da db ga gb s b
-ra da s 10k
-rb db s 10k
+gsa da s ga s 50u
+gsb db s gb s 50u
 .ends
 .subckt kc_ppair_m da db ga gb s b
-ra s da 10k
-rb s db 10k
+gsa s da s ga 50u
+gsb s db s gb 50u
 .ends

@@ -1,17 +1,18 @@
-* pair stand-ins: A carries 2.00 % more current than B
+* pair stand-ins: A carries 2.00 % more current than B, each side a transconductance
+* from its gate to the common source
 .subckt kc_pair_s da db ga gb s b
-ra da s 10k
-rb db s 10.2k
+gsa da s ga s 51u
+gsb db s gb s 50u
 .ends
 .subckt kc_pair_m da db ga gb s b
-ra da s 20k
-rb db s 20.4k
+gsa da s ga s 102u
+gsb db s gb s 100u
 .ends
 .subckt kc_pair_l da db ga gb s b
-ra da s 5k
-rb db s 5.1k
+gsa da s ga s 25.5u
+gsb db s gb s 25u
 .ends
 .subckt kc_ppair_m da db ga gb s b
-ra s da 10k
-rb s db 10.2k
+gsa s da s ga 51u
+gsb s db s gb 50u
 .ends

@@ -1,17 +1,18 @@
-* pair stand-ins: B carries 2.00 % more current than A
+* pair stand-ins: B carries 2.00 % more current than A, each side a transconductance
+* from its gate to the common source
 .subckt kc_pair_s da db ga gb s b
-ra da s 10.2k
-rb db s 10k
+gsa da s ga s 50u
+gsb db s gb s 51u
 .ends
 .subckt kc_pair_m da db ga gb s b
-ra da s 20.4k
-rb db s 20k
+gsa da s ga s 100u
+gsb db s gb s 102u
 .ends
 .subckt kc_pair_l da db ga gb s b
-ra da s 5.1k
-rb db s 5k
+gsa da s ga s 25u
+gsb db s gb s 25.5u
 .ends
 .subckt kc_ppair_m da db ga gb s b
-ra s da 10.2k
-rb s db 10k
+gsa s da s ga 50u
+gsb s db s gb 51u
 .ends

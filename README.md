@@ -81,7 +81,7 @@ A wire of a block that places these cells may cross a cell only on a layer that 
 
 kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet. The top cell, the core and the network are drawn and signed off with drc, lvs and pex, and every bench runs on the extraction of the cell it holds: op, thd, cmrr, offset, threein, psrr, noise and gain on kc_amp, stb, aux and slew on kc_amp_core with kc_amp_rnet or the bench's own network, and rnet on kc_amp_rnet. All are extracted with wiring capacitance only (parasitics "c"), for the reason given in signoff/kc_amp.toml.
 
-`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccompp, kc_amp_ccompn or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run). After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
+`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccompp, kc_amp_ccompn or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run), at L of 0.45, 1, 2, 4 and 8 um for the NMOS and 0.4, 0.8, 1, 2, 3, 4 and 8 um for the PMOS, so that every primitive's length is on the table for tools/pelgrom.tcl. After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
 
 `make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccompp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows, kc_amp_ccompp and kc_amp_ccompn in four and kc_amp_cloop in six, so that the core's bands are of similar width. The groups that hold the nets of both sides (inpair, load, pout, nout and auxarray) are drawn with shields.
 
@@ -193,6 +193,8 @@ The xschem symbol has the pins of the kc_amp subcircuit in order and netlists as
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
 
+Each bench also prints the signed figure that a mismatch sample moves: the pair bench sweeps gate A against gate B and prints the input offset vos_*_mv, the gate difference at equal drain currents; the mirror bench each output's error out2 to out4 with its sign; the rppd array bench the R2/R1 and 10R2/20R1 errors r2r1 and r10r20 with their signs; the cap_cmim array bench each capacitor's error per unit against the largest with its sign. 26 stretch rows of signoff/kc_prims.toml take the sigma of these over 40 fixed-seed Monte Carlo samples at tt_27 on the extracted cells. `tclsh tools/pelgrom.tcl` gives each row's sigma by hand, from the kit's mismatch coefficients (read from its model files, with a stop where the kit's scaling of a coefficient is not the one the tool assumes), the cell's drawn netlist in build/spice and the gm/id of sizing/devices.tbl at the bench's current. `make datasheet` writes docs/kc_prims-mismatch.md from both (tools/mismatch.tcl), with the area a unit would need for half the sigma, and `make check-datasheet` fails where a row's simulated sigma lies outside 0.7 to 1.4 times its hand value, unless signoff/pending lists it as kutro:mismatch:ROW with its reason, where a listed row lies inside the band, where a row has no figure, or where the committed datasheet differs from the one made from the run.
+
 Planted faults are patches or scripts in tests/faults that signoff applies to a copy of the project. Each must be caught with the reason that it names, so that a crash of the check is no catch.
 
 | fault | what it breaks | caught by |
@@ -226,6 +228,6 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | sizing report, review table, datasheet with its plots, layout pictures |
 | lef/ | committed LEF of kc_amp |
-| tools/ | the datasheet's generator, the figures of merit of the papers, the sign-off's time table (runtime.tcl) and the side-by-side comparison of two runs' row values (agree.tcl) |
+| tools/ | the datasheet's generator, the figures of merit of the papers, the sign-off's time table (runtime.tcl), the side-by-side comparison of two runs' row values (agree.tcl), and the primitives' mismatch by hand (pelgrom.tcl) and their mismatch datasheet (mismatch.tcl) |
 | xschem/ | symbol of kc_amp, its testbench and the rc file that finds their symbols |
 | va/ | behavioural model of kc_amp and the script that writes its parameters |

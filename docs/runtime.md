@@ -225,3 +225,9 @@ The calibration tests passed as before (534 tests on the landed main, 561 with t
 ## Room for the second release
 
 The fourth review (FR4) prices the trim rows from bit weights at 13 operating points a corner at the five 27 C corners, the trim procedure on 40 samples at about 1,000 s on the reviewing machine, and kc_front on the stb, aux, op, thd and slew benches. On this machine those benches now take about 520 s of a kc_amp run, so kc_front on them would bring CI to about 2,850 s of CPU here, and each new block states its own time when it is added.
+
+## Added since
+
+| addition | runs | CPU | run that measured it |
+|---|---|---|---|
+| the 26 sigma rows of the mismatch datasheet of the primitives: 40 samples at tt_27 of the pair, mirror, rppd array and cap_cmim array benches, the pair bench with a DC sweep of its gates | 160 | kc_prims's benches from 33 s to 103 s, the whole kc_prims run from 265 s to 349 s | `make signoff` on the working tree before the commit that adds the rows, against the same before it |
