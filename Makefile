@@ -20,7 +20,7 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep lef picture figures check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
+.PHONY: all sizing sweep lef picture figures crossings check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
 	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice
@@ -144,6 +144,11 @@ figures: all
 	    signoff sim signoff/kc_amp.toml $$bench --corner tt_27 --samples 0 -D extraction=rc --out build/figures/rc/$$bench > build/log/figures-$$bench-rc.txt 2>&1 \
 	        || { cat build/log/figures-$$bench-rc.txt; echo "figures: the $$bench bench failed on the rc extraction"; exit 1; }; \
 	done
+
+# the crossings study, outside CI: the supply's ends and the mixed corners, with every
+# group's saturation margin, into docs/crossings.md
+crossings: all
+	tclsh study/crossings.tcl
 
 # the committed sizing report against one made from the sign-off run just done, the
 # runs of make figures and the outlines of the last build

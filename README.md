@@ -189,7 +189,8 @@ The xschem symbol has the pins of the kc_amp subcircuit in order and netlists as
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml) into build/figures |
 | `make check-coupling` | the capacitance between each pair of opposite nets of the core in the extracted kc_amp_core and kc_amp of the last sign-off run, at most 20 fF |
-| `make check-datasheet` | the committed datasheet and its plots against those made from the sign-off run just done and from `make figures` |
+| `make check-datasheet` | the committed datasheets (kc_amp's with its plots, and the primitives' mismatch datasheet) against those made from the sign-off runs just done and from `make figures` |
+| `make crossings` | outside CI: the crossings study (study/crossings.tcl with its own configuration study/crossings.toml, which includes signoff/kc_amp.toml and adds the mixed corners). It runs op, stb, aux and thd on the extraction at every process corner at 0 C and 100 C with VDD of 1.35 V and 1.65 V, and at ss with bcs passives, ff with wcs, and sf and fs with their passives swapped, at 1.5 V; and the sat bench (the op bench with every transistor's vds, vdss and ids printed, written by checks/saturation.tcl) on the schematic at the same crossings. checks/saturation.tcl gives each group of the core its least margin of abs(vds) over abs(vdss) among devices that carry at least 1 nA, and fails a group in triode. docs/crossings.md gives every crossing's rows against their limits and its least margin, and a miss stands in signoff/pending under kutro:crossing:CORNER_VDD |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
 
@@ -222,7 +223,8 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | lib/ | package kutro: primitives, routing, the amplifier's netlist writer |
 | cells/ | cell table, the Magic build script and the amplifier's schematic driver |
 | benches/ | ngspice decks |
-| checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), the cuts check (cuts.tcl), and their driver (cells.tcl) |
+| checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), the cuts check (cuts.tcl), and their driver (cells.tcl); the saturation margins of an operating point (saturation.tcl) |
+| study/ | the crossings study's driver and its configuration, run by `make crossings` outside CI |
 | sizing/ | gm/id sweeps and their table, the amplifier's sizing and the copy of its simulated figures |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |

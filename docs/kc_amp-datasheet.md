@@ -218,9 +218,11 @@ Every row of signoff/pending at the time of generation:
 - `kc_prims:lvs:kc_ring_n_s`: tool: signoff's lvs refuses any analog cell whose schematic has no device ("the schematic holds no device"), and a lone guard ring has none; the own check make check-rings (checks/cells.tcl wiring) stands in, comparing Magic's extraction of each ring with its schematic
 - `kc_prims:lvs:kc_ring_n_m`: tool: signoff's lvs refuses any analog cell whose schematic has no device ("the schematic holds no device"), and a lone guard ring has none; the own check make check-rings (checks/cells.tcl wiring) stands in, comparing Magic's extraction of each ring with its schematic
 - `kc_prims:lvs:kc_ring_n_l`: tool: signoff's lvs refuses any analog cell whose schematic has no device ("the schematic holds no device"), and a lone guard ring has none; the own check make check-rings (checks/cells.tcl wiring) stands in, comparing Magic's extraction of each ring with its schematic
-- `kutro:study:crossings`: the crossings study is not run yet
 - `kutro:release2:bias_reference`: second release, the bias reference is not designed yet
 - `kutro:release2:offset_trim`: second release, the offset trim options are not designed yet
 - `kutro:stretch:vocm_err_mc_mv`: missed on the extracted block, -149 mV and +141 mV as mean and 3 sigma of 40 samples at tt_27 against 100 mV; the mismatch of the output stages' currents moves the output common mode by R1 + R2 per ampere, and no common-mode feedback corrects it
 - `kutro:stretch:cmrr_mc_db`: missed on the extracted block, 32.4 dB as mean less 3 sigma of 40 samples at tt_27 against 60 dB; the ten-unit replicas dominate (d of 0.23 % at one sigma), and 60 dB would take about 48 times their area or a trim (second review, case 2)
 - `kutro:stretch:va_gain_err_pct_corners`: missed at 11 of 15 corners on the extracted block, 53.1 % at fs_100 against 10 % (0.03 % at tt_27, where the binding row holds it); the model's open-loop gain is the tt_27 figure of 59.8 dB with no process or temperature term, while the block's runs from 56.1 dB (fs_100) to 62.0 dB (sf_0)
+- `kutro:crossing:ss_0_1.35`: the aux pair's tail in kc_amp_bias (M3, aux_tail) leaves saturation at the low supply: -33.0 mV margin at 0 C (vds 0.141 V against vdss 0.174 V, Crossings study of kc_amp); every row still holds there. At 1.35 V the aux pair's gates sit at VDDP, 0.4 V under VDD, so its source falls to about 0.14 V, while the bias unit at gm/id 10 and L 4 um needs about 0.17 V; the input pair's tail (M2) keeps 20 mV. A bias unit at gm/id 13, shared with the NMOS outputs, predicts a vdsat of 0.150 V at tt_27 (a sizing run, not kept), still above the 0.141 V of vds, so the mend is a lower vgs of the aux pair or a VDDP drop that follows the supply, not yet tried
+- `kutro:crossing:ss_100_1.35`: the aux pair's tail in kc_amp_bias leaves saturation at the low supply, -12.6 mV margin; every row still holds there; the same cause as kutro:crossing:ss_0_1.35
+- `kutro:crossing:sf_0_1.35`: the aux pair's tail in kc_amp_bias leaves saturation at the low supply, -14.0 mV margin; every row still holds there; the same cause as kutro:crossing:ss_0_1.35
