@@ -20,7 +20,7 @@ endif
 # the amplifier's groups are named in the sizing dictionary, which make builds first
 -include build/sizing/kc_amp.mk
 
-.PHONY: all sizing sweep lef picture figures crossings check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
+.PHONY: all sizing bias-sizing sweep lef picture figures crossings check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
 	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice
@@ -32,6 +32,10 @@ build/sizing/kc_amp.dict build/sizing/kc_amp.mk &: $(SIZING)
 
 sweep:
 	tclsh sizing/sweep.tcl
+
+# the bias reference's sizing and its schematic study on the kit's models
+bias-sizing:
+	tclsh sizing/kc_bias.tcl
 
 # Magic plots in colour only on a display, so it runs under a virtual one. Xvfb names
 # its display on a pipe once it is ready (-displayfd), which xvfb-run does not wait

@@ -81,7 +81,7 @@ A wire of a block that places these cells may cross a cell only on a layer that 
 
 kc_amp is the fully differential class-AB amplifier of the level-shifting paper (Section 2) at 1.5 V on the hv devices, with gain R2/R1 = 10 and 10 pF per output. It holds the core kc_amp_core and the resistor network kc_amp_rnet. The top cell, the core and the network are drawn and signed off with drc, lvs and pex, and every bench runs on the extraction of the cell it holds: op, thd, cmrr, offset, threein, psrr, noise and gain on kc_amp, stb, aux and slew on kc_amp_core with kc_amp_rnet or the bench's own network, and rnet on kc_amp_rnet. All are extracted with wiring capacitance only (parasitics "c"), for the reason given in signoff/kc_amp.toml.
 
-`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccompp, kc_amp_ccompn or kc_amp_cloop would take more than 70 % of the unit places of one row. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run), at L of 0.45, 1, 2, 4 and 8 um for the NMOS and 0.4, 0.8, 1, 2, 3, 4 and 8 um for the PMOS, so that every primitive's length is on the table for tools/pelgrom.tcl. After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
+`make sizing` runs `sizing/kc_amp.tcl`, which reads the gm/id table `sizing/devices.tbl` and writes the dictionary build/sizing/kc_amp.dict and the report docs/kc_amp-sizing.md. The report gives the operating point, every device size with its rows and outline, the core's floorplan of three bands, the VDDP window at every corner and at 1.2 V, the supply current by branch, the output common mode of the replica balance, the offset and rejection budget, the local loops, and the predicted figures beside those of the last sign-off run at tt_27 (sizing/kc_amp-simulated.txt, copied by `sizing/simulated.tcl` from that run, from the runs of `make figures` and from the extracted netlists), the layout's imbalance beside the schematic's, and the wiring capacitance of the pairs' nets. The outlines come from the last build (sizing/kc_amp-outlines.txt, written by `tclsh sizing/outlines.tcl`). The sizing stops where kc_amp_ccompp, kc_amp_ccompn or kc_amp_cloop would take more than 70 % of the unit places of one row. `make bias-sizing` runs `sizing/kc_bias.tcl`, which sizes the second release's bias reference from its equation on the same table, writes build/sizing/kc_bias.dict and the report docs/kc_bias-sizing.md, and runs a schematic study of the sized circuit on the kit's models at the 15 corners and at 1.35 V and 1.65 V for the report's simulated column. `make sweep` reruns the ngspice sweeps of the table (`sizing/sweep.tcl`, tt, ss, ff, sf and fs at 0, 27 and 100 C, one thread per run), at L of 0.45, 1, 2, 4 and 8 um for the NMOS and 0.4, 0.8, 1, 2, 3, 4 and 8 um for the PMOS, so that every primitive's length is on the table for tools/pelgrom.tcl. After `make signoff`, `make check-report` fails when the committed report differs from one made from that run; a change of the design is therefore followed by `make`, `tclsh sizing/outlines.tcl`, `make signoff`, `make figures`, `tclsh sizing/simulated.tcl`, `make sizing` and `make datasheet`.
 
 `make` builds each matched group of the dictionary with its primitive (kc_amp_inpair, kc_amp_bias, kc_amp_auxarray, kc_amp_rfeedback, kc_amp_ccompp and so on), and `cells/amp.tcl` writes build/spice/kc_amp.spice: the groups' own subcircuits, then kc_amp_core, kc_amp_rnet and kc_amp from the netlist writer in lib/amp.tcl. Every element is a kit device, and every device of the core is in a group: kc_amp_nout holds the NMOS outputs and the four bias devices that copy their current, each on a gate of its own. The long groups are drawn in two rows, kc_amp_ccompp and kc_amp_ccompn in four and kc_amp_cloop in six, so that the core's bands are of similar width. The groups that hold the nets of both sides (inpair, load, pout, nout and auxarray) are drawn with shields.
 

@@ -218,7 +218,7 @@ Every row of signoff/pending at the time of generation:
 - `kc_prims:lvs:kc_ring_n_s`: tool: signoff's lvs refuses any analog cell whose schematic has no device ("the schematic holds no device"), and a lone guard ring has none; the own check make check-rings (checks/cells.tcl wiring) stands in, comparing Magic's extraction of each ring with its schematic
 - `kc_prims:lvs:kc_ring_n_m`: tool: signoff's lvs refuses any analog cell whose schematic has no device ("the schematic holds no device"), and a lone guard ring has none; the own check make check-rings (checks/cells.tcl wiring) stands in, comparing Magic's extraction of each ring with its schematic
 - `kc_prims:lvs:kc_ring_n_l`: tool: signoff's lvs refuses any analog cell whose schematic has no device ("the schematic holds no device"), and a lone guard ring has none; the own check make check-rings (checks/cells.tcl wiring) stands in, comparing Magic's extraction of each ring with its schematic
-- `kutro:release2:bias_reference`: second release, the bias reference is not designed yet
+- `kutro:release2:bias_reference`: second release, the bias reference kc_bias is sized (make bias-sizing, Bias reference sizing: 4.98 uA at tt_27 and 4.10 uA to 6.82 uA over the 15 corners in its schematic study on the kit's models, 73.8 uS in the row's load at tt_27), but its group cells, netlist writer, benches, signoff/kc_bias.toml, layout and faults are not made yet; M1 and M2 have sources of their own, which no primitive draws (kutro::mirror and kutro::pair share one source)
 - `kutro:release2:offset_trim`: second release, the offset trim options are not designed yet
 - `kutro:stretch:vocm_err_mc_mv`: missed on the extracted block, -149 mV and +141 mV as mean and 3 sigma of 40 samples at tt_27 against 100 mV; the mismatch of the output stages' currents moves the output common mode by R1 + R2 per ampere, and no common-mode feedback corrects it
 - `kutro:stretch:cmrr_mc_db`: missed on the extracted block, 32.4 dB as mean less 3 sigma of 40 samples at tt_27 against 60 dB; the ten-unit replicas dominate (d of 0.23 % at one sigma), and 60 dB would take about 48 times their area or a trim (second review, case 2)
