@@ -17,13 +17,15 @@ $(error PDK_ROOT must name the folder that holds ihp-sg13g2 (with libs.tech/magi
 endif
 endif
 
-# the amplifier's groups are named in the sizing dictionary, which make builds first
+# the amplifier's and the bias reference's groups are named in their sizing
+# dictionaries, which make builds first
 -include build/sizing/kc_amp.mk
+-include build/sizing/kc_bias.mk
 
 .PHONY: all sizing bias-sizing sweep lef picture figures crossings check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
-	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice
+	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice build/spice/kc_bias.spice
 
 sizing: build/sizing/kc_amp.dict
 
@@ -34,8 +36,7 @@ sweep:
 	tclsh sizing/sweep.tcl
 
 # the bias reference's sizing and its schematic study on the kit's models
-bias-sizing:
-	tclsh sizing/kc_bias.tcl
+bias-sizing: build/sizing/kc_bias.dict
 
 # Magic plots in colour only on a display, so it runs under a virtual one. Xvfb names
 # its display on a pipe once it is ready (-displayfd), which xvfb-run does not wait
@@ -50,6 +51,17 @@ picture: build/gds/kc_amp_core.gds build/gds/kc_amp.gds
 	    kill $$server; [ $$rc -eq 0 ] || { cat build/log/picture.txt; exit 1; }
 	pnmtopng build/picture/kc_amp_core.pnm > docs/kc_amp_core.png
 	pnmtopng build/picture/kc_amp.pnm > docs/kc_amp.png
+
+# the bias reference's sizing, which also runs its schematic study on the kit's models
+build/sizing/kc_bias.dict build/sizing/kc_bias.mk &: sizing/kc_bias.tcl sizing/table.tcl sizing/devices.tbl
+	tclsh sizing/kc_bias.tcl
+
+build/gds/kc_bias_%.gds: $(SOURCES) build/sizing/kc_bias.dict
+	@mkdir -p build/log
+	KUTRO_CELL=kc_bias_$* $(MAGIC) cells/build.tcl > build/log/kc_bias_$*.txt 2>&1 || (cat build/log/kc_bias_$*.txt; exit 1)
+
+build/spice/kc_bias.spice: cells/bias.tcl lib/bias.tcl $(BIAS_CELLS:%=build/gds/%.gds)
+	tclsh cells/bias.tcl
 
 build/gds/kc_amp_%.gds: $(SOURCES) build/sizing/kc_amp.dict
 	@mkdir -p build/log
@@ -110,13 +122,13 @@ check-rings: all
 	tclsh checks/cells.tcl wiring $(RINGS)
 
 check-centroid: all
-	tclsh checks/cells.tcl centroid $(MATCHED) $(ARRAYS) $(AMP_MATCHED) $(AMP_ARRAYS)
+	tclsh checks/cells.tcl centroid $(MATCHED) $(ARRAYS) $(AMP_MATCHED) $(AMP_ARRAYS) $(BIAS_MATCHED) $(BIAS_RESISTORS)
 
 check-protection: all
-	tclsh checks/cells.tcl protection $(MATCHED) $(RESISTORS) $(AMP_MATCHED) $(AMP_RESISTORS) kc_amp_core
+	tclsh checks/cells.tcl protection $(MATCHED) $(RESISTORS) $(AMP_MATCHED) $(AMP_RESISTORS) kc_amp_core $(BIAS_MATCHED) $(BIAS_RESISTORS)
 
 check-cuts: all
-	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS) kc_amp_core kc_amp_rnet kc_amp
+	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS) kc_amp_core kc_amp_rnet kc_amp $(BIAS_CELLS)
 
 # the group cells' outlines as built, and the floorplan's checks on them
 check-outlines: all

@@ -5,18 +5,19 @@ lappend auto_path [file join $root lib]
 package require kutro
 source [file join $root cells prims.tcl]
 
-# the amplifier's network is assembled from its arrays, and its matched groups
-# come from the sizing dictionary
+# the amplifier's network is assembled from its arrays, and the matched groups of
+# the amplifier and of the bias reference come from their sizing dictionaries
 set name $env(KUTRO_CELL)
 set drawn {kc_amp_rnet amp_rnet kc_amp_core amp_core kc_amp amp_top}
+set designs {kc_amp kc_amp.dict kc_bias kc_bias.dict}
 if {[dict exists $drawn $name]} {
     if {[catch {kutro::[dict get $drawn $name] [file join $root build]} message]} {
         puts stderr $message
         exit 1
     }
     quit -noprompt
-} elseif {[string match kc_amp_* $name]} {
-    if {[catch {kutro::amp_calls [kutro::read_design [file join $root build sizing kc_amp.dict]]} cells]} {
+} elseif {[regexp {^(kc_amp|kc_bias)_} $name - block]} {
+    if {[catch {kutro::amp_calls [kutro::read_design [file join $root build sizing [dict get $designs $block]]]} cells]} {
         puts stderr $cells
         exit 1
     }

@@ -244,8 +244,10 @@ proc layout::judge_centroids {extraction tolerance} {
 
 # current direction of the transistor groups: the first diffusion terminal of a
 # Magic device lies on its left (or lower) side, and the source is the diffusion net
-# that every matched transistor shares. Each group must run one way, the same way
-# as every other, or all must be split evenly between both. {good words}
+# that every matched transistor shares, or where each group has one of its own (a
+# mirror drawn with -sources own), the group's net named s followed by digits. Each
+# group must run one way, the same way as every other, or all must be split evenly
+# between both. {good words}
 
 proc layout::judge_directions {groups} {
     set transistors {}
@@ -269,12 +271,23 @@ proc layout::judge_directions {groups} {
             set first 0
         }
     }
-    if {[llength [lsort -unique $common]] != 1} {
-        return [list 0 "no one source net shared by every matched transistor, so the current direction can't be judged"]
+    set sources {}
+    if {[llength [lsort -unique $common]] == 1} {
+        dict for {name devices} $transistors {
+            dict set sources $name [lindex $common 0]
+        }
+    } else {
+        dict for {name devices} $transistors {
+            set own [lsearch -all -inline -regexp [lsort -unique [concat {*}[lmap device $devices {lrange [dict get $device terminals] 1 end}]]] {^s\d+$}]
+            if {[llength $own] != 1} {
+                return [list 0 "no one source net shared by every matched transistor, so the current direction can't be judged"]
+            }
+            dict set sources $name [lindex $own 0]
+        }
     }
-    set source [lindex $common 0]
     set states {}
     dict for {name devices} $transistors {
+        set source [dict get $sources $name]
         set forward 0
         set backward 0
         foreach device $devices {

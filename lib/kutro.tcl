@@ -352,7 +352,7 @@ proc kutro::shielded {nets source bulk} {
     return $slots
 }
 
-proc kutro::array_draw {name device w l pattern gates drains source bulk ringwidth {source_bus ""} {shield 0}} {
+proc kutro::array_draw {name device w l pattern gates drains source bulk ringwidth {source_bus ""} {shield 0} {sources {}}} {
     variable stub
     variable bus
     variable bus_pitch
@@ -376,6 +376,9 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
     }
     lappend top_nets $bulk
     set bottom_nets [list $source]
+    foreach net [dict values $sources] {
+        if {$net ni $bottom_nets} {lappend bottom_nets $net}
+    }
     foreach net [dict values $drains] {
         if {$net ni $bottom_nets} {lappend bottom_nets $net}
     }
@@ -467,7 +470,7 @@ proc kutro::array_draw {name device w l pattern gates drains source bulk ringwid
                 set right $bulk
             } else {
                 set gate [dict get $gates $label]
-                set left $source
+                set left [expr {[dict exists $sources $label] ? [dict get $sources $label] : $source}]
                 set right [dict get $drains $label]
             }
             set yb [lindex [dict get $above $gate] $r]
@@ -573,3 +576,4 @@ source [file join [file dirname [info script]] assemble.tcl]
 source [file join [file dirname [info script]] amp.tcl]
 source [file join [file dirname [info script]] core.tcl]
 source [file join [file dirname [info script]] top.tcl]
+source [file join [file dirname [info script]] bias.tcl]

@@ -1,9 +1,9 @@
 # mirror array: devices of integer unit ratios on one gate line, or each on a gate
-# of its own, common source
+# of its own, on a common source or each on a source of its own
 
 proc kutro::mirror {name args} {
     set who kutro::mirror
-    set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 gates common ring 0.40 source_bus 0.40 shield 0 kit ihp-sg13g2 out build} $args]
+    set p [options $who {device sg13_hv_nmos w 1.0 l 1.0 ratios {1 1 10 10} fingers 1 rows 1 gates common sources common ring 0.40 source_bus 0.40 shield 0 kit ihp-sg13g2 out build} $args]
     check_mos $who $name $p
     dict with p {}
     check_count $who fingers $fingers 1 8
@@ -12,6 +12,9 @@ proc kutro::mirror {name args} {
     }
     if {$gates ni {common own}} {
         fail $who gates "= $gates is unknown; allowed: common, own"
+    }
+    if {$sources ni {common own}} {
+        fail $who sources "= $sources is unknown; allowed: common, own"
     }
     if {[llength $ratios] < 2 || [llength $ratios] > 8} {
         fail $who ratios "= {$ratios} must list 2 to 8 devices"
@@ -35,14 +38,17 @@ proc kutro::mirror {name args} {
     }
     set drains {}
     set lines {}
+    set feeds {}
     dict for {label count} $counts {
         dict set drains $label d$label
         dict set lines $label [expr {$gates eq "own" ? "g$label" : "g"}]
+        dict set feeds $label [expr {$sources eq "own" ? "s$label" : "s"}]
     }
     prepare $out $name
-    set drawn [array_draw $name $device $w $l $pattern $lines $drains s b $ring $source_bus $shield]
+    set drawn [array_draw $name $device $w $l $pattern $lines $drains [lindex [dict values $feeds] 0] b $ring $source_bus $shield \
+        [expr {$sources eq "own" ? $feeds : {}}]]
 
-    set ports [concat [dict values $drains] [lsort -unique [dict values $lines]] s]
+    set ports [concat [dict values $drains] [lsort -unique [dict values $lines]] [lsort -unique [dict values $feeds]]]
     pin_buses $drawn $ports
 
     set devices {}
@@ -54,7 +60,7 @@ proc kutro::mirror {name args} {
             if {$label eq "D"} {
                 lappend devices [mos_line XD$n {b b b b} $device $w $l]
             } else {
-                lappend devices [mos_line XM${label}_$n [list d$label [dict get $lines $label] s b] $device $w $l]
+                lappend devices [mos_line XM${label}_$n [list d$label [dict get $lines $label] [dict get $feeds $label] b] $device $w $l]
             }
         }
     }

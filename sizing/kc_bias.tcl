@@ -34,7 +34,8 @@ set l_p 4
 set finger_p 10.0
 set fingers_p 4
 set rs_w 1.0
-set rs_l 60.0
+set rs_l 15.0
+set rs_units 4
 set outputs 4
 set vout 0.75
 # the row's load: one side of the input pair, 4 fingers of 12.38 um by 4 um
@@ -45,8 +46,10 @@ set load_l 4
 set startup {
     injector {device sg13_hv_nmos w 1.0 l 1.0}
     detector {device sg13_hv_nmos w 4.0 l 1.0}
-    pullup   {device sg13_hv_pmos w 0.5 l 8.0}
+    pullup   {device sg13_hv_pmos w 0.5 l 16.0}
 }
+# units a start-up part: the detector four of the injector's, the pull-up four in parallel
+set startup_units {injector 1 detector 4 pullup 4}
 set rsh {tt 260.0 ss 286.0 ff 234.0 sf 286.0 fs 234.0}
 set res_corner {tt typ ss wcs ff bcs sf wcs fs bcs}
 set head 35.0
@@ -60,10 +63,11 @@ proc ut {temp} {
     expr {$boltzmann * ($temp + 273.15) / $charge}
 }
 
-# Rs at a corner: the body at the sheet resistance over w + 0.012 um, and the heads
+# Rs at a corner: its units in series, each the body at the sheet resistance over
+# w + 0.012 um and its two heads
 proc rs {corner} {
-    global rsh rs_w rs_l head
-    expr {[dict get $rsh $corner] * $rs_l / ($rs_w + 0.012) + 2 * $head / $rs_w}
+    global rsh rs_w rs_l rs_units head
+    expr {$rs_units * ([dict get $rsh $corner] * $rs_l / ($rs_w + 0.012) + 2 * $head / $rs_w)}
 }
 
 # the gate voltage of an NMOS at a current over a width, from the table at L
@@ -174,14 +178,20 @@ proc deck {corner temp supply} {
         "* core: M1 diode on ng, M2 of K units with Rs at its source, PMOS mirror on pg" \
         "xm1 ng ng 0 0 sg13_hv_nmos w=${w_n}u l=${l_n}u ng=$fingers_n" \
         "xm2 pg ng rs 0 sg13_hv_nmos w=[expr {$k * $w_n}]u l=${l_n}u ng=[expr {$k * $fingers_n}]" \
-        "xrs rs 0 0 rppd w=${rs_w}u l=${rs_l}u" \
+        "xrs1 rs rs1 0 rppd w=${rs_w}u l=${rs_l}u" \
+        "xrs2 rs1 rs2 0 rppd w=${rs_w}u l=${rs_l}u" \
+        "xrs3 rs2 rs3 0 rppd w=${rs_w}u l=${rs_l}u" \
+        "xrs4 rs3 0 0 rppd w=${rs_w}u l=${rs_l}u" \
         "xp1 ng pg vdd vdd sg13_hv_pmos w=${w_p}u l=${l_p}u ng=$fingers_p" \
         "xp2 pg pg vdd vdd sg13_hv_pmos w=${w_p}u l=${l_p}u ng=$fingers_p"]
-    dict with startup {}
-    lappend lines "* start-up" \
-        "xsi pg st ng 0 sg13_hv_nmos w=[dict get $injector w]u l=[dict get $injector l]u" \
-        "xsd st ng 0 0 sg13_hv_nmos w=[dict get $detector w]u l=[dict get $detector l]u" \
-        "xsp st 0 vdd vdd sg13_hv_pmos w=[dict get $pullup w]u l=[dict get $pullup l]u"
+    global startup_units
+    set parts {}
+    foreach {name nodes} {injector {pg st ng 0} detector {st ng 0 0} pullup {st 0 vdd vdd}} {
+        set part [dict get $startup $name]
+        set units [dict get $startup_units $name]
+        lappend parts "x$name $nodes [dict get $part device] w=[expr {$units * [dict get $part w]}]u l=[dict get $part l]u ng=$units"
+    }
+    lappend lines "* start-up" {*}$parts
     for {set out 1} {$out <= $outputs} {incr out} {
         lappend lines "xo$out o$out pg vdd vdd sg13_hv_pmos w=${w_p}u l=${l_p}u ng=$fingers_p"
     }
@@ -229,18 +239,32 @@ dict for {name run} $runs {
 
 # dictionary
 
-set width_n [expr {$finger_n * $fingers_n}]
-set design [dict create \
-    k $k rs [dict create w $rs_w l $rs_l ohm [rs tt]] \
-    nmos [dict create device sg13_hv_nmos w $finger_n l $l_n fingers $fingers_n ratios [list 1 $k]] \
-    pmos [dict create device sg13_hv_pmos w $finger_p l $l_p fingers $fingers_p ratios [lrepeat [expr {2 + $outputs}] 1]] \
-    startup $startup current [dict get $typical current] outputs $outputs]
+# group cells, each a primitive's call: the NMOS pair of the core with a source each,
+# the PMOS mirror with its outputs, Rs as two matched halves in series, and the
+# start-up's parts
+set injector [dict get $startup injector]
+set pullup [dict get $startup pullup]
+set cells [dict create \
+    kc_bias_nmos [dict create primitive mirror device sg13_hv_nmos w $finger_n l $l_n ratios [list 1 $k] fingers $fingers_n rows 2 sources own] \
+    kc_bias_pmos [dict create primitive mirror device sg13_hv_pmos w $finger_p l $l_p ratios [lrepeat [expr {2 + $outputs}] 1] fingers $fingers_p rows 2] \
+    kc_bias_rs [dict create primitive rarray w $rs_w l $rs_l resistors [list ra [expr {$rs_units / 2}] 1 rb [expr {$rs_units / 2}] 1]] \
+    kc_bias_start [dict create primitive mirror device [dict get $injector device] w [dict get $injector w] l [dict get $injector l] \
+        ratios [list [dict get $startup_units injector] [dict get $startup_units detector]] fingers 1 rows 1 gates own sources own] \
+    kc_bias_pullup [dict create primitive mirror device [dict get $pullup device] w [dict get $pullup w] l [dict get $pullup l] \
+        ratios {1 1} fingers [expr {[dict get $startup_units pullup] / 2}] rows 1]]
+set design [dict create cells $cells k $k rs_ohm [rs tt] current [dict get $typical current] outputs $outputs]
 file mkdir [file dirname [dict get $options -dict]]
 set channel [open [dict get $options -dict] w]
 puts $channel "# generated by sizing/kc_bias.tcl from sizing/devices.tbl; do not edit"
 dict for {key value} $design {
     puts $channel [list $key $value]
 }
+close $channel
+set channel [open [file join [file dirname [dict get $options -dict]] kc_bias.mk] w]
+puts $channel "# generated by sizing/kc_bias.tcl; do not edit"
+puts $channel "BIAS_CELLS := [dict keys $cells]"
+puts $channel "BIAS_MATCHED := [dict keys [dict filter $cells script {name cell} {expr {[dict get $cell primitive] eq "mirror"}}]]"
+puts $channel "BIAS_RESISTORS := [dict keys [dict filter $cells script {name cell} {expr {[dict get $cell primitive] eq "rarray"}}]]"
 close $channel
 
 # report
@@ -268,11 +292,11 @@ line "| device | kind | size | role |"
 line "|---|---|---|---|"
 line "| M1 | sg13_hv_nmos | $fingers_n x [format %.2f $finger_n] / $l_n um | diode on the NMOS gate line |"
 line "| M2 | sg13_hv_nmos | [expr {$k * $fingers_n}] x [format %.2f $finger_n] / $l_n um | K = $k units of M1, Rs at its source |"
-line "| Rs | rppd | 1 x [format %.2f $rs_w] / [format %.1f $rs_l] um, [format %.2f [expr {[rs tt] / 1e3}]] kOhm at tt | sets the current |"
+line "| Rs | rppd | $rs_units x [format %.2f $rs_w] / [format %.1f $rs_l] um in series, [format %.2f [expr {[rs tt] / 1e3}]] kOhm at tt | sets the current |"
 line "| P1, P2, out1 to out$outputs | sg13_hv_pmos | $fingers_p x [format %.2f $finger_p] / $l_p um each | the mirror and its outputs, 1:1 |"
 foreach {name role} {injector "start-up: from the PMOS gate line into the NMOS gate line" detector "start-up: pulls the injector's gate low once the NMOS gate line rises" pullup "start-up: holds the injector's gate high while the core is off"} {
     set part [dict get $startup $name]
-    line "| $name | [dict get $part device] | [format %.2f [dict get $part w]] / [format %.2f [dict get $part l]] um | $role |"
+    line "| $name | [dict get $part device] | [dict get $startup_units $name] x [format %.2f [dict get $part w]] / [format %.2f [dict get $part l]] um | $role |"
 }
 line
 line "## Current"

@@ -38,6 +38,8 @@ foreach {name verdict} {
     direction_unbalanced fail
     direction_mirror fail
     direction_no_source fail
+    direction_own_sources pass
+    direction_own_sources_opposite fail
     rarray pass
     rarray_at_limit pass
     rarray_shifted fail
@@ -92,6 +94,8 @@ foreach {name text} {
     direction_unbalanced {*current direction differs: {dga ga s} 3 one way and 1 the other, {dgb gb s} source on the left}
     direction_mirror {*current direction differs: {d3 g s} {d4 g s} split evenly, {d1 g s} source on the right, {d2 g s} source on the left}
     direction_no_source {*no one source net shared by every matched transistor, so the current direction can't be judged}
+    direction_own_sources {*current direction of every transistor group: source on the left}
+    direction_own_sources_opposite {*current direction differs: {d1 g s1} source on the left, {d2 g s2} source on the right}
 } {
     test centroid-$name "$name reads its current directions" -body {
         lindex [layout::judge_centroids [layout::read_ext [file join $cases ext $name.ext]] 0.01] 1

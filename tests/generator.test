@@ -47,6 +47,14 @@ test generator-mirror-own-gates {a mirror with a gate of its own for each device
         [lmap k {1 2 3} {regexp -all -line "^XM${k}_\\d+ d$k g$k s b " $netlist}]
 } -result {0 1 {6 6 2}}
 
+test generator-mirror-own-sources {a mirror with a source of its own for each device, as the bias reference's M1 and M2} -body {
+    set out [scratch own_sources]
+    lassign [generate {mirror t_src -device sg13_hv_nmos -l 4.0 -ratios {1 4} -fingers 2 -rows 2 -sources own} $out] rc text files
+    set netlist [slurp [file join $out spice t_src.spice]]
+    list $rc [regexp -line {^\.subckt t_src d1 d2 g s1 s2 b$} $netlist] \
+        [lmap k {1 2} {regexp -all -line "^XM${k}_\\d+ d$k g s$k b " $netlist}]
+} -result {0 1 {2 8}}
+
 test generator-source-bus {a two-row mirror with a 2 um source bus draws each row's s bus at that width, and the other buses at 0.40 um} -body {
     set out [scratch source_bus]
     lassign [generate {mirror t_sbus -device sg13_hv_nmos -l 1.0 -ratios {2 2} -rows 2 -source_bus 2.0} $out] rc text files
@@ -214,6 +222,7 @@ foreach {name call pattern} {
     carray-singles {carray t -capacitors {ca 1 cb 1}}           {has only single units}
     carray-kit  {carray t -kit nokit}                           {kit = nokit is unknown}
     mirror-gates {mirror t -gates each}                         {gates = each is unknown; allowed: common, own}
+    mirror-sources {mirror t -sources each}                     {sources = each is unknown; allowed: common, own}
     carray-rows {carray t -rows 9}                              {rows = 9 is out of range; allowed whole numbers 1 to 8}
     carray-rows-odd {carray t -capacitors {ca 3 cb 1} -rows 2}  {has no common centroid in 2 rows}
     carray-rows-singles {carray t -l 14.4 -capacitors {ca 8 cb 1 cc 1 cd 1} -rows 3} {has no common centroid in 3 rows}

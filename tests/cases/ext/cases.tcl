@@ -97,6 +97,15 @@ case direction_no_source [concat $scale [list \
     {device msubckt sg13_hv_nmos 3000 0 3001 1 l=90 w=200 "b" "gb" 180 0 "sb" 200 13600,536 "db" 200 13600,536} \
     {device msubckt sg13_hv_nmos 4000 0 4001 1 l=90 w=200 "b" "ga" 180 0 "sa" 200 13600,536 "da" 200 13600,536}]]
 
+# a source of its own for each device, s1 and s2 as kutro::mirror -sources own names
+# them: ABBA with every source on the left, and with B's sources on the right
+proc own {gate source drain x {flipped 0}} {
+    set sides [expr {$flipped ? [list $drain $source] : [list $source $drain]}]
+    return "device msubckt sg13_hv_nmos $x 0 [expr {$x + 1}] 1 l=90 w=200 \"b\" \"$gate\" 180 0 \"[lindex $sides 0]\" 200 13600,536 \"[lindex $sides 1]\" 200 13600,536"
+}
+case direction_own_sources [concat $scale [list [own g s1 d1 1000] [own g s2 d2 2000] [own g s2 d2 3000] [own g s1 d1 4000]]]
+case direction_own_sources_opposite [concat $scale [list [own g s1 d1 1000] [own g s2 d2 2000 1] [own g s2 d2 3000 1] [own g s1 d1 4000]]]
+
 # resistors: s is two units in series through l1, r two in parallel
 set rports [ports {ra rb sa sb b} m2]
 foreach {name x} {rarray 4000 rarray_at_limit 4080 rarray_shifted 4100} {

@@ -49,7 +49,7 @@ Options of `kutro::pair`:
 | -kit | ihp-sg13g2 | ihp-sg13g2 |
 | -out | build | output folder |
 
-Options of `kutro::mirror` are those of the pair, except that -fingers (1 to 8) counts the fingers of one ratio unit, and -ratios lists the devices' unit counts (2 to 8 positive whole numbers, at most 128 fingers in all). One row is mirrored about its middle, and two rows are each the other turned by 180 degrees. Single units go to the middle in symmetric pairs. With -gates own (the default is common) each device has a gate of its own, g1 to gn, as the amplifier's NMOS outputs and the bias devices that copy their current have.
+Options of `kutro::mirror` are those of the pair, except that -fingers (1 to 8) counts the fingers of one ratio unit, and -ratios lists the devices' unit counts (2 to 8 positive whole numbers, at most 128 fingers in all). One row is mirrored about its middle, and two rows are each the other turned by 180 degrees. Single units go to the middle in symmetric pairs. With -gates own (the default is common) each device has a gate of its own, g1 to gn, as the amplifier's NMOS outputs and the bias devices that copy their current have. With -sources own each device has a source of its own, s1 to sn, as the bias reference's M1 and M2 have; every finger still has its source on the left.
 
 Every finger of a pair or mirror has its source on the left and its drain on the right, so all matched devices carry current in the same direction. The kit's generators centre each device, so w and l of every device keep to a 0.01 um grid. Guard rings and the ring cell's box are drawn on the 0.005 um grid, and each via is placed from its centre at its full size, so that Magic writes its cut at any ring width.
 
@@ -176,12 +176,31 @@ The datasheet is written by tools/datasheet.tcl from the last `signoff run signo
 
 The xschem symbol has the pins of the kc_amp subcircuit in order and netlists as `@name @pinlist kc_amp`. The testbench holds kc_amp at gain 10 with 10 pF loads and prints tb_gain_vv (the closed-loop gain at 1 kHz) and tb_vocm_mv. It is the bench tb of signoff/kc_amp.toml, which no row reads; tests/xschem.test netlists it, checks the instance line's pin order, and runs it with `signoff sim` on the extracted block at tt_27 against a hand calculation of the closed-loop gain from the last run's gain_db.
 
+## Bias reference (second release)
+
+kc_bias is a self-biased constant-gm reference (Bias reference sizing, made by `make bias-sizing`): an hv NMOS diode M1 and M2 of K = 4 units of M1 share a gate, Rs in M2's source sets I Rs to VGS(M1) - VGS(M2), and a PMOS mirror holds both currents equal and copies them to four outputs. A start-up injector from the PMOS gate line into the NMOS gate line conducts while the core is off; a detector on the NMOS gate line turns it off once the core runs, against a long PMOS pull-up. Every device sits in a group cell drawn by a primitive from build/sizing/kc_bias.dict, and `tclsh cells/bias.tcl` (run by `make`) writes the schematic build/spice/kc_bias.spice from them.
+
+| group cell | primitive | devices |
+|---|---|---|
+| kc_bias_nmos | `kutro::mirror -sources own` | M1 (4 fingers of 5/4 um, source on vss) and M2 (16 fingers, source on Rs), one gate line |
+| kc_bias_pmos | `kutro::mirror` | P1 (into M1), P2 (the diode on M2's drain) and out1 to out4, 4 fingers of 10/4 um each |
+| kc_bias_rs | `kutro::rarray` | Rs as two matched halves in series, each two units of rppd 1/15 um |
+| kc_bias_start | `kutro::mirror -gates own -sources own` | the injector (1 unit of 1/1 um) and the detector (4 units) |
+| kc_bias_pullup | `kutro::mirror` | the pull-up, 4 fingers of 0.5/16 um |
+
+| pin | function |
+|---|---|
+| out1 to out4 | about 5 uA each, sourced from vdd into a consumer's ibias pin |
+| vdd, vss | 1.35 V to 1.65 V and ground |
+
+The benches feed its rows (signoff/kc_bias.limits.toml): benches/iout.sp (each output into 0.75 V, the supply from 1.35 V to 1.65 V, the outputs from 0.5 V to 1.0 V, the match over the four and the reference's own current), benches/gm.sp (output 1 into the row's diode-connected NMOS load, gm from an AC current into its node) and benches/startup.sp (a 10 us supply ramp from every node at 0 V, the time until each output holds 90 % of its current at the operating point; a reference that never gets there fails its measure, and with it the run). tests/bench_bias.test holds each on ideal stand-ins. `signoff run signoff/kc_bias.toml` signs the group cells off (drc, lvs and rc pex) and holds the schematic to every row; kc_bias itself is not drawn yet, so each row stands in signoff/pending with its schematic figure. On the schematic, in the sign-off run of the working tree after commit 1d2327c: iout_ua 4.03 uA (sf_0) to 6.68 uA, gm_us 63.7 uS (ss_100) to 82.3 uS, line_pct at most 1.77 % (fs_0), compliance_pct at most 0.26 % (fs_100), match_pct 0.93 % (mean plus 3 sigma of 40 samples at tt_27), startup_us at most 11.1 us (ss_0) and iq_ref_ua at most 14.7 uA (ff_100).
+
 ## Checks and benches
 
 | command | what it holds |
 |---|---|
 | `make check` | tcltest suite in tests/: parameter errors, finger patterns, bench calibration on ideal stand-ins, own checks on small cases |
-| `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, the amplifier's groups among them, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides |
+| `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, the amplifier's groups among them, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides; the source is the net that every matched transistor shares, or, in a mirror drawn with -sources own, each group's own s1 to sn |
 | `make check-protection` | every pair, mirror and rppd array, the amplifier's among them and those placed in kc_amp_core, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |

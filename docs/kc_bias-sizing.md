@@ -10,11 +10,11 @@ kc_bias is a self-biased constant-gm reference. An hv NMOS diode M1 and an NMOS 
 |---|---|---|---|
 | M1 | sg13_hv_nmos | 4 x 5.00 / 4 um | diode on the NMOS gate line |
 | M2 | sg13_hv_nmos | 16 x 5.00 / 4 um | K = 4 units of M1, Rs at its source |
-| Rs | rppd | 1 x 1.00 / 60.0 um, 15.49 kOhm at tt | sets the current |
+| Rs | rppd | 4 x 1.00 / 15.0 um in series, 15.70 kOhm at tt | sets the current |
 | P1, P2, out1 to out4 | sg13_hv_pmos | 4 x 10.00 / 4 um each | the mirror and its outputs, 1:1 |
-| injector | sg13_hv_nmos | 1.00 / 1.00 um | start-up: from the PMOS gate line into the NMOS gate line |
-| detector | sg13_hv_nmos | 4.00 / 1.00 um | start-up: pulls the injector's gate low once the NMOS gate line rises |
-| pullup | sg13_hv_pmos | 0.50 / 8.00 um | start-up: holds the injector's gate high while the core is off |
+| injector | sg13_hv_nmos | 1 x 1.00 / 1.00 um | start-up: from the PMOS gate line into the NMOS gate line |
+| detector | sg13_hv_nmos | 4 x 4.00 / 1.00 um | start-up: pulls the injector's gate low once the NMOS gate line rises |
+| pullup | sg13_hv_pmos | 4 x 0.50 / 16.00 um | start-up: holds the injector's gate high while the core is off |
 
 ## Current
 
@@ -22,30 +22,30 @@ The current solves VGS(M1) - VGS(M2) = n I Rs on the table's gate voltages at M1
 
 | corner | Rs (kOhm) | n | n UT ln(K) / Rs (uA) | predicted (uA) | simulated (uA) | gm of the row's load, predicted (uS) | simulated (uS) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 15.49 | 1.37 | 3.17 | 4.72 | 4.98 | 70.9 | 73.8 |
-| tt_0 | 15.49 | 1.36 | 2.86 | 4.42 | 4.67 | 71.3 | 74.5 |
-| tt_100 | 15.49 | 1.42 | 4.08 | 5.57 | 5.90 | 68.4 | 71.6 |
-| ss_27 | 17.03 | 1.38 | 2.90 | 4.19 | 4.39 | 64.1 | 66.4 |
-| ss_0 | 17.03 | 1.36 | 2.61 | 3.89 | 4.12 | 64.2 | 67.1 |
-| ss_100 | 17.03 | 1.43 | 3.74 | 4.88 | 5.21 | 61.2 | 64.4 |
-| ff_27 | 13.94 | 1.36 | 3.50 | 5.39 | 5.72 | 79.1 | 82.8 |
-| ff_0 | 13.94 | 1.35 | 3.16 | 5.07 | 5.38 | 80.1 | 83.8 |
-| ff_100 | 13.94 | 1.42 | 4.54 | 6.33 | 6.77 | 76.2 | 80.3 |
-| sf_27 | 17.03 | 1.37 | 2.89 | 4.13 | 4.37 | 63.9 | 66.8 |
-| sf_0 | 17.03 | 1.36 | 2.61 | 3.93 | 4.10 | 65.3 | 67.5 |
-| sf_100 | 17.03 | 1.42 | 3.73 | 4.92 | 5.18 | 62.1 | 64.8 |
-| fs_27 | 13.94 | 1.37 | 3.51 | 5.43 | 5.75 | 78.8 | 82.3 |
-| fs_0 | 13.94 | 1.35 | 3.16 | 5.11 | 5.41 | 79.7 | 83.1 |
-| fs_100 | 13.94 | 1.42 | 4.53 | 6.33 | 6.82 | 75.6 | 79.9 |
+| tt_27 | 15.70 | 1.37 | 3.13 | 4.63 | 4.88 | 69.9 | 72.8 |
+| tt_0 | 15.70 | 1.36 | 2.82 | 4.33 | 4.58 | 70.3 | 73.5 |
+| tt_100 | 15.70 | 1.42 | 4.03 | 5.45 | 5.79 | 67.4 | 70.7 |
+| ss_27 | 17.24 | 1.38 | 2.87 | 4.12 | 4.31 | 63.3 | 65.6 |
+| ss_0 | 17.24 | 1.36 | 2.58 | 3.82 | 4.05 | 63.3 | 66.2 |
+| ss_100 | 17.24 | 1.43 | 3.69 | 4.80 | 5.12 | 60.5 | 63.7 |
+| ff_27 | 14.15 | 1.36 | 3.45 | 5.27 | 5.59 | 77.9 | 81.6 |
+| ff_0 | 14.15 | 1.35 | 3.11 | 4.96 | 5.25 | 78.9 | 82.3 |
+| ff_100 | 14.15 | 1.42 | 4.47 | 6.20 | 6.64 | 75.2 | 79.2 |
+| sf_27 | 17.24 | 1.37 | 2.86 | 4.06 | 4.29 | 63.1 | 66.0 |
+| sf_0 | 17.24 | 1.36 | 2.57 | 3.86 | 4.03 | 64.5 | 66.6 |
+| sf_100 | 17.24 | 1.42 | 3.68 | 4.84 | 5.10 | 61.4 | 64.0 |
+| fs_27 | 14.15 | 1.37 | 3.46 | 5.31 | 5.63 | 77.7 | 81.1 |
+| fs_0 | 14.15 | 1.35 | 3.12 | 4.99 | 5.28 | 78.4 | 81.8 |
+| fs_100 | 14.15 | 1.42 | 4.46 | 6.17 | 6.68 | 74.3 | 78.8 |
 
 ## Supply and output voltage
 
-An output's current moves with its own drain voltage through the PMOS output conductance, gds / I = (gm/id) / (gm/gds) at its density, so 0.5 V of output voltage moves it by 0.38 % (compliance) at tt_27. A change of supply moves the outputs' drain voltage by as much, and that of P1, whose drain M1 holds; M1's gate carries the change to M2, and the loop's gain of 0.57 at tt_27 ((gm2 / gm1) / (1 + n gm2 Rs) from the table) multiplies it by 1 / (1 - loop). So 0.3 V of supply is predicted to move an output by 0.76 % (line), from gds at the table's 0.5 V of drain voltage. The study gives 4.935 uA at 1.35 V and 5.012 uA at 1.65 V into 0.75 V, 1.54 % of the 4.977 uA at 1.5 V.
+An output's current moves with its own drain voltage through the PMOS output conductance, gds / I = (gm/id) / (gm/gds) at its density, so 0.5 V of output voltage moves it by 0.38 % (compliance) at tt_27. A change of supply moves the outputs' drain voltage by as much, and that of P1, whose drain M1 holds; M1's gate carries the change to M2, and the loop's gain of 0.57 at tt_27 ((gm2 / gm1) / (1 + n gm2 Rs) from the table) multiplies it by 1 / (1 - loop). So 0.3 V of supply is predicted to move an output by 0.76 % (line), from gds at the table's 0.5 V of drain voltage. The study gives 4.838 uA at 1.35 V and 4.913 uA at 1.65 V into 0.75 V, 1.54 % of the 4.879 uA at 1.5 V, about twice the prediction, so this first-order model leaves part of the supply sensitivity out.
 
 ## Start-up
 
-While the core is off the NMOS gate line sits at 0 V and the PMOS gate line at VDD, so the pull-up holds the injector's gate at VDD and the injector conducts from the PMOS gate line into the NMOS gate line. Running, the NMOS gate line sits at 0.705 V (M1's VGS at tt_27), the detector sinks more than the long pull-up sources and pulls the injector's gate near 0 V, below the NMOS gate line, so the injector is off; the pull-up's own current, which the detector sinks, stays in the supply current. The study starts each run from an operating point near the running state (.nodeset); the start-up bench of the block starts it from 0 V.
+While the core is off the NMOS gate line sits at 0 V and the PMOS gate line at VDD, so the pull-up holds the injector's gate at VDD and the injector conducts from the PMOS gate line into the NMOS gate line. Running, the NMOS gate line sits at 0.703 V (M1's VGS at tt_27), the detector sinks more than the long pull-up sources and pulls the injector's gate near 0 V, below the NMOS gate line, so the injector is off; the pull-up's own current, which the detector sinks, stays in the supply current. The study starts each run from an operating point near the running state (.nodeset); the start-up bench of the block starts it from 0 V.
 
 ## Study
 
-The sized circuit on the kit's models (schematic, no layout), each run one operating point: outputs 1 to 3 into 0.75 V, output 4 into the row's load, a diode-connected NMOS of 49.52 um by 4 um whose gm the run prints. At tt_27 the supply current is 30.54 uA, of which the three outputs into 0.75 V and the load take 19.91 uA. The runs are in build/sizing/kc_bias-study, one folder each.
+The sized circuit on the kit's models (schematic, no layout), each run one operating point: outputs 1 to 3 into 0.75 V, output 4 into the row's load, a diode-connected NMOS of 49.52 um by 4 um whose gm the run prints. At tt_27 the supply current is 30.61 uA, of which the three outputs into 0.75 V and the load take 19.52 uA. The runs are in build/sizing/kc_bias-study, one folder each.
