@@ -25,7 +25,8 @@ endif
 .PHONY: all sizing bias-sizing sweep lef picture figures crossings check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
-	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice build/spice/kc_bias.spice
+	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice build/spice/kc_bias.spice \
+	build/decks/op.sp build/decks/offset.sp
 
 sizing: build/sizing/kc_amp.dict
 
@@ -111,6 +112,12 @@ build/xschem/kc_amp_tb.spice: xschem/kc_amp_tb.sch xschem/kc_amp.sym xschem/xsch
 	    || (cat build/log/xschem.txt; exit 1)
 	@grep -q '^xdut ' $@ || { cat build/log/xschem.txt; echo "xschem: $@ holds no instance xdut"; exit 1; }
 
+# a bench on the sparse solver: klu taken out of its .option line
+build/decks/%.sp: benches/%.sp
+	@mkdir -p build/decks
+	sed -E '/^\.option/ s/ ?klu//' $< > $@
+	@! grep -q '^\.option.*klu' $@ || { echo "decks: klu is still in $@"; exit 1; }
+
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
 	KUTRO_CELL=$* $(MAGIC) cells/build.tcl > build/log/$*.txt 2>&1 || (cat build/log/$*.txt; exit 1)
@@ -146,8 +153,9 @@ signoff: all
 	done
 
 # every bench that a row reads, on the schematic at tt_27, for the sizing report and
-# the datasheet, and the nominal offset of the extraction, which the sign-off run's
-# samples leave out
+# the datasheet, the nominal offset of the extraction, which the sign-off run's
+# samples leave out, and op and offset on the rc extraction, on the sparse solver
+# and side by side
 figures: all
 	@mkdir -p build/log
 	@for bench in op aux stb thd cmrr offset threein slew psrr noise rnet va; do \
@@ -156,10 +164,15 @@ figures: all
 	done
 	@signoff sim signoff/kc_amp.toml offset --corner tt_27 --samples 0 --out build/figures/extracted/offset > build/log/figures-offset-extracted.txt 2>&1 \
 	    || { cat build/log/figures-offset-extracted.txt; echo "figures: the offset bench failed on the extraction"; exit 1; }
-	@for bench in op offset; do \
-	    signoff sim signoff/kc_amp.toml $$bench --corner tt_27 --samples 0 -D extraction=rc --out build/figures/rc/$$bench > build/log/figures-$$bench-rc.txt 2>&1 \
+	@pids=""; for bench in op offset; do \
+	    signoff sim signoff/kc_amp.toml $${bench}_sparse --corner tt_27 --samples 0 -D extraction=rc --out build/figures/rc/$$bench > build/log/figures-$$bench-rc.txt 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for bench in op offset; do \
+	    grep -q '^Not a sign-off' build/log/figures-$$bench-rc.txt && ! grep -q 'ngspice: Error' build/log/figures-$$bench-rc.txt \
 	        || { cat build/log/figures-$$bench-rc.txt; echo "figures: the $$bench bench failed on the rc extraction"; exit 1; }; \
-	done
+	done; [ $$failed -eq 0 ] || { echo "figures: a run on the rc extraction failed"; exit 1; }
 
 # the crossings study, outside CI: the supply's ends and the mixed corners, with every
 # group's saturation margin, into docs/crossings.md

@@ -73,8 +73,8 @@ lappend figures {*}[logged [file join $extra extracted offset spec offset tt_27 
 
 # the output common mode and the nominal offset on an extraction with wire
 # resistance, from make figures
-lappend figures {*}[logged [file join $extra rc op spec op tt_27 run.log] op vocm_err_mv _rc]
-lappend figures {*}[logged [file join $extra rc offset spec offset tt_27 run.log] offset vos_mv _rc]
+lappend figures {*}[logged [file join $extra rc op spec op_sparse tt_27 run.log] op vocm_err_mv _rc]
+lappend figures {*}[logged [file join $extra rc offset spec offset_sparse tt_27 run.log] offset vos_mv _rc]
 foreach {bench names} [concat $imbalance {offset vos_mv}] {
     lappend figures {*}[logged [file join $extra schematic $bench spec $bench tt_27 run.log] $bench $names _schematic]
 }

@@ -74,7 +74,7 @@ test simulated-schematic-missing {a missing schematic log fails} -body {
 # by hand: the block's netlist holds 2 fF from xcore_x to xcore_xn and 250 fF from zn
 # to zp, named the other way round; the core's holds no capacitor between such nets
 test simulated-rc-missing {a missing op log of the rc extraction fails} -body {
-    lassign [copy_run rc_missing figures/rc/op/spec/op/tt_27/run.log delete] rc output
+    lassign [copy_run rc_missing figures/rc/op/spec/op_sparse/tt_27/run.log delete] rc output
     list $rc [string match "*no file*rc*op*run.log*" $output]
 } -result {1 1}
 

@@ -206,7 +206,7 @@ The benches feed its rows (signoff/kc_bias.limits.toml): benches/iout.sp (each o
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccompp, kc_amp_ccompn and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
 | `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
-| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml) into build/figures |
+| `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml), on the sparse solver as the benches op_sparse and offset_sparse (their decks in build/decks, written by make with klu taken out, since one rc extraction's operating point failed under KLU) into build/figures |
 | `make check-coupling` | the capacitance between each pair of opposite nets of the core in the extracted kc_amp_core and kc_amp of the last sign-off run, at most 20 fF |
 | `make check-datasheet` | the committed datasheets (kc_amp's with its plots, and the primitives' mismatch datasheet) against those made from the sign-off runs just done and from `make figures` |
 | `make crossings` | outside CI: the crossings study (study/crossings.tcl with its own configuration study/crossings.toml, which includes signoff/kc_amp.toml and adds the mixed corners). It runs op, stb, aux and thd on the extraction at every process corner at 0 C and 100 C with VDD of 1.35 V and 1.65 V, and at ss with bcs passives, ff with wcs, and sf and fs with their passives swapped, at 1.5 V; and the sat bench (the op bench with every transistor's vds, vdss and ids printed, written by checks/saturation.tcl) on the schematic at the same crossings. checks/saturation.tcl gives each group of the core its least margin of abs(vds) over abs(vdss) among devices that carry at least 1 nA, and fails a group in triode. docs/crossings.md gives every crossing's rows against their limits and its least margin, and a miss stands in signoff/pending under kutro:crossing:CORNER_VDD |

@@ -189,7 +189,7 @@ A run on the extracted kc_amp costs about 0.7 s before any analysis: the offset 
 
 The per-run figures are from the two CI runs above, where eight runs share the machine, and a bench's time can move by 20 % from one run to the next without any change. stb's explicit op was one of its four operating points, and the change is within that spread.
 
-`make picture` plots the layout with Magic's PNM sampling at every eighth internal unit (`plot parameter pnmdownsample 3`), still several samples a pixel at 1400 pixels wide. At every unit it took 320 s of one core; now it takes 6 s (GNU time, each once on the same build). KLU also cut make figures' operating point and offset on the rc extraction, which that target runs at tt_27.
+`make picture` plots the layout with Magic's PNM sampling at every eighth internal unit (`plot parameter pnmdownsample 3`), still several samples a pixel at 1400 pixels wide. At every unit it took 320 s of one core; now it takes 6 s (GNU time, each once on the same build). make figures' operating point and offset on the rc extraction took KLU too at first, until the operating point of one rc extraction failed under it in gmin and source stepping (CI of commit 1d2327c), where the sparse solver found it in 144 s. Those two runs are on the sparse solver again, through copies of the benches with klu taken out (build/decks), and run side by side.
 
 Tried and not kept, on the tt_27 or fs_100 run deck of the landed main's sign-off run:
 - Source stepping in place of gmin stepping for a Monte Carlo sample's operating point took 1,414 iterations against 153, and found an operating point whose offset was 0.028 mV away (0.792 mV against 0.764 mV), more than the offset bench's tolerance. The iteration stops within reltol of each node voltage, about 0.75 mV at the outputs, so the path to the solution moves the offset by that much. Every sample keeps gmin stepping from 0 V.
