@@ -26,7 +26,7 @@ endif
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
 	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice build/spice/kc_bias.spice \
-	build/decks/op.sp build/decks/offset.sp
+	build/decks/op.sp build/decks/offset.sp build/gds/kc_bias.gds
 
 sizing: build/sizing/kc_amp.dict
 
@@ -63,6 +63,11 @@ build/gds/kc_bias_%.gds: $(SOURCES) build/sizing/kc_bias.dict
 
 build/spice/kc_bias.spice: cells/bias.tcl lib/bias.tcl $(BIAS_CELLS:%=build/gds/%.gds)
 	tclsh cells/bias.tcl
+
+# the block stacks its group cells, and keeps the schematic's writer's netlist
+build/gds/kc_bias.gds: $(SOURCES) $(BIAS_CELLS:%=build/gds/%.gds) build/spice/kc_bias.spice
+	@mkdir -p build/log
+	KUTRO_CELL=kc_bias $(MAGIC) cells/build.tcl > build/log/kc_bias.txt 2>&1 || (cat build/log/kc_bias.txt; exit 1)
 
 build/gds/kc_amp_%.gds: $(SOURCES) build/sizing/kc_amp.dict
 	@mkdir -p build/log

@@ -17,14 +17,15 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 
 .control
-* zero input, then a 1 mV differential step; the second point of the sweep starts
-* from the first's solution, where a second op would start again from nothing
-dc vdiff 0 1m 1m
-let out = v(outp) - v(outn)
-let gain = (out[1] - out[0]) / 1m
+* zero input, then a 1 mV differential step
+op
+let zero = v(outp) - v(outn)
+alter vdiff dc = 1m
+op
+let gain = (op2.v(outp) - op2.v(outn) - op1.zero) / 1m
 
 * the input that gives the zero-input output, so a positive offset reads positive
-let vos_mv = out[0] / gain * 1e3
+let vos_mv = op1.zero / gain * 1e3
 let gain_vv = gain
 print vos_mv gain_vv
 .endc

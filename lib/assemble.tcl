@@ -64,9 +64,12 @@ proc kutro::rise_to_metal3 {layer x y} {
 }
 
 # children: built cells from bottom to top, with the nets of their ports in order;
+# returns the x of each net's trunk, its span of y and the column's top;
 # ports: the assembled cell's ports, labelled on their trunks; pairs: nets whose
-# trunks are mirrored, the left one first
-proc kutro::assemble {name children ports out {pairs {}}} {
+# trunks are mirrored, the left one first; inner: nets that join children only, with
+# trunks and no label; views: those the assembly writes, the schematic's writer
+# keeping the others
+proc kutro::assemble {name children ports out {pairs {}} {inner {}} {views {mag gds spice}}} {
     variable bus
     variable via
     variable lane_pitch
@@ -84,10 +87,23 @@ proc kutro::assemble {name children ports out {pairs {}}} {
         set pins [cell_pins $out $cell $names]
         lassign [dict get $pins {}] x0 y0 x1 y1
         set middle [expr {($y0 + $y1) / 2.0}]
+        set shapes [gds_read [file join $out gds $cell.gds] $cell]
+        set vias [expr {[dict exists $shapes 29/0] ? [dict get $shapes 29/0] : {}}]
         set up {}
         set down {}
         foreach port $names net $nets {
             lassign [dict get $pins $port] layer x y
+            # a metal2 pin at the end of a bus that a metal3 strap joins (a mirror or
+            # pair of two rows) rises at the strap's own via, so the two vias coincide
+            if {$layer eq "metal2"} {
+                foreach box $vias {
+                    lassign $box vx0 vy0 vx1 vy1
+                    set vx [expr {($vx0 + $vx1) / 2.0}]
+                    if {abs(($vy0 + $vy1) / 2.0 - $y) < 0.01 && abs($vx - $x) < 0.35} {
+                        set x $vx
+                    }
+                }
+            }
             set pin [list $net $layer $x $y]
             if {$y >= $middle} {
                 lappend up $pin
@@ -99,7 +115,7 @@ proc kutro::assemble {name children ports out {pairs {}}} {
     }
 
     # column: lanes below a cell, the cell centred on the axis, lanes above it
-    prepare $out $name
+    prepare $out $name $views
     load $name -silent
     set cursor 0.0
     set lanes {}
@@ -141,7 +157,7 @@ proc kutro::assemble {name children ports out {pairs {}}} {
         dict set trunks $right $x
         incr k
     }
-    foreach port $ports {
+    foreach port [concat $ports $inner] {
         if {![dict exists $trunks $port]} {
             dict set trunks $port [snap [expr {-$reach - 2 * $lane_gap - ($k + 0.5) * $lane_pitch}]]
             incr k
@@ -163,14 +179,17 @@ proc kutro::assemble {name children ports out {pairs {}}} {
         span_add spans $net $lane
     }
     set index 1
-    foreach port $ports {
+    foreach port [concat $ports $inner] {
         if {![dict exists $spans $port]} {
-            error "kutro::assemble: port $port of $name reaches no child"
+            error "kutro::assemble: net $port of $name reaches no child"
         }
         lassign [dict get $spans $port] a b
         set x [dict get $trunks $port]
         rect metal3 [expr {$x - $half}] [expr {$a - $half}] [expr {$x + $half}] [expr {$b + $half}]
-        pin $port $index metal3 [expr {$x - 0.1}] [expr {$b - 0.1}] [expr {$x + 0.1}] [expr {$b + 0.1}]
-        incr index
+        if {$port in $ports} {
+            pin $port $index metal3 [expr {$x - 0.1}] [expr {$b - 0.1}] [expr {$x + 0.1}] [expr {$b + 0.1}]
+            incr index
+        }
     }
+    dict create trunks $trunks spans $spans top $cursor
 }

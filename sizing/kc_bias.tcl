@@ -48,8 +48,9 @@ set startup {
     detector {device sg13_hv_nmos w 4.0 l 1.0}
     pullup   {device sg13_hv_pmos w 0.5 l 16.0}
 }
-# units a start-up part: the detector four of the injector's, the pull-up four in parallel
-set startup_units {injector 1 detector 4 pullup 4}
+# fingers a start-up part: the detector four times the injector, the pull-up four in parallel;
+# each part in two rows, so that every net of the cell has a strap of its own
+set startup_units {injector 2 detector 8 pullup 4}
 set rsh {tt 260.0 ss 286.0 ff 234.0 sf 286.0 fs 234.0}
 set res_corner {tt typ ss wcs ff bcs sf wcs fs bcs}
 set head 35.0
@@ -249,9 +250,10 @@ set cells [dict create \
     kc_bias_pmos [dict create primitive mirror device sg13_hv_pmos w $finger_p l $l_p ratios [lrepeat [expr {2 + $outputs}] 1] fingers $fingers_p rows 2] \
     kc_bias_rs [dict create primitive rarray w $rs_w l $rs_l resistors [list ra [expr {$rs_units / 2}] 1 rb [expr {$rs_units / 2}] 1]] \
     kc_bias_start [dict create primitive mirror device [dict get $injector device] w [dict get $injector w] l [dict get $injector l] \
-        ratios [list [dict get $startup_units injector] [dict get $startup_units detector]] fingers 1 rows 1 gates own sources own] \
+        ratios [list 1 [expr {[dict get $startup_units detector] / [dict get $startup_units injector]}]] \
+        fingers [dict get $startup_units injector] rows 2 gates own sources own] \
     kc_bias_pullup [dict create primitive mirror device [dict get $pullup device] w [dict get $pullup w] l [dict get $pullup l] \
-        ratios {1 1} fingers [expr {[dict get $startup_units pullup] / 2}] rows 1]]
+        ratios {1 1} fingers [expr {[dict get $startup_units pullup] / 2}] rows 2]]
 set design [dict create cells $cells k $k rs_ohm [rs tt] current [dict get $typical current] outputs $outputs]
 file mkdir [file dirname [dict get $options -dict]]
 set channel [open [dict get $options -dict] w]

@@ -138,7 +138,7 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 
 Every bench sets `.option noopiter`, so the operating point goes straight to gmin stepping. From a start with every node at 0 V the plain Newton iteration meets a nearly singular matrix (nodes such as the one between Rz and Cm hang on transistors that are still off), fails at most corners, and makes the default sparse solver reorder at every step. On the core's extraction at fs_27 one stb run of a `signoff run` was still going after 11 min of CPU without it, and `signoff sim signoff/kc_amp.toml stb --corner fs_27` took 25 s of CPU with it for both its runs, extraction included. gain_db agreed to 10 digits with an earlier run at that corner, and pm_deg read 56.49 deg against 56.38 deg, a difference within the tolerance of the operating point. The transient benches (aux, slew, thd and threein) also set `klu`, which steps through the extracted wiring capacitance faster than the sparse solver (`signoff sim signoff/kc_amp.toml slew --corner tt_27` took 38 s of CPU against 94 s, and gave the same slew rate to 1e-6). The va bench sets `klu` too: its DC sweep of 141 points on the extracted block at tt_27 took 20.3 s of CPU on the sparse solver and 1.5 s under KLU, with the same figures to 0.001 % (one-off runs of the bench's deck, not kept). So do op, offset, cmrr and psrr. stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
 
-The benches are written for the CI's time as well (the report Sign-off time). An ac analysis computes its own operating point, so no bench runs an op before one. The offset bench takes its zero input and its 1 mV step as the two points of one DC sweep of a differential source, so the second starts from the first's solution. Each transient holds its step to a maximum above its print step (thd and threein 100 ns, aux 50 ns, slew 20 ns), and the step control refines it where the waveform asks. benches/tolerances.txt gives how far each row may move under such a change, and `tclsh tools/agree.tcl BEFORE AFTER benches/tolerances.txt` sets the values.csv of two sign-off runs side by side against it. Each Monte Carlo sample's operating point keeps gmin stepping from a start at 0 V: source stepping reached a solution 0.028 mV of offset away, more than the offset bench's tolerance of 0.01 mV, because the iteration stops within reltol of each node voltage.
+The benches are written for the CI's time as well (the report Sign-off time). An ac analysis computes its own operating point, so no bench runs an op before one. The offset bench steps one differential source, through two ideal sources at the inputs, between its two operating points. Each transient holds its step to a maximum above its print step (thd and threein 100 ns, aux 50 ns, slew 20 ns), and the step control refines it where the waveform asks. benches/tolerances.txt gives how far each row may move under such a change, and `tclsh tools/agree.tcl BEFORE AFTER benches/tolerances.txt` sets the values.csv of two sign-off runs side by side against it. Each Monte Carlo sample's operating point keeps gmin stepping from a start at 0 V: source stepping reached a solution 0.028 mV of offset away, more than the offset bench's tolerance of 0.01 mV, because the iteration stops within reltol of each node voltage.
 
 The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the schematic's differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB there, a numerical floor. On the extraction they read the layout's own imbalance, which the sizing report gives beside the schematic's figures (`make figures` runs those benches on the schematic at tt_27, and the offset bench's nominal sample on the extraction, which the sign-off run's mismatch samples leave out). The stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
 
@@ -182,18 +182,32 @@ kc_bias is a self-biased constant-gm reference (Bias reference sizing, made by `
 
 | group cell | primitive | devices |
 |---|---|---|
-| kc_bias_nmos | `kutro::mirror -sources own` | M1 (4 fingers of 5/4 um, source on vss) and M2 (16 fingers, source on Rs), one gate line |
-| kc_bias_pmos | `kutro::mirror` | P1 (into M1), P2 (the diode on M2's drain) and out1 to out4, 4 fingers of 10/4 um each |
+| kc_bias_nmos | `kutro::mirror -sources own`, two rows | M1 (4 fingers of 5/4 um, source on vss) and M2 (16 fingers, source on Rs), one gate line |
+| kc_bias_pmos | `kutro::mirror`, two rows | P1 (into M1), P2 (the diode on M2's drain) and out1 to out4, 4 fingers of 10/4 um each |
 | kc_bias_rs | `kutro::rarray` | Rs as two matched halves in series, each two units of rppd 1/15 um |
-| kc_bias_start | `kutro::mirror -gates own -sources own` | the injector (1 unit of 1/1 um) and the detector (4 units) |
-| kc_bias_pullup | `kutro::mirror` | the pull-up, 4 fingers of 0.5/16 um |
+| kc_bias_start | `kutro::mirror -gates own -sources own`, two rows | the injector (2 fingers of 1/1 um) and the detector (8 fingers) |
+| kc_bias_pullup | `kutro::mirror`, two rows | the pull-up, 4 fingers of 0.5/16 um |
+
+`kutro::bias_top OUT` draws kc_bias from the built group cells and build/sizing/kc_bias.dict (it takes no options): `kutro::assemble` stacks them in a column from the NMOS at the bottom to the PMOS at the top, each pin rising on metal3 to a metal4 lane of its own beside its cell, each lane run to its net's metal3 trunk in a channel on the left. The ports are labelled on their trunks; the inner nets (ng, pg, rs, mid and st) have trunks and no label. A metal2 pin on a bus that a two-row cell's metal3 strap joins rises at the strap's own via. It keeps the schematic's writer's netlist and copies the EXTBlock boxes of kc_bias_rs.
 
 | pin | function |
 |---|---|
 | out1 to out4 | about 5 uA each, sourced from vdd into a consumer's ibias pin |
 | vdd, vss | 1.35 V to 1.65 V and ground |
 
-The benches feed its rows (signoff/kc_bias.limits.toml): benches/iout.sp (each output into 0.75 V, the supply from 1.35 V to 1.65 V, the outputs from 0.5 V to 1.0 V, the match over the four and the reference's own current), benches/gm.sp (output 1 into the row's diode-connected NMOS load, gm from an AC current into its node) and benches/startup.sp (a 10 us supply ramp from every node at 0 V, the time until each output holds 90 % of its current at the operating point; a reference that never gets there fails its measure, and with it the run). tests/bench_bias.test holds each on ideal stand-ins. `signoff run signoff/kc_bias.toml` signs the group cells off (drc, lvs and rc pex) and holds the schematic to every row; kc_bias itself is not drawn yet, so each row stands in signoff/pending with its schematic figure. On the schematic, in the sign-off run of the working tree after commit 1d2327c: iout_ua 4.03 uA (sf_0) to 6.68 uA, gm_us 63.7 uS (ss_100) to 82.3 uS, line_pct at most 1.77 % (fs_0), compliance_pct at most 0.26 % (fs_100), match_pct 0.93 % (mean plus 3 sigma of 40 samples at tt_27), startup_us at most 11.1 us (ss_0) and iq_ref_ua at most 14.7 uA (ff_100).
+The benches feed its rows (signoff/kc_bias.limits.toml): benches/iout.sp (each output into 0.75 V, the supply from 1.35 V to 1.65 V, the outputs from 0.5 V to 1.0 V, the match over the four and the reference's own current), benches/gm.sp (output 1 into the row's diode-connected NMOS load, gm from an AC current into its node) and benches/startup.sp (a 10 us supply ramp from every node at 0 V, the time until each output holds 90 % of its current at the operating point; a reference that never gets there fails its measure, and with it the run). tests/bench_bias.test holds each on ideal stand-ins. `signoff run signoff/kc_bias.toml` signs off kc_bias and its group cells (drc, lvs and pex with rc parasitics) and the rows after extraction, and plants its faults: startup_removed (the start-up left out of layout and schematic, caught by startup_us), rs_short_lvs and rs_short_iout (a metal4 strap from Rs's top to vss in the layout, caught by lvs and iout_ua) and out_open (output 1's lane cut in the layout, caught by lvs). After extraction, in the sign-off run of the working tree after commit 7511cfe:
+
+| row | least (where) | greatest (where) | limit |
+|---|---|---|---|
+| iout_ua | 3.95 uA (sf_0) | 6.51 uA (fs_100) | 3.5 uA to 7.5 uA |
+| gm_us | 62.8 uS (ss_100) | 80.9 uS (ff_0) | 58 uS to 90 uS |
+| line_pct | 1.19 % (sf_100) | 1.77 % (fs_0) | at most 3 % |
+| compliance_pct | 0.252 % (sf_0) | 0.265 % (fs_100) | at most 2 % |
+| match_pct | | 0.92 % (mean plus 3 sigma of 40 samples at tt_27) | at most 2 % |
+| startup_us | 8.11 us (ff_100) | 11.2 us (ss_0) | at most 20 us |
+| iq_ref_ua | 9.11 uA (ss_0) | 14.3 uA (ff_100) | at most 20 uA |
+
+Without its start-up the block stays off at 14 of the 15 corners through the 40 us of the bench; at ff_100 leakage starts it after 37 us, past the row's 20 us (the fault's run).
 
 ## Checks and benches
 

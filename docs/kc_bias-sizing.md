@@ -12,8 +12,8 @@ kc_bias is a self-biased constant-gm reference. An hv NMOS diode M1 and an NMOS 
 | M2 | sg13_hv_nmos | 16 x 5.00 / 4 um | K = 4 units of M1, Rs at its source |
 | Rs | rppd | 4 x 1.00 / 15.0 um in series, 15.70 kOhm at tt | sets the current |
 | P1, P2, out1 to out4 | sg13_hv_pmos | 4 x 10.00 / 4 um each | the mirror and its outputs, 1:1 |
-| injector | sg13_hv_nmos | 1 x 1.00 / 1.00 um | start-up: from the PMOS gate line into the NMOS gate line |
-| detector | sg13_hv_nmos | 4 x 4.00 / 1.00 um | start-up: pulls the injector's gate low once the NMOS gate line rises |
+| injector | sg13_hv_nmos | 2 x 1.00 / 1.00 um | start-up: from the PMOS gate line into the NMOS gate line |
+| detector | sg13_hv_nmos | 8 x 4.00 / 1.00 um | start-up: pulls the injector's gate low once the NMOS gate line rises |
 | pullup | sg13_hv_pmos | 4 x 0.50 / 16.00 um | start-up: holds the injector's gate high while the core is off |
 
 ## Current
@@ -35,7 +35,7 @@ The current solves VGS(M1) - VGS(M2) = n I Rs on the table's gate voltages at M1
 | sf_0 | 17.24 | 1.36 | 2.57 | 3.86 | 4.03 | 64.5 | 66.6 |
 | sf_100 | 17.24 | 1.42 | 3.68 | 4.84 | 5.10 | 61.4 | 64.0 |
 | fs_27 | 14.15 | 1.37 | 3.46 | 5.31 | 5.63 | 77.7 | 81.1 |
-| fs_0 | 14.15 | 1.35 | 3.12 | 4.99 | 5.28 | 78.4 | 81.8 |
+| fs_0 | 14.15 | 1.35 | 3.12 | 4.99 | 5.28 | 78.4 | 82.0 |
 | fs_100 | 14.15 | 1.42 | 4.46 | 6.17 | 6.68 | 74.3 | 78.8 |
 
 ## Supply and output voltage

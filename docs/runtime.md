@@ -226,6 +226,8 @@ The calibration tests passed as before (534 tests on the landed main, 561 with t
 
 The fourth review (FR4) prices the trim rows from bit weights at 13 operating points a corner at the five 27 C corners, the trim procedure on 40 samples at about 1,000 s on the reviewing machine, and kc_front on the stb, aux, op, thd and slew benches. On this machine those benches now take about 520 s of a kc_amp run, so kc_front on them would bring CI to about 2,850 s of CPU here, and each new block states its own time when it is added.
 
+The offset bench later went back from the DC sweep to two operating points under KLU, the 1 mV step applied by altering the differential source. The sparse copy that make figures runs on the rc extraction ran a sweep of one rc extraction for over 20 minutes of CPU without ending, where two operating points took seconds. At tt_27 two KLU operating points took 1.17 s against the sweep's 1.00 s (one-off runs of the deck), about 100 s more for the 600 runs of a sign-off, and moved vos_mv by 0.000001 mV.
+
 ## Added since
 
 | addition | runs | CPU | run that measured it |
