@@ -1,13 +1,14 @@
-# tclsh study/crossings.tcl ?-out FILE? ?-skip-runs 1?: the crossings study of kc_amp
+# tclsh study/crossings.tcl ?-out FILE? ?-reuse 1?: the crossings study of kc_amp
 # (make crossings), outside CI: the benches op, stb, aux and thd on the extracted block
 # at the supply's ends and the mixed corners, the saturation margins of every group
-# from the schematic's operating point at the same crossings, and docs/crossings.md
+# from the schematic's operating point at the same crossings, and docs/crossings.md;
+# with -reuse 1 it writes the report from the runs that build/crossings holds, and
+# runs nothing
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks saturation.tcl]
 source [file join $root tools runtime.tcl]
 source [file join $root tools datasheet.tcl]
-package require csv
 
 namespace eval crossings {
     variable config study/crossings.toml
@@ -53,28 +54,21 @@ proc crossings::place {where} {
 # row -> crossing -> list of values, from a run's values.csv
 proc crossings::values {path} {
     variable rows
-    if {![file readable $path]} {
-        error "no values at $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
     set found {}
-    foreach line [lrange $lines 1 end] {
-        lassign [csv::split $line] row where value
+    dict for {row entries} [datasheet::values $path] {
         if {$row ni $rows} {
             continue
         }
-        if {![string is double -strict $value]} {
-            error "$path gives $row at $where as '$value'"
+        foreach entry $entries {
+            lassign $entry where value
+            lassign [place $where] corner vdd
+            set key [list $corner $vdd]
+            set list {}
+            if {[dict exists $found $row $key]} {
+                set list [dict get $found $row $key]
+            }
+            dict set found $row $key [lappend list $value]
         }
-        lassign [place $where] corner vdd
-        set key [list $corner $vdd]
-        set list {}
-        if {[dict exists $found $row $key]} {
-            set list [dict get $found $row $key]
-        }
-        dict set found $row $key [lappend list $value]
     }
     return $found
 }
@@ -99,7 +93,7 @@ proc crossings::main {options} {
     set netlist [file join $root build spice kc_amp.spice]
     saturation::deck [file join $root benches op.sp] $netlist [file join $build sat.sp]
 
-    if {![dict get $options skip]} {
+    if {![dict get $options reuse]} {
         simulate [file join $build supply] [list op stb aux thd --corner [join $supply_corners ,] --at vdd=1.35,1.65]
         simulate [file join $build mixed] [list op stb aux thd --corner [join $mixed_corners ,]]
         simulate [file join $build sat_supply] [list sat --schematic --corner [join $supply_corners ,] --at vdd=1.35,1.65]
@@ -242,11 +236,11 @@ proc crossings::main {options} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {
-    set options [dict create out [file join $root docs crossings.md] skip 0]
+    set options [dict create out [file join $root docs crossings.md] reuse 0]
     foreach {name value} $argv {
         switch -- $name {
             -out {dict set options out $value}
-            -skip-runs {dict set options skip $value}
+            -reuse {dict set options reuse $value}
             default {fail "unknown option $name"}
         }
     }

@@ -3,7 +3,7 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root tools mismatch.tcl]
 
-# a sign-off folder whose sigma rows are the hand values times a factor, some rows
+# a sign-off folder whose sigma rows are the analytic values times a factor, some rows
 # given their own, with its record and an empty pending list
 proc run_folder {name {factors {}} {drop {}} {extra {}}} {
     set folder [scratch mismatch_$name]
@@ -40,13 +40,13 @@ test mismatch-inside {ratios of 0.701 and 1.399 pass} -body {
 
 test mismatch-below {a ratio of 0.699 fails} -body {
     lindex [mismatch::judge {{a 0.699 1.0} {b 1.0 1.0}} {}] 1
-} -result {{a: simulated over hand sigma 0.699 lies outside 0.7 to 1.4}}
+} -result {{a: simulated over analytic sigma 0.699 lies outside 0.7 to 1.4}}
 
 test mismatch-above {a ratio of 1.401 fails} -body {
     lindex [mismatch::judge {{a 1.0 1.0} {b 1.401 1.0}} {}] 1
-} -result {{b: simulated over hand sigma 1.401 lies outside 0.7 to 1.4}}
+} -result {{b: simulated over analytic sigma 1.401 lies outside 0.7 to 1.4}}
 
-test mismatch-farthest {the row farthest from its hand value, in either order} -body {
+test mismatch-farthest {the row farthest from its analytic value, in either order} -body {
     list [lindex [mismatch::judge {{a 0.8 1.0} {b 1.3 1.0}} {}] 2] [lindex [mismatch::judge {{b 1.3 1.0} {a 0.8 1.0}} {}] 2] \
         [lindex [mismatch::judge {{a 0.75 1.0} {b 1.3 1.0}} {}] 2] [lindex [mismatch::judge {{b 1.3 1.0} {a 0.75 1.0}} {}] 2]
 } -result {{b 1.3} {b 1.3} {a 0.75} {a 0.75}}
@@ -63,33 +63,33 @@ test mismatch-listed-unknown {a listed row that was not judged fails} -body {
     lindex [mismatch::judge {{a 1.0 1.0}} {z {gone}}] 1
 } -result {{z: signoff/pending lists it, but no such row was judged}}
 
-test mismatch-run {the datasheet from a run whose sigmas equal the hand values} -body {
+test mismatch-run {the datasheet from a run whose sigmas equal the analytic values} -body {
     set folder [run_folder equal]
     lassign [mismatch_run $folder] rc line
     list $rc $line [file exists [file join $folder out kc_prims-mismatch.md]]
-} -result {0 {mismatch: 26 of 26 rows within 0.7 to 1.4 of the hand sigma, the farthest pair_s_vos_sigma_mv at 1.000} 1}
+} -result {0 {mismatch: 26 of 26 rows within 0.7 to 1.4 of the analytic sigma, the farthest pair_s_vos_sigma_mv at 1.000} 1}
 
-test mismatch-run-past {a run with one row at 1.45 times its hand value fails} -body {
+test mismatch-run-past {a run with one row at 1.45 times its analytic value fails} -body {
     mismatch_run [run_folder past {mirror_m_out3_sigma_pct 1.45}]
-} -result {1 {mismatch: 25 of 26 rows within 0.7 to 1.4 of the hand sigma, the farthest mirror_m_out3_sigma_pct at 1.450}}
+} -result {1 {mismatch: 25 of 26 rows within 0.7 to 1.4 of the analytic sigma, the farthest mirror_m_out3_sigma_pct at 1.450}}
 
 test mismatch-run-missing-row {a run without one row's sigma fails} -body {
     mismatch_run [run_folder lacking {} {carray_s_c1_sigma_pct}]
 } -match glob -result {1 {mismatch: *values.csv holds no sigma of the row carray_s_c1_sigma_pct}}
 
-test mismatch-run-unknown-row {a sigma row that has no hand value fails} -body {
+test mismatch-run-unknown-row {a sigma row that has no analytic value fails} -body {
     mismatch_run [run_folder unknown {} {} {{kc_extra_sigma_pct,"tt_27, sigma of 40 samples",0.1,%,layout}}]
-} -match glob -result {1 {mismatch: *holds a sigma of the row kc_extra_sigma_pct, which tools/pelgrom.tcl has no hand value of}}
+} -match glob -result {1 {mismatch: *holds a sigma of the row kc_extra_sigma_pct, which tools/pelgrom.tcl has no analytic value of}}
 
 test mismatch-run-garbled {a garbled table fails} -body {
     mismatch_run [run_folder garbled {} {} {{pair_m_vos_sigma_mv,"tt_27, sigma of 40 samples",3.4x,mV,layout}}]
-} -match glob -result {1 {mismatch: *is not a row, a place, a number, a unit and a netlist: *}}
+} -match glob -result {1 {mismatch: *values.csv gives pair_m_vos_sigma_mv at tt_27, sigma of 40 samples the value 3.4x}}
 
 test mismatch-run-none {a missing run fails} -body {
     set folder [run_folder none]
     file delete -force [file join $folder run]
     mismatch_run $folder
-} -match glob -result {1 {mismatch: no values of the sign-off run at *values.csv}}
+} -match glob -result {1 {mismatch: no table of values at *values.csv}}
 
 test mismatch-against {a committed datasheet that differs from the run fails, and an equal one passes} -body {
     set folder [run_folder against]

@@ -49,7 +49,7 @@ test pelgrom-kit-read {the kit's coefficients as its files give them} -body {
         [dict get $found rppd smm_rsh] [dict get $found rppd smm_w] [dict get $found cmim area]
 } -result {0.007 0.0045 0.005 3e-9 1.5 0.01 0.01}
 
-test pelgrom-kit-changed {a changed coefficient changes the hand value} -body {
+test pelgrom-kit-changed {a changed coefficient changes the analytic value} -body {
     set folder [kit_copy changed sg13g2_moshv_mismatch.lib {{sg13g2_hv_nmos_delvto_mm  = 0.007} {sg13g2_hv_nmos_delvto_mm  = 0.014}}]
     dict get [pelgrom::coefficients $folder] nmos avt
 } -result 0.014
@@ -70,7 +70,7 @@ test pelgrom-kit-missing {a missing kit file fails} -body {
 
 # A_VT 7 mV um over four fingers of 2 um by 1 um a side: 7 / sqrt(2) mV a finger,
 # sqrt(2 / 4) of that for the pair, 3.5 mV; with eight fingers, sqrt(2 / 8) of it
-test pelgrom-pair-threshold {the threshold term over the fingers of a side, by hand} -body {
+test pelgrom-pair-threshold {the threshold term over the fingers of a side, worked apart} -body {
     set pelgrom::netlists [pair_netlist four 4 2 1]
     set four [lindex [pelgrom::row [alone avt 0.007] $table kc_pair_t pair {da db} $operating] 0]
     set pelgrom::netlists [pair_netlist eight 8 2 1]
@@ -82,7 +82,7 @@ test pelgrom-pair-threshold {the threshold term over the fingers of a side, by h
 
 # 3 nm of width on 2 um fingers is 0.15 % a finger, sqrt(2 / 4) of it for the pair,
 # over the side's gm/id at 10 uA / 2 / 8 um of width
-test pelgrom-pair-width {the width term over gm/id, by hand} -body {
+test pelgrom-pair-width {the width term over gm/id, worked apart} -body {
     set pelgrom::netlists [pair_netlist width 4 2 1]
     lassign [pelgrom::row [alone dw 3e-9] $table kc_pair_t pair {da db} $operating] sigma working
     set gmid [dict get [sizing::at_density [sizing::curve $table sg13_hv_nmos tt 27 1] 0.625] gmid]
@@ -120,7 +120,7 @@ test pelgrom-netlist-missing {a missing netlist fails} -body {
     pelgrom::instances [file join [scratch pelgrom_none] kc_pair_t.spice]
 } -returnCodes error -match glob -result {no file *kc_pair_t.spice}
 
-test pelgrom-all {every row of the primitives gets a positive hand sigma} -body {
+test pelgrom-all {every row of the primitives gets a positive analytic sigma} -body {
     set found [pelgrom::all]
     list [llength $found] [llength [lsearch -all -inline -index 1 -real -not $found 0.0]]
 } -result {26 26}

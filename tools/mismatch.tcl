@@ -1,13 +1,13 @@
 # tclsh tools/mismatch.tcl ?-run DIR? ?-stamp FILE? ?-pending FILE? ?-out DIR? ?-against DIR?
 # writes OUT/kc_prims-mismatch.md from the sigma rows of the last signoff run of
-# signoff/kc_prims.toml beside tools/pelgrom.tcl's hand values, and judges each row's
-# simulated over hand sigma against 0.7 to 1.4; with -against, the committed datasheet
+# signoff/kc_prims.toml beside tools/pelgrom.tcl's analytic values, and judges each row's
+# simulated over analytic sigma against 0.7 to 1.4; with -against, the committed datasheet
 # must equal the one just made. A row outside the band fails unless signoff/pending
 # lists it as kutro:mismatch:ROW, and a listed row inside the band fails too.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools pelgrom.tcl]
-package require csv
+source [file join $root tools datasheet.tcl]
 package require json
 
 namespace eval mismatch {
@@ -15,38 +15,17 @@ namespace eval mismatch {
     variable high 1.4
 }
 
-proc mismatch::slurp {path what} {
-    if {![file readable $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # each sigma row's value in a values.csv
 proc mismatch::simulated {path} {
-    set lines [split [string trimright [slurp $path "values of the sign-off run"] \n] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not start with the header row,where,value,unit,netlist"
-    }
     set found {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        lassign $fields row where value
-        if {[llength $fields] != 5 || ![string is double -strict $value]} {
-            error "$path line $number is not a row, a place, a number, a unit and a netlist: $line"
+    dict for {row entries} [datasheet::values $path] {
+        set sigmas [lsearch -all -inline -glob -index 0 $entries "*sigma of *"]
+        if {[llength $sigmas] > 1} {
+            error "$path holds [llength $sigmas] sigmas of the row $row"
         }
-        if {![string match "*sigma of *" $where]} {
-            continue
+        if {[llength $sigmas]} {
+            dict set found $row [lindex $sigmas 0 1]
         }
-        if {[dict exists $found $row]} {
-            error "$path holds two sigmas of the row $row"
-        }
-        dict set found $row $value
     }
     return $found
 }
@@ -54,7 +33,7 @@ proc mismatch::simulated {path} {
 # the rows that signoff/pending lists as kutro:mismatch:ROW, with their reasons
 proc mismatch::listed {path} {
     set found {}
-    foreach line [split [slurp $path "pending list"] \n] {
+    foreach line [split [datasheet::slurp $path "pending list"] \n] {
         if {[regexp {^kutro:mismatch:(\S+)\s+(.*)$} $line - row reason]} {
             dict set found $row $reason
         }
@@ -62,7 +41,7 @@ proc mismatch::listed {path} {
     return $found
 }
 
-# each row's ratio and verdict, and the row farthest from its hand value (by the size of
+# each row's ratio and verdict, and the row farthest from its analytic value (by the size of
 # the ratio's logarithm): {lines failures farthest}
 proc mismatch::judge {rows listed} {
     variable low
@@ -74,7 +53,7 @@ proc mismatch::judge {rows listed} {
     foreach entry $rows {
         lassign $entry name simulated hand
         if {$hand <= 0 || $simulated <= 0} {
-            lappend failures "$name: a sigma that is not positive ($simulated simulated, $hand by hand)"
+            lappend failures "$name: a sigma that is not positive ($simulated simulated, $hand analytic)"
             continue
         }
         set ratio [expr {$simulated / $hand}]
@@ -88,7 +67,7 @@ proc mismatch::judge {rows listed} {
         } elseif {!$inside && [dict exists $listed $name]} {
             lappend lines [format "mismatch %s: listed miss, %.3f outside %g to %g: %s" $name $ratio $low $high [dict get $listed $name]]
         } elseif {!$inside} {
-            lappend failures [format "%s: simulated over hand sigma %.3f lies outside %g to %g" $name $ratio $low $high]
+            lappend failures [format "%s: simulated over analytic sigma %.3f lies outside %g to %g" $name $ratio $low $high]
         }
     }
     foreach name [dict keys $listed] {
@@ -97,21 +76,6 @@ proc mismatch::judge {rows listed} {
         }
     }
     list $lines $failures $farthest
-}
-
-proc mismatch::stamp {path} {
-    set stamp {}
-    foreach line [split [slurp $path "record of the sign-off run"] \n] {
-        if {[regexp {^(commit|date)\s+(.+)$} $line - key value]} {
-            dict set stamp $key $value
-        }
-    }
-    foreach key {commit date} {
-        if {![dict exists $stamp $key]} {
-            error "$path names no $key"
-        }
-    }
-    return $stamp
 }
 
 proc mismatch::number {value} {
@@ -125,8 +89,8 @@ proc mismatch::number {value} {
 # the datasheet's text and the rows judged: {text rows}
 proc mismatch::write {run stamp_path} {
     set simulated [simulated [file join $run spec values.csv]]
-    set report [json::json2dict [slurp [file join $run report.json] "sign-off report"]]
-    set stamp [stamp $stamp_path]
+    set report [json::json2dict [datasheet::slurp [file join $run report.json] "sign-off report"]]
+    set stamp [datasheet::stamp $stamp_path]
     set hands [pelgrom::all kit]
 
     set rows {}
@@ -139,7 +103,7 @@ proc mismatch::write {run stamp_path} {
     }
     foreach name [dict keys $simulated] {
         if {[lsearch -index 0 $rows $name] < 0} {
-            error "[file join $run spec values.csv] holds a sigma of the row $name, which tools/pelgrom.tcl has no hand value of"
+            error "[file join $run spec values.csv] holds a sigma of the row $name, which tools/pelgrom.tcl has no analytic value of"
         }
     }
 
@@ -148,9 +112,9 @@ proc mismatch::write {run stamp_path} {
     set rppd [dict get $kit rppd]
     set text {}
     lappend text "# Mismatch datasheet of the primitives" ""
-    lappend text "This datasheet is generated by tools/mismatch.tcl (`make datasheet`) from the last `signoff run signoff/kc_prims.toml` and the hand values of tools/pelgrom.tcl, and must not be edited; `make check-datasheet` fails when it differs from one made from the run just done, or when a row's simulated sigma lies outside 0.7 to 1.4 times its hand value without a listed reason."
+    lappend text "This datasheet is generated by tools/mismatch.tcl (`make datasheet`) from the last `signoff run signoff/kc_prims.toml` and the analytic values of tools/pelgrom.tcl, and must not be edited; `make check-datasheet` fails when it differs from one made from the run just done, or when a row's simulated sigma lies outside 0.7 to 1.4 times its analytic value without a listed reason."
     lappend text ""
-    lappend text "Simulated: signoff [dict get $report version], the sign-off run of commit [dict get $stamp commit] on [dict get $stamp date], the stretch rows of statistic sigma over 40 fixed-seed Monte Carlo samples at tt_27, on each cell extracted with rc parasitics. By hand: tools/pelgrom.tcl, from the kit's mismatch model files, each cell's drawn netlist and the gm/id of sizing/devices.tbl at tt and 27 C at the bench's current."
+    lappend text "Simulated: signoff [dict get $report version], the sign-off run of commit [dict get $stamp commit] on [dict get $stamp date], the stretch rows of statistic sigma over 40 fixed-seed Monte Carlo samples at tt_27, on each cell extracted with rc parasitics. Analytic: tools/pelgrom.tcl, from the kit's mismatch model files, each cell's drawn netlist and the gm/id of sizing/devices.tbl at tt and 27 C at the bench's current."
     lappend text ""
     lappend text "## How the kit draws mismatch" ""
     lappend text "The kit draws each quantity once for each device instance, and both the drawn and the extracted netlists hold one instance for each finger or unit. A group of N equal fingers or units therefore averages N draws, so its threshold term is that of its whole area, but its width and length terms, which do not scale with area, fall only as the square root of N."
@@ -178,7 +142,7 @@ proc mismatch::write {run stamp_path} {
         lappend text "" "## $title" ""
         lappend text "Figure: $figure."
         lappend text ""
-        lappend text "| row | cell | unit W x L (um) | unit area (um^2) | $counting | gm/id (1/V) | simulated sigma | sigma by hand | ratio | unit area for half the sigma (um^2) |"
+        lappend text "| row | cell | unit W x L (um) | unit area (um^2) | $counting | gm/id (1/V) | simulated sigma | analytic sigma | ratio | unit area for half the sigma (um^2) |"
         lappend text "|---|---|---|---|---|---|---|---|---|---|"
         foreach entry $rows {
             lassign $entry name sim hand working
@@ -249,14 +213,14 @@ if {[info exists argv0] && [file tail $argv0] eq "mismatch.tcl"} {
         if {![file readable $committed]} {
             puts "mismatch: no committed datasheet at $committed; run make datasheet after make signoff"
             set status 1
-        } elseif {[regsub -all $stampless [mismatch::slurp $committed "committed datasheet"] {}] ne [regsub -all $stampless $text {}]} {
+        } elseif {[regsub -all $stampless [datasheet::slurp $committed "committed datasheet"] {}] ne [regsub -all $stampless $text {}]} {
             puts "mismatch: $committed differs from the one made from the last sign-off run; run make datasheet after make signoff"
             set status 1
         }
     }
     set count [llength $rows]
     set inside [expr {$count - [llength $lines] - [llength [lsearch -all -glob $failures "*outside*"]]}]
-    puts [format "mismatch: %d of %d rows within %g to %g of the hand sigma, the farthest %s at %.3f" \
+    puts [format "mismatch: %d of %d rows within %g to %g of the analytic sigma, the farthest %s at %.3f" \
         $inside $count $mismatch::low $mismatch::high [lindex $farthest 0] [lindex $farthest 1]]
     exit $status
 }

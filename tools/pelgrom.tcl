@@ -1,4 +1,4 @@
-# tclsh tools/pelgrom.tcl: the sigma of each matching figure of the primitives by hand,
+# tclsh tools/pelgrom.tcl: the sigma of each matching figure of the primitives worked analytically,
 # from the kit's mismatch coefficients, each cell's drawn sizes (its schematic as the
 # generator writes it) and the bench's operating point (gm/id from sizing/devices.tbl)
 #
@@ -85,7 +85,7 @@ proc pelgrom::coefficients {models} {
             "w='agauss(w, ${prefix}_dw_mm," \
             "l='agauss(l, ${prefix}_dl_mm,"] {
             if {[string first $form $devices] < 0} {
-                error "sg13g2_moshv_mod_mismatch.lib no longer draws $form...; the hand model must be revised"
+                error "sg13g2_moshv_mod_mismatch.lib no longer draws $form...; the analytic model must be revised"
             }
         }
     }
@@ -97,7 +97,7 @@ proc pelgrom::coefficients {models} {
     }
     foreach form {sw_mman=1 "nsmm_rsh='gauss(1, 1," "nsmm_w='gauss(1, 1," "nsmm_l='gauss(1, 1," "leff=(b+1)*l+"} {
         if {[string first $form $section] < 0} {
-            error "the kit's rppd no longer holds $form; the hand model must be revised"
+            error "the kit's rppd no longer holds $form; the analytic model must be revised"
         }
     }
     foreach key {rsh w l} {
@@ -112,7 +112,7 @@ proc pelgrom::coefficients {models} {
         error "$path holds no subcircuit cap_cmim"
     }
     if {[string first {scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'} $section] < 0} {
-        error "the kit's cap_cmim no longer scales cap_carea_mm over sqrt(l*w); the hand model must be revised"
+        error "the kit's cap_cmim no longer scales cap_carea_mm over sqrt(l*w); the analytic model must be revised"
     }
     dict set found cmim area [find $section {cap_carea_mm='agauss\(1,\s*([^,]+),} "cap_carea_mm of cap_cmim" $path]
     return $found
@@ -143,7 +143,7 @@ proc pelgrom::instances {path} {
             error "$path: no device with w and l in: $line"
         }
         if {[dict exists $values m] && [dict get $values m] != 1} {
-            error "$path: an instance with m = [dict get $values m]; the hand model takes one instance a finger or unit"
+            error "$path: an instance with m = [dict get $values m]; the analytic model takes one instance a finger or unit"
         }
         lappend found [list $device $nets [microns [dict get $values w]] [microns [dict get $values l]]]
     }
@@ -198,7 +198,7 @@ proc pelgrom::resistor {coefficients w l} {
     expr {sqrt($sheet**2 + $across**2 + $along**2)}
 }
 
-# a row's hand sigma, in its unit (mV or %), and the working behind it; scale multiplies
+# a row's analytic sigma, in its unit (mV or %), and the working behind it; scale multiplies
 # each finger's or unit's area, W and L alike, at the drawn size's gm/id
 proc pelgrom::row {coefficients table cell kind nets operating {scale 1.0}} {
     variable netlists
@@ -258,10 +258,10 @@ proc pelgrom::row {coefficients table cell kind nets operating {scale 1.0}} {
             return [list $sigma [dict create units [list $count $largest] w $w l $l unit_pct [expr {$unit * 100}]]]
         }
     }
-    error "no hand model of the kind $kind"
+    error "no analytic model of the kind $kind"
 }
 
-# the area factor of a finger or unit that halves a row's hand sigma, by bisection
+# the area factor of a finger or unit that halves a row's analytic sigma, by bisection
 proc pelgrom::halving {coefficients table cell kind nets operating} {
     set target [expr {[lindex [row $coefficients $table $cell $kind $nets $operating] 0] / 2.0}]
     set low 1.0
@@ -309,7 +309,7 @@ proc pelgrom::operating {} {
     dict create itail $itail iunit $iunit
 }
 
-# every row's hand sigma: {row sigma working}; coefficients names a variable that
+# every row's analytic sigma: {row sigma working}; coefficients names a variable that
 # takes the kit's coefficients
 proc pelgrom::all {{coefficients_name ""}} {
     global env

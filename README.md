@@ -227,7 +227,7 @@ Without its start-up the block stays off at 14 of the 15 corners through the 40 
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
 
-Each bench also prints the signed figure that a mismatch sample moves: the pair bench sweeps gate A against gate B and prints the input offset vos_*_mv, the gate difference at equal drain currents; the mirror bench each output's error out2 to out4 with its sign; the rppd array bench the R2/R1 and 10R2/20R1 errors r2r1 and r10r20 with their signs; the cap_cmim array bench each capacitor's error per unit against the largest with its sign. 26 stretch rows of signoff/kc_prims.toml take the sigma of these over 40 fixed-seed Monte Carlo samples at tt_27 on the extracted cells. `tclsh tools/pelgrom.tcl` gives each row's sigma by hand, from the kit's mismatch coefficients (read from its model files, with a stop where the kit's scaling of a coefficient is not the one the tool assumes), the cell's drawn netlist in build/spice and the gm/id of sizing/devices.tbl at the bench's current. `make datasheet` writes docs/kc_prims-mismatch.md from both (tools/mismatch.tcl), with the area a unit would need for half the sigma, and `make check-datasheet` fails where a row's simulated sigma lies outside 0.7 to 1.4 times its hand value, unless signoff/pending lists it as kutro:mismatch:ROW with its reason, where a listed row lies inside the band, where a row has no figure, or where the committed datasheet differs from the one made from the run.
+Each bench also prints the signed figure that a mismatch sample moves: the pair bench sweeps gate A against gate B and prints the input offset vos_*_mv, the gate difference at equal drain currents; the mirror bench each output's error out2 to out4 with its sign; the rppd array bench the R2/R1 and 10R2/20R1 errors r2r1 and r10r20 with their signs; the cap_cmim array bench each capacitor's error per unit against the largest with its sign. 26 stretch rows of signoff/kc_prims.toml take the sigma of these over 40 fixed-seed Monte Carlo samples at tt_27 on the extracted cells. `tclsh tools/pelgrom.tcl` gives each row's analytic sigma, from the kit's mismatch coefficients (read from its model files, with a stop where the kit's scaling of a coefficient is not the one the tool assumes), the cell's drawn netlist in build/spice and the gm/id of sizing/devices.tbl at the bench's current. `make datasheet` writes docs/kc_prims-mismatch.md from both (tools/mismatch.tcl), with the area a unit would need for half the sigma, and `make check-datasheet` fails where a row's simulated sigma lies outside 0.7 to 1.4 times its analytic value, unless signoff/pending lists it as kutro:mismatch:ROW with its reason, where a listed row lies inside the band, where a row has no figure, or where the committed datasheet differs from the one made from the run.
 
 Planted faults are patches or scripts in tests/faults that signoff applies to a copy of the project. Each must be caught with the reason that it names, so that a crash of the check is no catch.
 
@@ -263,6 +263,6 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | sizing report, review table, datasheet with its plots, layout pictures |
 | lef/ | committed LEF of kc_amp |
-| tools/ | the datasheet's generator, the figures of merit of the papers, the sign-off's time table (runtime.tcl), the side-by-side comparison of two runs' row values (agree.tcl), and the primitives' mismatch by hand (pelgrom.tcl) and their mismatch datasheet (mismatch.tcl) |
+| tools/ | the datasheet's generator, the figures of merit of the papers, the sign-off's time table (runtime.tcl), the side-by-side comparison of two runs' row values (agree.tcl), and the primitives' analytic mismatch (pelgrom.tcl) and their mismatch datasheet (mismatch.tcl) |
 | xschem/ | symbol of kc_amp, its testbench and the rc file that finds their symbols |
 | va/ | behavioural model of kc_amp and the script that writes its parameters |
