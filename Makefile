@@ -25,8 +25,9 @@ endif
 .PHONY: all sizing bias-sizing sweep lef picture figures crossings check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
-	build/lef/kc_amp.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice build/spice/kc_bias.spice \
-	build/decks/op.sp build/decks/offset.sp build/gds/kc_bias.gds
+	build/lef/kc_amp.lef build/lef/kc_front.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice build/spice/kc_bias.spice \
+	build/decks/op.sp build/decks/offset.sp build/gds/kc_bias.gds \
+	build/spice/kc_front.spice build/gds/kc_front.gds $(patsubst %,build/decks/front_%.sp,op thd stb aux slew)
 
 sizing: build/sizing/kc_amp.dict
 
@@ -42,7 +43,7 @@ bias-sizing: build/sizing/kc_bias.dict
 # Magic plots in colour only on a display, so it runs under a virtual one. Xvfb names
 # its display on a pipe once it is ready (-displayfd), which xvfb-run does not wait
 # for reliably: its signal can come before it waits, and then it waits for ever
-picture: build/gds/kc_amp_core.gds build/gds/kc_amp.gds
+picture: build/gds/kc_amp_core.gds build/gds/kc_amp.gds build/gds/kc_front.gds
 	@mkdir -p build/log build/picture
 	@rm -f build/picture/display && mkfifo build/picture/display
 	@Xvfb -displayfd 3 -screen 0 640x480x8 -nolisten tcp 3>build/picture/display > build/log/xvfb.txt 2>&1 & server=$$!; \
@@ -52,6 +53,7 @@ picture: build/gds/kc_amp_core.gds build/gds/kc_amp.gds
 	    kill $$server; [ $$rc -eq 0 ] || { cat build/log/picture.txt; exit 1; }
 	pnmtopng build/picture/kc_amp_core.pnm > docs/kc_amp_core.png
 	pnmtopng build/picture/kc_amp.pnm > docs/kc_amp.png
+	pnmtopng build/picture/kc_front.pnm > docs/kc_front.png
 
 # the bias reference's sizing, which also runs its schematic study on the kit's models
 build/sizing/kc_bias.dict build/sizing/kc_bias.mk &: sizing/kc_bias.tcl sizing/table.tcl sizing/devices.tbl
@@ -68,6 +70,15 @@ build/spice/kc_bias.spice: cells/bias.tcl lib/bias.tcl $(BIAS_CELLS:%=build/gds/
 build/gds/kc_bias.gds: $(SOURCES) $(BIAS_CELLS:%=build/gds/%.gds) build/spice/kc_bias.spice
 	@mkdir -p build/log
 	KUTRO_CELL=kc_bias $(MAGIC) cells/build.tcl > build/log/kc_bias.txt 2>&1 || (cat build/log/kc_bias.txt; exit 1)
+
+# the second release's top cell: its schematic from the two blocks' schematics, and
+# its layout placing the two blocks
+build/spice/kc_front.spice: cells/front.tcl lib/front.tcl build/spice/kc_amp.spice build/spice/kc_bias.spice
+	tclsh cells/front.tcl
+
+build/gds/kc_front.gds: $(SOURCES) build/gds/kc_amp.gds build/gds/kc_bias.gds build/spice/kc_front.spice
+	@mkdir -p build/log
+	KUTRO_CELL=kc_front $(MAGIC) cells/build.tcl > build/log/kc_front.txt 2>&1 || (cat build/log/kc_front.txt; exit 1)
 
 build/gds/kc_amp_%.gds: $(SOURCES) build/sizing/kc_amp.dict
 	@mkdir -p build/log
@@ -90,15 +101,18 @@ build/gds/kc_amp.gds: $(SOURCES) build/gds/kc_amp_core.gds build/gds/kc_amp_rnet
 	@mkdir -p build/log
 	KUTRO_CELL=kc_amp $(MAGIC) cells/build.tcl > build/log/kc_amp.txt 2>&1 || (cat build/log/kc_amp.txt; exit 1)
 
-# the top cell's LEF; make lef copies it to lef/, which the sign-off compares with it
-build/lef/kc_amp.lef: cells/lef.tcl cells/load.tcl build/gds/kc_amp.gds
+# the top cells' LEFs; make lef copies them to lef/, which the sign-off compares with them
+build/lef/kc_amp.lef build/lef/kc_front.lef &: cells/lef.tcl cells/load.tcl build/gds/kc_amp.gds build/gds/kc_front.gds
 	@mkdir -p build/log
 	$(MAGIC) cells/lef.tcl > build/log/lef.txt 2>&1 || (cat build/log/lef.txt; exit 1)
-	@test -s $@ || { cat build/log/lef.txt; echo "lef: Magic wrote no $@"; exit 1; }
+	@for lef in build/lef/kc_amp.lef build/lef/kc_front.lef; do \
+	    test -s $$lef || { cat build/log/lef.txt; echo "lef: Magic wrote no $$lef"; exit 1; }; \
+	done
 
-lef: build/lef/kc_amp.lef
+lef: build/lef/kc_amp.lef build/lef/kc_front.lef
 	@mkdir -p lef
 	cp build/lef/kc_amp.lef lef/kc_amp.lef
+	cp build/lef/kc_front.lef lef/kc_front.lef
 
 # the behavioural model: its code compiled by OpenVAF, and its parameters from the
 # sizing dictionary and the last sign-off run's figures
@@ -116,6 +130,14 @@ build/xschem/kc_amp_tb.spice: xschem/kc_amp_tb.sch xschem/kc_amp.sym xschem/xsch
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N kc_amp_tb.spice xschem/kc_amp_tb.sch > build/log/xschem.txt 2>&1 \
 	    || (cat build/log/xschem.txt; exit 1)
 	@grep -q '^xdut ' $@ || { cat build/log/xschem.txt; echo "xschem: $@ holds no instance xdut"; exit 1; }
+
+# kc_front's benches from kc_amp's: op and thd on the whole cell, stb, aux and slew
+# on the core fed by the reference (tools/frontdeck.tcl)
+build/decks/front_op.sp build/decks/front_thd.sp: build/decks/front_%.sp: benches/%.sp tools/frontdeck.tcl
+	tclsh tools/frontdeck.tcl whole $< $@
+
+build/decks/front_stb.sp build/decks/front_aux.sp build/decks/front_slew.sp: build/decks/front_%.sp: benches/%.sp tools/frontdeck.tcl
+	tclsh tools/frontdeck.tcl core $< $@
 
 # a bench on the sparse solver: klu taken out of its .option line
 build/decks/%.sp: benches/%.sp
@@ -140,7 +162,7 @@ check-protection: all
 	tclsh checks/cells.tcl protection $(MATCHED) $(RESISTORS) $(AMP_MATCHED) $(AMP_RESISTORS) kc_amp_core $(BIAS_MATCHED) $(BIAS_RESISTORS)
 
 check-cuts: all
-	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS) kc_amp_core kc_amp_rnet kc_amp $(BIAS_CELLS)
+	tclsh checks/cells.tcl cuts $(CELLS) $(AMP_CELLS) kc_amp_core kc_amp_rnet kc_amp $(BIAS_CELLS) kc_bias kc_front
 
 # the group cells' outlines as built, and the floorplan's checks on them
 check-outlines: all
@@ -158,15 +180,17 @@ signoff: all
 	done
 
 # every bench that a row reads, on the schematic at tt_27, for the sizing report and
-# the datasheet, the nominal offset of the extraction, which the sign-off run's
-# samples leave out, and op and offset on the rc extraction, on the sparse solver
-# and side by side
+# the datasheet, the reference's current into the amplifier at three corners, the
+# nominal offset of the extraction, which the sign-off run's samples leave out, and
+# op and offset on the rc extraction, on the sparse solver and side by side
 figures: all
 	@mkdir -p build/log
 	@for bench in op aux stb thd cmrr offset threein slew psrr noise rnet va; do \
 	    signoff sim signoff/kc_amp.toml $$bench --schematic --corner tt_27 --samples 0 --out build/figures/schematic/$$bench > build/log/figures-$$bench.txt 2>&1 \
 	        || { cat build/log/figures-$$bench.txt; echo "figures: the $$bench bench failed on the schematic"; exit 1; }; \
 	done
+	@signoff sim signoff/kc_front.toml iref --corner tt_27,ss_0,ff_100 --samples 0 -j 3 --out build/figures/front/iref > build/log/figures-iref.txt 2>&1 \
+	    || { cat build/log/figures-iref.txt; echo "figures: the iref bench of kc_front failed on the extraction"; exit 1; }
 	@signoff sim signoff/kc_amp.toml offset --corner tt_27 --samples 0 --out build/figures/extracted/offset > build/log/figures-offset-extracted.txt 2>&1 \
 	    || { cat build/log/figures-offset-extracted.txt; echo "figures: the offset bench failed on the extraction"; exit 1; }
 	@pids=""; for bench in op offset; do \
@@ -187,7 +211,7 @@ crossings: all
 # the committed sizing report against one made from the sign-off run just done, the
 # runs of make figures and the outlines of the last build
 check-report: build/sizing/kc_amp.dict figures
-	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt build/figures
+	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt build/figures build/signoff/kc_front
 	@test -f build/sizing/kc_amp-outlines.txt || { echo "report: no build/sizing/kc_amp-outlines.txt; run make check-outlines"; exit 1; }
 	tclsh sizing/kc_amp.tcl -simulated build/sizing/kc_amp-simulated.txt -outlines build/sizing/kc_amp-outlines.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
 	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run and build" \

@@ -8,7 +8,7 @@ source [file join $root cells prims.tcl]
 # the amplifier's network is assembled from its arrays, and the matched groups of
 # the amplifier and of the bias reference come from their sizing dictionaries
 set name $env(KUTRO_CELL)
-set drawn {kc_amp_rnet amp_rnet kc_amp_core amp_core kc_amp amp_top kc_bias bias_top}
+set drawn {kc_amp_rnet amp_rnet kc_amp_core amp_core kc_amp amp_top kc_bias bias_top kc_front front_top}
 set designs {kc_amp kc_amp.dict kc_bias kc_bias.dict}
 if {[dict exists $drawn $name]} {
     if {[catch {kutro::[dict get $drawn $name] [file join $root build]} message]} {

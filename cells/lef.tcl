@@ -1,9 +1,11 @@
-# magic batch: the LEF of the top cell kc_amp as build/lef/kc_amp.lef
+# magic batch: the LEF of each top cell, kc_amp and kc_front, as build/lef/CELL.lef
 
 source [file join [file dirname [file normalize [info script]]] load.tcl]
-load_built kc_amp lef
+file mkdir [file join $root build lef]
 
 # every metal but the pins as one obstruction a layer, with the pins cut out
-file mkdir [file join $root build lef]
-lef write [file join $root build lef kc_amp.lef] -hide
+foreach cell {kc_amp kc_front} {
+    load_built $cell lef
+    lef write [file join $root build lef $cell.lef] -hide
+}
 quit -noprompt

@@ -58,10 +58,7 @@ proc kutro::amp_top {out} {
     set name kc_amp
     set half [expr {$bus / 2.0}]
     path search [concat [file join $out mag] [path search]]
-    set schematic [file join $out spice $name.spice]
-    if {![file readable $schematic]} {
-        error "kutro::amp_top: no schematic $schematic; run make"
-    }
+    set schematic [built_schematic $out $name kutro::amp_top]
 
     # the children, their pins and their own metal3
     set core kc_amp_core

@@ -779,6 +779,26 @@ line "|---|---|---|"
 line "| output common mode less vcm (mV) | [measured vocm_err_mv %.2f] | [measured vocm_err_mv_rc %.2f] |"
 line "| offset of the nominal sample (mV) | [measured vos_mv %.1e] | [measured vos_mv_rc %.3f] |"
 line
+line "## On its own reference"
+line
+line "The second release's kc_front feeds the amplifier from out1 of the bias reference kc_bias in place of the ideal 5 uA (architecture, Second release, Amplifier with its reference). The kc_amp columns come from the last `signoff run signoff/kc_amp.toml`, the kc_front columns from the last `signoff run signoff/kc_front.toml`: gain and phase margin from its stb bench (the extracted kc_bias into the extracted core), VDDP and the supply current from its op bench on the extracted kc_front, reference included. The reference's current is read by the iref bench of `make figures`, the extracted kc_bias into the extracted kc_amp through an ammeter."
+line
+line "| figure | kc_amp, tt_27 | kc_front, tt_27 | kc_amp, ss_0 | kc_front, ss_0 | kc_amp, ff_100 | kc_front, ff_100 |"
+line "|---|---|---|---|---|---|---|"
+proc beside {name format} {
+    set cells {}
+    foreach corner {tt_27 ss_0 ff_100} {
+        lappend cells [measured side_amp_${name}_$corner $format] [measured side_front_${name}_$corner $format]
+    }
+    join $cells " | "
+}
+line "| bias current (uA) | 5 (ideal) | [measured side_front_iref_ua_tt_27 %.2f] | 5 (ideal) | [measured side_front_iref_ua_ss_0 %.2f] | 5 (ideal) | [measured side_front_iref_ua_ff_100 %.2f] |"
+line "| open-loop gain in the gain-10 network (dB) | [beside gain_db %.2f] |"
+line "| phase margin (deg) | [beside pm_deg %.1f] |"
+line "| VDDP (V) | [beside vddp_v %.4f] |"
+line "| supply current (uA) | [beside iq_ua %.1f] |"
+line
+
 line "## Figures of merit"
 line
 line "Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW CL / P and FOMLS = SR CL / P with P = VDD times the supply current, beside the values that the level-shifting paper gives in its Table 2 (180 nm, 0.6 V in all). The comparison study recomputes the paper's figures from its Tables 2 and 3."

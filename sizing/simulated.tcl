@@ -1,12 +1,14 @@
-# tclsh sizing/simulated.tcl ?FOLDER? ?OUT? ?FIGURES?: the tt_27 figures of a signoff
-# run of signoff/kc_amp.toml, those of the runs of make figures (benches on the
-# schematic, and the nominal offset of the extraction), and the wiring capacitance
-# of the extracted block, for the sizing report
+# tclsh sizing/simulated.tcl ?FOLDER? ?OUT? ?FIGURES? ?FRONT?: the tt_27 figures of a
+# signoff run of signoff/kc_amp.toml, those of the runs of make figures (benches on
+# the schematic, and the nominal offset of the extraction), the wiring capacitance
+# of the extracted block, and kc_amp beside kc_front (a run of signoff/kc_front.toml)
+# at tt_27, ss_0 and ff_100, for the sizing report
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff kc_amp]}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root sizing kc_amp-simulated.txt]}]
 set extra [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $root build figures]}]
+set front [expr {[llength $argv] > 3 ? [lindex $argv 3] : [file join $root build signoff kc_front]}]
 
 proc fail {message} {
     puts stderr "simulated: $message"
@@ -165,8 +167,59 @@ foreach row $rows {
     }
 }
 
+# one figure of a bench's log at a corner
+proc logged_at {path bench name corner} {
+    set log [slurp $path]
+    if {![regexp -line "^$name\\s+= +(\\S+)\$" $log - value] || ![string is double -strict $value]} {
+        fail "the $bench log at $corner prints no number for $name"
+    }
+    return $value
+}
+
+# kc_amp on the ideal 5 uA beside kc_front on its reference, at three corners: the
+# rows from each run's values, VDDP from each op bench's log, and the reference's
+# current from the iref bench of make figures (kc_bias into kc_amp through an ammeter)
+proc corner_values {path rows corners} {
+    set found {}
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "[file tail $path] has an unknown header: [lindex $lines 0]"
+    }
+    foreach line [lrange $lines 1 end] {
+        lassign [csv::split $line] row where value
+        if {$row in $rows && $where in $corners} {
+            if {![string is double -strict $value]} {
+                fail "$path gives $row the value $value at $where"
+            }
+            dict set found $row $where $value
+        }
+    }
+    foreach row $rows {
+        foreach corner $corners {
+            if {![dict exists $found $row $corner]} {
+                fail "$path has no value of $row at $corner"
+            }
+        }
+    }
+    return $found
+}
+
+set corners {tt_27 ss_0 ff_100}
+foreach {block run} [list amp $folder front $front] {
+    set values [corner_values [file join $run spec values.csv] {gain_db pm_deg iq_ua} $corners]
+    foreach corner $corners {
+        foreach row {gain_db pm_deg iq_ua} {
+            lappend figures [list side_${block}_${row}_$corner [dict get $values $row $corner]]
+        }
+        lappend figures [list side_${block}_vddp_v_$corner [logged_at [file join $run spec op $corner run.log] op vddp_v $corner]]
+    }
+}
+foreach corner $corners {
+    lappend figures [list side_front_iref_ua_$corner [logged_at [file join $extra front iref spec iref $corner run.log] iref iref_ua $corner]]
+}
+
 set channel [open $out w]
-puts $channel "# tt_27 figures of the last signoff run of signoff/kc_amp.toml, copied by sizing/simulated.tcl; do not edit"
+puts $channel "# tt_27 figures of the last signoff run of signoff/kc_amp.toml, and kc_amp beside kc_front at three corners, copied by sizing/simulated.tcl; do not edit"
 foreach figure $figures {
     puts $channel [join $figure]
 }

@@ -6,18 +6,21 @@ set script [file join $root sizing simulated.tcl]
 set case [file join $cases simulated]
 
 set extra [file join $cases simulated-figures]
+set front [file join $cases simulated-front]
 
-# a copy of the case's run folder and the runs of make figures with one file
-# changed, named from the run folder (spec/..., netlists/..., report.json) or the
-# figures' runs (figures/...): {rc output text}
+# a copy of the case's run folder, the runs of make figures and kc_front's run
+# with one file changed, named from the run folder (spec/..., netlists/...,
+# report.json), the figures' runs (figures/...) or kc_front's run (front/...):
+# {rc output text}
 proc copy_run {name {file ""} {map {}}} {
-    global case script extra
+    global case script extra front
     set folder [scratch simulated_$name]
     file mkdir $folder
     file copy [file join $case spec] [file join $folder spec]
     file copy [file join $case netlists] [file join $folder netlists]
     file copy [file join $case report.json] [file join $folder report.json]
     file copy $extra [file join $folder figures]
+    file copy $front [file join $folder front]
     if {$file ne ""} {
         set path [file join $folder $file]
         if {$map eq "delete"} {
@@ -27,14 +30,49 @@ proc copy_run {name {file ""} {map {}}} {
         }
     }
     set out [file join $folder simulated.txt]
-    set rc [catch {exec tclsh $script $folder $out [file join $folder figures] 2>@1} output]
+    set rc [catch {exec tclsh $script $folder $out [file join $folder figures] [file join $folder front] 2>@1} output]
     list $rc $output [expr {[file exists $out] ? [slurp $out] : ""}]
 }
 
 test simulated-figures {the tt_27 rows, both bounds of each Monte Carlo row and the logs' figures are copied} -body {
     lassign [copy_run whole] rc output text
     list $rc [lrange [split [string trim $text] \n] 1 end]
-} -result {0 {{gain_db 59.8} {pm_deg 70.4} {iq_ua 94.9} {vocm_err_mv -2.31} {aux_pm_deg 87.9} {aux_pm_deg 77.1} {gbw_mhz 2.96} {thd_db -90.6} {slew_v_us 2.5} {noise_nv 64.3} {offset_mv -4.12} {offset_mv 4.52} {cmrr_mc_db 35.1} {cmrr_mc_db 89.7} {vddp_v 1.095e+00} {icm_ua 1.97e+01} {aux_dc_db 7.39e+00} {balance_dc_db 6.68e+01} {gain_unloaded_db 6.45e+01} {cmrr_db 7.21e+01} {cm_rejection_db 6.85e+01} {psrr_vdd_db 5.52e+01} {psrr_vss_db 6.03e+01} {vos_mv -1.25e-01} {vocm_err_mv_rc -1.32e+01} {vos_mv_rc -6.70e-02} {cmrr_db_schematic 2.26e+02} {cm_rejection_db_schematic 1.95e+02} {psrr_vdd_db_schematic 2.41e+02} {psrr_vss_db_schematic 2.38e+02} {vos_mv_schematic 2.0e-03} {wiring_ff_xcore_x 5.00} {wiring_ff_xcore_xn 6.50} {wiring_ff_outp 11.50} {wiring_ff_outn 13.50} {wiring_ff_zp 750.00} {wiring_ff_zn 450.00} {wiring_ff_top 500.0} {coupling_ff_kc_amp_core_x_xn 0.00} {coupling_ff_kc_amp_core_x_cxn 0.00} {coupling_ff_kc_amp_core_xn_cxp 0.00} {coupling_ff_kc_amp_core_cxp_cxn 0.00} {coupling_ff_kc_amp_core_x_ngn 0.00} {coupling_ff_kc_amp_core_xn_ngp 0.00} {coupling_ff_kc_amp_core_ngp_ngn 0.00} {coupling_ff_kc_amp_core_zp_zn 0.00} {coupling_ff_kc_amp_x_xn 2.00} {coupling_ff_kc_amp_x_cxn 0.00} {coupling_ff_kc_amp_xn_cxp 0.00} {coupling_ff_kc_amp_cxp_cxn 0.00} {coupling_ff_kc_amp_x_ngn 0.00} {coupling_ff_kc_amp_xn_ngp 0.00} {coupling_ff_kc_amp_ngp_ngn 0.00} {coupling_ff_kc_amp_zp_zn 250.00} {wiring_ff_block 983.0}}}
+} -result {0 {{gain_db 59.8} {pm_deg 70.4} {iq_ua 94.9} {vocm_err_mv -2.31} {aux_pm_deg 87.9} {aux_pm_deg 77.1} {gbw_mhz 2.96} {thd_db -90.6} {slew_v_us 2.5} {noise_nv 64.3} {offset_mv -4.12} {offset_mv 4.52} {cmrr_mc_db 35.1} {cmrr_mc_db 89.7} {vddp_v 1.095e+00} {icm_ua 1.97e+01} {aux_dc_db 7.39e+00} {balance_dc_db 6.68e+01} {gain_unloaded_db 6.45e+01} {cmrr_db 7.21e+01} {cm_rejection_db 6.85e+01} {psrr_vdd_db 5.52e+01} {psrr_vss_db 6.03e+01} {vos_mv -1.25e-01} {vocm_err_mv_rc -1.32e+01} {vos_mv_rc -6.70e-02} {cmrr_db_schematic 2.26e+02} {cm_rejection_db_schematic 1.95e+02} {psrr_vdd_db_schematic 2.41e+02} {psrr_vss_db_schematic 2.38e+02} {vos_mv_schematic 2.0e-03} {wiring_ff_xcore_x 5.00} {wiring_ff_xcore_xn 6.50} {wiring_ff_outp 11.50} {wiring_ff_outn 13.50} {wiring_ff_zp 750.00} {wiring_ff_zn 450.00} {wiring_ff_top 500.0} {coupling_ff_kc_amp_core_x_xn 0.00} {coupling_ff_kc_amp_core_x_cxn 0.00} {coupling_ff_kc_amp_core_xn_cxp 0.00} {coupling_ff_kc_amp_core_cxp_cxn 0.00} {coupling_ff_kc_amp_core_x_ngn 0.00} {coupling_ff_kc_amp_core_xn_ngp 0.00} {coupling_ff_kc_amp_core_ngp_ngn 0.00} {coupling_ff_kc_amp_core_zp_zn 0.00} {coupling_ff_kc_amp_x_xn 2.00} {coupling_ff_kc_amp_x_cxn 0.00} {coupling_ff_kc_amp_xn_cxp 0.00} {coupling_ff_kc_amp_cxp_cxn 0.00} {coupling_ff_kc_amp_x_ngn 0.00} {coupling_ff_kc_amp_xn_ngp 0.00} {coupling_ff_kc_amp_ngp_ngn 0.00} {coupling_ff_kc_amp_zp_zn 250.00} {wiring_ff_block 983.0} {side_amp_gain_db_tt_27 59.8} {side_amp_pm_deg_tt_27 70.4} {side_amp_iq_ua_tt_27 94.9} {side_amp_vddp_v_tt_27 1.095e+00} {side_amp_gain_db_ss_0 66.1} {side_amp_pm_deg_ss_0 71.5} {side_amp_iq_ua_ss_0 88.7} {side_amp_vddp_v_ss_0 1.121e+00} {side_amp_gain_db_ff_100 56.2} {side_amp_pm_deg_ff_100 58.1} {side_amp_iq_ua_ff_100 101.5} {side_amp_vddp_v_ff_100 1.012e+00} {side_front_gain_db_tt_27 59.3} {side_front_pm_deg_tt_27 65.0} {side_front_iq_ua_tt_27 105.2} {side_front_vddp_v_tt_27 1.105e+00} {side_front_gain_db_ss_0 59.4} {side_front_pm_deg_ss_0 69.7} {side_front_iq_ua_ss_0 92.1} {side_front_vddp_v_ss_0 1.141e+00} {side_front_gain_db_ff_100 59.1} {side_front_pm_deg_ff_100 59.6} {side_front_iq_ua_ff_100 127.4} {side_front_vddp_v_ff_100 1.010e+00} {side_front_iref_ua_tt_27 4.77e+00} {side_front_iref_ua_ss_0 3.96e+00} {side_front_iref_ua_ff_100 6.47e+00}}}
+
+test simulated-front-row {kc_front's run with no phase margin at ss_0 fails} -body {
+    lassign [copy_run front_row front/spec/values.csv {pm_deg,ss_0 pm_deg,ss_27}] rc output
+    list $rc [string match "*front*values.csv has no value of pm_deg at ss_0*" $output]
+} -result {1 1}
+
+test simulated-front-amp-corner {kc_amp's run with no supply current at ff_100 fails} -body {
+    lassign [copy_run amp_corner spec/values.csv {iq_ua,ff_100 iq_ua,ff_27}] rc output
+    list $rc [string match "*has no value of iq_ua at ff_100*" $output]
+} -result {1 1}
+
+test simulated-front-header {kc_front's values with an unknown header fail} -body {
+    lassign [copy_run front_header front/spec/values.csv {row,where nothing,where}] rc output
+    list $rc [string match "*values.csv has an unknown header*" $output]
+} -result {1 1}
+
+test simulated-front-word {kc_front's value that is no number fails} -body {
+    lassign [copy_run front_word front/spec/values.csv {127.4 lots}] rc output
+    list $rc [string match "*gives iq_ua the value lots at ff_100*" $output]
+} -result {1 1}
+
+test simulated-front-op {kc_front's op log at ff_100 without VDDP fails} -body {
+    lassign [copy_run front_op front/spec/op/ff_100/run.log {vddp_v vddp_other}] rc output
+    list $rc [string match "*the op log at ff_100 prints no number for vddp_v*" $output]
+} -result {1 1}
+
+test simulated-front-iref {a missing iref log at ss_0 fails} -body {
+    lassign [copy_run front_iref figures/front/iref/spec/iref/ss_0/run.log delete] rc output
+    list $rc [string match "*no file*iref*ss_0*run.log*" $output]
+} -result {1 1}
+
+test simulated-front-missing {a missing kc_front run fails} -body {
+    lassign [copy_run front_missing front/spec/values.csv delete] rc output
+    list $rc [string match "*no file*front*values.csv*" $output]
+} -result {1 1}
 
 test simulated-row-missing {a row with no value at tt_27 fails} -body {
     lassign [copy_run row spec/values.csv {"gain_db,tt_27,59.8" "gain_db,tt_0,59.8"}] rc output

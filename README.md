@@ -209,6 +209,35 @@ The benches feed its rows (signoff/kc_bias.limits.toml): benches/iout.sp (each o
 
 Without its start-up the block stays off at 14 of the 15 corners through the 40 us of the bench; at ff_100 leakage starts it after 37 us, past the row's 20 us (the fault's run).
 
+## Amplifier on its reference (second release)
+
+kc_front is the amplifier fed by its own bias reference: kc_bias's out1 drives kc_amp's ibias in place of the ideal 5 uA, and out2 to out4 are pins for other blocks (architecture, Second release, Amplifier with its reference). Its rows are locked in signoff/kc_front.limits.toml.
+
+| port | use |
+|---|---|
+| inp, inn, outp, outn, vcm | the amplifier's, as in kc_amp |
+| out2, out3, out4 | spare outputs of the reference, about 5 uA each into a load near 0.75 V; open when unused |
+| vdd, vss | 1.5 V supply and ground |
+
+`tclsh cells/front.tcl` (run by `make`) writes the schematic build/spice/kc_front.spice from those of kc_amp and kc_bias and the instance lines of `kutro::front_subckt` (lib/front.tcl). `kutro::front_top OUT` draws kc_front from the built kc_amp and kc_bias, placed as the instances xamp and xbias of that schematic: kc_bias stands to the left of kc_amp, flipped so that its trunks face the amplifier, with the two bottoms aligned. out1's trunk drops to a metal4 lane under both cells that runs to the amplifier's ibias column (the inner net ibias, labelled on the lane). The signal ports and out2 to out4 reach the bottom edge on metal3. vdd and vss are metal4 straps from the left edge to the left ends of the amplifier's rails, where the reference's own trunks rise to meet them. The amplifier's inner nets that the op bench probes are labelled again in the top cell under the names of signoff's flattened netlist (xamp_xcore_vddp, xamp_zp and xamp_q), so the bench reaches them under a layout fault too. `make lef` copies its LEF, lef/kc_front.lef, as it does kc_amp's.
+
+kc_front runs the five benches whose figures the bias level moves (fourth review, FR4), each written by make from kc_amp's bench with `tools/frontdeck.tcl`, so the stimuli, loads and probes are kc_amp's. op and thd run the extracted kc_front with out2 to out4 open, so iq_ua is the supply current of both blocks. The loops of stb, aux and slew open between kc_amp's core and its network, which kc_front's extraction joins, so these three run the extracted kc_bias (rc, as in its own sign-off) into the extracted kc_amp_core with kc_amp's network, as kc_amp's own stb, aux and slew run its core. tests/frontdeck.test holds the rewritten op and stb on stand-ins: on a 5 uA reference they read what kc_amp's benches read on the ideal source, and on a 7 uA one the op's supply current is 2 uA higher and the stb's loop gain 2.92 dB higher. The iref bench (benches/iref.sp, run by `make figures` at tt_27, ss_0 and ff_100, read by no row) reads the reference's current into the amplifier through an ammeter. The sizing report (On its own reference) gives the current, gain, phase margin, VDDP and supply current beside kc_amp's on the ideal 5 uA.
+
+`signoff run signoff/kc_front.toml` signs off kc_front (drc, lvs and pex with c parasitics, as kc_amp's sign-off extracts kc_amp), the cells its benches place, the rows at the 15 corners after extraction, and its faults: rs_short_iq (the rs_short patch of kc_bias, caught by iq_ua at 259 uA to 415 uA), front_unjoined_lvs and front_unjoined_vocm (a gap in the lane from out1 to ibias in kc_front's layout, caught by lvs and, with the amplifier's bias unfed, by vocm_err_mv at -420 mV). In the sign-off run of the working tree after commit 022951a (689 s of CPU, faults included):
+
+| row | least (where) | greatest (where) | limit |
+|---|---|---|---|
+| gain_db | 58.62 dB (fs_100) | 59.78 dB (sf_0) | at least 40 dB |
+| pm_deg | 59.6 deg (ff_100) | 69.7 deg (ss_0) | at least 45 deg |
+| thd_db | -92.2 dB (sf_0) | -85.6 dB (fs_100) | at most -46 dB |
+| vocm_err_mv | -12.7 mV (ff_100) | 3.9 mV (ss_0) | within 100 mV |
+| aux_pm_deg | 57.9 deg (ff_100) | 92.8 deg (ss_0) | at least 45 deg |
+| iq_ua | 92.1 uA (ss_0) | 127.4 uA (ff_100) | at most 150 uA |
+| gbw_mhz (stretch) | 2.20 MHz (ss_100) | 3.07 MHz (ff_0) | at least 2 MHz |
+| slew_v_us (stretch) | 1.74 V/us (ss_0) | 3.35 V/us (ff_100) | at least 2 V/us, missed |
+
+The slew rate follows the reference's current: 3.96 uA at ss_0, where kc_amp reads 2.27 V/us on the ideal 5 uA. The miss stands in signoff/pending as kutro:stretch:front_slew_v_us. The reference's current differs between its extractions: the iref bench read 4.77 uA at tt_27 with kc_bias extracted with rc and 4.88 uA with c (one-off runs of `signoff sim signoff/kc_front.toml iref`, the latter with a copy of the configuration in build/scratch), so kc_front's op and thd, on its c extraction, see about 2 % more current than the reference gives with its wire resistance. With c in both, the iref bench read the same supply current and VDDP as op on kc_front (105.19 uA and 1.1048 V at tt_27): the top cell joins the two blocks as the bench does.
+
 ## Checks and benches
 
 | command | what it holds |
@@ -217,9 +246,9 @@ Without its start-up the block stays off at 14 of the 15 corners through the 40 
 | `make check-centroid` | every pair, mirror, rppd array and cap_cmim array, the amplifier's groups among them, as Magic extracts it from its GDS (resistor and capacitor units joined through their inner nets into named elements), has each group of two or more matched devices on their common centroid within 0.01 um, and its single units in pairs about it (or alone on it) within 0.01 um. A cell with no group of two or more fails. Every transistor group has its source on one side, the same for all groups, or all groups are split evenly between both sides; the source is the net that every matched transistor shares, or, in a mirror drawn with -sources own, each group's own s1 to sn |
 | `make check-protection` | every pair, mirror and rppd array, the amplifier's among them and those placed in kc_amp_core, read from the flattened layout that Magic writes, sits inside a closed ring of its own type (p+ around NMOS and rppd, n+ in an n-well that fills the ring around PMOS), with a dummy at both ends of every row |
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
-| `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet and kc_amp) is judged on its own shapes, the cells it places as cells of their own |
+| `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet, kc_amp, kc_bias and kc_front) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccompp, kc_amp_ccompn and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
-| `make signoff` | `signoff run` of signoff/kc_prims.toml and signoff/kc_amp.toml, each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
+| `make signoff` | `signoff run` of every configuration in signoff/ (kc_amp, kc_bias, kc_front and kc_prims), each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml), on the sparse solver as the benches op_sparse and offset_sparse (their decks in build/decks, written by make with klu taken out, since one rc extraction's operating point failed under KLU) into build/figures |
 | `make check-coupling` | the capacitance between each pair of opposite nets of the core in the extracted kc_amp_core and kc_amp of the last sign-off run, at most 20 fF |
 | `make check-datasheet` | the committed datasheets (kc_amp's with its plots, and the primitives' mismatch datasheet) against those made from the sign-off runs just done and from `make figures` |
@@ -254,7 +283,7 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | folder | contents |
 |---|---|
 | lib/ | package kutro: primitives, routing, the amplifier's netlist writer |
-| cells/ | cell table, the Magic build script and the amplifier's schematic driver |
+| cells/ | cell table, the Magic build script and the schematic drivers of kc_amp, kc_bias and kc_front |
 | benches/ | ngspice decks |
 | checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), the cuts check (cuts.tcl), and their driver (cells.tcl); the saturation margins of an operating point (saturation.tcl) |
 | study/ | the crossings study's driver and its configuration, run by `make crossings` outside CI |
@@ -262,7 +291,7 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | sizing report, review table, datasheet with its plots, layout pictures |
-| lef/ | committed LEF of kc_amp |
-| tools/ | the datasheet's generator, the figures of merit of the papers, the sign-off's time table (runtime.tcl), the side-by-side comparison of two runs' row values (agree.tcl), and the primitives' analytic mismatch (pelgrom.tcl) and their mismatch datasheet (mismatch.tcl) |
+| lef/ | committed LEFs of kc_amp and kc_front |
+| tools/ | the datasheet's generator, kc_front's benches written from kc_amp's (frontdeck.tcl), the figures of merit of the papers, the sign-off's time table (runtime.tcl), the side-by-side comparison of two runs' row values (agree.tcl), and the primitives' analytic mismatch (pelgrom.tcl) and their mismatch datasheet (mismatch.tcl) |
 | xschem/ | symbol of kc_amp, its testbench and the rc file that finds their symbols |
 | va/ | behavioural model of kc_amp and the script that writes its parameters |

@@ -212,6 +212,18 @@ With wire resistance (an extraction with rc parasitics, from `make figures`) the
 | output common mode less vcm (mV) | -2.32 | -13.22 |
 | offset of the nominal sample (mV) | -6.6e-07 | -0.067 |
 
+## On its own reference
+
+The second release's kc_front feeds the amplifier from out1 of the bias reference kc_bias in place of the ideal 5 uA (architecture, Second release, Amplifier with its reference). The kc_amp columns come from the last `signoff run signoff/kc_amp.toml`, the kc_front columns from the last `signoff run signoff/kc_front.toml`: gain and phase margin from its stb bench (the extracted kc_bias into the extracted core), VDDP and the supply current from its op bench on the extracted kc_front, reference included. The reference's current is read by the iref bench of `make figures`, the extracted kc_bias into the extracted kc_amp through an ammeter.
+
+| figure | kc_amp, tt_27 | kc_front, tt_27 | kc_amp, ss_0 | kc_front, ss_0 | kc_amp, ff_100 | kc_front, ff_100 |
+|---|---|---|---|---|---|---|
+| bias current (uA) | 5 (ideal) | 4.77 | 5 (ideal) | 3.96 | 5 (ideal) | 6.47 |
+| open-loop gain in the gain-10 network (dB) | 59.77 | 59.32 | 61.53 | 59.33 | 56.54 | 59.06 |
+| phase margin (deg) | 65.3 | 65.0 | 70.2 | 69.7 | 58.1 | 59.6 |
+| VDDP (V) | 1.0952 | 1.1048 | 1.0582 | 1.1412 | 1.1292 | 1.0102 |
+| supply current (uA) | 94.9 | 105.2 | 88.7 | 92.1 | 101.4 | 127.4 |
+
 ## Figures of merit
 
 Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW CL / P and FOMLS = SR CL / P with P = VDD times the supply current, beside the values that the level-shifting paper gives in its Table 2 (180 nm, 0.6 V in all). The comparison study recomputes the paper's figures from its Tables 2 and 3.

@@ -233,3 +233,5 @@ The offset bench later went back from the DC sweep to two operating points under
 | addition | runs | CPU | run that measured it |
 |---|---|---|---|
 | the 26 sigma rows of the mismatch datasheet of the primitives: 40 samples at tt_27 of the pair, mirror, rppd array and cap_cmim array benches, the pair bench with a DC sweep of its gates | 160 | kc_prims's benches from 33 s to 103 s, the whole kc_prims run from 265 s to 349 s | `make signoff` on the working tree before the commit that adds the rows, against the same before it |
+| kc_bias: its sign-off, iout, gm and startup at 15 corners and 40 match samples, with its four faults | its table in `make signoff` | 174 s for the whole kc_bias run | `make signoff` on the working tree after commit 022951a |
+| kc_front: its sign-off, op, thd, stb, aux and slew at 15 corners (75 runs, 513 s), with its three faults | 105 | 689 s for the whole kc_front run, against about 2,000 s that the fourth review allows it | `make signoff` on the working tree after commit 022951a |
