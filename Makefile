@@ -6,6 +6,9 @@ RESISTORS := $(filter kc_rarray_%,$(CELLS))
 RINGS := $(filter kc_ring_%,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
+# the amplifier is built with the offset trim option (architecture, Second release,
+# Offset trim options), which sizing/kc_amp.tcl leaves off by default
+AMP_OPTIONS := -set "offset_trim 1"
 SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-simulated.txt sizing/kc_amp-outlines.txt
 
 # every goal but these runs Magic or ngspice on the kit, so a missing kit stops
@@ -32,7 +35,7 @@ all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.g
 sizing: build/sizing/kc_amp.dict
 
 build/sizing/kc_amp.dict build/sizing/kc_amp.mk &: $(SIZING)
-	tclsh sizing/kc_amp.tcl
+	tclsh sizing/kc_amp.tcl $(AMP_OPTIONS)
 
 sweep:
 	tclsh sizing/sweep.tcl
@@ -139,11 +142,13 @@ build/decks/front_op.sp build/decks/front_thd.sp: build/decks/front_%.sp: benche
 build/decks/front_stb.sp build/decks/front_aux.sp build/decks/front_slew.sp: build/decks/front_%.sp: benches/%.sp tools/frontdeck.tcl
 	tclsh tools/frontdeck.tcl core $< $@
 
-# a bench on the sparse solver: klu taken out of its .option line
+# a bench on the sparse solver: klu taken out of its .option line, and a DC sweep
+# of two points (the offset bench's sweep=1) made two operating points
 build/decks/%.sp: benches/%.sp
 	@mkdir -p build/decks
-	sed -E '/^\.option/ s/ ?klu//' $< > $@
+	sed -E -e '/^\.option/ s/ ?klu//' -e 's/^\.param sweep=1$$/.param sweep=0/' $< > $@
 	@! grep -q '^\.option.*klu' $@ || { echo "decks: klu is still in $@"; exit 1; }
+	@! grep -q '^\.param sweep=1' $@ || { echo "decks: the sweep is still in $@"; exit 1; }
 
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p build/log
@@ -213,7 +218,7 @@ crossings: all
 check-report: build/sizing/kc_amp.dict figures
 	tclsh sizing/simulated.tcl build/signoff/kc_amp build/sizing/kc_amp-simulated.txt build/figures build/signoff/kc_front
 	@test -f build/sizing/kc_amp-outlines.txt || { echo "report: no build/sizing/kc_amp-outlines.txt; run make check-outlines"; exit 1; }
-	tclsh sizing/kc_amp.tcl -simulated build/sizing/kc_amp-simulated.txt -outlines build/sizing/kc_amp-outlines.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
+	tclsh sizing/kc_amp.tcl $(AMP_OPTIONS) -simulated build/sizing/kc_amp-simulated.txt -outlines build/sizing/kc_amp-outlines.txt -dict build/sizing/check.dict -report build/sizing/kc_amp-sizing.md
 	@cmp -s build/sizing/kc_amp-sizing.md docs/kc_amp-sizing.md && echo "report: docs/kc_amp-sizing.md matches the last sign-off run and build" \
 	    || { diff docs/kc_amp-sizing.md build/sizing/kc_amp-sizing.md; echo "report: docs/kc_amp-sizing.md differs from the last sign-off run or build; run make sizing after make signoff and tclsh sizing/outlines.tcl"; exit 1; }
 

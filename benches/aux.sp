@@ -11,7 +11,9 @@ vref vcm 0 {vcm}
 vsource source 0 dc {vicm} pulse({vicm} {vicm + 0.1} 1u 10n 10n 1 2)
 vinp inp source 0
 vinn inn source 0
-xcore zp zn q qdrive outp outn vcm pb pbdrive ibias vdd vss kc_amp_core
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xcore zp zn q qdrive outp outn vcm pb pbdrive ibias vdd vss trim trim trim trim trim trim trim kc_amp_core
 xrnet inp inn zp zn q outp outn vcm pb vss kc_amp_rnet
 cloadp outp 0 10p
 cloadn outn 0 10p

@@ -10,7 +10,9 @@ vref vcm 0 {vcm}
 vmid mid 0 {vicm}
 vinp inp mid 0
 vinn inn mid 0
-xdut inp inn outp outn vcm ibias vdd vss kc_amp
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xdut inp inn outp outn vcm ibias vdd vss trim trim trim trim trim trim trim kc_amp
 cloadp outp 0 10p
 cloadn outn 0 10p
 

@@ -12,7 +12,9 @@ vinp inp 0 {vicm}
 vinn inn 0 {vicm}
 xbias out1 out2 out3 out4 vdd vss kc_bias
 vmeter out1 ibias 0
-xdut inp inn outp outn vcm ibias vdd vss kc_amp
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xdut inp inn outp outn vcm ibias vdd vss trim trim trim trim trim trim trim kc_amp
 cloadp outp 0 10p
 cloadn outn 0 10p
 

@@ -11,7 +11,9 @@ vbase base 0 {vicm}
 vdrive drive 0 dc 0 ac 1
 einp inp base drive 0 0.5
 einn inn base drive 0 -0.5
-xdut inp inn outp outn vcm ibias vdd vss kc_amp
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xdut inp inn outp outn vcm ibias vdd vss trim trim trim trim trim trim trim kc_amp
 cloadp outp 0 10p
 cloadn outn 0 10p
 

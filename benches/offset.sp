@@ -12,20 +12,37 @@ vinn base_n 0 {vicm}
 vdiff diff 0 0
 estepp inp base_p diff 0 0.5
 estepn inn base_n diff 0 -0.5
-xdut inp inn outp outn vcm ibias vdd vss kc_amp
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xdut inp inn outp outn vcm ibias vdd vss trim trim trim trim trim trim trim kc_amp
 cloadp outp 0 10p
 cloadn outn 0 10p
 
+* sweep 1: zero input and a 1 mV differential step as the two points of one DC
+* sweep, the second starting from the first; sweep 0: two operating points, which
+* make writes into the sparse solver's copy for the rc extraction, where a sparse
+* sweep ran for over 20 minutes of CPU (Sign-off time)
+.param sweep=1
+.csparam sweep={sweep}
+
 .control
-* zero input, then a 1 mV differential step
-op
-let zero = v(outp) - v(outn)
-alter vdiff dc = 1m
-op
-let gain = (op2.v(outp) - op2.v(outn) - op1.zero) / 1m
+if sweep
+  dc vdiff 0 1m 1m
+  let out = v(outp) - v(outn)
+  let zero = out[0]
+  let gain = (out[1] - out[0]) / 1m
+else
+  op
+  let z = v(outp) - v(outn)
+  set z_v = "$&z"
+  alter vdiff dc = 1m
+  op
+  let zero = $z_v
+  let gain = (v(outp) - v(outn) - $z_v) / 1m
+end
 
 * the input that gives the zero-input output, so a positive offset reads positive
-let vos_mv = op1.zero / gain * 1e3
+let vos_mv = zero / gain * 1e3
 let gain_vv = gain
 print vos_mv gain_vv
 .endc

@@ -13,7 +13,9 @@ ibias vdd ibias 5u
 vref vcm 0 {vcm}
 vinp inp 0 dc {vicm} pulse({vicm - 0.25} {vicm + 0.25} 0 1n 1n 999n 2u)
 vinn inn 0 dc {vicm} pulse({vicm + 0.25} {vicm - 0.25} 0 1n 1n 999n 2u)
-xcore zp zn q q outp outn vcm pb pb ibias vdd vss kc_amp_core
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xcore zp zn q q outp outn vcm pb pb ibias vdd vss trim trim trim trim trim trim trim kc_amp_core
 rinp inp zp {r2}
 rinn inn zn {r2}
 rfbp zp outn {r2}

@@ -15,7 +15,9 @@ vsourcep sourcep 0 {vicm}
 vsourcen sourcen 0 {vicm}
 lleadp sourcep inp 1g
 lleadn sourcen inn 1g
-xcore zp zn q q outp outn vcm pb pb ibias vdd vss kc_amp_core
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xcore zp zn q q outp outn vcm pb pb ibias vdd vss trim trim trim trim trim trim trim kc_amp_core
 xrnet inp inn zp zn q sensep sensen vcm pb vss kc_amp_rnet
 cshortp zp sensen 1
 cshortn zn sensep 1

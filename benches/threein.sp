@@ -12,7 +12,9 @@ vsignal signal 0 dc 0 sin(0 1 100k)
 vbase base 0 {vicm}
 einp inp base signal 0 {peak}
 einn inn base signal 0 {peak}
-xdut inp inn outp outn vcm ibias vdd vss kc_amp
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xdut inp inn outp outn vcm ibias vdd vss trim trim trim trim trim trim trim kc_amp
 cloadp outp 0 10p
 cloadn outn 0 10p
 

@@ -11,7 +11,9 @@ vdiff inp mid dc 0 ac 0.5
 ediff inn mid inp mid -1
 ibias vdd ibias 5u
 ibiasm vdd ibiasm 5u
-xdut inp inn outp outn vcm ibias vdd vss kc_amp
+* the offset trim's pins at the middle code, every one low (trim_sign low, magnitude 0)
+vtrim trim 0 0
+xdut inp inn outp outn vcm ibias vdd vss trim trim trim trim trim trim trim kc_amp
 nmodel inp inn outpm outnm vcm ibiasm vdd vss kc_amp_va
 cloadp outp 0 10p
 cloadn outn 0 10p

@@ -38,12 +38,43 @@ proc kutro::amp_calls {design} {
     return $calls
 }
 
+# the offset trim's pins when the sizing option is on (architecture, Second release,
+# Offset trim options): the sign and six magnitude bits, static levels of 0 V or vdd
+proc kutro::trim_pins {design} {
+    if {[dict exists $design offset_trim] && [dict get $design offset_trim]} {
+        return {trim_sign trim0 trim1 trim2 trim3 trim4 trim5}
+    }
+    return {}
+}
+
+# instance lines of the offset trim: the DAC (a diode fed by two bias units, one
+# single unit joined to it, outputs of 1 to 32 units), each bit's split pair from
+# its output to X and to X' with gates on the input pair's tail, its on switch into
+# tm, the sign's devices from tm to X (trim_sign low) or X' (high), and the inverters
+proc kutro::trim_subckt {} {
+    set bits {0 1 2 3 4 5}
+    set pins [lmap k $bits {string cat trim $k}]
+    set complements [lmap k $bits {string cat trimb $k}]
+    set outputs [lmap k $bits {string cat th $k}]
+    set lines {}
+    lappend lines "xtdac tref tref [join $outputs] tref vdd vdd kc_amp_tdac"
+    foreach side {a b} node {x xn} {
+        lappend lines "xtsplit$side [join [lrepeat 6 $node]] tail [join $outputs] vdd kc_amp_tsplit$side"
+    }
+    lappend lines "xtswon [join [lrepeat 6 tm]] x xn [join $complements] trim_sign trim_signb [join $outputs] tm tm vdd kc_amp_tswon"
+    foreach type {n p} rail {vss vdd} {
+        lappend lines "xtinv$type [join $complements] trim_signb [join $pins] trim_sign $rail $rail kc_amp_tinv$type"
+    }
+    return $lines
+}
+
 # instance lines of the core: primitive subcircuits by their port order
 
 proc kutro::amp_core_subckt {design} {
     set b {}
     set lines {}
-    lappend lines "xbias ibias tail atail atail btail vddp ibias vss vss kc_amp_bias"
+    set trim [llength [trim_pins $design]]
+    lappend lines "xbias ibias tail atail atail btail vddp[expr {$trim ? " tref" : ""}] ibias vss vss kc_amp_bias"
     lappend lines "xinpair x xn zp zn tail vss kc_amp_inpair"
     lappend lines "xload x xn vbo cm vdd vdd kc_amp_load"
     lappend lines "xpout outp outn x xn vdd vdd kc_amp_pout"
@@ -59,6 +90,9 @@ proc kutro::amp_core_subckt {design} {
     lappend lines "xccompp x cxp ngp x vss kc_amp_ccompp"
     lappend lines "xccompn xn cxn ngn xn vss kc_amp_ccompn"
     lappend lines "xcloop qd vss mz pbd vss kc_amp_cloop"
+    if {$trim} {
+        lappend lines {*}[trim_subckt]
+    }
     return $lines
 }
 
@@ -101,12 +135,13 @@ proc kutro::amp_rnet {out} {
 }
 
 proc kutro::amp_netlist {design} {
-    set core [list ".subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss" {*}[amp_core_subckt $design] ".ends kc_amp_core"]
+    set trim [trim_pins $design]
+    set core [list [string trimright ".subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss $trim"] {*}[amp_core_subckt $design] ".ends kc_amp_core"]
     set rnet [split [amp_rnet_subckt] \n]
 
     # each local loop is joined here, so a bench can break it at the core's pins
-    set top [list ".subckt kc_amp inp inn outp outn vcm ibias vdd vss" \
-        "xcore zp zn q q outp outn vcm pb pb ibias vdd vss kc_amp_core" \
+    set top [list [string trimright ".subckt kc_amp inp inn outp outn vcm ibias vdd vss $trim"] \
+        [string map {"  " " "} "xcore zp zn q q outp outn vcm pb pb ibias vdd vss $trim kc_amp_core"] \
         "xrnet inp inn zp zn q outp outn vcm pb vss kc_amp_rnet" \
         ".ends kc_amp"]
     return "[join $core \n]\n\n[join $rnet \n]\n\n[join $top \n]\n"

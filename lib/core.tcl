@@ -435,7 +435,7 @@ proc kutro::amp_core {out} {
         dict set sides $b right
     }
     set nets [lsort -unique [lmap lane $lanes {lindex $lane 0}]]
-    foreach net [dict get [core_ports] order] {
+    foreach net [dict get [core_ports $design] order] {
         if {$net ni $nets} {
             lappend nets $net
         }
@@ -553,7 +553,7 @@ proc kutro::amp_core {out} {
     # ports on their trunks, at the top end, vdd and vss on their rails at the axis,
     # where the supply enters; a port that reaches no cell on a stub of its own
     set index 1
-    set ports [dict get [core_ports] order]
+    set ports [dict get [core_ports $design] order]
     foreach port $ports {
         if {$port in {vdd vss}} {
             set y [expr {$port eq "vdd" ? -$rail_height / 2.0 : $floor + $rail_height / 2.0}]
@@ -594,6 +594,6 @@ proc kutro::amp_core {out} {
     return $name
 }
 
-proc kutro::core_ports {} {
-    dict create order {zp zn q qd outp outn vcm pb pbd ibias vdd vss}
+proc kutro::core_ports {design} {
+    dict create order [concat {zp zn q qd outp outn vcm pb pbd ibias vdd vss} [trim_pins $design]]
 }

@@ -8,8 +8,8 @@
 # amplifier's rails, which the reference's own trunks rise to
 
 # the ports of kc_front in order, and the net that joins the two blocks
-proc kutro::front_ports {} {
-    list inp inn outp outn vcm out2 out3 out4 vdd vss
+proc kutro::front_ports {{trim {}}} {
+    concat {inp inn outp outn vcm out2 out3 out4 vdd vss} $trim
 }
 
 proc kutro::front_inner {} {
@@ -28,33 +28,36 @@ proc kutro::front_probes {} {
 proc kutro::front_classes {} {
     dict create inp {input signal} inn {input signal} outp {output signal} outn {output signal} \
         vcm {input signal} out2 {output signal} out3 {output signal} out4 {output signal} \
-        vdd {inout power} vss {inout ground}
+        vdd {inout power} vss {inout ground} trim_sign {input signal} trim0 {input signal} trim1 {input signal} \
+        trim2 {input signal} trim3 {input signal} trim4 {input signal} trim5 {input signal}
 }
 
 # the instance lines of kc_front; the reference has out1 to out4, as its sizing
-# dictionary names them, and kc_front takes four
-proc kutro::front_subckt {design} {
+# dictionary names them, and kc_front takes four; the amplifier's trim pins, where
+# its sizing dictionary amp has the option, become kc_front's
+proc kutro::front_subckt {design {amp {}}} {
     set outs [bias_outputs $design]
     if {$outs ne {out1 out2 out3 out4}} {
         error "kutro::front: kc_bias has the outputs $outs, and kc_front takes out1 to out4"
     }
-    join [list ".subckt kc_front [join [front_ports]]" \
+    set trim [trim_pins $amp]
+    join [list ".subckt kc_front [join [front_ports $trim]]" \
         "xbias ibias out2 out3 out4 vdd vss kc_bias" \
-        "xamp inp inn outp outn vcm ibias vdd vss kc_amp" \
+        [join [concat xamp inp inn outp outn vcm ibias vdd vss $trim kc_amp]] \
         ".ends kc_front"] \n
 }
 
 # the nets of kc_front's instances, read back from its schematic: instance, cell
 # and nets, in the order of the lines
-proc kutro::front_instances {schematic} {
+proc kutro::front_instances {schematic {trim {}}} {
     set channel [open $schematic]
     set text [read $channel]
     close $channel
     if {![regexp {(?w)^\.subckt kc_front ([^\n]*)\n(.*?)\n\.ends kc_front} $text - ports body]} {
         error "kutro::front: $schematic has no subcircuit kc_front"
     }
-    if {$ports ne [front_ports]} {
-        error "kutro::front: kc_front in $schematic has the ports $ports, not [front_ports]"
+    if {$ports ne [front_ports $trim]} {
+        error "kutro::front: kc_front in $schematic has the ports $ports, not [front_ports $trim]"
     }
     set instances {}
     foreach line [split $body \n] {
@@ -88,7 +91,8 @@ proc kutro::front_top {out} {
     set half [expr {$bus / 2.0}]
     path search [concat [file join $out mag] [path search]]
     set schematic [built_schematic $out $name kutro::front]
-    set instances [front_instances $schematic]
+    set trim [trim_pins [read_design [file join $out sizing kc_amp.dict]]]
+    set instances [front_instances $schematic $trim]
     set bias_nets [dict get $instances kc_bias]
     set amp_nets [dict get $instances kc_amp]
 
@@ -184,7 +188,7 @@ proc kutro::front_top {out} {
     # the ports: the signals of the amplifier and the spare outputs at the bottom
     # edge, on metal3, the supplies on their straps at the left edge
     set index 1
-    foreach port [front_ports] {
+    foreach port [front_ports $trim] {
         if {[dict exists $straps $port]} {
             set y [dict get $straps $port]
             pin $port $index metal4 $left [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}]

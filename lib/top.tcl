@@ -11,8 +11,8 @@ proc kutro::top_lanes {} {
 
 # the ports that leave at the bottom edge, and the inner nets labelled in the top
 # cell (those of the core on their trunks, the others on their lanes)
-proc kutro::top_edge {} {
-    list inp inn outp outn vcm ibias
+proc kutro::top_edge {{design {}}} {
+    concat {inp inn outp outn vcm ibias} [trim_pins $design]
 }
 
 proc kutro::top_inner {} {
@@ -21,8 +21,12 @@ proc kutro::top_inner {} {
 
 # direction and use of each port, for the LEF
 proc kutro::top_classes {} {
-    dict create inp {input signal} inn {input signal} outp {output signal} outn {output signal} \
-        vcm {input signal} ibias {input signal} vdd {inout power} vss {inout ground}
+    set classes [dict create inp {input signal} inn {input signal} outp {output signal} outn {output signal} \
+        vcm {input signal} ibias {input signal} vdd {inout power} vss {inout ground}]
+    foreach pin [trim_pins {offset_trim 1}] {
+        dict set classes $pin {input signal}
+    }
+    return $classes
 }
 
 # the span of y of the metal3 column through (x, y): boxes that hold x, joined where
@@ -59,6 +63,7 @@ proc kutro::amp_top {out} {
     set half [expr {$bus / 2.0}]
     path search [concat [file join $out mag] [path search]]
     set schematic [built_schematic $out $name kutro::amp_top]
+    set design [read_design [file join $out sizing kc_amp.dict]]
 
     # the children, their pins and their own metal3
     set core kc_amp_core
@@ -119,7 +124,7 @@ proc kutro::amp_top {out} {
     }
     foreach port $rnet_ports net $rnet_nets {
         lassign [top_column $rnet_pins $rnet_metal3 $port $dy] x a b
-        if {$net in [top_edge] && ![dict exists $heights $net]} {
+        if {$net in [top_edge $design] && ![dict exists $heights $net]} {
             dict lappend columns $net [list $x $a -1]
         } else {
             dict lappend columns $net [list $x $b 1]
@@ -160,7 +165,7 @@ proc kutro::amp_top {out} {
             lassign $column x end up
             if {$net eq "vss"} {
                 set far $rail_vss
-            } elseif {$up == -1 && $net in [top_edge]} {
+            } elseif {$up == -1 && $net in [top_edge $design]} {
                 set far $edge
             } else {
                 set far [dict get $heights $net]
@@ -232,7 +237,6 @@ proc kutro::amp_top {out} {
     }
 
     write $out $name ""
-    set design [read_design [file join $out sizing kc_amp.dict]]
     copy_extblock $out $name [lmap cell [dict keys [dict get $design cells]] {
         expr {[dict get $design cells $cell primitive] eq "rarray" ? $cell : [continue]}
     }]

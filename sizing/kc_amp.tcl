@@ -73,6 +73,18 @@ set rlarge 500e3
 set rc [expr {2 * 7.5e3}]
 set rz 400e3
 
+# the offset trim option (architecture, Second release, Offset trim options): 0 leaves
+# the amplifier as the first release drew it; make builds it with 1. The DAC is one
+# PMOS mirror fed by two bias units into a diode of trim_diode + 1 units, with
+# outputs of 1, 2, 4, 8, 16 and 32 units; bit k's 2^k units split between X and X'
+# through a matched pair when off, and go to the sign's side when on
+set offset_trim 0
+set trim_diode 46
+set trim_w 0.5
+set trim_l 1.0
+set trim_switch_w 1.0
+set trim_switch_l 0.5
+
 # choices named in -set take other values, for the tests of the checks below
 if {[llength [dict get $options -set]] % 2} {
     fail "-set takes pairs of a choice and a value"
@@ -83,6 +95,29 @@ dict for {name value} [dict get $options -set] {
     }
     set $name $value
 }
+
+if {$offset_trim ni {0 1}} {
+    fail "-set offset_trim $offset_trim is neither 0 nor 1"
+}
+if {$trim_diode < 2 || $trim_diode % 2 || $trim_diode + 64 > 128} {
+    fail "-set trim_diode $trim_diode must be even, at least 2 and at most 64, so the DAC's mirror holds its common centroid in two rows of at most 128 fingers"
+}
+
+# the DAC's unit current, and the bias array's two units that feed its diode. The
+# DAC sources 63 units into X and X' together at every code, half into each at the
+# middle code, which the loads give up, so the tail grows by that share rounded to
+# whole bias units a side, and the loads and the PMOS outputs, which share their
+# finger, are sized for what is left
+set trim_unit [expr {2 * $unit / ($trim_diode + 1)}]
+set trim_share [expr {$offset_trim * 63 * $trim_unit / 2}]
+if {$offset_trim} {
+    set tail_units [expr {[lindex $bias_ratios 1] + 2 * round($trim_share / $unit)}]
+    lset bias_ratios 1 $tail_units
+    set tail [expr {$tail_units * $unit}]
+    lappend bias_ratios 2
+    lappend bias_roles trim
+}
+set load_current [expr {$tail / 2 - $trim_share}]
 
 # operating point
 
@@ -100,20 +135,24 @@ set delta_balance [expr {$i_pb / ($balance_tail / 2) - 1}]
 # supply current by branch
 
 proc branches {rsh_scale} {
-    global vdd drop vicm vcm r1 r2 ibias vddp_sink tail unit copy_fingers output_ratio aux_tail balance_tail
+    global vdd drop vicm vcm r1 r2 ibias vddp_sink tail unit copy_fingers output_ratio aux_tail balance_tail offset_trim load_current
     set corner_vddp [expr {$vdd - $drop * $rsh_scale}]
     set corner_icm [expr {($corner_vddp - $vicm) / ($r1 * $rsh_scale) + ($corner_vddp - $vcm) / ($r2 * $rsh_scale)}]
     set corner_pb [expr {($corner_vddp - $vcm) / (10 * $r2 * $rsh_scale)}]
-    list \
+    set found [list \
         "bias input" $ibias \
         "vddp divider" $vddp_sink \
         "first stage" $tail \
         "output bias copy" [expr {$copy_fingers * $unit}] \
-        "output stages" [expr {2 * $output_ratio * $tail / 2}] \
+        "output stages" [expr {2 * $output_ratio * $load_current}] \
         "auxiliary array, 2.2 ICM" [expr {2.2 * $corner_icm}] \
         "auxiliary amplifier, less its diode unit" [expr {$aux_tail - $corner_icm / 10}] \
         "balance ota" $balance_tail \
-        "balance units" [expr {2 * $corner_pb}]
+        "balance units" [expr {2 * $corner_pb}]]
+    if {$offset_trim} {
+        lappend found "offset trim feeds" [expr {2 * $unit}]
+    }
+    return $found
 }
 
 # every branch carries current at every rppd corner, checked before any table
@@ -149,8 +188,8 @@ foreach corner $corners {
 set groups {
     inpair      {primitive pair device sg13_hv_nmos l 4 gmid 15 fingers 4 rows 1 current {$tail / 2 / 4}}
     bias        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 1 rows 2 current {$unit}}
-    load        {primitive mirror device sg13_hv_pmos l 2 gmid 12 fingers 1 rows 2 current {$tail / 2 / $load_fingers}}
-    pout        {primitive pair device sg13_hv_pmos l 2 gmid 12 fingers 30 rows 2 current {$tail / 2 / $load_fingers}}
+    load        {primitive mirror device sg13_hv_pmos l 2 gmid 12 fingers 1 rows 2 current {$load_current / $load_fingers}}
+    pout        {primitive pair device sg13_hv_pmos l 2 gmid 12 fingers 30 rows 2 current {$load_current / $load_fingers}}
     nout        {primitive mirror device sg13_hv_nmos l 4 gmid 10 fingers 30 rows 2 current {$unit}}
     auxarray    {primitive mirror device sg13_hv_pmos l 4 gmid 10 fingers 1 rows 1 current {$i_q}}
     auxpair     {primitive pair device sg13_hv_nmos l 4 gmid 12 fingers 4 rows 1 current {$aux_tail / 2 / 4}}
@@ -406,6 +445,25 @@ foreach name {bias load balload balunit sink nout} {
     dict set cells kc_amp_$name fingers 1
 }
 
+# the offset trim DAC: its mirror, the split pairs of each bit (one device to X in
+# kc_amp_tsplita, one to X' in kc_amp_tsplitb, gates on the input pair's tail), the
+# on switches with the sign's two devices, and the inverters that give each pin's
+# complement (trim_sign, trim0 to trim5)
+if {$offset_trim} {
+    dict set cells kc_amp_tdac [dict create primitive mirror device sg13_hv_pmos w $trim_w l $trim_l \
+        fingers 1 rows 2 ratios [list $trim_diode 1 1 2 4 8 16 32]]
+    foreach side {a b} {
+        dict set cells kc_amp_tsplit$side [dict create primitive mirror device sg13_hv_pmos w $trim_switch_w \
+            l $trim_switch_l fingers 2 rows 1 ratios {1 1 1 1 1 1} sources own]
+    }
+    dict set cells kc_amp_tswon [dict create primitive mirror device sg13_hv_pmos w $trim_switch_w \
+        l $trim_switch_l fingers 2 rows 1 ratios {1 1 1 1 1 1 1 1} gates own sources own]
+    dict set cells kc_amp_tinvn [dict create primitive mirror device sg13_hv_nmos w 0.5 l 0.5 fingers 2 rows 1 \
+        ratios {1 1 1 1 1 1 1} gates own]
+    dict set cells kc_amp_tinvp [dict create primitive mirror device sg13_hv_pmos w 1.0 l 0.5 fingers 2 rows 1 \
+        ratios {1 1 1 1 1 1 1} gates own]
+}
+
 # the groups whose sources set the output current (the loads against the PMOS
 # outputs, the output bias copy against the NMOS outputs) draw a wider source bus,
 # so that the drop along a row stays small beside the strap that feeds it
@@ -467,6 +525,15 @@ set bands [dict create \
     passives {{ccompp ccompn} {rcomp} {cloop rcore}} \
     nmos {{auxpair nout balpair} {sink} {bias inpair}}]
 
+# the offset trim's groups: the DAC in a line of its own, the split pairs of the two
+# sides in the line below it, mirrored about the axis, and the on switches and the
+# inverters beside the PMOS outputs and the sink
+if {$offset_trim} {
+    dict set bands pmos [concat [lmap line [dict get $bands pmos] {expr {$line eq "auxarray pout" ? {tswon auxarray pout tinvp} : $line}}] \
+        {tdac {tsplita tsplitb}}]
+    dict set bands nmos [lmap line [dict get $bands nmos] {expr {$line eq "sink" ? {sink tinvn} : $line}}]
+}
+
 # operating points at tt_27 that va/model.tcl reads for the behavioural model
 set points {}
 foreach {name key} {pout vdsat nout vdsat inpair vgs inpair vdsat bias vgs bias vdsat bias gmid load vgs} {
@@ -478,7 +545,7 @@ set design [dict create \
     vdd $vdd vddp $vddp drop $drop vicm $vicm vcm $vcm ibias $ibias \
     r1 $r1 r2 $r2 icm $icm rvddp $rvddp rcm $rcm rlarge $rlarge rc $rc rz $rz \
     cc $cc cbat $cbat cq $cq cm $cm \
-    channel $channel_um axis $axis bands $bands points $points \
+    channel $channel_um axis $axis bands $bands points $points offset_trim $offset_trim \
     cells $cells]
 
 set path [dict get $options -dict]
@@ -593,7 +660,8 @@ line "| ICM = I1 + I2 | [microamps $icm] uA | auxiliary loop |"
 line "| Q unit and replica of 10 R2 | [microamps $i_q] uA, [microamps $i_pb] uA | ICM / 10, I2 / 10 |"
 line "| tail, auxiliary and balance tails | [microamps $tail] uA, [microamps $aux_tail] uA, [microamps $balance_tail] uA | bias array [join $bias_ratios :] of [microamps $unit] uA units |"
 line "| auxiliary pair imbalance | [f %.1f [expr {100 * $delta_aux}]] % | Q unit current against half the tail |"
-line "| output stages | [microamps [expr {$output_ratio * $tail / 2}]] uA each | [f %d $output_ratio] times the load current, both devices |"
+line "| load current | [microamps $load_current] uA each | half the tail[expr {$offset_trim ? " less the offset trim DAC's share" : ""}] |"
+line "| output stages | [microamps [expr {$output_ratio * $load_current}]] uA each | [f %d $output_ratio] times the load current, both devices |"
 line "| Rvddp, RCM, Rlarge, Rc, Rz | [f %.0f [expr {$rvddp / 1e3}]] kOhm, [f %.0f [expr {$rcm / 1e3}]] kOhm, [f %.0f [expr {$rlarge / 1e3}]] kOhm, [f %.1f [expr {$rc / 1e3}]] kOhm, [f %.0f [expr {$rz / 1e3}]] kOhm | |"
 line "| Cc, Cbat, CQ, Cm | [f %.2f [expr {$cc * 1e12}]] pF, [f %.2f [expr {$cbat * 1e12}]] pF, [f %.2f [expr {$cq * 1e12}]] pF, [f %.2f [expr {$cm * 1e12}]] pF | [f %d $cc_units] and [f %d $cbat_units] units a side, [f %d $cq_units] and [f %d $cm_units] units, each of [f %.3f [expr {$small_unit * 1e12}]] pF |"
 line
@@ -715,6 +783,23 @@ line "The offset bench reads [measured offset_mv %.2f] mV as mean less and plus 
 line
 line "The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is [f %.2f [expr {100 * $sigma_d}]] % and e is [f %.3f [expr {100 * $sigma_e}]] %, so three sigma of d gives [f %.1f [expr {-20 * log10(3 * $sigma_d)}]] dB and of e [f %.1f [expr {-20 * log10(3 * $sigma_e)}]] dB. The cmrr bench reads [measured cmrr_mc_db %.1f] dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take [f %.0f $area_d] um2 of gate per replica ([f %.0f [expr {$area_d / $replica_area}]] times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take [f %.0f $area_e] um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release."
 line
+if {$offset_trim} {
+    line "## Offset trim"
+    line
+    line "The DAC is one PMOS mirror, kc_amp_tdac, fed by two bias units of [microamps $unit] uA into a diode of [f %d [expr {$trim_diode + 1}]] units (the mirror's [f %d $trim_diode] diode fingers and one single unit joined to them), so a unit carries [f %.2f [expr {$trim_unit * 1e9}]] nA; bit k has 2^k units. Off (trimk low), a bit's current splits between X and X' through a matched pair of PMOS (one in kc_amp_tsplita, one in kc_amp_tsplitb) whose gates sit on the input pair's tail, which keeps the pair in saturation above X and X', so the two nodes get equal halves and stay apart; on, a PMOS switch in kc_amp_tswon takes it to the node tm, which trim_sign steers into X (low) or X' (high), so the difference of the currents into X and X' moves by 2^k units. The DAC sources [microamps [expr {63 * $trim_unit}]] uA into X and X' together at every code, [microamps $trim_share] uA into each at the middle code, a fixed share that the loads' current gives up; every output is steered, never off (fourth review, FR5). The tail grows by that share, rounded to whole bias units a side, to [f %d [lindex $bias_ratios 1]] units, so each load carries [microamps $load_current] uA against the first release's 5.00 uA, and the loads and PMOS outputs are sized for it. The step is the least significant bit's current over the input pair's gm, which is the offset at the pair's gates, Z and Z', times (R1 + R2) / R2, since the block's offset is referred to its inputs through the gain R2 / R1 while an offset at Z reaches the outputs through 1 + R2 / R1. It is predicted at the pair's operating point on the device table at 27 C with the ideal 5 uA; the range is 63 steps."
+    line
+    line "| corner | input pair gm (uS) | step (mV) | range each way (mV) | DAC share into each of X and X' at the middle code (uA) |"
+    line "|---|---|---|---|---|"
+    foreach corner $corners {
+        set trim_gm [expr {[dict get [operating inpair $corner 27] gmid] * $tail / 2}]
+        set trim_step [expr {$trim_unit / $trim_gm * ($r1 + $r2) / $r2 * 1e3}]
+        line "| ${corner}_27 | [f %.1f [expr {$trim_gm * 1e6}]] | [f %.3f $trim_step] | [f %.1f [expr {63 * $trim_step}]] | [microamps $trim_share] |"
+    }
+    line
+    line "The rows hold the step between 0.19 mV and 0.5 mV and the range at 12 mV or more at every 27 C corner (fourth review, FR6). The switches are hv PMOS of [f %.2f $trim_switch_w]/[f %.2f $trim_switch_l] um, two fingers each, and kc_amp_tinvn and kc_amp_tinvp make each pin's complement."
+    line
+}
+
 line "## Loops"
 line
 line "| loop | DC loop gain (dB) | unity-gain frequency (MHz) | second pole (MHz) | predicted margin (deg) |"

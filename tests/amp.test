@@ -40,7 +40,7 @@ proc design_copy {name text} {
 test amp-ports {the three cells have the pins of the architecture and the loops' drive outputs} -body {
     set cells [subcircuits [slurp $schematic]]
     lmap name {kc_amp kc_amp_core kc_amp_rnet} {lindex [dict get $cells $name] 0}
-} -result {{inp inn outp outn vcm ibias vdd vss} {zp zn q qd outp outn vcm pb pbd ibias vdd vss} {inp inn zp zn q outp outn vcm pb vss}}
+} -result {{inp inn outp outn vcm ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5} {zp zn q qd outp outn vcm pb pbd ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5} {inp inn zp zn q outp outn vcm pb vss}}
 
 test amp-instances {every instance names a subcircuit of the file or a kit device, with its port count} -body {
     set cells [subcircuits [slurp $schematic]]
@@ -104,7 +104,7 @@ test amp-groups {each matched group is an instance of the subcircuit its primiti
     lmap name [dict keys [dict get $design cells]] {
         expr {[lsearch -exact $used $name] >= 0 && [dict exists $cells $name]}
     }
-} -result [lrepeat 18 1]
+} -result [lrepeat 24 1]
 
 test amp-feedback {R1 and R2 join the inputs, the z nodes and the crossed outputs} -body {
     set cells [subcircuits [slurp $schematic]]
@@ -141,5 +141,27 @@ test amp-labels-lambda {labels of a .mag in lambda read in um} -body {
 test amp-labels-half {labels of a .mag saved in half lambda read in um} -body {
     rounded [kutro::mag_labels "magic\ntech ihp-sg13g2\nmagscale 1 2\n<< labels >>\nrlabel metal2 5870 4010 5890 4030 0 rinpp\n"]
 } -result {rinpp {metal2 29.400 20.100}}
+
+# the sizing option off: the first release's ports and no trim instance
+test amp-ports-untrimmed {without the offset trim option kc_amp and its core keep the first release's ports} -body {
+    set netlist [kutro::amp_netlist [dict create cells {}]]
+    concat [regexp -line -inline {^\.subckt kc_amp .*$} $netlist] [regexp -line -inline {^\.subckt kc_amp_core .*$} $netlist] \
+        [regexp -line -inline {^xcore .*$} $netlist] [regexp -all {kc_amp_t} $netlist]
+} -result {{.subckt kc_amp inp inn outp outn vcm ibias vdd vss} {.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss} {xcore zp zn q q outp outn vcm pb pb ibias vdd vss kc_amp_core} 0}
+
+test amp-trim-lines {with the option the DAC, the two sides' split pairs, the on switches and the two inverters' cells} -body {
+    lmap line [kutro::trim_subckt] {lindex $line end}
+} -result {kc_amp_tdac kc_amp_tsplita kc_amp_tsplitb kc_amp_tswon kc_amp_tinvn kc_amp_tinvp}
+
+test amp-trim-sign {the sign's devices: trim_sign low takes tm to x, trim_signb to xn} -body {
+    set words [regexp -all -inline {\S+} [lindex [kutro::trim_subckt] 3]]
+    list [lrange $words 7 8] [lrange $words 15 16] [lrange $words 23 24]
+} -result {{x xn} {trim_sign trim_signb} {tm tm}}
+
+test amp-trim-split {each bit's split pair: the same DAC output to x and to xn, gates on the tail} -body {
+    set a [regexp -all -inline {\S+} [lindex [kutro::trim_subckt] 1]]
+    set b [regexp -all -inline {\S+} [lindex [kutro::trim_subckt] 2]]
+    list [lrange $a 1 7] [lrange $b 1 7] [expr {[lrange $a 8 13] eq [lrange $b 8 13]}] [lrange $a 8 13]
+} -result {{x x x x x x tail} {xn xn xn xn xn xn tail} 1 {th0 th1 th2 th3 th4 th5}}
 
 cleanupTests

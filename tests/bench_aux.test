@@ -98,7 +98,7 @@ test bench-aux-step {q moves 29.67 mV on the 100 mV common-mode step, and the ou
 
 test bench-aux-garbled {a garbled deck fails the run} -body {
     set garbled [file join [scratch aux_garbled] aux.sp]
-    spit $garbled [string map {{ibias vdd vss kc_amp_core} {ibias vdd kc_amp_core}} [slurp $deck]]
+    spit $garbled [string map {{vdd vss trim} {vdd trim}} [slurp $deck]]
     run_deck $garbled [file join $cases aux_loops.sp] [scratch aux_garbled_run]
 } -returnCodes error -match glob -result {ngspice failed*}
 

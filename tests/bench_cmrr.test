@@ -29,6 +29,6 @@ test bench-cmrr-sign {leakage of either sign reads the same} -body {
     mismatches cmrr_db $negative $positive 0.01
 } -result {}
 
-broken_bench_tests cmrr cmrr_positive.sp {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} cmrr_db print
+broken_bench_tests cmrr cmrr_positive.sp {{vdd vss trim} {vdd trim}} cmrr_db print
 
 cleanupTests

@@ -14,6 +14,6 @@ test bench-gain-linear {an open-loop gain of 500 reads 53.98 dB and a closed-loo
         gain_cl_vv [figure $figures gain_cl_vv] [expr {10 / (1 + 11 / 500.0)}] 0.0001
 } -result {}
 
-broken_bench_tests gain gain_linear.sp {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} {gain_cl_db gain_cl_vv} print
+broken_bench_tests gain gain_linear.sp {{vdd vss trim} {vdd trim}} {gain_cl_db gain_cl_vv} print
 
 cleanupTests

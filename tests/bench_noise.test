@@ -24,6 +24,6 @@ test bench-noise-output {5k in series with each output of a gain of 4 reads 3.22
     mismatches vn_1mhz_nv [figure $figures vn_1mhz_nv] $density [expr {0.02 * $density}]
 } -result {}
 
-broken_bench_tests noise noise_input.sp {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} vn_1mhz_nv print
+broken_bench_tests noise noise_input.sp {{vdd vss trim} {vdd trim}} vn_1mhz_nv print
 
 cleanupTests

@@ -16,6 +16,23 @@ foreach {sign offset} {positive 3 negative -2} {
     } -result {}
 }
 
-broken_bench_tests offset offset_positive.sp {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} {vos_mv gain_vv} print
+# the two operating points of the sparse copy read the same
+foreach {sign offset} {positive 3 negative -2} {
+    test bench-offset-ops-$sign "with sweep=0 an input offset of $offset mV reads $offset mV and 7 V/V from two operating points" -body {
+        set path [file join [scratch offset_ops_$sign] offset.sp]
+        set text [slurp $deck]
+        set ops [string map {{.param sweep=1} {.param sweep=0}} $text]
+        if {$ops eq $text} {
+            error "$deck has no .param sweep=1"
+        }
+        spit $path $ops
+        set figures [run_deck $path [file join $cases offset_$sign.sp] [scratch offset_ops_${sign}_run]]
+        mismatches \
+            vos_mv [figure $figures vos_mv] $offset 0.01 \
+            gain_vv [figure $figures gain_vv] 7 0.001
+    } -result {}
+}
+
+broken_bench_tests offset offset_positive.sp {{vdd vss trim} {vdd trim}} {vos_mv gain_vv} print
 
 cleanupTests

@@ -60,7 +60,7 @@ test bench-op-missing {a missing cell fails the run} -body {
 
 test bench-op-garbled {a garbled deck fails the run} -body {
     set garbled [file join [scratch op_garbled] op.sp]
-    spit $garbled [string map {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} [slurp $deck]]
+    spit $garbled [string map {{vdd vss trim} {vdd trim}} [slurp $deck]]
     run_deck $garbled [file join $cases op_above.sp] [scratch op_garbled_run]
 } -returnCodes error -match glob -result {ngspice failed*}
 

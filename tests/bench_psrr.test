@@ -31,6 +31,6 @@ test bench-psrr-common {0.2 vdd on both outputs reads a slope of 0.2 and leaves 
     psrr_mismatches $figures 1e-3 1e-6 0.2 0
 } -result {}
 
-broken_bench_tests psrr psrr_vdd.sp {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} {psrr_vdd_db psrr_vss_db vocm_slope vocm_slope_vss} print
+broken_bench_tests psrr psrr_vdd.sp {{vdd vss trim} {vdd trim}} {psrr_vdd_db psrr_vss_db vocm_slope vocm_slope_vss} print
 
 cleanupTests

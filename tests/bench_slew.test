@@ -36,6 +36,6 @@ test bench-slew-falling {1.5 V/us rising and 3 V/us falling read 1.5 V/us, a 1 V
     slew_mismatches $figures 1.5e-6 3e-6
 } -result {}
 
-broken_bench_tests slew slew_rising.sp {{ibias vdd vss kc_amp_core} {ibias vdd kc_amp_core}} {vocm_v rising falling sr_v_us vocm_pulse_v step} {print meas}
+broken_bench_tests slew slew_rising.sp {{vdd vss trim} {vdd trim}} {vocm_v rising falling sr_v_us vocm_pulse_v step} {print meas}
 
 cleanupTests

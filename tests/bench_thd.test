@@ -77,6 +77,6 @@ foreach {name description} {
     } -result {}
 }
 
-broken_bench_tests thd thd_linear.sp {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} {thd_db swing_vpp} {print meas}
+broken_bench_tests thd thd_linear.sp {{vdd vss trim} {vdd trim}} {thd_db swing_vpp} {print meas}
 
 cleanupTests

@@ -40,6 +40,6 @@ test bench-threein-asymmetric {inp at 10.2 and inn at 10 reads 0.990 %, 34.07 dB
     threein_mismatches $figures 10.2 10
 } -result {}
 
-broken_bench_tests threein threein_positive.sp {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} {agree_pct cm_rejection_db gain_vv} {print meas}
+broken_bench_tests threein threein_positive.sp {{vdd vss trim} {vdd trim}} {agree_pct cm_rejection_db gain_vv} {print meas}
 
 cleanupTests

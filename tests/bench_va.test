@@ -143,7 +143,7 @@ test bench-va-missing {a missing cell fails the run} -body {
 
 test bench-va-garbled {a garbled instance line fails the run} -body {
     set text [slurp $deck]
-    set garbled [string map {{ibias vdd vss kc_amp} {ibias vdd kc_amp}} $text]
+    set garbled [string map {{vdd vss trim} {vdd trim}} $text]
     if {$garbled eq $text} {
         error "$deck has no instance of kc_amp"
     }

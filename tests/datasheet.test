@@ -101,6 +101,16 @@ test datasheet-specs {the spec tables and their value forms} -body {
         [dict get [lindex $specs 1] stretch] [dict get [lindex $specs 1] at]
 } -result {2 {a "quoted" word} {tt_27 ss_0} 1 {vcm = [0.65, 0.85]}}
 
+test datasheet-benches {the names of the bench tables only, across files} -body {
+    set a [toml_file benches_a "\[\[bench\]\]\nname = \"op\"\ndeck = \"benches/op.sp\"\n\n\[\[spec\]\]\nname = \"iq_ua\"\nfigure = \"op.iq_ua\"\n"]
+    set b [toml_file benches_b "\[library\]\ncells = \[\"x\"\]\n\n\[\[bench\]\]\nname = \"trimdac\"\npost = \"tclsh benches/trimdac.tcl\"\n\[\[cell\]\]\nname = \"kc_amp\"\n"]
+    datasheet::benches [list $a $b]
+} -result {op trimdac}
+
+test datasheet-benches-missing {a missing configuration fails} -body {
+    datasheet::benches [list [file join [scratch datasheet_benches_none] none.toml]]
+} -returnCodes error -match glob -result {*}
+
 test datasheet-specs-garbled {a line that is no key and value fails} -body {
     datasheet::specs [toml_file garbled "\[\[spec\]\]\nname = \"a\"\nfigure = stb.gain\n"]
 } -returnCodes error -match glob -result {* line 3 is not a key and a value: figure = stb.gain}

@@ -20,7 +20,7 @@ proc rewritten {kind bench name} {
 proc front_cells {amp bias name} {
     global cases
     set path [file join [scratch $name] cells.sp]
-    spit $path "[slurp [file join $cases $amp]]\n[slurp [file join $cases $bias]]\n[kutro::front_subckt [dict create outputs 4]]\n"
+    spit $path "[slurp [file join $cases $amp]]\n[slurp [file join $cases $bias]]\n[kutro::front_subckt [dict create outputs 4] [dict create offset_trim 1]]\n"
     return $path
 }
 
@@ -94,7 +94,7 @@ test frontdeck-stb-7 {on a 7 uA reference the loop gain reads 2.92 dB more} -bod
 test frontdeck-core-benches {aux and slew rewrite as the core kind, thd as the whole} -body {
     list [regexp -line {^xbias ibias out2 out3 out4 vdd vss kc_bias$} [slurp [rewritten core aux front_aux]]] \
         [regexp -line {^xbias ibias out2 out3 out4 vdd vss kc_bias$} [slurp [rewritten core slew front_slew]]] \
-        [regexp -line {^xdut inp inn outp outn vcm out2 out3 out4 vdd vss kc_front$} [slurp [rewritten whole thd front_thd]]]
+        [regexp -line {^xdut inp inn outp outn vcm out2 out3 out4 vdd vss trim trim trim trim trim trim trim kc_front$} [slurp [rewritten whole thd front_thd]]]
 } -result {1 1 1}
 
 # broken inputs
@@ -110,15 +110,15 @@ test frontdeck-two-sources {a deck with two ideal ibias sources fails} -body {
 } -returnCodes error -result {frontdeck: the deck has 2 lines of the ideal source ibias vdd ibias 5u, not one}
 
 test frontdeck-no-instance {a whole deck without kc_amp fails} -body {
-    frontdeck::rewrite whole [string map {{vss kc_amp} {vss kc_other}} $op]
+    frontdeck::rewrite whole [string map {{trim kc_amp} {trim kc_other}} $op]
 } -returnCodes error -result {frontdeck: the deck has 0 lines of an instance xdut of kc_amp, not one}
 
 test frontdeck-nets {a kc_amp on other nets fails} -body {
-    frontdeck::rewrite whole [string map {{vcm ibias vdd vss kc_amp} {vcm vdd ibias vss kc_amp}} $op]
-} -returnCodes error -result {frontdeck: xdut's nets are inp inn outp outn vcm vdd ibias vss, not inp inn outp outn vcm ibias vdd vss}
+    frontdeck::rewrite whole [string map {{vcm ibias vdd vss trim} {vcm vdd ibias vss trim}} $op]
+} -returnCodes error -result {frontdeck: xdut's nets are inp inn outp outn vcm vdd ibias vss trim trim trim trim trim trim trim, not inp inn outp outn vcm ibias vdd vss and the trim pins}
 
 test frontdeck-core-pin {a core whose ibias pin is on another net fails} -body {
-    frontdeck::rewrite core [string map {{pb pb ibias vdd vss kc_amp_core} {pb pb other vdd vss kc_amp_core}} $stb]
+    frontdeck::rewrite core [string map {{pb pb ibias vdd vss} {pb pb other vdd vss}} $stb]
 } -returnCodes error -result {frontdeck: xcore's ibias pin is on other, not on ibias}
 
 test frontdeck-core-none {a core deck given to the whole kind fails} -body {
@@ -143,6 +143,10 @@ test frontdeck-missing-file {the command on a missing deck exits 1 and writes no
 test front-subckt {kc_front places the reference and the amplifier, joined by ibias} -body {
     kutro::front_subckt [dict create outputs 4]
 } -result ".subckt kc_front inp inn outp outn vcm out2 out3 out4 vdd vss\nxbias ibias out2 out3 out4 vdd vss kc_bias\nxamp inp inn outp outn vcm ibias vdd vss kc_amp\n.ends kc_front"
+
+test front-subckt-trim {with the amplifier's offset trim the trim pins follow vss on kc_front and on the amplifier} -body {
+    kutro::front_subckt [dict create outputs 4] [dict create offset_trim 1]
+} -result ".subckt kc_front inp inn outp outn vcm out2 out3 out4 vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5\nxbias ibias out2 out3 out4 vdd vss kc_bias\nxamp inp inn outp outn vcm ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5 kc_amp\n.ends kc_front"
 
 test front-subckt-outputs {a reference with two outputs fails} -body {
     kutro::front_subckt [dict create outputs 2]

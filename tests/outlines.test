@@ -36,7 +36,7 @@ proc design_with {name key value} {
 test outlines-built {every group cell of the built amplifier and the drawn core have an outline, and every check passes} -body {
     lassign [outlines built $dict] rc output found
     list $rc [dict size $found] [dict exists $found kc_amp_core] [string match "*every check passes*" $output]
-} -result {0 19 1 1}
+} -result {0 25 1 1}
 
 # a second measurement: Magic's own box of the cell's paint, in um. The GDS adds the
 # thick-oxide layer 0.27 um about every hv device, so its outline may be up to 0.54 um larger

@@ -47,7 +47,7 @@ test xschem-symbol-order {the symbol's pins are the subcircuit's ports in order}
 
 test xschem-netlist-order {xschem's instance line carries the testbench's nets in the subcircuit's order} -body {
     instance_nets [netlist [file join $folder kc_amp_tb.sch] kc_amp_tb] xdut
-} -result {kc_amp {inp inn outp outn vcm ibias vdd 0}}
+} -result {kc_amp {inp inn outp outn vcm ibias vdd 0 0 0 0 0 0 0 0}}
 
 test xschem-symbol-swapped {a symbol with outp and outn swapped is caught} -body {
     set text [slurp [file join $folder kc_amp.sym]]

@@ -291,8 +291,31 @@ proc datasheet::status {spec pairs} {
 }
 
 # the row's value on the schematic at tt_27 from make figures, where the row has one
+# the names of the [[bench]] tables of the configuration files
+proc datasheet::benches {paths} {
+    set names {}
+    foreach path $paths {
+        set table ""
+        foreach line [split [slurp $path configuration] \n] {
+            if {[regexp {^\s*\[\[?(\w+)\]\]?\s*$} $line - table]} {
+                continue
+            }
+            if {$table eq "bench" && [regexp {^\s*name\s*=\s*"([^"]+)"\s*$} $line - name]} {
+                lappend names $name
+            }
+        }
+    }
+    return $names
+}
+
+# the benches that make figures runs on the schematic at tt_27
+proc datasheet::schematic_benches {} {
+    list op aux stb thd cmrr offset threein slew psrr noise rnet va
+}
+
 proc datasheet::schematic {figures spec} {
-    if {[dict exists $spec at] || [dict exists $spec samples]} {
+    if {[dict exists $spec at] || [dict exists $spec samples] ||
+            [lindex [split [dict get $spec figure] .] 0] ni [schematic_benches]} {
         return "not run"
     }
     lassign [split [dict get $spec figure] .] bench name
@@ -345,6 +368,17 @@ proc datasheet::write {options} {
     set work [file join $work_dir plots]
     set run_name "the sign-off run of commit [dict get $stamp commit] on [dict get $stamp date]"
 
+    # a row whose bench the configuration does not have yet is listed as not built;
+    # any other row must have its values
+    set benches [benches $config]
+    set unbuilt {}
+    set specs [lmap spec $specs {
+        if {[lindex [split [dict get $spec figure] .] 0] ni $benches} {
+            lappend unbuilt $spec
+            continue
+        }
+        set spec
+    }]
     foreach spec $specs {
         if {![dict exists $values [dict get $spec name]]} {
             error "[file join $run spec values.csv] has no value of the row [dict get $spec name]"
@@ -379,6 +413,7 @@ proc datasheet::write {options} {
     lappend text "| outp, outn | output | each between about [format %.2f [dict get $points nout_vdsat]] V and vdd - [format %.2f [dict get $points pout_vdsat]] V (the output devices' saturation voltages in the sizing) | outputs, 10 pF each in every row |"
     lappend text "| vcm | input | vdd/2, and 0.65 V and 0.85 V in vocm_err_vcm_mv | output common-mode reference |"
     lappend text "| ibias | input | about [format %.2f [dict get $points bias_vgs]] V (the bias diode's gate) | 5 uA sunk by the block |"
+    lappend text "| trim_sign, trim0 to trim5 | input | 0 V (every pin low, the middle code) in every row but those of the offset trim | the offset trim's code: trim_sign low moves the offset down, high up, by the magnitude trim5 to trim0 in steps |"
     lappend text "| vdd | supply | 1.5 V, and 1.2 V in the rows named 1v2 | supply |"
     lappend text "| vss | ground | 0 V | ground and substrate |"
     lappend text ""
@@ -565,6 +600,9 @@ proc datasheet::write {options} {
     lappend text "- mismatch at corners other than those the Monte Carlo rows name"
     lappend text "- input common modes other than vdd/2, and loads other than 10 pF"
     lappend text "- the behavioural model away from tt_27, where its rows are stretch rows"
+    foreach spec $unbuilt {
+        lappend text "- [dict get $spec name]: [dict get $spec about], whose bench [lindex [split [dict get $spec figure] .] 0] is not built yet"
+    }
     lappend text ""
     lappend text "## Pending" ""
     lappend text "Every row of signoff/pending at the time of generation:"
@@ -638,7 +676,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set options [dict create run [dict get $defaults -run] figures_dir [dict get $defaults -figures] \
         out [dict get $defaults -out] stamp_path [dict get $defaults -stamp] work_dir [dict get $defaults -work] \
-        config [list [file join $root signoff kc_amp.limits.toml] [file join $root signoff kc_amp.toml]] \
+        config [list [file join $root signoff kc_amp.limits.toml] [file join $root signoff kc_amp.trim.limits.toml] [file join $root signoff kc_amp.toml]] \
         pending_path [file join $root signoff pending] dictionary [file join $root build sizing kc_amp.dict] \
         lef [file join $root lef kc_amp.lef]]
     if {[catch {datasheet::write $options} message]} {

@@ -30,10 +30,11 @@ proc frontdeck::rewrite {kind text} {
         whole {
             set k [single $lines {^xdut\s.*\skc_amp\s*$} "an instance xdut of kc_amp"]
             set nets [lrange [regexp -all -inline {\S+} [lindex $lines $k]] 1 end-1]
-            if {$nets ne {inp inn outp outn vcm ibias vdd vss}} {
-                error "frontdeck: xdut's nets are $nets, not inp inn outp outn vcm ibias vdd vss"
+            if {[lrange $nets 0 7] ne {inp inn outp outn vcm ibias vdd vss}} {
+                error "frontdeck: xdut's nets are $nets, not inp inn outp outn vcm ibias vdd vss and the trim pins"
             }
-            lset lines $k "xdut inp inn outp outn vcm out2 out3 out4 vdd vss kc_front"
+            # the trim pins' nets follow the supplies on both cells
+            lset lines $k [join [concat xdut inp inn outp outn vcm out2 out3 out4 vdd vss [lrange $nets 8 end] kc_front]]
             set lines [lreplace $lines $source $source "* the reference inside kc_front feeds ibias; its out2 to out4 are open"]
             # inner nets of the amplifier now lie one instance deeper
             set lines [lmap line $lines {
@@ -43,8 +44,8 @@ proc frontdeck::rewrite {kind text} {
         core {
             set k [single $lines {^xcore\s.*\skc_amp_core\s*$} "an instance xcore of kc_amp_core"]
             set nets [regexp -all -inline {\S+} [lindex $lines $k]]
-            if {[lindex $nets end-3] ne "ibias"} {
-                error "frontdeck: xcore's ibias pin is on [lindex $nets end-3], not on ibias"
+            if {[lindex $nets 10] ne "ibias"} {
+                error "frontdeck: xcore's ibias pin is on [lindex $nets 10], not on ibias"
             }
             set lines [lreplace $lines $source $source \
                 "* the reference feeds ibias, as in kc_front; its out2 to out4 are open" \

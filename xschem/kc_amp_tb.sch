@@ -13,6 +13,13 @@ C {devices/lab_pin.sym} 480 -10 0 1 {name=p5 lab=outp}
 C {devices/lab_pin.sym} 480 10 0 1 {name=p6 lab=outn}
 C {devices/lab_pin.sym} 400 -80 0 0 {name=p7 lab=vdd}
 C {devices/lab_pin.sym} 400 80 0 0 {name=p8 lab=0}
+C {devices/lab_pin.sym} 330 80 0 0 {name=p23 lab=0}
+C {devices/lab_pin.sym} 340 80 0 0 {name=p24 lab=0}
+C {devices/lab_pin.sym} 350 80 0 0 {name=p25 lab=0}
+C {devices/lab_pin.sym} 360 80 0 0 {name=p26 lab=0}
+C {devices/lab_pin.sym} 370 80 0 0 {name=p27 lab=0}
+C {devices/lab_pin.sym} 380 80 0 0 {name=p28 lab=0}
+C {devices/lab_pin.sym} 390 80 0 0 {name=p29 lab=0}
 C {devices/vsource.sym} 0 0 0 0 {name=vsupply value="'vdd'"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=p9 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=p10 lab=0}

@@ -1,5 +1,5 @@
 * local-loop stand-ins: a current-driven auxiliary loop and a voltage-driven balance loop
-.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss
+.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 * auxiliary loop: a pole at 10 kHz, then 1 mS drawing current from qd, 1 Meg beside it
 eauxsense auxa vss q vss 1
 rauxpole auxa auxb 1k

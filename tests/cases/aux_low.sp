@@ -1,5 +1,5 @@
 * local-loop stand-ins: the loops of aux_loops.sp with 7p on q, without its step paths
-.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss
+.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 eauxsense auxa vss q vss 1
 rauxpole auxa auxb 1k
 cauxpole auxb vss {1/(6.283185307*1e3*10e3)}

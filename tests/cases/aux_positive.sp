@@ -1,5 +1,5 @@
 * local-loop stand-ins: the loops of aux_loops.sp with the drive sign swapped, without its step paths
-.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss
+.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 * more voltage at q now gives more current into qd
 eauxsense auxa vss q vss 1
 rauxpole auxa auxb 1k

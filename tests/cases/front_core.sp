@@ -1,7 +1,7 @@
 * core stand-ins: the stb case's loop gain 1000 with poles at 1 kHz and 1 MHz, 1k out,
 * its first stage's gain in proportion to the current into ibias (100k to vss, so
 * 5 uA gives the case's gain)
-.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss
+.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 b1 a 0 v = {(v(zp) - v(zn)) * v(ibias) / 0.5}
 r1 a b 1k
 c1 b 0 {1/(6.283185307*1e3*1e3)}

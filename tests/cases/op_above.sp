@@ -4,7 +4,7 @@ rtop vdd vddp 5k
 rbottom vddp vss 10k
 .ends
 
-.subckt kc_amp inp inn outp outn vcm ibias vdd vss
+.subckt kc_amp inp inn outp outn vcm ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 xcore vdd vss op_divider
 rbias ibias vss 100k
 

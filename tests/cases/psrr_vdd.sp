@@ -1,6 +1,6 @@
 * amplifier stand-in: outp - outn = 6 vd + 1e-3 vdd + 1e-6 vss
 * outputs referred to ground, so the rails reach them only through the terms written
-.subckt kc_amp inp inn outp outn vcm ibias vdd vss
+.subckt kc_amp inp inn outp outn vcm ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 rbias ibias vss 100k
 bp outp 0 v = v(vcm) + (6 * v(inp, inn) + 1e-3 * v(vdd) + 1e-6 * v(vss)) / 2
 bn outn 0 v = v(vcm) - (6 * v(inp, inn) + 1e-3 * v(vdd) + 1e-6 * v(vss)) / 2

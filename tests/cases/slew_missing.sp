@@ -1,4 +1,4 @@
 * core stand-ins without kc_amp_core
-.subckt kc_amp inp inn outp outn vcm ibias vdd vss
+.subckt kc_amp inp inn outp outn vcm ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 rbias ibias vss 100k
 .ends

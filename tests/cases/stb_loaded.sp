@@ -1,5 +1,5 @@
 * core stand-ins: stb_two_pole.sp with 2k from zp and from zn to vss
-.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss
+.subckt kc_amp_core zp zn q qd outp outn vcm pb pbd ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 e1 a 0 zp zn 1
 r1 a b 1k
 c1 b 0 {1/(6.283185307*1e3*1e3)}

@@ -2,7 +2,7 @@
 * core of gain block_a0 with poles at block_fp1 and block_fp2, and each output
 * limited block_top_ below vdd and block_bottom_ above vss as the behavioural
 * model limits it; the test that includes it sets every block_ parameter
-.subckt kc_amp inp inn outp outn vcm ibias vdd vss
+.subckt kc_amp inp inn outp outn vcm ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 voffset ip inp {block_vos}
 rinp ip zp {block_r1}
 rinn inn zn {block_r1}

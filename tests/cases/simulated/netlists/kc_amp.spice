@@ -1,5 +1,5 @@
 * kc_amp, a hand-written stand-in for an extraction
-.subckt kc_amp inp inn outp outn vcm ibias vdd vss
+.subckt kc_amp inp inn outp outn vcm ibias vdd vss trim_sign trim0 trim1 trim2 trim3 trim4 trim5
 X0 a b vss rppd l=1u w=0.5u
 Cw0 xcore_x xcore_xn 2f
 Cw1 xcore_x vss 3e-15

@@ -16,9 +16,10 @@ The amplifier is the level-shifting paper's (Section 2) at 1.5 V. The main ampli
 | I2 = (VDDP - VrefCM) / R2 | 1.75 uA | |
 | ICM = I1 + I2 | 19.25 uA | auxiliary loop |
 | Q unit and replica of 10 R2 | 1.93 uA, 0.18 uA | ICM / 10, I2 / 10 |
-| tail, auxiliary and balance tails | 10.00 uA, 4.50 uA, 0.50 uA | bias array 10:20:8:1:1:4 of 0.50 uA units |
+| tail, auxiliary and balance tails | 11.00 uA, 4.50 uA, 0.50 uA | bias array 10:22:8:1:1:4:2 of 0.50 uA units |
 | auxiliary pair imbalance | -14.4 % | Q unit current against half the tail |
-| output stages | 15.00 uA each | 3 times the load current, both devices |
+| load current | 4.83 uA each | half the tail less the offset trim DAC's share |
+| output stages | 14.49 uA each | 3 times the load current, both devices |
 | Rvddp, RCM, Rlarge, Rc, Rz | 200 kOhm, 500 kOhm, 500 kOhm, 15.0 kOhm, 400 kOhm | |
 | Cc, Cbat, CQ, Cm | 3.50 pF, 1.40 pF, 4.20 pF, 2.80 pF | 20 and 8 units a side, 24 and 16 units, each of 0.175 pF |
 
@@ -28,10 +29,10 @@ Each group is sized at tt_27 for its gm/id from the table, at its length, and dr
 
 | group | cell | device | fingers x w / l (um) | rows | outline (um) | current per finger (uA) | gm/id (1/V) | vgs (V) | vdsat (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 12.38 / 4 | 1 | 55.6 x 22.1 | 1.250 | 14.7 | 0.639 | 0.137 |
-| bias | kc_amp_bias (mirror 10:20:8:1:1:4) | sg13_hv_nmos | 44 x 1.54 / 4 | 2 | 144.2 x 22.0 | 0.500 | 9.9 | 0.736 | 0.181 |
-| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.86 / 2 | 2 | 58.4 x 27.3 | 0.500 | 11.9 | 0.759 | 0.142 |
-| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.86 / 2 | 2 | 119.3 x 27.3 | 0.500 | 11.9 | 0.759 | 0.142 |
+| inpair | kc_amp_inpair (pair) | sg13_hv_nmos | 8 x 13.61 / 4 | 1 | 55.6 x 23.3 | 1.375 | 14.7 | 0.639 | 0.137 |
+| bias | kc_amp_bias (mirror 10:22:8:1:1:4:2) | sg13_hv_nmos | 48 x 1.54 / 4 | 2 | 156.5 x 23.4 | 0.500 | 9.9 | 0.736 | 0.181 |
+| load | kc_amp_load (mirror 10:10:4) | sg13_hv_pmos | 24 x 3.73 / 2 | 2 | 58.4 x 27.0 | 0.483 | 11.9 | 0.759 | 0.142 |
+| pout | kc_amp_pout (pair) | sg13_hv_pmos | 60 x 3.73 / 2 | 2 | 119.3 x 27.0 | 0.483 | 11.9 | 0.759 | 0.142 |
 | nout | kc_amp_nout (mirror 30:30:4) | sg13_hv_nmos | 64 x 1.54 / 4 | 2 | 196.4 x 27.4 | 0.500 | 9.9 | 0.736 | 0.181 |
 | auxarray | kc_amp_auxarray (mirror 1:1:10:10) | sg13_hv_pmos | 22 x 18.99 / 4 | 1 | 133.1 x 31.0 | 1.925 | 10.0 | 0.808 | 0.159 |
 | auxpair | kc_amp_auxpair (pair) | sg13_hv_nmos | 8 x 2.87 / 4 | 1 | 55.6 x 11.2 | 0.563 | 11.9 | 0.689 | 0.158 |
@@ -58,13 +59,13 @@ The core is stacked from three bands, PMOS under the vdd rail, the passives, and
 
 | band | lines of groups, left to right | width x height (um) |
 |---|---|---|
-| pmos | balload, load, balunit; auxarray, pout | 405.4 x 68.2 |
+| pmos | balload, load, balunit; tswon, auxarray, pout, tinvp; tdac; tsplita, tsplitb | 500.9 x 127.3 |
 | passives | ccompp, ccompn; rcomp; cloop, rcore | 411.3 x 264.2 |
-| nmos | auxpair, nout, balpair; sink; bias, inpair | 364.0 x 78.9 |
+| nmos | auxpair, nout, balpair; sink, tinvn; bias, inpair | 388.7 x 86.6 |
 
-The stacked core is 411.3 x 431.4 um, a width to height ratio of 0.95, and the narrowest band is 88 % of the widest.
+The stacked core is 500.9 x 498.1 um, a width to height ratio of 1.01, and the narrowest band is 78 % of the widest.
 
-The drawn core, kc_amp_core, is 441.2 x 485.4 um (214167 um2, a width to height ratio of 0.91), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
+The drawn core, kc_amp_core, is 555.3 x 622.2 um (345521 um2, a width to height ratio of 0.89), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
 
 ![kc_amp_core: the PMOS band under the vdd rail at the top, the passives, and the NMOS band over the vss rail at the bottom; the wide straps and the inner trunks of x, cx and ng run down the vertical axis](kc_amp_core.png)
 
@@ -87,7 +88,7 @@ The input pair needs VDDP - VGS(pair) above the tail's saturation voltage (the l
 | ss_0 | 1.50 | 1.060 | 0.881 | 1.239 | pair | 179 |
 | ss_100 | 1.50 | 1.060 | 0.825 | 1.224 | pair | 164 |
 | ff_27 | 1.50 | 1.140 | 0.769 | 1.248 | pair | 108 |
-| ff_0 | 1.50 | 1.140 | 0.783 | 1.252 | pair | 112 |
+| ff_0 | 1.50 | 1.140 | 0.783 | 1.253 | pair | 113 |
 | ff_100 | 1.50 | 1.140 | 0.727 | 1.236 | pair | 96 |
 | sf_27 | 1.50 | 1.060 | 0.844 | 1.291 | pair | 216 |
 | sf_0 | 1.50 | 1.060 | 0.859 | 1.297 | pair | 201 |
@@ -107,14 +108,15 @@ Branches at ff_0, where rppd is 10 % low and ICM is greatest, and the sum at tt_
 |---|---|---|
 | bias input | 5.00 | 5.00 |
 | vddp divider | 2.00 | 2.00 |
-| first stage | 10.00 | 10.00 |
+| first stage | 11.00 | 11.00 |
 | output bias copy | 2.00 | 2.00 |
-| output stages | 30.00 | 30.00 |
+| output stages | 28.98 | 28.98 |
 | auxiliary array, 2.2 ICM | 52.43 | 42.35 |
 | auxiliary amplifier, less its diode unit | 2.12 | 2.58 |
 | balance ota | 0.50 | 0.50 |
 | balance units | 0.43 | 0.35 |
-| total, against the row's 150 uA | 104.48 | 94.78 |
+| offset trim feeds | 1.00 | 1.00 |
+| total, against the row's 150 uA | 105.46 | 95.75 |
 
 ## Output common mode
 
@@ -134,21 +136,35 @@ One sigma, referred to the input, at tt_27, from the mismatch coefficients of th
 
 | group | area per side (um2) | sigma (mV) |
 |---|---|---|
-| input pair | 198 | 0.70 |
-| loads, times gm(load) / gm(pair) | 77 | 0.59 |
+| input pair | 218 | 0.67 |
+| loads, times gm(load) / gm(pair) | 75 | 0.60 |
 | ten-unit replicas, d (VDDP - VCMinp) | 760 | 0.88 |
 | R1, e (VDDP - VCMinp) | 154 | 0.42 |
-| sum, and 3 sigma against the row's 10 mV | | 1.34, 4.02 |
+| sum, and 3 sigma against the row's 10 mV | | 1.33, 3.99 |
 
-The offset bench reads -4.04, 3.86 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 4.02 mV for 3 sigma here; the ten-unit replicas give the largest share.
+The offset bench reads -5.20, 5.00 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 3.99 mV for 3 sigma here; the ten-unit replicas give the largest share.
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 32.4, 94.2 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 32.6, 91.8 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+
+## Offset trim
+
+The DAC is one PMOS mirror, kc_amp_tdac, fed by two bias units of 0.50 uA into a diode of 47 units (the mirror's 46 diode fingers and one single unit joined to them), so a unit carries 21.28 nA; bit k has 2^k units. Off (trimk low), a bit's current splits between X and X' through a matched pair of PMOS (one in kc_amp_tsplita, one in kc_amp_tsplitb) whose gates sit on the input pair's tail, which keeps the pair in saturation above X and X', so the two nodes get equal halves and stay apart; on, a PMOS switch in kc_amp_tswon takes it to the node tm, which trim_sign steers into X (low) or X' (high), so the difference of the currents into X and X' moves by 2^k units. The DAC sources 1.34 uA into X and X' together at every code, 0.67 uA into each at the middle code, a fixed share that the loads' current gives up; every output is steered, never off (fourth review, FR5). The tail grows by that share, rounded to whole bias units a side, to 22 units, so each load carries 4.83 uA against the first release's 5.00 uA, and the loads and PMOS outputs are sized for it. The step is the least significant bit's current over the input pair's gm, which is the offset at the pair's gates, Z and Z', times (R1 + R2) / R2, since the block's offset is referred to its inputs through the gain R2 / R1 while an offset at Z reaches the outputs through 1 + R2 / R1. It is predicted at the pair's operating point on the device table at 27 C with the ideal 5 uA; the range is 63 steps.
+
+| corner | input pair gm (uS) | step (mV) | range each way (mV) | DAC share into each of X and X' at the middle code (uA) |
+|---|---|---|---|---|
+| tt_27 | 81.1 | 0.289 | 18.2 | 0.67 |
+| ss_27 | 79.6 | 0.294 | 18.5 | 0.67 |
+| ff_27 | 82.7 | 0.283 | 17.8 | 0.67 |
+| sf_27 | 80.3 | 0.291 | 18.4 | 0.67 |
+| fs_27 | 81.9 | 0.286 | 18.0 | 0.67 |
+
+The rows hold the step between 0.19 mV and 0.5 mV and the range at 12 mV or more at every 27 C corner (fourth review, FR6). The switches are hv PMOS of 1.00/0.50 um, two fingers each, and kc_amp_tinvn and kc_amp_tinvp make each pin's complement.
 
 ## Loops
 
 | loop | DC loop gain (dB) | unity-gain frequency (MHz) | second pole (MHz) | predicted margin (deg) |
 |---|---|---|---|---|
-| main, unity feedback, 10 pF | 65.2 | 3.35 | 3.30 | 67 |
+| main, unity feedback, 10 pF | 65.7 | 3.69 | 3.25 | 65 |
 | auxiliary, Q dominant with CQ | 7.7 | 0.45 | 0.62 | 78 |
 | balance, Miller Cm and Rz | 68.0 | 0.28 | 1.29 | 106 |
 
@@ -156,20 +172,20 @@ Each local loop has one high-impedance node. In the auxiliary loop the gate line
 
 ## Prediction and simulation at tt_27
 
-The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run (498 fF, their mean) added to the gate capacitance at X (1012 fF), which lowers the second and third poles; without it the model gives 67 deg.
+The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run (590 fF, their mean) added to the gate capacitance at X (990 fF), which lowers the second and third poles; without it the model gives 65 deg.
 
 | figure | predicted | simulated |
 |---|---|---|
-| supply current (uA) | 94.78 | 94.9 |
-| output common mode less vcm (mV) | 0 | -2.32 |
+| supply current (uA) | 95.75 | 95.7 |
+| output common mode less vcm (mV) | 0 | -2.76 |
 | VDDP (V) | 1.100 | 1.095 |
 | ICM (uA) | 19.25 | 19.7 |
-| open-loop gain in the gain-10 network (dB) | 60.0 | 59.8 |
-| DC loop gain at unity feedback (dB) | 65.2 | 64.5 |
-| phase margin (deg) | 56 | 65.3 |
-| unity-gain frequency (MHz) | 3.35 | 2.74 |
+| open-loop gain in the gain-10 network (dB) | 60.5 | 59.8 |
+| DC loop gain at unity feedback (dB) | 65.7 | 64.6 |
+| phase margin (deg) | 51 | 61.2 |
+| unity-gain frequency (MHz) | 3.69 | 2.86 |
 | local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |
-| local loop margins, auxiliary and balance (deg) | 78, 106 | 88.3, 79.5 |
+| local loop margins, auxiliary and balance (deg) | 78, 106 | 88.7, 77.4 |
 
 ## Layout against schematic at tt_27
 
@@ -177,40 +193,40 @@ Without mismatch the schematic is symmetric, so its common-mode and supply rejec
 
 | figure | schematic | extracted |
 |---|---|---|
-| CMRR at 1 kHz (dB) | 303.3 | 129.6 |
-| common-mode rejection of the three-input run (dB) | 142.7 | 83.9 |
-| PSRR from vdd (dB) | 305.2 | 123.1 |
-| PSRR from vss (dB) | 312.2 | 125.7 |
-| offset of the nominal sample (mV) | 2.0e-06 | -6.6e-07 |
+| CMRR at 1 kHz (dB) | 179.2 | 125.1 |
+| common-mode rejection of the three-input run (dB) | 121.2 | 81.5 |
+| PSRR from vdd (dB) | 144.0 | 122.6 |
+| PSRR from vss (dB) | 169.0 | 120.8 |
+| offset of the nominal sample (mV) | -7.7e-06 | -7.9e-06 |
 
 Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):
 
 | net pair | capacitance (fF) |
 |---|---|
-| X, X' | 478.4, 517.4 |
-| outp, outn | 509.6, 509.0 |
-| Z, Z' | 246.0, 277.5 |
-| left out by the loop benches | 288.2 of 8968.7 |
+| X, X' | 568.8, 611.5 |
+| outp, outn | 558.3, 566.7 |
+| Z, Z' | 289.4, 317.1 |
+| left out by the loop benches | 561.5 of 13736.4 |
 
 Capacitance between each pair of opposite nets, in the extracted core and in the extracted block, as `make check-coupling` reads it and holds it to at most 20 fF (fourth review, FR1). Each side's Cc and Cbat stand in an array of their own, the two arrays mirror images about the axis with a vss track between them that rises to metal4 over their line, and the groups that hold both sides draw a bus of their bulk between any two signal buses.
 
 | nets | core (fF) | block (fF) |
 |---|---|---|
-| x, xn | 14.43 | 14.43 |
+| x, xn | 47.36 | 47.36 |
 | x, cxn | 0.00 | 0.00 |
 | xn, cxp | 0.45 | 0.45 |
 | cxp, cxn | 0.18 | 0.18 |
 | x, ngn | 0.18 | 0.18 |
 | xn, ngp | 0.64 | 0.64 |
 | ngp, ngn | 10.83 | 10.83 |
-| zp, zn | 2.35 | 3.17 |
+| zp, zn | 2.33 | 3.15 |
 
 With wire resistance (an extraction with rc parasitics, from `make figures`) the layout's IR drops reach DC, which the sign-off's extraction with capacitance only cannot show (fourth review, FR2):
 
 | figure at tt_27 | extraction with c | extraction with rc |
 |---|---|---|
-| output common mode less vcm (mV) | -2.32 | -13.22 |
-| offset of the nominal sample (mV) | -6.6e-07 | -0.067 |
+| output common mode less vcm (mV) | -2.76 | -17.73 |
+| offset of the nominal sample (mV) | -7.9e-06 | -0.067 |
 
 ## On its own reference
 
@@ -219,10 +235,10 @@ The second release's kc_front feeds the amplifier from out1 of the bias referenc
 | figure | kc_amp, tt_27 | kc_front, tt_27 | kc_amp, ss_0 | kc_front, ss_0 | kc_amp, ff_100 | kc_front, ff_100 |
 |---|---|---|---|---|---|---|
 | bias current (uA) | 5 (ideal) | 4.77 | 5 (ideal) | 3.96 | 5 (ideal) | 6.47 |
-| open-loop gain in the gain-10 network (dB) | 59.77 | 59.32 | 61.53 | 59.33 | 56.54 | 59.06 |
-| phase margin (deg) | 65.3 | 65.0 | 70.2 | 69.7 | 58.1 | 59.6 |
+| open-loop gain in the gain-10 network (dB) | 59.83 | 59.39 | 61.57 | 59.45 | 56.20 | 58.50 |
+| phase margin (deg) | 61.2 | 61.0 | 65.7 | 65.6 | 54.2 | 55.6 |
 | VDDP (V) | 1.0952 | 1.1048 | 1.0582 | 1.1412 | 1.1292 | 1.0102 |
-| supply current (uA) | 94.9 | 105.2 | 88.7 | 92.1 | 101.4 | 127.4 |
+| supply current (uA) | 95.7 | 106.0 | 89.6 | 92.8 | 102.3 | 128.5 |
 
 ## Figures of merit
 
@@ -230,9 +246,9 @@ Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW 
 
 | figure | kc_amp | level-shifting paper, Table 2 |
 |---|---|---|
-| power (uW) | 142.3 | 24.8 |
-| GBW (MHz) | 2.74 | 16.1 |
-| slew rate (V/us) | 2.42 | 8.4 |
+| power (uW) | 143.6 | 24.8 |
+| GBW (MHz) | 2.86 | 16.1 |
+| slew rate (V/us) | 2.63 | 8.4 |
 | load (pF) | 10 | 10 |
-| FOMSS (MHz pF / uW) | 0.19 | 6.49 |
-| FOMLS (V/us pF / uW) | 0.17 | 3.39 |
+| FOMSS (MHz pF / uW) | 0.20 | 6.49 |
+| FOMLS (V/us pF / uW) | 0.18 | 3.39 |
