@@ -49,8 +49,9 @@ proc kutro::trim_pins {design} {
 
 # instance lines of the offset trim: the DAC (a diode fed by two bias units, one
 # single unit joined to it, outputs of 1 to 32 units), each bit's split pair from
-# its output to X and to X' with gates on the input pair's tail, its on switch into
-# tm, the sign's devices from tm to X (trim_sign low) or X' (high), and the inverters
+# its output to X and to X' with gates on the input pair's tail, beside the sign's
+# device from tm to X (trim_sign low) or X' (high), each bit's on switch into tm,
+# and the inverters
 proc kutro::trim_subckt {} {
     set bits {0 1 2 3 4 5}
     set pins [lmap k $bits {string cat trim $k}]
@@ -58,10 +59,10 @@ proc kutro::trim_subckt {} {
     set outputs [lmap k $bits {string cat th $k}]
     set lines {}
     lappend lines "xtdac tref tref [join $outputs] tref vdd vdd kc_amp_tdac"
-    foreach side {a b} node {x xn} {
-        lappend lines "xtsplit$side [join [lrepeat 6 $node]] tail [join $outputs] vdd kc_amp_tsplit$side"
+    foreach side {a b} node {x xn} sign {trim_sign trim_signb} {
+        lappend lines "xtsplit$side [join [lrepeat 7 $node]] [join [lrepeat 6 tail]] $sign [join $outputs] tm vdd kc_amp_tsplit$side"
     }
-    lappend lines "xtswon [join [lrepeat 6 tm]] x xn [join $complements] trim_sign trim_signb [join $outputs] tm tm vdd kc_amp_tswon"
+    lappend lines "xtswon [join [lrepeat 6 tm]] [join $complements] [join $outputs] vdd kc_amp_tswon"
     foreach type {n p} rail {vss vdd} {
         lappend lines "xtinv$type [join $complements] trim_signb [join $pins] trim_sign $rail $rail kc_amp_tinv$type"
     }

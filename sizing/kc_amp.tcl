@@ -446,18 +446,19 @@ foreach name {bias load balload balunit sink nout} {
 }
 
 # the offset trim DAC: its mirror, the split pairs of each bit (one device to X in
-# kc_amp_tsplita, one to X' in kc_amp_tsplitb, gates on the input pair's tail), the
-# on switches with the sign's two devices, and the inverters that give each pin's
-# complement (trim_sign, trim0 to trim5)
+# kc_amp_tsplita, one to X' in kc_amp_tsplitb, gates on the input pair's tail), each
+# with the sign's device into its own node, so that no cell holds both X and X', the
+# on switches, and the inverters that give each pin's complement (trim_sign, trim0
+# to trim5)
 if {$offset_trim} {
     dict set cells kc_amp_tdac [dict create primitive mirror device sg13_hv_pmos w $trim_w l $trim_l \
         fingers 1 rows 2 ratios [list $trim_diode 1 1 2 4 8 16 32]]
     foreach side {a b} {
         dict set cells kc_amp_tsplit$side [dict create primitive mirror device sg13_hv_pmos w $trim_switch_w \
-            l $trim_switch_l fingers 2 rows 1 ratios {1 1 1 1 1 1} sources own]
+            l $trim_switch_l fingers 2 rows 1 ratios {1 1 1 1 1 1 1} gates own sources own]
     }
     dict set cells kc_amp_tswon [dict create primitive mirror device sg13_hv_pmos w $trim_switch_w \
-        l $trim_switch_l fingers 2 rows 1 ratios {1 1 1 1 1 1 1 1} gates own sources own]
+        l $trim_switch_l fingers 2 rows 1 ratios {1 1 1 1 1 1} gates own sources own]
     dict set cells kc_amp_tinvn [dict create primitive mirror device sg13_hv_nmos w 0.5 l 0.5 fingers 2 rows 1 \
         ratios {1 1 1 1 1 1 1} gates own]
     dict set cells kc_amp_tinvp [dict create primitive mirror device sg13_hv_pmos w 1.0 l 0.5 fingers 2 rows 1 \
@@ -786,7 +787,7 @@ line
 if {$offset_trim} {
     line "## Offset trim"
     line
-    line "The DAC is one PMOS mirror, kc_amp_tdac, fed by two bias units of [microamps $unit] uA into a diode of [f %d [expr {$trim_diode + 1}]] units (the mirror's [f %d $trim_diode] diode fingers and one single unit joined to them), so a unit carries [f %.2f [expr {$trim_unit * 1e9}]] nA; bit k has 2^k units. Off (trimk low), a bit's current splits between X and X' through a matched pair of PMOS (one in kc_amp_tsplita, one in kc_amp_tsplitb) whose gates sit on the input pair's tail, which keeps the pair in saturation above X and X', so the two nodes get equal halves and stay apart; on, a PMOS switch in kc_amp_tswon takes it to the node tm, which trim_sign steers into X (low) or X' (high), so the difference of the currents into X and X' moves by 2^k units. The DAC sources [microamps [expr {63 * $trim_unit}]] uA into X and X' together at every code, [microamps $trim_share] uA into each at the middle code, a fixed share that the loads' current gives up; every output is steered, never off (fourth review, FR5). The tail grows by that share, rounded to whole bias units a side, to [f %d [lindex $bias_ratios 1]] units, so each load carries [microamps $load_current] uA against the first release's 5.00 uA, and the loads and PMOS outputs are sized for it. The step is the least significant bit's current over the input pair's gm, which is the offset at the pair's gates, Z and Z', times (R1 + R2) / R2, since the block's offset is referred to its inputs through the gain R2 / R1 while an offset at Z reaches the outputs through 1 + R2 / R1. It is predicted at the pair's operating point on the device table at 27 C with the ideal 5 uA; the range is 63 steps."
+    line "The DAC is one PMOS mirror, kc_amp_tdac, fed by two bias units of [microamps $unit] uA into a diode of [f %d [expr {$trim_diode + 1}]] units (the mirror's [f %d $trim_diode] diode fingers and one single unit joined to them), so a unit carries [f %.2f [expr {$trim_unit * 1e9}]] nA; bit k has 2^k units. Off (trimk low), a bit's current splits between X and X' through a matched pair of PMOS (one in kc_amp_tsplita, one in kc_amp_tsplitb) whose gates sit on the input pair's tail, which keeps the pair in saturation above X and X', so the two nodes get equal halves and stay apart; on, a PMOS switch in kc_amp_tswon takes it to the node tm, which the sign's device in kc_amp_tsplita (trim_sign low) or kc_amp_tsplitb (high) steers into X or X', so the difference of the currents into X and X' moves by 2^k units. The DAC sources [microamps [expr {63 * $trim_unit}]] uA into X and X' together at every code, [microamps $trim_share] uA into each at the middle code, a fixed share that the loads' current gives up; every output is steered, never off (fourth review, FR5). The tail grows by that share, rounded to whole bias units a side, to [f %d [lindex $bias_ratios 1]] units, so each load carries [microamps $load_current] uA against the first release's 5.00 uA, and the loads and PMOS outputs are sized for it. The step is the least significant bit's current over the input pair's gm, which is the offset at the pair's gates, Z and Z', times (R1 + R2) / R2, since the block's offset is referred to its inputs through the gain R2 / R1 while an offset at Z reaches the outputs through 1 + R2 / R1. It is predicted at the pair's operating point on the device table at 27 C with the ideal 5 uA; the range is 63 steps."
     line
     line "| corner | input pair gm (uS) | step (mV) | range each way (mV) | DAC share into each of X and X' at the middle code (uA) |"
     line "|---|---|---|---|---|"

@@ -153,15 +153,18 @@ test amp-trim-lines {with the option the DAC, the two sides' split pairs, the on
     lmap line [kutro::trim_subckt] {lindex $line end}
 } -result {kc_amp_tdac kc_amp_tsplita kc_amp_tsplitb kc_amp_tswon kc_amp_tinvn kc_amp_tinvp}
 
-test amp-trim-sign {the sign's devices: trim_sign low takes tm to x, trim_signb to xn} -body {
-    set words [regexp -all -inline {\S+} [lindex [kutro::trim_subckt] 3]]
-    list [lrange $words 7 8] [lrange $words 15 16] [lrange $words 23 24]
-} -result {{x xn} {trim_sign trim_signb} {tm tm}}
-
-test amp-trim-split {each bit's split pair: the same DAC output to x and to xn, gates on the tail} -body {
+test amp-trim-sign {the sign's devices: trim_sign low takes tm to x beside side a's split devices, trim_signb to xn beside side b's} -body {
     set a [regexp -all -inline {\S+} [lindex [kutro::trim_subckt] 1]]
     set b [regexp -all -inline {\S+} [lindex [kutro::trim_subckt] 2]]
-    list [lrange $a 1 7] [lrange $b 1 7] [expr {[lrange $a 8 13] eq [lrange $b 8 13]}] [lrange $a 8 13]
-} -result {{x x x x x x tail} {xn xn xn xn xn xn tail} 1 {th0 th1 th2 th3 th4 th5}}
+    list [lindex $a 7] [lindex $a 14] [lindex $a 21] [lindex $b 7] [lindex $b 14] [lindex $b 21]
+} -result {x trim_sign tm xn trim_signb tm}
+
+test amp-trim-split {each bit's split pair: the same DAC output to x and to xn, gates on the tail; no cell holds both x and xn} -body {
+    set lines [kutro::trim_subckt]
+    set a [regexp -all -inline {\S+} [lindex $lines 1]]
+    set b [regexp -all -inline {\S+} [lindex $lines 2]]
+    set both [lmap line $lines {expr {[lsearch -exact $line x] >= 0 && [lsearch -exact $line xn] >= 0 ? [lindex $line end] : [continue]}}]
+    list [lrange $a 1 6] [lrange $b 1 6] [lrange $a 8 13] [expr {[lrange $a 15 20] eq [lrange $b 15 20]}] [lrange $a 15 20] $both
+} -result {{x x x x x x} {xn xn xn xn xn xn} {tail tail tail tail tail tail} 1 {th0 th1 th2 th3 th4 th5} {}}
 
 cleanupTests

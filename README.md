@@ -224,17 +224,17 @@ kc_front is the amplifier fed by its own bias reference: kc_bias's out1 drives k
 
 kc_front runs the five benches whose figures the bias level moves (fourth review, FR4), each written by make from kc_amp's bench with `tools/frontdeck.tcl`, so the stimuli, loads and probes are kc_amp's. op and thd run the extracted kc_front with out2 to out4 open, so iq_ua is the supply current of both blocks. The loops of stb, aux and slew open between kc_amp's core and its network, which kc_front's extraction joins, so these three run the extracted kc_bias (rc, as in its own sign-off) into the extracted kc_amp_core with kc_amp's network, as kc_amp's own stb, aux and slew run its core. tests/frontdeck.test holds the rewritten op and stb on stand-ins: on a 5 uA reference they read what kc_amp's benches read on the ideal source, and on a 7 uA one the op's supply current is 2 uA higher and the stb's loop gain 2.92 dB higher. The iref bench (benches/iref.sp, run by `make figures` at tt_27, ss_0 and ff_100, read by no row) reads the reference's current into the amplifier through an ammeter. The sizing report (On its own reference) gives the current, gain, phase margin, VDDP and supply current beside kc_amp's on the ideal 5 uA.
 
-`signoff run signoff/kc_front.toml` signs off kc_front (drc, lvs and pex with c parasitics, as kc_amp's sign-off extracts kc_amp), the cells its benches place, the rows at the 15 corners after extraction, and its faults: rs_short_iq (the rs_short patch of kc_bias, caught by iq_ua at 232 uA to 384 uA), front_unjoined_lvs and front_unjoined_vocm (a gap in the lane from out1 to ibias in kc_front's layout, caught by lvs and, with the amplifier's bias unfed, by vocm_err_mv at -438 mV). In the sign-off run of the working tree after commit 8cc56e9, with the offset trim built into kc_amp (1,028 s of CPU, faults included):
+`signoff run signoff/kc_front.toml` signs off kc_front (drc, lvs and pex with c parasitics, as kc_amp's sign-off extracts kc_amp), the cells its benches place, the rows at the 15 corners after extraction, and its faults: rs_short_iq (the rs_short patch of kc_bias, caught by iq_ua at 232 uA to 384 uA), front_unjoined_lvs and front_unjoined_vocm (a gap in the lane from out1 to ibias in kc_front's layout, caught by lvs and, with the amplifier's bias unfed, by vocm_err_mv at -438 mV). In the sign-off run of the working tree after commit a1fa8b4, with the offset trim built into kc_amp (1,234 s of CPU, faults included):
 
 | row | least (where) | greatest (where) | limit |
 |---|---|---|---|
 | gain_db | 58.50 dB (ff_100) | 59.85 dB (sf_0) | at least 40 dB |
-| pm_deg | 55.6 deg (ff_100) | 65.6 deg (ss_0) | at least 45 deg |
+| pm_deg | 56.0 deg (ff_100) | 66.4 deg (ss_0) | at least 45 deg |
 | thd_db | -92.7 dB (sf_0) | -86.1 dB (fs_100) | at most -46 dB |
 | vocm_err_mv | -13.1 mV (ff_100) | 3.4 mV (ss_0) | within 100 mV |
-| aux_pm_deg | 56.3 deg (ff_100) | 93.2 deg (ss_0) | at least 45 deg |
+| aux_pm_deg | 56.4 deg (ff_100) | 93.3 deg (ss_0) | at least 45 deg |
 | iq_ua | 92.8 uA (ss_0) | 128.5 uA (ff_100) | at most 150 uA |
-| gbw_mhz (stretch) | 2.30 MHz (ss_100) | 3.18 MHz (ff_0) | at least 2 MHz |
+| gbw_mhz (stretch) | 2.31 MHz (ss_100) | 3.20 MHz (ff_0) | at least 2 MHz |
 | slew_v_us (stretch) | 1.90 V/us (ss_0) | 3.59 V/us (ff_100) | at least 2 V/us, missed |
 
 The slew rate follows the reference's current: 3.96 uA at ss_0, where kc_amp reads 2.49 V/us on the ideal 5 uA. The miss stands in signoff/pending as kutro:stretch:front_slew_v_us. The reference's current differs between its extractions: the iref bench read 4.77 uA at tt_27 with kc_bias extracted with rc and 4.88 uA with c (one-off runs of `signoff sim signoff/kc_front.toml iref` before the offset trim, the latter with a copy of the configuration in build/scratch), so kc_front's op and thd, on its c extraction, see about 2 % more current than the reference gives with its wire resistance. With c in both, the iref bench read the same supply current and VDDP as op on kc_front (105.19 uA and 1.1048 V at tt_27): the top cell joins the two blocks as the bench does.
@@ -250,7 +250,7 @@ kc_amp carries the first of the second release's trim options (architecture, Sec
 
 The middle code is every pin low. The signed code runs from -63 (trim_sign low, every magnitude bit high) through 0 to +63 (trim_sign high); with trim_sign low the offset moves down by the code's magnitude in steps, with it high up, and magnitude 0 with either sign is the one zero. The pins follow vss in the port order of kc_amp, kc_amp_core and kc_front, and every bench ties them low unless it sets them.
 
-The DAC is one PMOS mirror, kc_amp_tdac, fed by two units of the bias array into its diode, with outputs of 1, 2, 4, 8, 16 and 32 units. A bit that is off splits its current between X and X' through a matched pair of PMOS (one in kc_amp_tsplita beside X, one in kc_amp_tsplitb beside X', mirrored about the axis) whose gates sit on the input pair's tail, which holds the pair in saturation above X and X', so the two get equal halves and stay apart. A bit that is on goes through its switch in kc_amp_tswon to the node tm, which the sign's two devices in the same cell steer into X (trim_sign low) or X' (high). Every output is steered and none is switched off, so the DAC's current into X and X' together is the same at every code (fourth review, FR5), and its share is in the output bias: the tail grows from 20 to 22 bias units, so each load keeps about the first release's current. The switches are hv PMOS in group cells of their own, and kc_amp_tinvn with kc_amp_tinvp give each pin's complement; every group cell has its ring and dummies. A first design gave each side a DAC of its own (two mirrors of 110 units) with its bit steered into its own node when off; it met every row, but doubled the extracted block's transistors from 293 to 617 and with them the time of every run, to 5,807 s of CPU for kc_amp's sign-off (the run of the working tree after commit 8cc56e9), which left no room in CI's budget. The DAC as drawn has 489.
+The DAC is one PMOS mirror, kc_amp_tdac, fed by two units of the bias array into its diode, with outputs of 1, 2, 4, 8, 16 and 32 units. A bit that is off splits its current between X and X' through a matched pair of PMOS (one in kc_amp_tsplita beside X, one in kc_amp_tsplitb beside X', mirrored about the axis) whose gates sit on the input pair's tail, which holds the pair in saturation above X and X', so the two get equal halves and stay apart. A bit that is on goes through its switch in kc_amp_tswon to the node tm, which the sign's device in kc_amp_tsplita steers into X (trim_sign low) or the one in kc_amp_tsplitb into X' (high), so that no group cell holds both X and X' (a first layout with both sign devices in kc_amp_tswon put 47.4 fF between X and X', which `make check-coupling` failed in CI of commit a1fa8b4; with them apart it reads 14.4 fF, as before the trim). Every output is steered and none is switched off, so the DAC's current into X and X' together is the same at every code (fourth review, FR5), and its share is in the output bias: the tail grows from 20 to 22 bias units, so each load keeps about the first release's current. The switches are hv PMOS in group cells of their own, and kc_amp_tinvn with kc_amp_tinvp give each pin's complement; every group cell has its ring and dummies. A first design gave each side a DAC of its own (two mirrors of 110 units) with its bit steered into its own node when off; it met every row, but doubled the extracted block's transistors from 293 to 617 and with them the time of every run, to 5,807 s of CPU for kc_amp's sign-off (the run of the working tree after commit 8cc56e9), which left no room in CI's budget. The DAC as drawn has 489.
 
 Trimming is done as the trim bench does it, at 27 C:
 1. measure the offset at the middle code;
@@ -258,18 +258,22 @@ Trimming is done as the trim bench does it, at 27 C:
 3. with that sign, measure each bit's weight alone (the offset with that bit high, less the middle code's);
 4. take the magnitude, among the 64, whose weights' sum leaves the least offset, and set it.
 
-The trimdac bench measures the weights of both signs at the five 27 C corners, and benches/trimdac.tcl takes the range (the lesser way), the largest step and the least step in the direction of the code over the 127 distinct values of a DAC whose outputs add. The trimcm bench reads the output common mode at the full code each way at every corner. tests/trimdac.test and tests/bench_trim.test hold them on ideal stand-ins (a known offset and drift, a DAC with bit 3 0.4 mV low, both signs and both orders). In the sign-off run of the DAC as drawn (`make signoff` on the working tree after commit 8cc56e9, kc_amp 4,345 s of CPU):
+The trimdac bench measures the weights of both signs at the five 27 C corners, and benches/trimdac.tcl takes the range (the lesser way), the largest step and the least step in the direction of the code over the 127 distinct values of a DAC whose outputs add. The trimcm bench reads the output common mode at the full code each way at every corner. tests/trimdac.test and tests/bench_trim.test hold them on ideal stand-ins (a known offset and drift, a DAC with bit 3 0.4 mV low, both signs and both orders). In the sign-off run of the DAC as drawn (`make signoff` on the working tree after commit a1fa8b4, kc_amp 4,593 s of CPU):
 
 | row | least (where) | greatest (where) | limit |
 |---|---|---|---|
-| trim_offset_mv | -0.169 mV (sample 12) | 0.161 mV (sample 40) | within 0.5 mV, 40 samples at tt_27 |
-| trim_drift_mv | -0.963 mV (sample 39) | 1.035 mV (sample 14) | within 1.5 mV, the same samples at 0 C and 100 C |
+| trim_offset_mv | -0.170 mV (sample 15) | 0.193 mV (sample 28) | within 0.5 mV, 40 samples at tt_27 |
+| trim_drift_mv | -0.465 mV (sample 2) | 0.741 mV (sample 27) | within 1.5 mV, the same samples at 0 C and 100 C |
 | trim_range_mv | 17.94 mV (ff_27) | 18.55 mV (ss_27) | at least 12 mV |
 | trim_step_mv | 0.285 mV (ff_27) | 0.296 mV (ss_27) | at most 0.5 mV |
 | trim_monotonic_mv | 0.247 mV (ss_27) | 0.275 mV (ff_27) | at least 0.01 mV |
 | trim_vocm_mv | -13.1 mV (ff_100) | 7.8 mV (ss_0) | within 100 mV, every corner |
 
-The fault trim_bit_stuck ties the gate of bit 3's on switch to vdd in kc_amp_core's layout only: lvs finds the gate on vdd, and bit 3 never leaves its split pair, so the step from code 7 to code 8 turns back (trim_monotonic_mv reads -2.07 mV at ss_27 in that run). At the middle code the nominal sample's offset on the extraction is -0.000008 mV at tt_27 (`make figures`), and every first-release row holds at the 15 corners; with mismatch the offset row reads -5.37 mV and +5.18 mV as mean and 3 sigma at ff_0, against 4.2 mV before the trim, the split pairs' and the DAC's own mismatch added. One operating point of the trimdac bench at sf_27 (trim_sign high, bit 3) and one of the trim bench's samples (22) converged only through ngspice's transient fallback, which signoff notes; that weight lies 0.3 % from its mirror image at trim_sign low. Step by hand at tt_27: a unit carries 1 uA / 47 = 21.3 nA (21.29 nA in a schematic run), the input pair's gm is 81.4 uS a side (the same run), so the offset at Z moves by 0.262 mV a step and at the inputs by 1.1 times that, 0.288 mV, against the trimdac bench's 0.291 mV on the extraction. The behavioural model va/kc_amp.va has no trim pins: it stands for the block at the middle code.
+The fault trim_bit_stuck ties the gate of bit 3's on switch to vss in kc_amp_core's layout only: lvs finds the gate on vss, and bit 3 always flows to the sign's side, so its weight alone falls to nothing and the step from code 7 to code 8 turns back (trim_monotonic_mv reads -16.3 mV at ss_27 in that run). With the gate on vdd instead, an operating point of the trimdac bench at tt_27 failed to converge even by ngspice's transient fallback (the run of the working tree after commit a1fa8b4), so that form gave no figure to catch it by. At the middle code the nominal sample's offset on the extraction is -0.000008 mV at tt_27 (`make figures`), and every first-release row holds at the 15 corners; with mismatch the offset row reads -4.32 mV and +3.73 mV as mean and 3 sigma at ff_0. Some operating points now converge only through ngspice's transient fallback, which signoff notes: in the same run 11 of the offset bench's 600 samples, one of aux, thd and the trim bench's two, and two of va; the figures of those runs lie with their neighbours. Step by hand at tt_27: a unit carries 1 uA / 47 = 21.3 nA (21.29 nA in a schematic run), the input pair's gm is 81.4 uS a side (the same run), so the offset at Z moves by 0.262 mV a step and at the inputs by 1.1 times that, 0.288 mV, against the trimdac bench's 0.291 mV on the extraction.
+
+## Rejection trim (second release, study only)
+
+The second trim option, which equalises the two ten-unit replicas that feed Z and Z' (architecture, Second release, Offset trim options), is not built. `tclsh study/cmtrim.tcl` (outside CI, about 4 minutes of CPU) runs its study on a copy of kc_amp's schematic with an ammeter in each replica output and an ideal source that adds a fraction k of one replica's current into the other side (study/cmtrim.sp), over 40 Monte Carlo samples at tt_27, and writes docs/cmtrim-study.md. In its run on the working tree after commit a1fa8b4 the untrimmed CMRR at 1 kHz ran from 47.6 dB, the k that nulls the common-mode leakage from -0.60 % to +0.44 % of a replica, and at that k every sample held at least 111.2 dB; a step of 0.2 % of a replica (39.6 nA) holds 63.0 dB at every sample and one of 0.1 % 69.0 dB. tests/cmtrim.test holds the study's own arithmetic. The DAC, its layout and its bench cmtrim wait (signoff/pending, kutro:release2:rejection_trim).
 
 ## Checks and benches
 
@@ -319,7 +323,7 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 | cells/ | cell table, the Magic build script and the schematic drivers of kc_amp, kc_bias and kc_front |
 | benches/ | ngspice decks |
 | checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), the cuts check (cuts.tcl), and their driver (cells.tcl); the saturation margins of an operating point (saturation.tcl) |
-| study/ | the crossings study's driver and its configuration, run by `make crossings` outside CI |
+| study/ | the crossings study's driver and its configuration, run by `make crossings` outside CI, and the rejection trim study (cmtrim.tcl and its bench cmtrim.sp) |
 | sizing/ | gm/id sweeps and their table, the amplifier's sizing and the copy of its simulated figures |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |

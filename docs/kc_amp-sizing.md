@@ -59,13 +59,13 @@ The core is stacked from three bands, PMOS under the vdd rail, the passives, and
 
 | band | lines of groups, left to right | width x height (um) |
 |---|---|---|
-| pmos | balload, load, balunit; tswon, auxarray, pout, tinvp; tdac; tsplita, tsplitb | 500.9 x 127.3 |
+| pmos | balload, load, balunit; tswon, auxarray, pout, tinvp; tdac; tsplita, tsplitb | 485.9 x 132.9 |
 | passives | ccompp, ccompn; rcomp; cloop, rcore | 411.3 x 264.2 |
 | nmos | auxpair, nout, balpair; sink, tinvn; bias, inpair | 388.7 x 86.6 |
 
-The stacked core is 500.9 x 498.1 um, a width to height ratio of 1.01, and the narrowest band is 78 % of the widest.
+The stacked core is 485.9 x 503.7 um, a width to height ratio of 0.96, and the narrowest band is 80 % of the widest.
 
-The drawn core, kc_amp_core, is 555.3 x 622.2 um (345521 um2, a width to height ratio of 0.89), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
+The drawn core, kc_amp_core, is 535.5 x 635.8 um (340460 um2, a width to height ratio of 0.84), larger than the stacked bands by the lanes of its pins and the trunks in its side channels. The picture is made by `make picture` from the built layout.
 
 ![kc_amp_core: the PMOS band under the vdd rail at the top, the passives, and the NMOS band over the vss rail at the bottom; the wide straps and the inner trunks of x, cx and ng run down the vertical axis](kc_amp_core.png)
 
@@ -142,13 +142,13 @@ One sigma, referred to the input, at tt_27, from the mismatch coefficients of th
 | R1, e (VDDP - VCMinp) | 154 | 0.42 |
 | sum, and 3 sigma against the row's 10 mV | | 1.33, 3.99 |
 
-The offset bench reads -5.20, 5.00 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 3.99 mV for 3 sigma here; the ten-unit replicas give the largest share.
+The offset bench reads -4.19, 3.62 mV as mean less and plus 3 sigma of 40 samples at tt_27, against 3.99 mV for 3 sigma here; the ten-unit replicas give the largest share.
 
-The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 32.6, 91.8 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
+The same d and e set the rejection of an input common mode: CMRR is near 1 / d and 1 / e (design review, SR2). At one sigma d is 0.23 % and e is 0.121 %, so three sigma of d gives 43.2 dB and of e 48.8 dB. The cmrr bench reads 37.0, 88.8 dB as mean less and plus 3 sigma of 40 samples at tt_27, against the 60 dB of the stretch row cmrr_mc_db. Holding d to 0.1 % at three sigma would take 36105 um2 of gate per replica (48 times the drawn area, with the gate line and CQ growing with it), and e to 0.1 % would take 4050 um2 of rppd per R1. The replicas dominate, so 60 dB at three sigma is left to a trim of the replicas in the second release.
 
 ## Offset trim
 
-The DAC is one PMOS mirror, kc_amp_tdac, fed by two bias units of 0.50 uA into a diode of 47 units (the mirror's 46 diode fingers and one single unit joined to them), so a unit carries 21.28 nA; bit k has 2^k units. Off (trimk low), a bit's current splits between X and X' through a matched pair of PMOS (one in kc_amp_tsplita, one in kc_amp_tsplitb) whose gates sit on the input pair's tail, which keeps the pair in saturation above X and X', so the two nodes get equal halves and stay apart; on, a PMOS switch in kc_amp_tswon takes it to the node tm, which trim_sign steers into X (low) or X' (high), so the difference of the currents into X and X' moves by 2^k units. The DAC sources 1.34 uA into X and X' together at every code, 0.67 uA into each at the middle code, a fixed share that the loads' current gives up; every output is steered, never off (fourth review, FR5). The tail grows by that share, rounded to whole bias units a side, to 22 units, so each load carries 4.83 uA against the first release's 5.00 uA, and the loads and PMOS outputs are sized for it. The step is the least significant bit's current over the input pair's gm, which is the offset at the pair's gates, Z and Z', times (R1 + R2) / R2, since the block's offset is referred to its inputs through the gain R2 / R1 while an offset at Z reaches the outputs through 1 + R2 / R1. It is predicted at the pair's operating point on the device table at 27 C with the ideal 5 uA; the range is 63 steps.
+The DAC is one PMOS mirror, kc_amp_tdac, fed by two bias units of 0.50 uA into a diode of 47 units (the mirror's 46 diode fingers and one single unit joined to them), so a unit carries 21.28 nA; bit k has 2^k units. Off (trimk low), a bit's current splits between X and X' through a matched pair of PMOS (one in kc_amp_tsplita, one in kc_amp_tsplitb) whose gates sit on the input pair's tail, which keeps the pair in saturation above X and X', so the two nodes get equal halves and stay apart; on, a PMOS switch in kc_amp_tswon takes it to the node tm, which the sign's device in kc_amp_tsplita (trim_sign low) or kc_amp_tsplitb (high) steers into X or X', so the difference of the currents into X and X' moves by 2^k units. The DAC sources 1.34 uA into X and X' together at every code, 0.67 uA into each at the middle code, a fixed share that the loads' current gives up; every output is steered, never off (fourth review, FR5). The tail grows by that share, rounded to whole bias units a side, to 22 units, so each load carries 4.83 uA against the first release's 5.00 uA, and the loads and PMOS outputs are sized for it. The step is the least significant bit's current over the input pair's gm, which is the offset at the pair's gates, Z and Z', times (R1 + R2) / R2, since the block's offset is referred to its inputs through the gain R2 / R1 while an offset at Z reaches the outputs through 1 + R2 / R1. It is predicted at the pair's operating point on the device table at 27 C with the ideal 5 uA; the range is 63 steps.
 
 | corner | input pair gm (uS) | step (mV) | range each way (mV) | DAC share into each of X and X' at the middle code (uA) |
 |---|---|---|---|---|
@@ -172,7 +172,7 @@ Each local loop has one high-impedance node. In the auxiliary loop the gate line
 
 ## Prediction and simulation at tt_27
 
-The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run (590 fF, their mean) added to the gate capacitance at X (990 fF), which lowers the second and third poles; without it the model gives 65 deg.
+The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simulated.tcl copies from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, and the logs of the op, aux and stb benches at tt_27 for VDDP, ICM, the local loops' DC gains and the loop gain at unity feedback, which are kept for the record). The gain row is the open-loop gain as in use, from z to the outputs in the gain-10 network, where each output drives R2 in place of the 21 R1 it sees at unity feedback (design review, TR1), so the output devices' own resistance makes it lower than the loop gain at unity feedback. The phase margin is predicted with the wiring capacitance of X and X' in the last extracted run (546 fF, their mean) added to the gate capacitance at X (990 fF), which lowers the second and third poles; without it the model gives 65 deg.
 
 | figure | predicted | simulated |
 |---|---|---|
@@ -182,10 +182,10 @@ The simulated figures come from sizing/kc_amp-simulated.txt, which sizing/simula
 | ICM (uA) | 19.25 | 19.7 |
 | open-loop gain in the gain-10 network (dB) | 60.5 | 59.8 |
 | DC loop gain at unity feedback (dB) | 65.7 | 64.6 |
-| phase margin (deg) | 51 | 61.2 |
-| unity-gain frequency (MHz) | 3.69 | 2.86 |
+| phase margin (deg) | 52 | 62 |
+| unity-gain frequency (MHz) | 3.69 | 2.88 |
 | local loop DC gains, auxiliary and balance (dB) | 7.7, 68.0 | 7.39, 66.8 |
-| local loop margins, auxiliary and balance (deg) | 78, 106 | 88.7, 77.4 |
+| local loop margins, auxiliary and balance (deg) | 78, 106 | 88.8, 77.5 |
 
 ## Layout against schematic at tt_27
 
@@ -193,26 +193,26 @@ Without mismatch the schematic is symmetric, so its common-mode and supply rejec
 
 | figure | schematic | extracted |
 |---|---|---|
-| CMRR at 1 kHz (dB) | 179.2 | 125.1 |
-| common-mode rejection of the three-input run (dB) | 121.2 | 81.5 |
-| PSRR from vdd (dB) | 144.0 | 122.6 |
-| PSRR from vss (dB) | 169.0 | 120.8 |
-| offset of the nominal sample (mV) | -7.7e-06 | -7.9e-06 |
+| CMRR at 1 kHz (dB) | 179.2 | 116.9 |
+| common-mode rejection of the three-input run (dB) | 122.1 | 75.9 |
+| PSRR from vdd (dB) | 144.0 | 111.9 |
+| PSRR from vss (dB) | 169.0 | 116.7 |
+| offset of the nominal sample (mV) | -7.7e-06 | -7.5e-06 |
 
 Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):
 
 | net pair | capacitance (fF) |
 |---|---|
-| X, X' | 568.8, 611.5 |
-| outp, outn | 558.3, 566.7 |
-| Z, Z' | 289.4, 317.1 |
-| left out by the loop benches | 561.5 of 13736.4 |
+| X, X' | 525.5, 567.4 |
+| outp, outn | 555.8, 565.0 |
+| Z, Z' | 288.5, 320.0 |
+| left out by the loop benches | 566.6 of 13401.6 |
 
 Capacitance between each pair of opposite nets, in the extracted core and in the extracted block, as `make check-coupling` reads it and holds it to at most 20 fF (fourth review, FR1). Each side's Cc and Cbat stand in an array of their own, the two arrays mirror images about the axis with a vss track between them that rises to metal4 over their line, and the groups that hold both sides draw a bus of their bulk between any two signal buses.
 
 | nets | core (fF) | block (fF) |
 |---|---|---|
-| x, xn | 47.36 | 47.36 |
+| x, xn | 14.36 | 14.36 |
 | x, cxn | 0.00 | 0.00 |
 | xn, cxp | 0.45 | 0.45 |
 | cxp, cxn | 0.18 | 0.18 |
@@ -225,8 +225,8 @@ With wire resistance (an extraction with rc parasitics, from `make figures`) the
 
 | figure at tt_27 | extraction with c | extraction with rc |
 |---|---|---|
-| output common mode less vcm (mV) | -2.76 | -17.73 |
-| offset of the nominal sample (mV) | -7.9e-06 | -0.067 |
+| output common mode less vcm (mV) | -2.76 | -18.22 |
+| offset of the nominal sample (mV) | -7.5e-06 | -0.067 |
 
 ## On its own reference
 
@@ -236,7 +236,7 @@ The second release's kc_front feeds the amplifier from out1 of the bias referenc
 |---|---|---|---|---|---|---|
 | bias current (uA) | 5 (ideal) | 4.77 | 5 (ideal) | 3.96 | 5 (ideal) | 6.47 |
 | open-loop gain in the gain-10 network (dB) | 59.83 | 59.39 | 61.57 | 59.45 | 56.20 | 58.50 |
-| phase margin (deg) | 61.2 | 61.0 | 65.7 | 65.6 | 54.2 | 55.6 |
+| phase margin (deg) | 62.0 | 61.8 | 66.5 | 66.4 | 54.6 | 56.0 |
 | VDDP (V) | 1.0952 | 1.1048 | 1.0582 | 1.1412 | 1.1292 | 1.0102 |
 | supply current (uA) | 95.7 | 106.0 | 89.6 | 92.8 | 102.3 | 128.5 |
 
@@ -247,7 +247,7 @@ Small- and large-signal figures of merit of the schematic at tt_27, FOMSS = GBW 
 | figure | kc_amp | level-shifting paper, Table 2 |
 |---|---|---|
 | power (uW) | 143.6 | 24.8 |
-| GBW (MHz) | 2.86 | 16.1 |
+| GBW (MHz) | 2.88 | 16.1 |
 | slew rate (V/us) | 2.63 | 8.4 |
 | load (pF) | 10 | 10 |
 | FOMSS (MHz pF / uW) | 0.20 | 6.49 |

@@ -235,6 +235,6 @@ The offset bench later went back from the DC sweep to two operating points under
 | the 26 sigma rows of the mismatch datasheet of the primitives: 40 samples at tt_27 of the pair, mirror, rppd array and cap_cmim array benches, the pair bench with a DC sweep of its gates | 160 | kc_prims's benches from 33 s to 103 s, the whole kc_prims run from 265 s to 349 s | `make signoff` on the working tree before the commit that adds the rows, against the same before it |
 | kc_bias: its sign-off, iout, gm and startup at 15 corners and 40 match samples, with its four faults | its table in `make signoff` | 174 s for the whole kc_bias run | `make signoff` on the working tree after commit 022951a |
 | kc_front: its sign-off, op, thd, stb, aux and slew at 15 corners (75 runs, 513 s), with its three faults | 105 | 689 s for the whole kc_front run, against about 2,000 s that the fourth review allows it | `make signoff` on the working tree after commit 022951a |
-| the offset trim in kc_amp: the trimdac (5 runs, 82 s), trimcm (15 runs, 35 s) and trim (40 runs, 543 s) benches and the fault trim_bit_stuck (72 s), and every other bench on a block of 489 transistors in place of 293 | 75 more | kc_amp from 2,010 s (CI of commit 8cc56e9) to 4,345 s, kc_front from 707 s to 1,028 s | `make signoff` on the working tree after commit 8cc56e9, with the DAC as drawn |
+| the offset trim in kc_amp: the trimdac (5 runs, 82 s), trimcm (15 runs, 35 s) and trim (40 runs, 543 s) benches and the fault trim_bit_stuck (72 s), and every other bench on a block of 489 transistors in place of 293 | 75 more | kc_amp from 2,010 s (CI of commit 8cc56e9) to 4,345 s, kc_front from 707 s to 1,028 s; in CI of commit a1fa8b4 kc_amp took 4,519 s, kc_front 1,127 s and the whole run 6,541 s | `make signoff` on the working tree after commit 8cc56e9, with the DAC as drawn |
 
 The offset trim's first design, a DAC for each side, took the block to 617 transistors and kc_amp's sign-off to 5,807 s of CPU (`signoff run signoff/kc_amp.toml` on the working tree after commit 8cc56e9), which with kc_front would have taken CI past its 7,200 s. The DAC as drawn shares one mirror between the sides, and the offset bench and the trim benches now take the middle code's two points from one DC sweep, whose second point starts from the first: on one offset run at tt_27 the sweep took 533 Newton iterations against 860 for two operating points, and moved vos_mv by 0.000013 mV. The rc runs of make figures keep two operating points (the sparse copy sets sweep=0). Per run, the offset bench went from 1.80 s (first release) to 4.13 s (first design) and 2.48 s (as drawn).
