@@ -144,7 +144,23 @@ test datasheet-stamp-missing {a record of the run without its commit fails} -bod
 } -returnCodes error -match glob -result {* names no commit}
 
 # two folders alike but for the run's commit and date, then a figure and a plot changed
-test datasheet-compare {another run's commit passes, a changed figure or plot fails} -body {
+test datasheet-same-line-near {a figure that moves by 0.02 % in its fourth digit agrees} -body {
+    datasheet::same_line "| va_gain_err_pct | at most 10 | 0.04511 (tt_27) | 0.04391 | %" "| va_gain_err_pct | at most 10 | 0.0451 (tt_27) | 0.0439 | %"
+} -result 1
+
+test datasheet-same-line-past {a figure that moves by 0.11 % does not} -body {
+    datasheet::same_line "| gain_db | 59.77 |" "| gain_db | 59.84 |"
+} -result 0
+
+test datasheet-same-line-inside {a figure that moves by 0.09 % agrees, in either order} -body {
+    list [datasheet::same_line "| x | 100.0 |" "| x | 100.09 |"] [datasheet::same_line "| x | 100.09 |" "| x | 100.0 |"]
+} -result {1 1}
+
+test datasheet-same-line-words {a changed word does not agree, whatever the numbers} -body {
+    list [datasheet::same_line "| pm_deg | 58.1 (ff_100) |" "| pm_deg | 58.1 (ff_0) |"] [datasheet::same_line "met" "missed"] [datasheet::same_line "| a | 1 |" "| a | 1 | 2 |"]
+} -result {0 0 0}
+
+test datasheet-compare {another run's commit passes, a figure changed by 0.17 % or a plot fails (a change of 0.017 %, which an exact comparison caught, agrees within 0.1 %: datasheet-same-line-near)} -body {
     set a [scratch datasheet_compare_a]
     set b [scratch datasheet_compare_b]
     foreach folder [list $a $b] commit {abc1234 def5678-dirty} date {2026-12-24 2026-12-25} {
@@ -152,12 +168,12 @@ test datasheet-compare {another run's commit passes, a changed figure or plot fa
         spit [file join $folder datasheet loop.png] "picture"
     }
     set same [datasheet::compare $a $b]
-    spit [file join $b kc_amp-datasheet.md] "Figures: the run of commit def5678 on 2026-12-26.\n| gain | 59.78 |\n!\[x\](datasheet/loop.png)\n"
+    spit [file join $b kc_amp-datasheet.md] "Figures: the run of commit def5678 on 2026-12-26.\n| gain | 59.87 |\n!\[x\](datasheet/loop.png)\n"
     set figure [datasheet::compare $a $b]
     spit [file join $b kc_amp-datasheet.md] "Figures: the run of commit def5678 on 2026-12-26.\n| gain | 59.77 |\n!\[x\](datasheet/loop.png)\n"
     spit [file join $b datasheet loop.png] "another picture"
     list $same $figure [datasheet::compare $a $b]
-} -result {{} {{line 2 was: | gain | 59.77 |} {line 2 is now: | gain | 59.78 |}} {{datasheet/loop.png differs from the one just made}}}
+} -result {{} {{line 2 was: | gain | 59.77 |} {line 2 is now: | gain | 59.87 |}} {{datasheet/loop.png differs from the one just made}}}
 
 test datasheet-compare-missing-plot {a plot that the datasheet names and that is not committed fails} -body {
     set a [scratch datasheet_compare_none_a]

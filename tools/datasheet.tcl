@@ -621,6 +621,33 @@ proc datasheet::write {options} {
 
 # the committed datasheet and its plots against those just made: a list of differences;
 # the run's commit and date may differ
+# two lines of the datasheet agree when their words are the same but for numbers
+# within 0.1 % of each other: a figure printed to four digits that is the small
+# difference of two large ones (va_gain_err_pct, 0.04511 % in one run and 0.0451 %
+# in CI of commit e361c2e) moves in its fourth digit from run to run
+proc datasheet::same_line {a b} {
+    if {$a eq $b} {
+        return 1
+    }
+    set words_a [regexp -all -inline {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?|[^-+0-9.]+|[-+.]} $a]
+    set words_b [regexp -all -inline {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?|[^-+0-9.]+|[-+.]} $b]
+    if {[llength $words_a] != [llength $words_b]} {
+        return 0
+    }
+    foreach x $words_a y $words_b {
+        if {$x eq $y} {
+            continue
+        }
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            return 0
+        }
+        if {abs($x - $y) > 1e-3 * max(abs($x), abs($y))} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc datasheet::compare {committed built} {
     set found {}
     set stamp {commit \S+ on \d{4}-\d{2}-\d{2}}
@@ -630,7 +657,7 @@ proc datasheet::compare {committed built} {
         set old_lines [split $old \n]
         set new_lines [split $new \n]
         for {set i 0} {$i < max([llength $old_lines], [llength $new_lines])} {incr i} {
-            if {[lindex $old_lines $i] ne [lindex $new_lines $i]} {
+            if {![same_line [lindex $old_lines $i] [lindex $new_lines $i]]} {
                 lappend found "line [expr {$i + 1}] was: [lindex $old_lines $i]" "line [expr {$i + 1}] is now: [lindex $new_lines $i]"
                 break
             }
