@@ -173,7 +173,7 @@ The behavioural model has the block's pins and holds the feedback network (R1, R
 
 The input common-mode range follows from the last two rows. The z nodes follow the input common mode at about 0.27 V/V through the weak auxiliary loop, so the gain holds while the input common mode keeps z inside the input pair's window. The sizing dictionary keeps the operating points that the model reads under its key points, and the tt_27 figures come from sizing/kc_amp-simulated.txt, which `make check-report` holds to the last sign-off run. A change of the design is therefore followed by the model on the next `make`. The model has no process or temperature terms.
 
-The datasheet is written by tools/datasheet.tcl from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, report.json and the benches' own data in its run folders), the runs of `make figures`, the configuration's rows, the sizing dictionary, the committed LEF and signoff/pending. It gives the pins, the operating conditions, every row's least, tt_27 and greatest value with their corners beside the schematic's at tt_27, the Monte Carlo and stretch rows, the area, the figures of merit at every corner beside those of the level-shifting paper (Tables 2 and 3) and the DTMOS paper (Table 1) that tools/fom.tcl recomputes from their printed figures, what was not simulated, and the pending rows. `make signoff` records the commit (`git describe --always --dirty`) and the date of each run in build/log/NAME.run, which the datasheet names. Its plots are drawn by ngspice's gnuplot command from the run's data rounded to four digits: the loop gain at tt_27 and at the corner of least phase margin (written by the stb bench), the harmonics of the thd run at tt_27, a histogram of the offset samples at tt_27, and the slew bench's pulse (written by the slew bench). `make picture` draws docs/kc_amp.png beside docs/kc_amp_core.png. `make check-datasheet` writes the datasheet again into build/datasheet/made and fails where it or a plot differs from the committed one, the run's commit and date aside. After a sign-off run that moves a figure, `make datasheet` is run and the result committed.
+The datasheet is written by tools/datasheet.tcl from the last `signoff run signoff/kc_amp.toml` (spec/values.csv, report.json and the benches' own data in its run folders), the runs of `make figures`, the configuration's rows, the sizing dictionary, the committed LEF and signoff/pending. It gives the pins, the operating conditions, every row's least, tt_27 and greatest value with their corners beside the schematic's at tt_27, the Monte Carlo and stretch rows, the area, the figures of merit at every corner beside those of the level-shifting paper (Tables 2 and 3) and the DTMOS paper (Table 1) that tools/fom.tcl recomputes from their printed figures, what was not simulated, and the pending rows. `make signoff` records the commit (`git describe --always --dirty`) and the date of each run in build/log/NAME.run, which the datasheet names. Its plots are drawn by ngspice's gnuplot command from the run's data rounded to four digits: the loop gain at tt_27 and at the corner of least phase margin (written by the stb bench), the harmonics of the thd run at tt_27, a histogram of the offset samples at tt_27, and the slew bench's pulse (written by the slew bench). `make picture` draws docs/kc_amp.png beside docs/kc_amp_core.png. `make check-datasheet` writes the datasheet again into build/datasheet/made and fails where a word of it differs from the committed one, or a figure by more than 0.1 %, or a plot at all, the run's commit and date aside (a figure that is the small difference of two large ones, such as va_gain_err_pct, moves in its fourth digit from run to run). After a sign-off run that moves a figure, `make datasheet` is run and the result committed.
 
 The xschem symbol has the pins of the kc_amp subcircuit in order and netlists as `@name @pinlist kc_amp`. The testbench holds kc_amp at gain 10 with 10 pF loads and prints tb_gain_vv (the closed-loop gain at 1 kHz) and tb_vocm_mv. It is the bench tb of signoff/kc_amp.toml, which no row reads; tests/xschem.test netlists it, checks the instance line's pin order, and runs it with `signoff sim` on the extracted block at tt_27 against a hand calculation of the closed-loop gain from the last run's gain_db.
 
@@ -288,7 +288,7 @@ The second trim option, which equalises the two ten-unit replicas that feed Z an
 | `make signoff` | `signoff run` of every configuration in signoff/ (kc_amp, kc_bias, kc_front and kc_prims), each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml), on the sparse solver as the benches op_sparse and offset_sparse (their decks in build/decks, written by make with klu taken out, since one rc extraction's operating point failed under KLU) into build/figures |
 | `make check-coupling` | the capacitance between each pair of opposite nets of the core in the extracted kc_amp_core and kc_amp of the last sign-off run, at most 20 fF |
-| `make check-datasheet` | the committed datasheets (kc_amp's with its plots, and the primitives' mismatch datasheet) against those made from the sign-off runs just done and from `make figures` |
+| `make check-datasheet` | the committed datasheets (kc_amp's with its plots, and the primitives' mismatch datasheet) against those made from the sign-off runs just done and from `make figures`, each figure of kc_amp's within 0.1 % |
 | `make crossings` | outside CI: the crossings study (study/crossings.tcl with its own configuration study/crossings.toml, which includes signoff/kc_amp.toml and adds the mixed corners). It runs op, stb, aux and thd on the extraction at every process corner at 0 C and 100 C with VDD of 1.35 V and 1.65 V, and at ss with bcs passives, ff with wcs, and sf and fs with their passives swapped, at 1.5 V; and the sat bench (the op bench with every transistor's vds, vdss and ids printed, written by checks/saturation.tcl) on the schematic at the same crossings. checks/saturation.tcl gives each group of the core its least margin of abs(vds) over abs(vdss) among devices that carry at least 1 nA, and fails a group in triode. docs/crossings.md gives every crossing's rows against their limits and its least margin, and a miss stands in signoff/pending under kutro:crossing:CORNER_VDD |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
