@@ -269,7 +269,7 @@ The trimdac bench measures the weights of both signs at the five 27 C corners, a
 | trim_monotonic_mv | 0.247 mV (ss_27) | 0.275 mV (ff_27) | at least 0.01 mV |
 | trim_vocm_mv | -13.1 mV (ff_100) | 7.8 mV (ss_0) | within 100 mV, every corner |
 
-The fault trim_bit_stuck ties the gate of bit 3's on switch to vss in kc_amp_core's layout only: lvs finds the gate on vss, and bit 3 always flows to the sign's side, so its weight alone falls to nothing and the step from code 7 to code 8 turns back (trim_monotonic_mv reads -16.3 mV at ss_27 in that run). With the gate on vdd instead, an operating point of the trimdac bench at tt_27 failed to converge even by ngspice's transient fallback (the run of the working tree after commit a1fa8b4), so that form gave no figure to catch it by. At the middle code the nominal sample's offset on the extraction is -0.000008 mV at tt_27 (`make figures`), and every first-release row holds at the 15 corners; with mismatch the offset row reads -4.32 mV and +3.73 mV as mean and 3 sigma at ff_0. Some operating points now converge only through ngspice's transient fallback, which signoff notes: in the same run 11 of the offset bench's 600 samples, one of aux, thd and the trim bench's two, and two of va; the figures of those runs lie with their neighbours. Step by hand at tt_27: a unit carries 1 uA / 47 = 21.3 nA (21.29 nA in a schematic run), the input pair's gm is 81.4 uS a side (the same run), so the offset at Z moves by 0.262 mV a step and at the inputs by 1.1 times that, 0.288 mV, against the trimdac bench's 0.291 mV on the extraction.
+The fault trim_bit_stuck ties the gate of bit 3's on switch to vss in kc_amp_core's layout only: lvs finds the gate on vss, and bit 3 always flows to the sign's side, so its weight alone falls to nothing and the step from code 7 to code 8 turns back (trim_monotonic_mv reads -16.3 mV at ss_27 in that run). With the gate on vdd instead, an operating point of the trimdac bench at tt_27 failed to converge even by ngspice's transient fallback (the run of the working tree after commit a1fa8b4), so that form gave no figure to catch it by. At the middle code the nominal sample's offset on the extraction is -0.000008 mV at tt_27 (`make figures`), and every first-release row holds at the 15 corners; with mismatch the offset row reads -4.32 mV and +3.73 mV as mean and 3 sigma at ff_0. Some operating points now converge only through ngspice's transient fallback, which signoff notes: in the same run 11 of the offset bench's 600 samples, one run each of aux and thd, two of the trim bench and two of va; the figures of those runs lie with their neighbours. The step worked apart at tt_27: a unit carries 1 uA / 47 = 21.3 nA (21.29 nA in a schematic run), the input pair's gm is 81.4 uS a side (the same run), so the offset at Z moves by 0.262 mV a step and at the inputs by 1.1 times that, 0.288 mV, against the trimdac bench's 0.291 mV on the extraction.
 
 ## Rejection trim (second release, study only)
 
