@@ -8,7 +8,7 @@ proc two {first second} {
     list [dict create cmrr_null_db $first slope_db -40.0] [dict create cmrr_null_db $second slope_db -40.0]
 }
 
-# by hand: a half step of 0.1 % is 0.0005 k, times 0.01 is 5e-6; with 1e-5 left (100 dB)
+# worked apart: a half step of 0.1 % is 0.0005 k, times 0.01 is 5e-6; with 1e-5 left (100 dB)
 # the sum in quadrature is 1.118e-5, 99.03 dB; with 1e-6 left (120 dB) 5.10e-6, 105.85 dB
 test cmtrim-quantized-hand {a step of 0.1 % on 100 dB and 120 dB nulls leaves 99.03 dB, the lesser} -body {
     format %.2f [cmtrim::quantized [two 120.0 100.0] 0.001]
