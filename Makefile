@@ -9,6 +9,11 @@ SOURCES := cells/prims.tcl cells/build.tcl $(wildcard lib/*.tcl)
 # the amplifier is built with the offset trim option (architecture, Second release,
 # Offset trim options), which sizing/kc_amp.tcl leaves off by default
 AMP_OPTIONS := -set "offset_trim 1"
+# every bench but kc_bias's start-up bench starts its operating point warm, from the
+# tables of make warm-table (tools/warm.tcl)
+WARM_TABLES := benches/warm/kc_amp_core.txt benches/warm/kc_bias.txt
+WARM_DECKS := $(patsubst %,build/decks/warm/%.sp,op aux stb thd cmrr offset threein slew psrr noise va trimdac trimcm trim iref iout gm \
+	front_op front_thd front_stb front_aux front_slew)
 SIZING := sizing/kc_amp.tcl sizing/table.tcl sizing/devices.tbl sizing/kc_amp-simulated.txt sizing/kc_amp-outlines.txt
 
 # every goal but these runs Magic or ngspice on the kit, so a missing kit stops
@@ -25,12 +30,12 @@ endif
 -include build/sizing/kc_amp.mk
 -include build/sizing/kc_bias.mk
 
-.PHONY: all sizing bias-sizing sweep lef picture figures crossings check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
+.PHONY: all sizing bias-sizing sweep lef picture figures crossings warm-table check check-rings check-centroid check-protection check-cuts check-outlines check-coupling check-report datasheet check-datasheet signoff test clean
 
 all: $(CELLS:%=build/gds/%.gds) build/spice/kc_amp.spice build/gds/kc_amp_rnet.gds build/gds/kc_amp_core.gds build/gds/kc_amp.gds \
 	build/lef/kc_amp.lef build/lef/kc_front.lef build/va/kc_amp.osdi build/va/kc_amp.model build/xschem/kc_amp_tb.spice build/spice/kc_bias.spice \
 	build/decks/op.sp build/decks/offset.sp build/gds/kc_bias.gds \
-	build/spice/kc_front.spice build/gds/kc_front.gds $(patsubst %,build/decks/front_%.sp,op thd stb aux slew)
+	build/spice/kc_front.spice build/gds/kc_front.gds $(patsubst %,build/decks/front_%.sp,op thd stb aux slew) $(WARM_DECKS)
 
 sizing: build/sizing/kc_amp.dict
 
@@ -139,8 +144,46 @@ build/xschem/kc_amp_tb.spice: xschem/kc_amp_tb.sch xschem/kc_amp.sym xschem/xsch
 build/decks/front_op.sp build/decks/front_thd.sp: build/decks/front_%.sp: benches/%.sp tools/frontdeck.tcl
 	tclsh tools/frontdeck.tcl whole $< $@
 
-build/decks/front_stb.sp build/decks/front_aux.sp build/decks/front_slew.sp: build/decks/front_%.sp: benches/%.sp tools/frontdeck.tcl
+build/decks/front_stb.sp build/decks/front_slew.sp: build/decks/front_%.sp: benches/%.sp tools/frontdeck.tcl
 	tclsh tools/frontdeck.tcl core $< $@
+
+# aux without its common-mode step, which kc_amp's own aux bench reads
+build/decks/front_aux.sp: benches/aux.sp tools/frontdeck.tcl
+	tclsh tools/frontdeck.tcl loops $< $@
+
+# the warm decks: each bench, and each of kc_front's, with its nodesets. kc_amp's aux
+# keeps gmin stepping, from which its balance loop's margin reads as at a tight
+# reltol, and its transient keeps the default; the benches whose figures are
+# operating points, and kc_front's aux, which has no transient, stop Newton at
+# reltol 1e-5, where at 1e-3 one sample's output common mode stood 0.1 mV off and
+# at 1e-4 one margin of kc_front's aux 0.1 deg off
+WARM_GMIN := aux
+WARM_TIGHT := op offset cmrr psrr trim trimdac trimcm iref iout gm front_op front_aux
+warm_options = $(if $(filter $(WARM_GMIN),$(1)),-gmin) $(if $(filter $(WARM_TIGHT),$(1)),-reltol 1e-5)
+
+build/decks/warm/%.sp: benches/%.sp tools/warm.tcl $(WARM_TABLES) build/spice/kc_front.spice
+	tclsh tools/warm.tcl deck $(call warm_options,$*) $< $@ build/spice/kc_front.spice $(WARM_TABLES)
+
+build/decks/warm/front_%.sp: build/decks/front_%.sp tools/warm.tcl $(WARM_TABLES) build/spice/kc_front.spice
+	tclsh tools/warm.tcl deck $(call warm_options,front_$*) $< $@ build/spice/kc_front.spice $(WARM_TABLES)
+
+# the warm start's tables, outside CI: the op bench's nets of the core and the iout
+# bench's nets of the reference on the extraction at nine corners and three supplies,
+# fitted by tools/warm.tcl; the nets decks start warm from the committed tables
+WARM_CORNERS := tt_27,ss_0,ss_100,ff_0,ff_100,sf_0,sf_100,fs_0,fs_100
+warm-table: all
+	@mkdir -p build/warm
+	tclsh tools/warm.tcl netsdeck benches/op.sp build/warm/nets_amp_cold.sp build/spice/kc_front.spice kc_amp_core benches/warm/kc_amp_core.txt
+	tclsh tools/warm.tcl deck -reltol 1e-5 build/warm/nets_amp_cold.sp build/warm/nets_amp.sp build/spice/kc_front.spice $(WARM_TABLES)
+	tclsh tools/warm.tcl netsdeck benches/iout.sp build/warm/nets_bias_cold.sp build/spice/kc_front.spice kc_bias benches/warm/kc_bias.txt
+	tclsh tools/warm.tcl deck -reltol 1e-5 build/warm/nets_bias_cold.sp build/warm/nets_bias.sp build/spice/kc_front.spice $(WARM_TABLES)
+	rm -rf build/warm/amp build/warm/bias
+	signoff sim study/warm_amp.toml nets --corner $(WARM_CORNERS) --at vdd=1.35,1.5,1.65 --samples 0 -j $$(nproc) --out build/warm/amp > build/warm/amp.txt 2>&1 \
+	    || { cat build/warm/amp.txt; exit 1; }
+	signoff sim study/warm_bias.toml nets --corner $(WARM_CORNERS) --at vdd=1.35,1.5,1.65 --samples 0 -j $$(nproc) --out build/warm/bias > build/warm/bias.txt 2>&1 \
+	    || { cat build/warm/bias.txt; exit 1; }
+	tclsh tools/warm.tcl fit build/warm/amp/spec/nets kc_amp_core benches/warm/kc_amp_core.txt
+	tclsh tools/warm.tcl fit build/warm/bias/spec/nets kc_bias benches/warm/kc_bias.txt
 
 # a bench on the sparse solver: klu taken out of its .option line, and a DC sweep
 # of two points (the offset bench's sweep=1) made two operating points
@@ -182,6 +225,7 @@ signoff: all
 	    echo "signoff time $$config: $$(( $$(date +%s) - start )) s wall, $${cpu:-no} s CPU"; \
 	    [ $$rc -eq 0 ] || exit $$rc; \
 	    tclsh tools/runtime.tcl build/signoff/$$(basename $$config .toml) $$cpu || exit 1; \
+	    tclsh tools/warm.tcl check $$(basename $$config .toml) || exit 1; \
 	done
 
 # every bench that a row reads, on the schematic at tt_27, for the sizing report and

@@ -59,13 +59,14 @@ else
   set sign_v = 0
 end
 
-* each bit alone, with that sign
+* each bit alone, with that sign, as the second point of a DC sweep of its selector
+* from off to on: Newton starts it from the first point's solution, where an op of
+* a large bit alone fell back to gmin stepping
 foreach bit 5 4 3 2 1 0
-  alter vs$bit dc = 1
-  op
-  let w = ((v(outp) - v(outn)) - $zero_v) / $gain_v * 1e3
+  dc vs$bit 0 1 1
+  let out = v(outp) - v(outn)
+  let w = (out[1] - $zero_v) / $gain_v * 1e3
   set w$bit = "$&w"
-  alter vs$bit dc = 0
 end
 
 * the magnitude whose weights' sum leaves the least offset
@@ -102,20 +103,20 @@ foreach bit 0 1 2 3 4 5
     alter vs$bit dc = 1
   end
 end
-op
-let trimmed_mv = (v(outp) - v(outn)) / $gain_v * 1e3
+
+* the same sample with its code kept at 27 C, then at 0 C and at 100 C, each the
+* second point of a temperature sweep from 27 C
+dc temp 27 0 -27
+let out = v(outp) - v(outn)
+let trimmed_mv = out[0] / $gain_v * 1e3
 let code = $best_v * (2 * $sign_v - 1)
 print code trimmed_mv
-
-* the same sample with its code kept, at 0 C and at 100 C
-option temp = 0.0
-op
-let cold_mv = (v(outp) - v(outn)) / $gain_v * 1e3
+let cold_mv = out[1] / $gain_v * 1e3
 set cold_v = "$&cold_mv"
 print cold_mv
-option temp = 100.0
-op
-let hot_mv = (v(outp) - v(outn)) / $gain_v * 1e3
+dc temp 27 100 73
+let out = v(outp) - v(outn)
+let hot_mv = out[1] / $gain_v * 1e3
 set hot_v = "$&hot_mv"
 let drift_mv = $cold_v * (abs($cold_v) ge abs($hot_v)) + $hot_v * (abs($cold_v) lt abs($hot_v))
 print hot_mv drift_mv

@@ -48,15 +48,17 @@ set zero_v = "$&zero"
 set gain_v = "$&gain"
 alter vdiff dc = 0
 
-* each bit alone, trim_sign low (w0..w5) and high (v0..v5): its offset less the middle code's
+* each bit alone, trim_sign low (w0..w5) and high (v0..v5): its offset less the middle
+* code's, as the second point of a DC sweep of its selector from off to on, which
+* Newton starts from the first point's solution
 foreach sign 0 1
   if $sign eq 1
     alter vssign dc = 1
   end
   foreach bit 0 1 2 3 4 5
-    alter vs$bit dc = 1
-    op
-    let moved = ((v(outp) - v(outn)) - $zero_v) / $gain_v * 1e3
+    dc vs$bit 0 1 1
+    let out = v(outp) - v(outn)
+    let moved = (out[1] - $zero_v) / $gain_v * 1e3
     if $sign eq 0
       let w$bit = moved
       print w$bit >> weights.txt
@@ -64,7 +66,6 @@ foreach sign 0 1
       let v$bit = moved
       print v$bit >> weights.txt
     end
-    alter vs$bit dc = 0
   end
 end
 .endc

@@ -1,5 +1,7 @@
 behavioural model beside the block: open-loop gain, closed-loop gain at 10 kHz, swing and offset
-.option noopiter klu
+* reltol 1e-4: the swing is read from the derivative of a sweep in 0.25 mV steps,
+* which at the default 1e-3 moved the figure by up to 3 % with the solver's start
+.option noopiter klu reltol=1e-4
 .param vdd=1.5
 .param vicm={vdd/2} vcm={vdd/2}
 

@@ -67,8 +67,8 @@ proc kutro::rise_to_metal3 {layer x y} {
 # returns the x of each net's trunk, its span of y and the column's top;
 # ports: the assembled cell's ports, labelled on their trunks; pairs: nets whose
 # trunks are mirrored, the left one first; inner: nets that join children only, with
-# trunks and no label; views: those the assembly writes, the schematic's writer
-# keeping the others
+# trunks and a label at the top of each, which is no port; views: those the assembly
+# writes, the schematic's writer keeping the others
 proc kutro::assemble {name children ports out {pairs {}} {inner {}} {views {mag gds spice}}} {
     variable bus
     variable via
@@ -189,6 +189,9 @@ proc kutro::assemble {name children ports out {pairs {}} {inner {}} {views {mag 
         if {$port in $ports} {
             pin $port $index metal3 [expr {$x - 0.1}] [expr {$b - 0.1}] [expr {$x + 0.1}] [expr {$b + 0.1}]
             incr index
+        } else {
+            box values [snap [expr {$x - 0.1}]]um [snap [expr {$b - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$b + 0.1}]]um
+            label $port c metal3
         }
     }
     dict create trunks $trunks spans $spans top $cursor

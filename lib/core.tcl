@@ -22,6 +22,20 @@ proc kutro::core_inner {} {
     list x xn cxp cxn ngp ngn
 }
 
+# the core's inner nets, every net of its instance lines that is no port
+proc kutro::core_labels {design} {
+    set ports [dict get [core_ports $design] order]
+    set found {}
+    foreach line [amp_core_subckt $design] {
+        foreach net [lrange [regexp -all -inline {\S+} $line] 1 end-1] {
+            if {$net ni $ports && $net ni $found} {
+                lappend found $net
+            }
+        }
+    }
+    return $found
+}
+
 # each instance of the core's netlist: cell -> {port net ...}
 proc kutro::core_instances {design out} {
     set found {}
@@ -570,8 +584,12 @@ proc kutro::amp_core {out} {
         incr index
     }
 
-    # inner nets labelled on their trunks, so that benches can probe them
-    foreach net {x xn tail vddp cm} {
+    # inner nets labelled on their trunks, so that benches can probe them and the
+    # warm start's nodesets reach them under a layout fault too
+    foreach net [core_labels $design] {
+        if {![dict exists $spans $net]} {
+            error "kutro::core: the inner net $net has no trunk to label"
+        }
         lassign [dict get $spans $net] a b
         set x [dict get $trunks $net]
         box values [snap [expr {$x - 0.1}]]um [snap [expr {$b - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$b + 0.1}]]um

@@ -16,12 +16,16 @@ proc kutro::front_inner {} {
     list ibias
 }
 
-# the amplifier's inner nets that the benches probe (op reads vddp, zp and q),
-# labelled again in kc_front under the names of signoff's flattened netlist, where
-# xamp/zp becomes xamp_zp, so a probe reaches them under a layout fault too, when
-# only the top cell's labels name nets
-proc kutro::front_probes {} {
-    dict create xamp_xcore_vddp vddp xamp_zp zp xamp_q q
+# the amplifier's inner nets that the benches probe (op reads vddp, zp and q) and
+# that the warm start sets, labelled again in kc_front under the names of signoff's
+# flattened netlist, where xamp/zp becomes xamp_zp, so a probe or a nodeset reaches
+# them under a layout fault too, when only the top cell's labels name nets
+proc kutro::front_probes {design} {
+    set probes [dict create xamp_zp zp xamp_zn zn xamp_q q xamp_pb pb]
+    foreach net [top_inner $design] {
+        dict set probes xamp_xcore_$net xcore_$net
+    }
+    return $probes
 }
 
 # direction and use of each port, for the LEF
@@ -91,7 +95,8 @@ proc kutro::front_top {out} {
     set half [expr {$bus / 2.0}]
     path search [concat [file join $out mag] [path search]]
     set schematic [built_schematic $out $name kutro::front]
-    set trim [trim_pins [read_design [file join $out sizing kc_amp.dict]]]
+    set amp_design [read_design [file join $out sizing kc_amp.dict]]
+    set trim [trim_pins $amp_design]
     set instances [front_instances $schematic $trim]
     set bias_nets [dict get $instances kc_bias]
     set amp_nets [dict get $instances kc_amp]
@@ -99,8 +104,8 @@ proc kutro::front_top {out} {
     # the children's pins by the nets of kc_front, and their metal3
     set bias_ports [cell_ports $out kc_bias]
     set amp_ports [cell_ports $out kc_amp]
-    set bias_pins [cell_pins $out kc_bias $bias_ports]
-    set amp_pins [cell_pins $out kc_amp [concat $amp_ports [dict values [front_probes]]]]
+    set bias_pins [cell_pins $out kc_bias [concat $bias_ports [bias_inner]]]
+    set amp_pins [cell_pins $out kc_amp [concat $amp_ports [dict values [front_probes $amp_design]]]]
     set bias_metal3 [dict get [gds_read [file join $out gds kc_bias.gds] kc_bias 1] 30/0]
     set amp_metal3 [dict get [gds_read [file join $out gds kc_amp.gds] kc_amp 1] 30/0]
     lassign [dict get $bias_pins {}] bx0 by0 bx1 by1
@@ -156,7 +161,7 @@ proc kutro::front_top {out} {
     label $joint c metal4
 
     # the amplifier's probed inner nets, each on a square of its own metal
-    dict for {probe net} [front_probes] {
+    dict for {probe net} [front_probes $amp_design] {
         lassign [dict get $amp_pins $net] layer x y
         if {$layer ni {metal3 metal4}} {
             error "kutro::front: the amplifier's $net is labelled on $layer, not on metal3 or metal4"
@@ -164,6 +169,19 @@ proc kutro::front_top {out} {
         square $layer $x $y $bus
         box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
         label $probe c $layer
+    }
+
+    # the reference's inner nets, likewise, where the flip puts their trunks' labels
+    foreach net [bias_inner] {
+        lassign [dict get $bias_pins $net] layer x y
+        if {$layer ni {metal3 via3}} {
+            error "kutro::front: the reference's $net is labelled on $layer, not on a metal3 trunk"
+        }
+        set x [expr {-$x + $dx}]
+        set y [expr {$y + $dy}]
+        square metal3 $x $y $bus
+        box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+        label xbias_$net c metal3
     }
 
     # the supplies: a strap from the left edge to each of the amplifier's rail ends,

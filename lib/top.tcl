@@ -15,8 +15,11 @@ proc kutro::top_edge {{design {}}} {
     concat {inp inn outp outn vcm ibias} [trim_pins $design]
 }
 
-proc kutro::top_inner {} {
-    list x xn vddp
+# the core's inner nets, labelled in the top cell under the names of signoff's
+# flattened netlist (xcore/x becomes xcore_x), so that a probe or a nodeset reaches
+# them under a layout fault too, when only the top cell's labels name nets
+proc kutro::top_inner {design} {
+    core_labels $design
 }
 
 # direction and use of each port, for the LEF
@@ -70,7 +73,7 @@ proc kutro::amp_top {out} {
     set rnet kc_amp_rnet
     set core_ports [cell_ports $out $core]
     set rnet_ports [cell_ports $out $rnet]
-    set core_pins [cell_pins $out $core [concat $core_ports [top_inner]]]
+    set core_pins [cell_pins $out $core [concat $core_ports [top_inner $design]]]
     set rnet_pins [cell_pins $out $rnet $rnet_ports]
     set core_metal3 [dict get [gds_read [file join $out gds $core.gds] $core 1] 30/0]
     set rnet_metal3 [dict get [gds_read [file join $out gds $rnet.gds] $rnet 1] 30/0]
@@ -229,11 +232,11 @@ proc kutro::amp_top {out} {
             label $net c metal4
         }
     }
-    foreach net [top_inner] {
+    foreach net [top_inner $design] {
         lassign [dict get $core_pins $net] layer x y
         square metal3 $x $y $bus
         box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-        label $net c metal3
+        label xcore_$net c metal3
     }
 
     write $out $name ""

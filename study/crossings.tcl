@@ -91,7 +91,8 @@ proc crossings::main {options} {
     global root
     set build [file join $root build crossings]
     set netlist [file join $root build spice kc_amp.spice]
-    saturation::deck [file join $root benches op.sp] $netlist [file join $build sat.sp]
+    # the sat bench from the warm op deck, so its operating point starts as the sign-off's
+    saturation::deck [file join $root build decks warm op.sp] $netlist [file join $build sat.sp]
 
     if {![dict get $options reuse]} {
         simulate [file join $build supply] [list op stb aux thd --corner [join $supply_corners ,] --at vdd=1.35,1.65]
@@ -208,6 +209,24 @@ proc crossings::main {options} {
         lappend text $line
     }
     lappend text ""
+
+    # runs whose operating point took ngspice's transient fallback, which gives no figure
+    set fallbacks {}
+    foreach folder {supply mixed sat_supply sat_mixed} {
+        foreach bench [glob -nocomplain -types d -directory [file join $build $folder spec] *] {
+            foreach run [glob -nocomplain -types d -directory $bench *] {
+                set log [file join $run run.log]
+                if {[file exists $log] && [regexp {Transient op started|Nodeset on non-existent node|\.nodeset syntax error} [datasheet::slurp $log "run log"]]} {
+                    lappend fallbacks "[file tail $bench] [file tail $run]"
+                }
+            }
+        }
+    }
+    if {[llength $fallbacks]} {
+        lappend text "These runs took ngspice's transient fallback or named a net that the netlist lacks, so their figures are no equilibrium's: [join [lsort $fallbacks] {, }]." ""
+    } else {
+        lappend text "Every run found its operating point by Newton, gmin or source stepping, with no transient fallback and no nodeset on a missing net (tools/warm.tcl)." ""
+    }
     if {[llength $misses]} {
         set listed {}
         foreach line [split [datasheet::slurp [file join $root signoff pending] "pending list"] \n] {

@@ -97,6 +97,18 @@ test frontdeck-core-benches {aux and slew rewrite as the core kind, thd as the w
         [regexp -line {^xdut inp inn outp outn vcm out2 out3 out4 vdd vss trim trim trim trim trim trim trim kc_front$} [slurp [rewritten whole thd front_thd]]]
 } -result {1 1 1}
 
+test frontdeck-loops {the loops kind keeps aux's two loop gains and drops its common-mode step} -body {
+    set text [slurp [rewritten loops aux front_loops]]
+    list [regexp -line {^xbias ibias out2 out3 out4 vdd vss kc_bias$} $text] \
+        [llength [regexp -all -inline -line {^ac dec} $text]] [regexp -line {^tran} $text] \
+        [regexp {q_step_mv|common-mode step at} $text] [regexp -line {^meas ac pm_deg find balance_margin} $text] \
+        [lindex [split [string trim $text] \n] end-1]
+} -result {1 4 0 0 1 .endc}
+
+test frontdeck-loops-none {a deck with no transient fails the loops kind} -body {
+    frontdeck::rewrite loops [slurp [file join $root benches stb.sp]]
+} -returnCodes error -result {frontdeck: the deck has 0 lines of a transient analysis, not one}
+
 # broken inputs
 set op [slurp [file join $root benches op.sp]]
 set stb [slurp [file join $root benches stb.sp]]
@@ -127,7 +139,7 @@ test frontdeck-core-none {a core deck given to the whole kind fails} -body {
 
 test frontdeck-kind {an unknown kind fails} -body {
     frontdeck::rewrite half $op
-} -returnCodes error -result {frontdeck: kind half is neither whole nor core}
+} -returnCodes error -result {frontdeck: kind half is neither whole, core nor loops}
 
 test frontdeck-empty {an empty deck fails} -body {
     frontdeck::rewrite whole ""

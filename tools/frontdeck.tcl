@@ -6,6 +6,9 @@
 #          through the amplifier's instance xamp
 #   core   the deck's kc_amp_core keeps its own ibias net, fed by kc_bias's out1
 #          (stb, aux, slew, whose loops open between the core and its network)
+#   loops  as core, with the deck's transient and what reads it taken out (aux: the
+#          common-mode step's settling is the core's and its network's, which
+#          kc_amp's own aux bench reads, and no row of kc_front reads it)
 # make writes build/decks/front_*.sp with it; it stops on any deck that does not
 # have exactly one ideal ibias source and one instance of the cell it rewrites
 
@@ -18,6 +21,20 @@ proc frontdeck::single {lines pattern what} {
         error "frontdeck: the deck has [llength $found] lines of $what, not one"
     }
     lindex $found 0
+}
+
+# the lines without the control section's transient: from the comment lines above
+# its tran line to the end of the section
+proc frontdeck::untransient {lines} {
+    set start [single $lines {^tran\s} "a transient analysis"]
+    set end [single $lines {^\.endc\s*$} ".endc"]
+    if {$end < $start} {
+        error "frontdeck: the transient lies outside the control section"
+    }
+    while {$start > 0 && [string match {\**} [lindex $lines $start-1]]} {
+        incr start -1
+    }
+    lreplace $lines $start $end-1
 }
 
 proc frontdeck::rewrite {kind text} {
@@ -41,7 +58,8 @@ proc frontdeck::rewrite {kind text} {
                 regsub -all {\mxdut\.} $line {xdut.xamp.}
             }]
         }
-        core {
+        core -
+        loops {
             set k [single $lines {^xcore\s.*\skc_amp_core\s*$} "an instance xcore of kc_amp_core"]
             set nets [regexp -all -inline {\S+} [lindex $lines $k]]
             if {[lindex $nets 10] ne "ibias"} {
@@ -50,9 +68,12 @@ proc frontdeck::rewrite {kind text} {
             set lines [lreplace $lines $source $source \
                 "* the reference feeds ibias, as in kc_front; its out2 to out4 are open" \
                 "xbias ibias out2 out3 out4 vdd vss kc_bias"]
+            if {$kind eq "loops"} {
+                set lines [untransient $lines]
+            }
         }
         default {
-            error "frontdeck: kind $kind is neither whole nor core"
+            error "frontdeck: kind $kind is neither whole, core nor loops"
         }
     }
     lset lines 0 "[lindex $lines 0], on kc_front's reference (written by tools/frontdeck.tcl; do not edit)"
@@ -61,7 +82,7 @@ proc frontdeck::rewrite {kind text} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh tools/frontdeck.tcl whole|core IN OUT"
+        puts stderr "usage: tclsh tools/frontdeck.tcl whole|core|loops IN OUT"
         exit 2
     }
     lassign $argv kind in out

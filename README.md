@@ -137,9 +137,13 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 | benches/noise.sp | kc_amp | vn_1mhz_nv, the noise density at 1 MHz referred to a differential drive of both inputs |
 | benches/va.sp | kc_amp beside the behavioural model kc_amp_va, each with its own bias source and loads | one DC sweep of the differential input from -160 mV to 160 mV in 0.5 mV steps and one AC point: va_gain_err_pct (the open-loop gain from z to the outputs at 10 mV each way, as in benches/gain.sp), va_cl_gain_err_pct (closed-loop gain at 10 kHz), va_swing_err_pct (the differential output where the closed-loop gain, the derivative of the sweep, has fallen by 1 % from that at zero, the lesser of the two ways) and va_offset_err_mv (the model's offset less the block's, each the zero-input output over the gain at zero), each as a magnitude |
 
-Every bench sets `.option noopiter`, so the operating point goes straight to gmin stepping. From a start with every node at 0 V the plain Newton iteration meets a nearly singular matrix (nodes such as the one between Rz and Cm hang on transistors that are still off), fails at most corners, and makes the default sparse solver reorder at every step. On the core's extraction at fs_27 one stb run of a `signoff run` was still going after 11 min of CPU without it, and `signoff sim signoff/kc_amp.toml stb --corner fs_27` took 25 s of CPU with it for both its runs, extraction included. gain_db agreed to 10 digits with an earlier run at that corner, and pm_deg read 56.49 deg against 56.38 deg, a difference within the tolerance of the operating point. The transient benches (aux, slew, thd and threein) also set `klu`, which steps through the extracted wiring capacitance faster than the sparse solver (`signoff sim signoff/kc_amp.toml slew --corner tt_27` took 38 s of CPU against 94 s, and gave the same slew rate to 1e-6). The va bench sets `klu` too: its DC sweep of 141 points on the extracted block at tt_27 took 20.3 s of CPU on the sparse solver and 1.5 s under KLU, with the same figures to 0.001 % (one-off runs of the bench's deck, not kept). So do op, offset, cmrr and psrr. stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
+Every sign-off bench but kc_bias's start-up bench starts its operating point warm, near the block's own state at the run's supply and corner. make writes each bench into build/decks/warm with tools/warm.tcl, and the configurations run those copies, while the calibration tests run the benches as written. Each net of the core and of the reference that the deck reaches gets a `.nodeset` at a + b vdd + cn sn + cp sp, plus vcm for the output nets. sn and sp are the NMOS and PMOS process skews (0 at tt, 1 at ss, -1 at ff, 0.5 and -0.5 at sf and fs), which the deck reads from the oxide factor that the kit's corner library sets for each device (1.04 at ss, 0.96 at ff), since a deck cannot see signoff's corner. The coefficients stand in benches/warm/kc_amp_core.txt and benches/warm/kc_bias.txt, fitted by least squares to the nets that the op bench (the iout bench for the reference) prints on the extraction at nine corners (tt_27 and ss, ff, sf and fs at 0 C and 100 C) and 1.35, 1.5 and 1.65 V. `make warm-table` runs those 54 runs and writes both tables, outside CI, with its nets decks started warm from the committed tables. The first tables were fitted from the 25 runs of the core that converged cold (ss_0 and fs_0 at 1.35 V took the transient fallback) and then refitted from all 27. The fit has no temperature term, and its largest residual over the runs it was fitted to is 79 mV for the core (glb at ss_100 and 1.35 V) and 37 mV for the reference. A table of the tt_27 values alone, as a + b vdd, brought Newton to every one of the 27 op runs but ss_0 at 1.35 V, where it still fell back; with the skews, all 27 converge by Newton in 24 to 63 iterations against 222 to 671 for gmin stepping from 0 V (one-off runs of the op bench). The sizing dictionary's equations were not used, since they give the gate voltages at tt only, and the corner shifts them by up to 90 mV.
 
-The benches are written for the CI's time as well (the report Sign-off time). An ac analysis computes its own operating point, so no bench runs an op before one. The offset bench steps one differential source, through two ideal sources at the inputs, between its two operating points. Each transient holds its step to a maximum above its print step (thd and threein 100 ns, aux 50 ns, slew 20 ns), and the step control refines it where the waveform asks. benches/tolerances.txt gives how far each row may move under such a change, and `tclsh tools/agree.tcl BEFORE AFTER benches/tolerances.txt` sets the values.csv of two sign-off runs side by side against it. Each Monte Carlo sample's operating point keeps gmin stepping from a start at 0 V: source stepping reached a solution 0.028 mV of offset away, more than the offset bench's tolerance of 0.01 mV, because the iteration stops within reltol of each node voltage.
+A nodeset must name a net that the simulated netlist has, and ngspice stops with a syntax error on a nodeset whose value is an expression and whose net is missing. The sign-off's extraction names the core's nets from the schematic (xcore_tail in kc_amp), but a layout fault's extraction keeps only the labels of the top cell. So kc_amp_core labels every inner net on its trunk, kc_amp labels them again as xcore_NET, kc_front as xamp_xcore_NET and xbias_NET, and kc_bias its inner nets, each under the name of the sign-off's netlist. `tclsh tools/warm.tcl check NAME`, which `make signoff` runs after each configuration, fails where a sign-off run's log names a nodeset that ngspice ignored or refused, ngspice's transient fallback or a failed operating point, so no row takes its figure from a state that Newton, gmin and source stepping all missed: at ss_0 and 1.35 V the fallback returned outputs 311 mV above vcm, where a 20 us supply ramp held for 400 us settles at 17.94 mV, the figure that the warm op bench reads there. It prints the same counts for each fault's runs without failing on them. A fault may leave the block with no operating point that the three methods find (out1 cut from ibias leaves the amplifier's bias net floating), and with the fallback switched off in the decks (`optran 1 1 1 0 0 0`) such a run errors, so the fault was caught by no figure (front_unjoined_vocm and rs_short_iq in the working tree's run); the decks keep ngspice's fallback and the check holds the sign-off's own runs.
+
+Under KLU the warm decks drop `noopiter`, so Newton starts from the nodesets. Newton stops within reltol of the solution, and from a start that is already close it stops sooner than the last steps of gmin stepping do: at the default reltol of 1e-3 one Monte Carlo sample's vocm_err_mv read 0.108 mV from its value at a reltol of 1e-6, and the balance loop's margin of the aux bench up to 0.6 deg. So the benches whose figures are operating points (op, offset, cmrr, psrr, the three trim benches, iref, iout and gm) and kc_front's aux stop Newton at a reltol of 1e-5 (warm.tcl's -reltol), which put both within 0.0001 of their tight values for one to three more iterations. kc_amp's aux keeps `noopiter` (warm.tcl's -gmin), whose gmin stepping from the nodesets reads the margins to 0.001 deg, since a tighter reltol would slow its transient, which takes most of its time; kc_front's aux has no transient (tools/frontdeck.tcl's loops kind drops the common-mode step, which kc_amp's aux reads for the core and its network). stb and noise keep `noopiter` on the sparse solver, where plain Newton made the solver reorder at every step (one stb run at tt_27 took 30 s of CPU against 7.9 s). A nodeset does not survive an alter, so the trim bench takes each bit's weight as the second point of a DC sweep of its selector from off to on, and the trimmed sample at 0 C and 100 C as the second point of a temperature sweep from 27 C: one sample at tt_27 took 543 Newton iterations and 6.1 s against 1,943 and 10.0 s, with the same code and the drift 0.0002 mV apart. The va bench sets reltol to 1e-4, since its swing comes from the derivative of a sweep in 0.25 mV steps, which at 1e-3 moved by up to 3 % with the solver's start. stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
+
+The benches are written for the CI's time as well (the report Sign-off time). An ac analysis computes its own operating point, so no bench runs an op before one. The offset bench steps one differential source, through two ideal sources at the inputs, between its two operating points. Each transient holds its step to a maximum above its print step (thd and threein 100 ns, aux 50 ns, slew 20 ns), and the step control refines it where the waveform asks. benches/tolerances.txt gives how far each row may move under such a change, and `tclsh tools/agree.tcl BEFORE AFTER benches/tolerances.txt` sets the values.csv of two sign-off runs side by side against it. Source stepping in place of gmin stepping once reached an offset 0.028 mV away, more than the offset bench's tolerance of 0.01 mV, because the iteration stops within reltol of each node voltage; the warm start's Newton moved no Monte Carlo sample by more than 0.006 mV but those where the landed decks had taken the transient fallback (Sign-off time).
 
 The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the schematic's differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB there, a numerical floor. On the extraction they read the layout's own imbalance, which the sizing report gives beside the schematic's figures (`make figures` runs those benches on the schematic at tt_27, and the offset bench's nominal sample on the extraction, which the sign-off run's mismatch samples leave out). The stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
 
@@ -269,7 +273,7 @@ The trimdac bench measures the weights of both signs at the five 27 C corners, a
 | trim_monotonic_mv | 0.247 mV (ss_27) | 0.275 mV (ff_27) | at least 0.01 mV |
 | trim_vocm_mv | -13.1 mV (ff_100) | 7.8 mV (ss_0) | within 100 mV, every corner |
 
-The fault trim_bit_stuck ties the gate of bit 3's on switch to vss in kc_amp_core's layout only: lvs finds the gate on vss, and bit 3 always flows to the sign's side, so its weight alone falls to nothing and the step from code 7 to code 8 turns back (trim_monotonic_mv reads -16.3 mV at ss_27 in that run). With the gate on vdd instead, an operating point of the trimdac bench at tt_27 failed to converge even by ngspice's transient fallback (the run of the working tree after commit a1fa8b4), so that form gave no figure to catch it by. At the middle code the nominal sample's offset on the extraction is -0.000008 mV at tt_27 (`make figures`), and every first-release row holds at the 15 corners; with mismatch the offset row reads -4.32 mV and +3.73 mV as mean and 3 sigma at ff_0. Some operating points now converge only through ngspice's transient fallback, which signoff notes: in the same run 11 of the offset bench's 600 samples, one run each of aux and thd, two of the trim bench and two of va; the figures of those runs lie with their neighbours. The step worked apart at tt_27: a unit carries 1 uA / 47 = 21.3 nA (21.29 nA in a schematic run), the input pair's gm is 81.4 uS a side (the same run), so the offset at Z moves by 0.262 mV a step and at the inputs by 1.1 times that, 0.288 mV, against the trimdac bench's 0.291 mV on the extraction.
+The fault trim_bit_stuck ties the gate of bit 3's on switch to vss in kc_amp_core's layout only: lvs finds the gate on vss, and bit 3 always flows to the sign's side, so its weight alone falls to nothing and the step from code 7 to code 8 turns back (trim_monotonic_mv reads -16.3 mV at ss_27 in that run). With the gate on vdd instead, an operating point of the trimdac bench at tt_27 failed to converge even by ngspice's transient fallback (the run of the working tree after commit a1fa8b4), so that form gave no figure to catch it by. At the middle code the nominal sample's offset on the extraction is -0.000008 mV at tt_27 (`make figures`), and every first-release row holds at the 15 corners; with mismatch the offset row reads -4.32 mV and +3.73 mV as mean and 3 sigma at ff_0. In the same run 11 of the offset bench's 600 samples, one run each of aux and thd, two of the trim bench and two of va converged only through ngspice's transient fallback. Since the warm start (Checks and benches) no sign-off run does, and `make signoff` fails where one would; the fallback had moved sample 5 of the trim bench to another code and aux_pm_deg at ss_100 from 65.2 deg to 95.9 deg. The step worked apart at tt_27: a unit carries 1 uA / 47 = 21.3 nA (21.29 nA in a schematic run), the input pair's gm is 81.4 uS a side (the same run), so the offset at Z moves by 0.262 mV a step and at the inputs by 1.1 times that, 0.288 mV, against the trimdac bench's 0.291 mV on the extraction.
 
 ## Rejection trim (second release, study only)
 
@@ -285,10 +289,11 @@ The second trim option, which equalises the two ten-unit replicas that feed Z an
 | `make check-rings` | every ring cell, as Magic extracts it, has no device and exactly the ports and nets of its schematic |
 | `make check-cuts` | every contact and via area of every cell's .mag has at least one cut in the GDS that Magic wrote, and every cut lies in such an area; a cell that places others (kc_amp_core, kc_amp_rnet, kc_amp, kc_bias and kc_front) is judged on its own shapes, the cells it places as cells of their own |
 | `make check-outlines` | `sizing/outlines.tcl` takes the outline of each of the amplifier's group cells from its GDS and stacks the core's bands from them as the sizing dictionary lists them, each group that holds both sides on the core's axis and the others beside it: the stacked core lies between 1:2 and 2:1, the narrowest band is at least 75 % of the widest, and kc_amp_ccompp, kc_amp_ccompn and kc_amp_cloop each lie between 1:3 and 3:1. It writes the outlines to build/sizing/kc_amp-outlines.txt, which `make check-report` reads |
-| `make signoff` | `signoff run` of every configuration in signoff/ (kc_amp, kc_bias, kc_front and kc_prims), each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
+| `make signoff` | `signoff run` of every configuration in signoff/ (kc_amp, kc_bias, kc_front and kc_prims), each with its wall time and its CPU time (user and system, by GNU time, which .ci/run installs where it is missing), `tclsh tools/warm.tcl check` on its run logs (no transient fallback, no failed operating point and no nodeset on a missing net), and the table of tools/runtime.tcl: each bench's runs, their summed time and the time of one run, the extraction, LVS and DRC checks as signoff times them, and each fault's steps. A run's time is the wall time from its deck's writing to its log's last line, which for a one-thread ngspice run on a core of its own is its CPU time; the table's sum stands beside GNU time's CPU for the whole run. .ci/run prints its own wall and CPU time at the end |
 | `make check-report` | the committed sizing report against one made from the sign-off run just done and from `make figures`, which runs every bench that a row reads on the schematic at tt_27, the offset bench's nominal sample on the extraction, and the op and offset benches at tt_27 on an extraction with rc parasitics (`-D extraction=rc`, the [vars] entry of signoff/kc_amp.toml), on the sparse solver as the benches op_sparse and offset_sparse (their decks in build/decks, written by make with klu taken out, since one rc extraction's operating point failed under KLU) into build/figures |
 | `make check-coupling` | the capacitance between each pair of opposite nets of the core in the extracted kc_amp_core and kc_amp of the last sign-off run, at most 20 fF |
 | `make check-datasheet` | the committed datasheets (kc_amp's with its plots, and the primitives' mismatch datasheet) against those made from the sign-off runs just done and from `make figures`, each figure of kc_amp's within 0.1 % |
+| `make warm-table` | outside CI: the warm start's tables benches/warm/kc_amp_core.txt and benches/warm/kc_bias.txt, fitted by tools/warm.tcl to the nets that the op and iout benches print on the extraction at nine corners and three supplies (study/warm_amp.toml and study/warm_bias.toml), each run started warm from the committed tables |
 | `make crossings` | outside CI: the crossings study (study/crossings.tcl with its own configuration study/crossings.toml, which includes signoff/kc_amp.toml and adds the mixed corners). It runs op, stb, aux and thd on the extraction at every process corner at 0 C and 100 C with VDD of 1.35 V and 1.65 V, and at ss with bcs passives, ff with wcs, and sf and fs with their passives swapped, at 1.5 V; and the sat bench (the op bench with every transistor's vds, vdss and ids printed, written by checks/saturation.tcl) on the schematic at the same crossings. checks/saturation.tcl gives each group of the core its least margin of abs(vds) over abs(vdss) among devices that carry at least 1 nA, and fails a group in triode. docs/crossings.md gives every crossing's rows against their limits and its least margin, and a miss stands in signoff/pending under kutro:crossing:CORNER_VDD |
 
 The pair bench (benches/pair.sp) holds both drains of each extracted pair at one voltage and both gates at another, sinks a 10 uA tail from the common source (sources it for kc_ppair_m), and prints the larger drain current over the smaller, less one, in percent. The locked rows hold the NMOS pairs, and the project's own row ppair_m_err_pct in signoff/kc_prims.toml holds kc_ppair_m to the same 1 %. The mirror bench (benches/mirror.sp) feeds 2 uA a unit finger into the diode-connected first device, holds every other drain at its voltage, and prints the largest |Ik / (rk Iunit) - 1| in percent. The rppd array bench (benches/rarray.sp) puts 10 mV across each named resistor about mid-supply, takes each value from its current, and prints the larger error of R2/R1 against 10 and of 10R2/20R1 against 5. The cap_cmim array bench (benches/carray.sp) drives one capacitor's top plate at a time with 1 V AC at 1 MHz while every other plate is held, takes the plate capacitance from the bottom plate's current, and prints the largest error of a capacitor's value per unit against that of the largest capacitor. The project's own rows carray_r2_err_pct and carray_r4_err_pct hold kc_carray_r2 and kc_carray_r4 to 1 %, as the locked rows hold the one-row cells.
@@ -321,14 +326,14 @@ Test cases that fail and stay in are listed in tests/misses, and are reported wi
 |---|---|
 | lib/ | package kutro: primitives, routing, the amplifier's netlist writer |
 | cells/ | cell table, the Magic build script and the schematic drivers of kc_amp, kc_bias and kc_front |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, their tolerances under a change of solver (tolerances.txt) and the warm start's tables (warm/) |
 | checks/ | own layout checks: extraction readers and the centroid and wiring judges (layout.tcl), the protection check (protection.tcl), the cuts check (cuts.tcl), and their driver (cells.tcl); the saturation margins of an operating point (saturation.tcl) |
-| study/ | the crossings study's driver and its configuration, run by `make crossings` outside CI, and the rejection trim study (cmtrim.tcl and its bench cmtrim.sp) |
+| study/ | the crossings study's driver and its configuration, run by `make crossings` outside CI, the configurations of the warm start's characterisation (warm_amp.toml and warm_bias.toml, run by `make warm-table`), and the rejection trim study (cmtrim.tcl and its bench cmtrim.sp) |
 | sizing/ | gm/id sweeps and their table, the amplifier's sizing and the copy of its simulated figures |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | tcltest files, tests/cases (own inputs), tests/faults (planted bugs) |
 | docs/ | sizing report, review table, datasheet with its plots, layout pictures |
 | lef/ | committed LEFs of kc_amp and kc_front |
-| tools/ | the datasheet's generator, kc_front's benches written from kc_amp's (frontdeck.tcl), the figures of merit of the papers, the sign-off's time table (runtime.tcl), the side-by-side comparison of two runs' row values (agree.tcl), and the primitives' analytic mismatch (pelgrom.tcl) and their mismatch datasheet (mismatch.tcl) |
+| tools/ | the datasheet's generator, kc_front's benches written from kc_amp's (frontdeck.tcl), the warm decks, their tables' fit and the check of the sign-off's run logs (warm.tcl), the figures of merit of the papers, the sign-off's time table (runtime.tcl), the side-by-side comparison of two runs' row values (agree.tcl), and the primitives' analytic mismatch (pelgrom.tcl) and their mismatch datasheet (mismatch.tcl) |
 | xschem/ | symbol of kc_amp, its testbench and the rc file that finds their symbols |
 | va/ | behavioural model of kc_amp and the script that writes its parameters |

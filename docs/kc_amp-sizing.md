@@ -193,11 +193,11 @@ Without mismatch the schematic is symmetric, so its common-mode and supply rejec
 
 | figure | schematic | extracted |
 |---|---|---|
-| CMRR at 1 kHz (dB) | 179.2 | 116.9 |
-| common-mode rejection of the three-input run (dB) | 122.1 | 75.9 |
+| CMRR at 1 kHz (dB) | 179.3 | 116.9 |
+| common-mode rejection of the three-input run (dB) | 121.5 | 75.9 |
 | PSRR from vdd (dB) | 144.0 | 111.9 |
-| PSRR from vss (dB) | 169.0 | 116.7 |
-| offset of the nominal sample (mV) | -7.7e-06 | -7.5e-06 |
+| PSRR from vss (dB) | 169.1 | 116.7 |
+| offset of the nominal sample (mV) | -3.7e-06 | 8.2e-07 |
 
 Wiring capacitance of the pairs' nets in the extracted block, each net's capacitors to every other net summed, and that which the stb, aux and slew benches leave out (the block's less the core's and the network's, that is the top-level wires and the coupling between the two cells):
 
@@ -226,7 +226,7 @@ With wire resistance (an extraction with rc parasitics, from `make figures`) the
 | figure at tt_27 | extraction with c | extraction with rc |
 |---|---|---|
 | output common mode less vcm (mV) | -2.76 | -18.22 |
-| offset of the nominal sample (mV) | -7.5e-06 | -0.067 |
+| offset of the nominal sample (mV) | 8.2e-07 | -0.067 |
 
 ## On its own reference
 

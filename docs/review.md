@@ -55,3 +55,14 @@ The fourth review read the extracted amplifier against its schematic and the pla
 | FR2 | the sign-off's extraction has no wire resistance, so it cannot see the layout's DC imbalance | op and offset at tt_27 on an rc extraction in `make figures`, reported beside the c figures | closed: signoff/kc_amp.toml takes its extraction from the [vars] entry extraction, and `make figures` runs op and offset at tt_27 with `-D extraction=rc`; the sizing report gives vocm_err_mv of -13.2 mV on rc against -2.3 mV on c, and a nominal offset of -0.067 mV on rc, and `make check-report` holds both |
 | FR4 | CI is already over its 2-core budget, and the second release adds more | CPU time printed by configuration, today's run under 7,200 s, trim rows from bit weights at the 27 C corners, kc_front on the bias-dependent benches only | closed for today's run: `make signoff` prints each configuration's CPU time and the table of each bench's runs and time (tools/runtime.tcl), and CI on a clean clone of commit 9f0b2f2 took 2,318 s of CPU and 513 s of wall time on 8 cores, against 3,596 s and 993 s for the landed main (commit 4a4cccb) on the same machine, with every row value within its tolerance (the report Sign-off time). The trim rows and kc_front are to be priced when they are added |
 | FR7 | a tenth of Cc cannot be drawn in each side's own array | Cc of 20 units a side, so its tenth is 2 units, and cc_tenth still fails spec:pm_deg | closed: Cc is 20 units of 0.175 pF a side and Cbat 8, the sizing stops where Cc is no multiple of twenty units (tests/sizing.test), and cc_tenth cuts each side's Cc to 2 units and is caught by spec:pm_deg (8.5 deg to 11.2 deg over the 15 corners) |
+
+## Fifth review
+
+The fifth review read the plan of the warm start, the rejection trim, the margins with the trims and the second release's views. VR1, VR3, VR5 and VR6 concern the warm start and are closed or measured here; VR2 belongs to the rejection trim and VR4 to the margins with the trims, which are not built yet, so both are open.
+
+| id | finding | closed by | state |
+|---|---|---|---|
+| VR1 | the transient fallback returns a state that is no equilibrium | every bench but kc_bias's start-up bench started warm (tools/warm.tcl), `tclsh tools/warm.tcl check` after each configuration in `make signoff`, the fallback cases of tests/warm.test, and the crossings study's count of fallbacks | closed: the sign-off runs of the working tree after commit 58af513 took the fallback in none of kc_amp's 941 runs, kc_bias's 85 or kc_front's 75, against 19 in the landed main's run, and the check fails on a run that does (tests/warm.test, warm-fallback-check). The op bench reads vocm_err_mv of +17.94 mV at ss_0 and 1.35 V, where the fallback read +310.9 mV and a 20 us supply ramp held for 400 us settles at +17.94 mV |
+| VR3 | the warm start alone does not free a third of the budget | `make signoff`'s table before and after, CI's CPU time on a clean clone beside the landed main's in the same run | measured: the report Sign-off time gives the two runs side by side |
+| VR5 | the agreement check has no tolerance for the second release's rows | a tolerance with its reason in benches/tolerances.txt for the six trim rows, cmtrim_cmrr_db, kc_bias's seven rows and the primitives' sigma rows, and `tclsh tools/agree.tcl` on every configuration | closed: agree.tcl runs on all four configurations; every value agrees but 21 of kc_amp's 484 and 1 of kc_front's 135, each shown in the report Sign-off time to be the landed main's fallback or imprecise state, or the va bench's tighter reltol |
+| VR6 | the nodesets name nets that the simulated netlist does not have | every inner net labelled in kc_amp_core, kc_bias and, under the sign-off's flattened names, in kc_amp and kc_front; `tclsh tools/warm.tcl check` fails on a nodeset that ngspice ignored or refused | closed: no run of the sign-off or of the faults logs a nodeset on a missing net, and each fault is caught by the same row as before (rcm_short_gain, replica_open_cmrr and trim_bit_stuck had stopped on a nodeset syntax error before the labels) |
