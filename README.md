@@ -137,13 +137,13 @@ The auxiliary loop holds Q at VDDP through a 1:1:10:10 PMOS array whose second u
 | benches/noise.sp | kc_amp | vn_1mhz_nv, the noise density at 1 MHz referred to a differential drive of both inputs |
 | benches/va.sp | kc_amp beside the behavioural model kc_amp_va, each with its own bias source and loads | one DC sweep of the differential input from -160 mV to 160 mV in 0.5 mV steps and one AC point: va_gain_err_pct (the open-loop gain from z to the outputs at 10 mV each way, as in benches/gain.sp), va_cl_gain_err_pct (closed-loop gain at 10 kHz), va_swing_err_pct (the differential output where the closed-loop gain, the derivative of the sweep, has fallen by 1 % from that at zero, the lesser of the two ways) and va_offset_err_mv (the model's offset less the block's, each the zero-input output over the gain at zero), each as a magnitude |
 
-Every sign-off bench but kc_bias's start-up bench starts its operating point warm, near the block's own state at the run's supply and corner. make writes each bench into build/decks/warm with tools/warm.tcl, and the configurations run those copies, while the calibration tests run the benches as written. Each net of the core and of the reference that the deck reaches gets a `.nodeset` at a + b vdd + cn sn + cp sp, plus vcm for the output nets. sn and sp are the NMOS and PMOS process skews (0 at tt, 1 at ss, -1 at ff, 0.5 and -0.5 at sf and fs), which the deck reads from the oxide factor that the kit's corner library sets for each device (1.04 at ss, 0.96 at ff), since a deck cannot see signoff's corner. The coefficients stand in benches/warm/kc_amp_core.txt and benches/warm/kc_bias.txt, fitted by least squares to the nets that the op bench (the iout bench for the reference) prints on the extraction at nine corners (tt_27 and ss, ff, sf and fs at 0 C and 100 C) and 1.35, 1.5 and 1.65 V. `make warm-table` runs those 54 runs and writes both tables, outside CI, with its nets decks started warm from the committed tables. The first tables were fitted from the 25 runs of the core that converged cold (ss_0 and fs_0 at 1.35 V took the transient fallback) and then refitted from all 27. The fit has no temperature term, and its largest residual over the runs it was fitted to is 79 mV for the core (glb at ss_100 and 1.35 V) and 37 mV for the reference. A table of the tt_27 values alone, as a + b vdd, brought Newton to every one of the 27 op runs but ss_0 at 1.35 V, where it still fell back; with the skews, all 27 converge by Newton in 24 to 63 iterations against 222 to 671 for gmin stepping from 0 V (one-off runs of the op bench). The sizing dictionary's equations were not used, since they give the gate voltages at tt only, and the corner shifts them by up to 90 mV.
+Every sign-off bench but kc_bias's start-up bench starts its operating point warm, near the block's own state at the run's supply and corner. make writes each bench into build/decks/warm with tools/warm.tcl, and the configurations run those copies, while the calibration tests run the benches as written. Each net of the core and of the reference that the deck reaches gets a `.nodeset` at a + b vdd + cn sn + cp sp, plus vcm for the output nets. sn and sp are the NMOS and PMOS process skews (0 at tt, 1 at ss, -1 at ff, 0.5 and -0.5 at sf and fs), which the deck reads from the oxide factor that the kit's corner library sets for each device (1.04 at ss, 0.96 at ff), since a deck cannot see signoff's corner. The coefficients stand in benches/warm/kc_amp_core.txt and benches/warm/kc_bias.txt, fitted by least squares to the nets that the op bench (the iout bench for the reference) prints on the extraction at nine corners (tt_27 and ss, ff, sf and fs at 0 C and 100 C) and 1.35, 1.5 and 1.65 V. `make warm-table` runs those 54 runs and writes both tables, outside CI, with its nets decks started warm from the committed tables. The first tables were fitted from the 25 runs of the core that converged cold (ss_0 and fs_0 at 1.35 V took the transient fallback) and then refitted from all 27. The fit has no temperature term, and its largest residual over the runs it was fitted to is 79 mV for the core (glb at ss_100 and 1.35 V) and 37 mV for the reference. A table of the tt_27 values alone, as a + b vdd, brought Newton to every one of the 27 op runs but ss_0 at 1.35 V, where it still fell back; with the skews, all 27 converged by Newton in 23 to 76 iterations against 222 to 671 for gmin stepping from 0 V (one-off runs of the op bench with a fit of the same form to the first runs, before the tables were written by the tool). The sizing dictionary's equations were not used, since they give the gate voltages at tt only, and the corner shifts them by up to 90 mV.
 
 A nodeset must name a net that the simulated netlist has, and ngspice stops with a syntax error on a nodeset whose value is an expression and whose net is missing. The sign-off's extraction names the core's nets from the schematic (xcore_tail in kc_amp), but a layout fault's extraction keeps only the labels of the top cell. So kc_amp_core labels every inner net on its trunk, kc_amp labels them again as xcore_NET, kc_front as xamp_xcore_NET and xbias_NET, and kc_bias its inner nets, each under the name of the sign-off's netlist. `tclsh tools/warm.tcl check NAME`, which `make signoff` runs after each configuration, fails where a sign-off run's log names a nodeset that ngspice ignored or refused, ngspice's transient fallback or a failed operating point, so no row takes its figure from a state that Newton, gmin and source stepping all missed: at ss_0 and 1.35 V the fallback returned outputs 311 mV above vcm, where a 20 us supply ramp held for 400 us settles at 17.94 mV, the figure that the warm op bench reads there. It prints the same counts for each fault's runs without failing on them. A fault may leave the block with no operating point that the three methods find (out1 cut from ibias leaves the amplifier's bias net floating), and with the fallback switched off in the decks (`optran 1 1 1 0 0 0`) such a run errors, so the fault was caught by no figure (front_unjoined_vocm and rs_short_iq in the working tree's run); the decks keep ngspice's fallback and the check holds the sign-off's own runs.
 
 Under KLU the warm decks drop `noopiter`, so Newton starts from the nodesets. Newton stops within reltol of the solution, and from a start that is already close it stops sooner than the last steps of gmin stepping do: at the default reltol of 1e-3 one Monte Carlo sample's vocm_err_mv read 0.108 mV from its value at a reltol of 1e-6, and the balance loop's margin of the aux bench up to 0.6 deg. So the benches whose figures are operating points (op, offset, cmrr, psrr, the three trim benches, iref, iout and gm) and kc_front's aux stop Newton at a reltol of 1e-5 (warm.tcl's -reltol), which put both within 0.0001 of their tight values for one to three more iterations. kc_amp's aux keeps `noopiter` (warm.tcl's -gmin), whose gmin stepping from the nodesets reads the margins to 0.001 deg, since a tighter reltol would slow its transient, which takes most of its time; kc_front's aux has no transient (tools/frontdeck.tcl's loops kind drops the common-mode step, which kc_amp's aux reads for the core and its network). stb and noise keep `noopiter` on the sparse solver, where plain Newton made the solver reorder at every step (one stb run at tt_27 took 30 s of CPU against 7.9 s). A nodeset does not survive an alter, so the trim bench takes each bit's weight as the second point of a DC sweep of its selector from off to on, and the trimmed sample at 0 C and 100 C as the second point of a temperature sweep from 27 C: one sample at tt_27 took 543 Newton iterations and 6.1 s against 1,943 and 10.0 s, with the same code and the drift 0.0002 mV apart. The va bench sets reltol to 1e-4, since its swing comes from the derivative of a sweep in 0.25 mV steps, which at 1e-3 moved by up to 3 % with the solver's start. stb keeps the sparse solver because KLU loses its small probe currents on the ideal stand-ins of tests/bench_stb.test, and ngspice runs no noise analysis under KLU.
 
-The benches are written for the CI's time as well (the report Sign-off time). An ac analysis computes its own operating point, so no bench runs an op before one. The offset bench steps one differential source, through two ideal sources at the inputs, between its two operating points. Each transient holds its step to a maximum above its print step (thd and threein 100 ns, aux 50 ns, slew 20 ns), and the step control refines it where the waveform asks. benches/tolerances.txt gives how far each row may move under such a change, and `tclsh tools/agree.tcl BEFORE AFTER benches/tolerances.txt` sets the values.csv of two sign-off runs side by side against it. Source stepping in place of gmin stepping once reached an offset 0.028 mV away, more than the offset bench's tolerance of 0.01 mV, because the iteration stops within reltol of each node voltage; the warm start's Newton moved no Monte Carlo sample by more than 0.006 mV but those where the landed decks had taken the transient fallback (Sign-off time).
+The benches are written for the CI's time as well (the report Sign-off time). An ac analysis computes its own operating point, so no bench runs an op before one. The offset bench steps one differential source, through two ideal sources at the inputs, between its two operating points. Each transient holds its step to a maximum above its print step (thd and threein 100 ns, aux 50 ns, slew 20 ns), and the step control refines it where the waveform asks. benches/tolerances.txt gives how far each row may move under such a change, and `tclsh tools/agree.tcl BEFORE AFTER benches/tolerances.txt` sets the values.csv of two sign-off runs side by side against it. Source stepping in place of gmin stepping once reached an offset 0.028 mV away, more than the offset bench's tolerance of 0.01 mV, because the iteration stops within reltol of each node voltage; the warm start's Newton at reltol 1e-5 moved no Monte Carlo sample by more than 0.0004 mV but those where the landed decks had taken the transient fallback (Sign-off time).
 
 The loop gain of the stb and aux benches is Middlebrook's combination of a voltage-injection and a current-injection run, T = (Tv Ti - 1) / (Tv + Ti + 2), and the phase comes from cph(), taken from -180 deg where the loop starts near 180 deg, so a loop of positive feedback reads a negative margin. Without mismatch the schematic's differential output carries no common-mode or supply signal, so cmrr_db, cm_rejection_db and both PSRR figures read above 200 dB there, a numerical floor. On the extraction they read the layout's own imbalance, which the sizing report gives beside the schematic's figures (`make figures` runs those benches on the schematic at tt_27, and the offset bench's nominal sample on the extraction, which the sign-off run's mismatch samples leave out). The stretch row cmrr_mc_db holds the cmrr bench to 60 dB over 40 mismatch samples at tt_27. The fault cc_tenth cuts Cc to a tenth of its units in the built dictionary, rebuilds every layout with `make all`, and is caught by pm_deg on the extracted core.
 

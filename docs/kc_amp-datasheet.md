@@ -54,10 +54,10 @@ Every binding row holds at each corner it names (all 15 unless the row's own tab
 | trim_monotonic_mv | at least 0.01 | 0.2473 (ss_27) | 0.2716 | 0.275 (ff_27) | not run | mV |
 | trim_vocm_mv | at least -100, at most 100 | -13.14 (ff_100) | -1.446 | 7.81 (ss_0) | not run | mV |
 | rnet_err_pct | at most 1 | 0.001111 (ff_27) | 0.009 | 0.02062 (ss_100) | 0.009 | % |
-| va_gain_err_pct | at most 10 | 0.04516 (tt_27) | 0.04516 | 0.04516 (tt_27) | 0.0446 | % |
-| va_cl_gain_err_pct | at most 10 | 0.006974 (tt_27) | 0.006974 | 0.006974 (tt_27) | 0.004268 | % |
+| va_gain_err_pct | at most 10 | 0.04516 (tt_27) | 0.04516 | 0.04516 (tt_27) | 0.04461 | % |
+| va_cl_gain_err_pct | at most 10 | 0.006975 (tt_27) | 0.006975 | 0.006975 (tt_27) | 0.00427 | % |
 | va_swing_err_pct | at most 10 | 5.153 (tt_27) | 5.153 | 5.153 (tt_27) | 5.15 | % |
-| va_offset_err_mv | at most 1 | 7.24e-06 (tt_27) | 7.24e-06 | 7.24e-06 (tt_27) | 7.285e-06 | mV |
+| va_offset_err_mv | at most 1 | 1.103e-06 (tt_27) | 1.103e-06 | 1.103e-06 (tt_27) | 1.057e-06 | mV |
 
 | row | what it holds |
 |---|---|
@@ -106,10 +106,10 @@ Stretch rows are measured and gate nothing.
 | gain_db_1v2 | at least 40 | 55.83 (ff_100 vdd=1.2) | 58.83 (vdd=1.2) | 58.83 (tt_27 vdd=1.2) | not run | dB | met |
 | thd_db_1v2 | at most -46 | -78.8 (ss_0 vdd=1.2) | -77.64 (vdd=1.2) | -70.53 (ff_100 vdd=1.2) | not run | dB | met |
 | noise_nv | none | 58.69 (fs_0) | 63.78 | 72.93 (ss_100) | 63.66 | nV/rtHz | measured |
-| va_gain_err_pct_corners | at most 10 | 0.04516 (tt_27) | 0.04516 | 52.47 (fs_100) | 0.0446 | % | missed |
-| va_cl_gain_err_pct_corners | at most 10 | 0.006974 (tt_27) | 0.006974 | 0.6053 (fs_100) | 0.004268 | % | met |
+| va_gain_err_pct_corners | at most 10 | 0.04516 (tt_27) | 0.04516 | 52.47 (fs_100) | 0.04461 | % | missed |
+| va_cl_gain_err_pct_corners | at most 10 | 0.006975 (tt_27) | 0.006975 | 0.6053 (fs_100) | 0.00427 | % | met |
 | va_swing_err_pct_corners | at most 10 | 0.1678 (tt_100) | 5.153 | 7.643 (sf_0) | 5.15 | % | met |
-| va_offset_err_mv_corners | at most 1 | 2.414e-06 (sf_0) | 7.24e-06 | 7.928e-05 (sf_100) | 7.285e-06 | mV | met |
+| va_offset_err_mv_corners | at most 1 | 1.103e-06 (tt_27) | 1.103e-06 | 8.762e-05 (sf_100) | 1.057e-06 | mV | met |
 
 ## Area
 

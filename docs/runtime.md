@@ -238,3 +238,48 @@ The offset bench later went back from the DC sweep to two operating points under
 | the offset trim in kc_amp: the trimdac (5 runs, 82 s), trimcm (15 runs, 35 s) and trim (40 runs, 543 s) benches and the fault trim_bit_stuck (72 s), and every other bench on a block of 489 transistors in place of 293 | 75 more | kc_amp from 2,010 s (CI of commit 8cc56e9) to 4,345 s, kc_front from 707 s to 1,028 s; in CI of commit a1fa8b4 kc_amp took 4,519 s, kc_front 1,127 s and the whole run 6,541 s | `make signoff` on the working tree after commit 8cc56e9, with the DAC as drawn |
 
 The offset trim's first design, a DAC for each side, took the block to 617 transistors and kc_amp's sign-off to 5,807 s of CPU (`signoff run signoff/kc_amp.toml` on the working tree after commit 8cc56e9), which with kc_front would have taken CI past its 7,200 s. The DAC as drawn shares one mirror between the sides, and the offset bench and the trim benches now take the middle code's two points from one DC sweep, whose second point starts from the first: on one offset run at tt_27 the sweep took 533 Newton iterations against 860 for two operating points, and moved vos_mv by 0.000013 mV. The rc runs of make figures keep two operating points (the sparse copy sets sweep=0). Per run, the offset bench went from 1.80 s (first release) to 4.13 s (first design) and 2.48 s (as drawn).
+
+## Warm start
+
+Every bench but kc_bias's start-up bench now starts its operating point near the block's own state (README, Checks and benches): nodesets from a table fitted at the run's supply and process skew, Newton from them under KLU, and `make signoff` failing where a sign-off run takes ngspice's transient fallback. Beside it, the analyses that repeated work were cut:
+
+| bench | change | iterations or time, one run before and after |
+|---|---|---|
+| offset, op, cmrr, psrr, trimcm | Newton from the nodesets at reltol 1e-5, in place of gmin stepping from 0 V | op at the 27 points of nine corners and three supplies: 222 to 671 Newton iterations before, 23 to 76 after (one-off runs of the op bench with a fit of the same form) |
+| trim | each bit's weight as the second point of a DC sweep of its selector from off to on, and the sample at 0 C and 100 C as the second point of a temperature sweep from 27 C, in place of an op each | sample 2 at tt_27: 1,943 iterations and 10.0 s with an op each, 543 and 6.1 s (one-off runs of the warm deck) |
+| trimdac | each bit's weight, of both signs, as the second point of a DC sweep of its selector | the five corners: 23 s a run with an op each, against 8 s, with no operating point left to gmin stepping (`signoff sim` of the bench, both warm) |
+| aux (kc_amp) | gmin stepping from the nodesets, and no transient fallback | the four ac analyses took 0.5 s each by Newton and 2 s to 3 s by gmin stepping; the transient takes 5 s of its 7 s either way |
+| aux (kc_front) | Newton at reltol 1e-5, and the common-mode step taken out, since kc_amp's aux reads it for the same core and network | 12.4 s to 26.7 s a run before, 3.5 s to 6.5 s after (one-off runs at ff_0, tt_27 and sf_100) |
+| stb, noise | nodesets, with gmin stepping on the sparse solver as before | Newton on the sparse solver took 30 s of CPU for one stb run at tt_27, against 7.9 s with gmin stepping |
+| va | reltol 1e-4 for a steadier swing | 5.3 s to 5.9 s a run (one-off runs at tt_27) |
+
+### Side by side
+
+Three clean clones ran `.ci/run` at once on this machine's 8 cores with an empty HOME: the landed main (commit 58af513) and two of the warm start (commit 4aebe19). Each shared the cores with the other two, so each run's wall time is about three times its own and its CPU time reads high; the three are compared with each other only. The two clones of commit 4aebe19 stopped at `make check-report`, since the committed copy of the simulated figures (sizing/kc_amp-simulated.txt) still held the landed main's, which the next commit mends; every sign-off run had ended before it.
+
+| CPU (GNU time) | landed main, 58af513 | warm start, 4aebe19, first | second |
+|---|---|---|---|
+| `signoff run signoff/kc_amp.toml` | 5,794 s | 3,817 s | 3,809 s |
+| `signoff run signoff/kc_front.toml` | 1,457 s | 1,312 s | 1,315 s |
+| `signoff run signoff/kc_bias.toml` | 218 s | 231 s | 233 s |
+| `signoff run signoff/kc_prims.toml` | 510 s | 509 s | 520 s |
+| the four sign-off runs | 7,979 s | 5,869 s | 5,877 s |
+| the whole of .ci/run | 8,587 s | 6,417 s, to check-report | 6,429 s, to check-report |
+
+kc_amp's sign-off fell by 34 %, kc_front's by 10 %, and kc_bias and kc_prims stayed within their spread, which the two runs of the same commit put at 8 s for kc_amp, 3 s for kc_front and 11 s for kc_prims. In the same round the landed main's sign-off runs took the fallback 19 times (16 in kc_amp, 3 in kc_front) and the warm start's none.
+
+### Same figures
+
+`tclsh tools/agree.tcl` set the values.csv of the landed main's sign-off runs beside those of the first clone of commit 4aebe19, from the round above. Every value of kc_bias (137) and kc_prims (251) agrees. Of kc_front's 135, one moved: aux_pm_deg's second loop at ff_0, 78.86 deg to 78.71 deg, where the landed main took the fallback; both decks read 78.711 deg at a reltol of 1e-6. Of kc_amp's 484, 21 moved:
+
+| values | before | after | why |
+|---|---|---|---|
+| aux_pm_deg at ss_100, both loops | 91.62 and 95.94 deg | 92.82 and 65.21 deg | the landed main's fallback; both decks read 92.817 and 65.210 deg at a reltol of 1e-6 |
+| cmrr_db at ss_0 | 133.76 dB | 133.92 dB | a numerical floor without mismatch; both decks read 133.916 dB at a reltol of 1e-6 |
+| offset_mv at ss_0, mean plus 3 sigma | 3.680 mV | 3.666 mV | samples 4, 32 and 38 took the fallback in the landed main (2.260 mV to 2.132 mV for sample 4); no sample that converged there moved by more than 0.0004 mV |
+| trim_offset_mv and trim_drift_mv of sample 5 | +0.163 and +0.355 mV | -0.142 and -0.199 mV | the landed main's fallback, which gave the sample another code |
+| va_gain_err_pct_corners at fs_0, va_cl_gain_err_pct_corners at fs_27 | 11.473 and 0.229 % | 11.456 and 0.240 % | the landed main's fallback at both |
+| va_offset_err_mv_corners at ss_0, ss_27 and tt_0 | 0.0014 mV to 0.0061 mV | under 0.00001 mV | the landed main's gmin stepping stopped within its reltol with the block's offset that far from the model's; from the nodesets the two agree to 1e-5 mV at every corner, at the default reltol as at 1e-4 (the working tree's runs before and after the va bench's reltol) |
+| va_swing_err_pct and its corners at 9 corners | 1.18 % to 6.46 % | 0.62 % to 7.64 % | the swing is read from the derivative of a sweep in 0.25 mV steps, which at the default reltol moved with the solver's path; at 1e-4 and at 1e-5 it reads the same swing (one-off runs at tt_27 and ss_0), and the landed main's figure at ss_0, 3.96 %, stood 3 % from the 7.01 % of both decks at 1e-6 |
+
+Every fault was caught by the same row as before: cc_tenth by pm_deg (7.86 deg at sf_0), rcm_short_gain by gain_db (-1.29 dB), replica_open_cmrr by cmrr_db (-16.26 dB), trim_bit_stuck by trim_monotonic_mv (-16.31 mV), va_gain_double by va_gain_err_pct (99.9 %), rs_short_iout by iout_ua (89.3 uA), startup_removed by startup_us (found nothing), front_unjoined_vocm by vocm_err_mv (-589.8 mV) and rs_short_iq by iq_ua (384.4 uA), and the six lvs faults by lvs. The faults' own runs converged by Newton or gmin stepping, but for 13 of front_unjoined_vocm's 15 op runs, whose amplifier has a floating bias net, and 3 of rs_short_iq's, which reached their figures through the transient fallback, as the landed main's did for 10 of front_unjoined_vocm's. With the fallback switched off in the decks, those runs had ended in an error and neither fault was caught.
