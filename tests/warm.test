@@ -146,8 +146,8 @@ test warm-deck-vcm {a net that follows vcm in a deck with no vcm fails} -body {
     warm::rewrite [slurp [file join $warm_cases latch.sp]] $cells [dict create warm_latch {{a 0 0 0 0 vcm}}]
 } -returnCodes error -result {warm: the deck sets no parameter vcm, which its output nets follow}
 
-# the fit against coefficients worked by hand: v = 0.2 + 0.5 vdd - 0.03 sn + 0.02 sp
-# at five runs, and an output 0.01 V above vdd/2 at every run
+# the fit against runs made from known coefficients, v = 0.2 + 0.5 vdd - 0.03 sn + 0.02 sp
+# at six runs, and an output 0.01 V above vdd/2 at every run
 
 proc fit_runs {name runs} {
     set folder [scratch $name]

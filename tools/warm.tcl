@@ -1,10 +1,11 @@
 # tclsh tools/warm.tcl deck ?-gmin? ?-reltol R? IN OUT SPICE TABLE...: a bench with its
-# operating point started near the block's own state. Every net of each table's block that the deck
-# reaches gets a .nodeset at a + b vdd + cn sn + cp sp (plus vcm where the net follows
-# it), sn and sp being the process skews of the NMOS and PMOS models that the kit's
-# corner library sets (tt 0, ss 1, ff -1, sf 0.5 and -0.5, fs -0.5 and 0.5). A bench
-# under KLU loses noopiter, so Newton starts from the nodesets, but with -gmin, where
-# gmin stepping starts from them; with -reltol, Newton stops at a tighter reltol
+# operating point started near the block's own state. Every net of each table's block
+# that the deck reaches gets a .nodeset at a + b vdd + cn sn + cp sp (plus vcm where
+# the net follows it), sn and sp being the process skews of the NMOS and PMOS models
+# that the kit's corner library sets (tt 0, ss 1, ff -1, sf 0.5 and -0.5, fs -0.5 and
+# 0.5). A bench under KLU loses noopiter, so Newton starts from the nodesets, but with
+# -gmin, where gmin stepping starts from them; with -reltol, Newton stops at a
+# tighter reltol
 #
 # tclsh tools/warm.tcl netsdeck IN OUT SPICE BLOCK ?TABLE?: the op deck IN with every
 # net of BLOCK that the deck reaches printed, for the characterisation of make

@@ -63,6 +63,6 @@ The fifth review read the plan of the warm start, the rejection trim, the margin
 | id | finding | closed by | state |
 |---|---|---|---|
 | VR1 | the transient fallback returns a state that is no equilibrium | every bench but kc_bias's start-up bench started warm (tools/warm.tcl), `tclsh tools/warm.tcl check` after each configuration in `make signoff`, the fallback cases of tests/warm.test, and the crossings study's count of fallbacks | closed: the sign-off runs of the working tree after commit 58af513 took the fallback in none of kc_amp's 941 runs, kc_bias's 85 or kc_front's 75, against 19 in the landed main's run, and the check fails on a run that does (tests/warm.test, warm-fallback-check). The op bench reads vocm_err_mv of +17.94 mV at ss_0 and 1.35 V, where the fallback read +310.9 mV and a 20 us supply ramp held for 400 us settles at +17.94 mV |
-| VR3 | the warm start alone does not free a third of the budget | `make signoff`'s table before and after, CI's CPU time on a clean clone beside the landed main's in the same run | measured, not closed: with three clean clones sharing the machine, kc_amp's sign-off took 3,817 s and 3,809 s of CPU against 5,794 s for the landed main (commit 58af513), and the whole of .ci/run 6,417 s against 8,587 s, a cut of 25 %; with the aux bench's five operating points, the trim bench's eleven and kc_front's aux transient cut as well, 4,800 s is not reached (the report Sign-off time) |
+| VR3 | the warm start alone does not free a third of the budget | `make signoff`'s table before and after, CI's CPU time on a clean clone beside the landed main's in the same run | measured, not closed: with three clean clones sharing the machine, kc_amp's sign-off took 3,817 s and 3,809 s of CPU against 5,794 s for the landed main (commit 58af513), and the whole of .ci/run 6,417 s against 8,587 s, a cut of 25 %; with the trim benches' operating points taken as DC sweeps and kc_front's aux without its transient as well, 4,800 s is not reached (the report Sign-off time) |
 | VR5 | the agreement check has no tolerance for the second release's rows | a tolerance with its reason in benches/tolerances.txt for the six trim rows, cmtrim_cmrr_db, kc_bias's seven rows and the primitives' sigma rows, and `tclsh tools/agree.tcl` on every configuration | closed: agree.tcl runs on all four configurations; every value agrees but 21 of kc_amp's 484 and 1 of kc_front's 135, each shown in the report Sign-off time to be the landed main's fallback or imprecise state, or the va bench's tighter reltol |
 | VR6 | the nodesets name nets that the simulated netlist does not have | every inner net labelled in kc_amp_core, kc_bias and, under the sign-off's flattened names, in kc_amp and kc_front; `tclsh tools/warm.tcl check` fails on a nodeset that ngspice ignored or refused | closed: no run of the sign-off or of the faults logs a nodeset on a missing net, and each fault is caught by the same row as before (rcm_short_gain, replica_open_cmrr and trim_bit_stuck had stopped on a nodeset syntax error before the labels) |

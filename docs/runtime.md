@@ -247,8 +247,8 @@ Every bench but kc_bias's start-up bench now starts its operating point near the
 |---|---|---|
 | offset, op, cmrr, psrr, trimcm | Newton from the nodesets at reltol 1e-5, in place of gmin stepping from 0 V | op at the 27 points of nine corners and three supplies: 222 to 671 Newton iterations before, 23 to 76 after (one-off runs of the op bench with a fit of the same form) |
 | trim | each bit's weight as the second point of a DC sweep of its selector from off to on, and the sample at 0 C and 100 C as the second point of a temperature sweep from 27 C, in place of an op each | sample 2 at tt_27: 1,943 iterations and 10.0 s with an op each, 543 and 6.1 s (one-off runs of the warm deck) |
-| trimdac | each bit's weight, of both signs, as the second point of a DC sweep of its selector | the five corners: 23 s a run with an op each, against 8 s, with no operating point left to gmin stepping (`signoff sim` of the bench, both warm) |
-| aux (kc_amp) | gmin stepping from the nodesets, and no transient fallback | the four ac analyses took 0.5 s each by Newton and 2 s to 3 s by gmin stepping; the transient takes 5 s of its 7 s either way |
+| trimdac | each bit's weight, of both signs, as the second point of a DC sweep of its selector | 13.7 s a run before, 7.0 s after (the tables below); with an op each and the nodesets, one op at ss_27 still fell back |
+| aux (kc_amp) | gmin stepping from the nodesets, in place of from 0 V | 24.4 s a run before, 13.8 s after (the tables below); by Newton the four ac analyses took 2.3 s of a 7.4 s run at tt_27, but read the balance loop's margin up to 0.6 deg off |
 | aux (kc_front) | Newton at reltol 1e-5, and the common-mode step taken out, since kc_amp's aux reads it for the same core and network | 12.4 s to 26.7 s a run before, 3.5 s to 6.5 s after (one-off runs at ff_0, tt_27 and sf_100) |
 | stb, noise | nodesets, with gmin stepping on the sparse solver as before | Newton on the sparse solver took 30 s of CPU for one stb run at tt_27, against 7.9 s with gmin stepping |
 | va | reltol 1e-4 for a steadier swing | 5.3 s to 5.9 s a run (one-off runs at tt_27) |
@@ -267,6 +267,67 @@ Three clean clones ran `.ci/run` at once on this machine's 8 cores with an empty
 | the whole of .ci/run | 8,587 s | 6,417 s, to check-report | 6,429 s, to check-report |
 
 kc_amp's sign-off fell by 34 %, kc_front's by 10 %, and kc_bias and kc_prims stayed within their spread, which the two runs of the same commit put at 8 s for kc_amp, 3 s for kc_front and 11 s for kc_prims. In the same round the landed main's sign-off runs took the fallback 19 times (16 in kc_amp, 3 in kc_front) and the warm start's none.
+
+### Alone
+
+CI on a clean clone of commit d549029, alone on this machine with an empty HOME, ended green in 1,290 s of wall time and 5,567 s of CPU: kc_amp's sign-off 3,122 s, kc_front's 1,113 s, kc_bias's 209 s, kc_prims's 559 s, and make, the picture, the tests, the own checks and `make figures` 564 s. That is under the 7,200 s of the budget and 767 s over the aim of 4,800 s. The landed main's CI on a clean clone took 6,681 s (the filing of this repair).
+
+`make signoff` of the landed main, alone on the same machine right after (the clean clone of commit 58af513 of the round above, built), against the sign-off runs of that CI. A run's time is its wall time on a core of its own, as tools/runtime.tcl takes it:
+
+| kc_amp | runs | landed main (s) | warm start (s) | a run before (s) | a run after (s) |
+|---|---|---|---|---|---|
+| offset | 600 | 1,640 | 919 | 2.73 | 1.53 |
+| trim | 40 | 578 | 273 | 14.44 | 6.82 |
+| aux | 15 | 366 | 207 | 24.41 | 13.81 |
+| thd | 18 | 321 | 290 | 17.81 | 16.11 |
+| op | 85 | 192 | 119 | 2.26 | 1.40 |
+| cmrr | 55 | 187 | 97 | 3.40 | 1.77 |
+| threein | 15 | 183 | 134 | 12.21 | 8.90 |
+| stb | 18 | 148 | 174 | 8.25 | 9.65 |
+| va | 15 | 121 | 108 | 8.06 | 7.18 |
+| slew | 15 | 98 | 76 | 6.53 | 5.03 |
+| psrr | 15 | 74 | 33 | 4.95 | 2.20 |
+| trimdac | 5 | 68 | 35 | 13.67 | 6.95 |
+| noise | 15 | 52 | 51 | 3.45 | 3.40 |
+| trimcm | 15 | 33 | 40 | 2.21 | 2.66 |
+| rnet | 15 | 12 | 12 | 0.77 | 0.78 |
+| the checks (wall) | | 23 | 26 | | |
+| the faults | | 541 | 503 | | |
+| CPU of the whole run (GNU time) | | 4,663 | 3,122 | | |
+
+| kc_front | runs | landed main (s) | warm start (s) | a run before (s) | a run after (s) |
+|---|---|---|---|---|---|
+| thd | 15 | 350 | 296 | 23.31 | 19.76 |
+| aux | 15 | 274 | 106 | 18.25 | 7.09 |
+| stb | 15 | 168 | 198 | 11.20 | 13.22 |
+| slew | 15 | 126 | 86 | 8.42 | 5.74 |
+| op | 15 | 41 | 22 | 2.76 | 1.50 |
+| the checks (wall) | | 28 | 29 | | |
+| the faults | | 158 | 232 | | |
+| CPU of the whole run (GNU time) | | 1,218 | 1,113 | | |
+
+| kc_bias | runs | landed main (s) | warm start (s) | a run before (s) | a run after (s) |
+|---|---|---|---|---|---|
+| iout | 55 | 30 | 29 | 0.54 | 0.54 |
+| startup | 15 | 11 | 12 | 0.73 | 0.82 |
+| gm | 15 | 7 | 9 | 0.46 | 0.59 |
+| the checks (wall) | | 8 | 9 | | |
+| the faults | | 106 | 124 | | |
+| CPU of the whole run (GNU time) | | 184 | 209 | | |
+
+| kc_prims | runs | landed main (s) | warm start (s) | a run before (s) | a run after (s) |
+|---|---|---|---|---|---|
+| pair | 55 | 43 | 45 | 0.79 | 0.81 |
+| mirror | 55 | 29 | 28 | 0.53 | 0.51 |
+| rarray | 55 | 20 | 20 | 0.36 | 0.36 |
+| carray | 55 | 13 | 15 | 0.24 | 0.26 |
+| the checks (wall) | | 14 | 17 | | |
+| the faults | | 270 | 372 | | |
+| CPU of the whole run (GNU time) | | 445 | 559 | | |
+
+kc_prims, whose decks did not change, took 114 s more, 102 s of it in its faults' builds and commands, which gives the spread of two runs on this machine. kc_front's faults took 74 s more, since 13 runs of front_unjoined_vocm and 3 of rs_short_iq reach their operating point through ngspice's transient fallback. stb and noise keep gmin stepping, and the nodesets made stb's runs about 17 % longer, which is kept for the crossings, where the landed main's stb lost its operating point at ss_0 and 1.35 V.
+
+The 4,800 s are not reached. What remains is mostly outside the operating point: the offset bench's 600 runs take about 1 s each before any analysis (reading and expanding the netlist of 925 extracted devices), the benches with transients (thd of both blocks, threein, slew of both and kc_amp's aux) took about 1,090 s between them, and the faults' builds and runs about 1,230 s over the four configurations. Not tried: kc_front's thd, which runs kc_amp's bench again on the reference's current, and stb on KLU, whose stand-ins lose their probe currents under it.
 
 ### Same figures
 
