@@ -76,12 +76,19 @@ test warm-options-gmin {with gmin a KLU deck keeps noopiter} -body {
     regexp -all -inline -line {^\.option.*$} $text
 } -result {{.option klu noopiter}}
 
-test warm-options-reltol {reltol is added to the option line, and one above the default fails} -body {
+test warm-options-reltol {reltol is added to the option line; 9e-4 is taken and the default 1e-3 itself fails} -body {
     set cells [warm::hierarchy [slurp [file join $warm_cases cells.sp]]]
     set tables [dict create warm_latch [warm::table [file join $warm_cases high.txt]]]
-    set text [warm::rewrite [slurp [file join $warm_cases latch.sp]] $cells $tables 0 1e-4]
-    list [regexp -all -inline -line {^\.option.*$} $text] [catch {warm::rewrite [slurp [file join $warm_cases latch.sp]] $cells $tables 0 2e-3} message] $message
-} -result {{{.option klu reltol=1e-4}} 1 {warm: reltol 2e-3 is not a number between 0 and the default 1e-3}}
+    set deck [slurp [file join $warm_cases latch.sp]]
+    set text [warm::rewrite $deck $cells $tables 0 9e-4]
+    list [regexp -all -inline -line {^\.option.*$} $text] [catch {warm::rewrite $deck $cells $tables 0 1e-3} message] $message
+} -result {{{.option klu reltol=9e-4}} 1 {warm: reltol 1e-3 is not a number between 0 and the default 1e-3}}
+
+test warm-options-reltol-garbled {a reltol that is no number fails} -body {
+    set cells [warm::hierarchy [slurp [file join $warm_cases cells.sp]]]
+    set tables [dict create warm_latch [warm::table [file join $warm_cases high.txt]]]
+    warm::rewrite [slurp [file join $warm_cases latch.sp]] $cells $tables 0 tight
+} -returnCodes error -result {warm: reltol tight is not a number between 0 and the default 1e-3}
 
 test warm-held {a net that a grounded source holds gets no nodeset} -body {
     set path [file join [scratch held] latch.sp]
