@@ -270,7 +270,7 @@ kc_amp's sign-off fell by 34 %, kc_front's by 10 %, and kc_bias and kc_prims sta
 
 ### Alone
 
-CI on a clean clone of commit d549029, alone on this machine with an empty HOME, ended green in 1,290 s of wall time and 5,567 s of CPU: kc_amp's sign-off 3,122 s, kc_front's 1,113 s, kc_bias's 209 s, kc_prims's 559 s, and make, the picture, the tests, the own checks and `make figures` 564 s. That is under the 7,200 s of the budget and 767 s over the aim of 4,800 s. The landed main's CI on a clean clone took 6,681 s (the filing of this repair).
+CI on a clean clone of commit d549029, alone on this machine with an empty HOME, ended green in 1,290 s of wall time and 5,567 s of CPU: kc_amp's sign-off 3,122 s, kc_front's 1,113 s, kc_bias's 209 s, kc_prims's 559 s, and make, the picture, the tests, the own checks and `make figures` 564 s. That is under the 7,200 s of the budget and 767 s over the aim of 4,800 s. CI on a clean clone of commit 4e45cdf, the same design with two more test cases, alone likewise, ended green in 1,239 s of wall time and 5,456 s of CPU (kc_amp 3,147 s, kc_front 1,141 s, kc_bias 234 s, kc_prims 474 s), so two runs of the design lie 111 s apart. The landed main's CI on a clean clone took 6,681 s (the filing of this repair).
 
 `make signoff` of the landed main, alone on the same machine right after (the clean clone of commit 58af513 of the round above, built), against the sign-off runs of that CI. A run's time is its wall time on a core of its own, as tools/runtime.tcl takes it:
 
