@@ -444,6 +444,7 @@ proc datasheet::write {options} {
     set header [list "| row | limit | least (where) | tt_27 | greatest (where) | schematic, tt_27 | unit |" "|---|---|---|---|---|---|---|"]
 
     lappend text "## Performance" ""
+    lappend text "cmrr_db, threein_cm_db, psrr_vdd_db and psrr_vss_db are read without mismatch and measure only the layout's own imbalance. With mismatch the rejection is far lower: CMRR falls to the cmrr_mc_db figure below, and on some samples at tt_27 the common-mode-only case of the three-input test falls below 60 dB and PSRR from vdd below 50 dB, neither of which is a sign-off row." ""
     lappend text "Every binding row holds at each corner it names (all 15 unless the row's own table says otherwise) on the extracted netlist. The schematic column is the same bench on the schematic at tt_27 with its default conditions, from `make figures`; rows with conditions of their own or with mismatch have none there."
     lappend text ""
     lappend text {*}$header

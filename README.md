@@ -258,7 +258,7 @@ The DAC is one PMOS mirror, kc_amp_tdac, fed by two units of the bias array into
 
 Trimming is done as the trim bench does it, at 27 C:
 1. measure the offset at the middle code;
-2. set bit 5 alone with trim_sign low, and take trim_sign high where that moves the offset away from zero;
+2. take trim_sign low where that offset is positive and high where it is negative (low moves the offset down);
 3. with that sign, measure each bit's weight alone (the offset with that bit high, less the middle code's);
 4. take the magnitude, among the 64, whose weights' sum leaves the least offset, and set it.
 
